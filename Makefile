@@ -1,0 +1,44 @@
+# Akela-RX: build the netlists, run the benches and the tests.
+#   make netlist   xschem leaf cells -> build/netlist/*.spice
+#   make seq       the sequencer: Yosys to kit cells -> build/netlist/seq.spice
+#   make seq_tb    the sequencer's self-checking Icarus bench (prints failures = N)
+#   make sim       the whole receiver at typical: every bench once, figures printed
+#   make test      the measurement code's tests and the sequencer's bench
+#   make signoff   signoff run, whole (only SIGNOFF PASS is signed off)
+#   make lg-sweep  the L_G sweep over the four corners and both ranges (recorded in docs/)
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CELLS   := lg tia_core bias postamp ocl
+NETLIST := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BENCHES := ac noise stab wake link power pdown startup
+CORNER  ?= tt
+
+.PHONY: all netlist sim test signoff lg-sweep clean
+all: netlist seq
+
+netlist: $(NETLIST)
+
+# xschem needs $HOME/.xschem, and parallel runs need an in-memory undo buffer (tool notes)
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/netlist $(CURDIR)/$<
+	@grep -q '^\.subckt $*\b' $@ || { echo "netlist: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+include mk/seq.mk
+
+sim: netlist seq
+	@for b in $(BENCHES); do signoff sim signoff/akela_rx.toml $$b --corner $(CORNER) || exit 1; done
+
+test: seq
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s seq_tb
+
+signoff: netlist seq
+	signoff run signoff/akela_rx.toml
+
+lg-sweep: netlist
+	bash tools/lg_sweep.sh
+
+clean:
+	rm -rf build

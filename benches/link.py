@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Bit errors of the two receivers in the link bench, from its waveforms.
+
+Reads $SIGNOFF_DIR/link.dat (or the first argument), written by benches/link.sp with ngspice `wrdata`
+(set wr_singlescale): columns time, outp - outn of the high-range receiver (hi = 1), outp - outn of the
+low-range receiver (hi = 0), en, ready of the high-range receiver, ready of the low-range one; an
+optional header line. Prints `errors_high = N` and `errors_low = N`.
+
+Stimulus (the deck's, regenerated here: `python3 benches/link.py --pwl` prints the deck's light
+source): from T_LIGHT the light is 1010... (bit j of it is 1 for even j), 0 <-> 40 uA with 40 ps edges
+starting at each bit boundary, up to T_DATA; its last N_PRE = 16 bits are the measured preamble. From
+T_DATA, one period (127 bits) of PRBS-7 (x^7 + x^6 + 1, seed all ones, see prbs7()) at 2.5 Gb/s.
+
+Decision: the zero crossings of outp - outn during the preamble give the crossing phase, each crossing
+time taken modulo the bit period T and averaged as a circular mean. Bit k of the data is sampled at
+T_DATA + k*T + phase + T/2 (linear interpolation between samples); light (a 1) gives outp - outn > 0.
+Assumption: the chain delays less than one bit (400 ps), so the crossing phase is the delay itself.
+errors = decisions that differ from the transmitted bits.
+
+Fails (reason on stderr, exit 1, no figure) on: a missing, garbled, short or non-finite file; data that
+do not reach the last sample; a preamble with too few crossings (a dead or saturated receiver); ready
+of either receiver not risen before T_DATA.
+"""
+import os
+import sys
+
+import numpy as np
+
+T_BIT = 400e-12        # s, 2.5 Gb/s
+N_PRE = 16             # measured preamble bits, just before T_DATA
+T_DATA = 150e-9        # s, first data bit starts here
+T_LIGHT = T_DATA - 362 * T_BIT   # s, 1010 light starts here (5.2 ns, just after en at 5 ns)
+T_EDGE = 40e-12        # s, light edges
+I_ON = 40e-6           # A, light of a 1 (0 for a 0): 20 uA average, 40 uA peak to peak
+N_PRBS = 127
+MIN_CROSSINGS = N_PRE // 2
+
+
+class MeasureError(Exception):
+    pass
+
+
+def prbs7(n=N_PRBS):
+    """PRBS-7, x^7 + x^6 + 1, Fibonacci register seeded all ones; each step shifts left and appends
+    the new bit b = s[6] ^ s[5], which is also the output. One period is 127 bits (64 ones)."""
+    s, out = 0x7F, []
+    for _ in range(n):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        s = ((s << 1) | b) & 0x7F
+        out.append(b)
+    return np.array(out, dtype=int)
+
+
+def light_bits():
+    """(start time, bits) of the whole light pattern: 1010... from T_LIGHT, then PRBS-7 from T_DATA."""
+    n_pre_total = int(round((T_DATA - T_LIGHT) / T_BIT))
+    pre = np.array([1 - (j % 2) for j in range(n_pre_total)], dtype=int)
+    return T_LIGHT, np.concatenate([pre, prbs7()])
+
+
+def pwl_points(t0, bits, t_bit=T_BIT, t_edge=T_EDGE, on=I_ON):
+    """PWL (time, current) points of a bit pattern: dark before t0 and after the last bit, each
+    change ramps over t_edge from its bit boundary."""
+    pts, level = [(0.0, 0.0)], 0.0
+    for j, b in enumerate(bits):
+        new = on * b
+        if new != level:
+            tb = t0 + j * t_bit
+            pts += [(tb, level), (tb + t_edge, new)]
+            level = new
+    if level != 0.0:                      # dark again after the last bit
+        tb = t0 + len(bits) * t_bit
+        pts += [(tb, level), (tb + t_edge, 0.0)]
+    return pts
+
+
+def load(path, ncols):
+    if not os.path.isfile(path):
+        raise MeasureError("missing data file %s" % path)
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f):
+            tok = line.split()
+            if not tok:
+                continue
+            try:
+                rows.append([float(x) for x in tok])
+            except ValueError:
+                if n == 0 and not rows:
+                    continue
+                raise MeasureError("garbled line %d in %s" % (n + 1, path))
+    if not rows or len({len(r) for r in rows}) != 1:
+        raise MeasureError("no data or ragged rows in %s" % path)
+    a = np.array(rows, dtype=float)
+    if a.shape[1] == 2 * (ncols - 1) and ncols > 2:
+        if not np.array_equal(a[:, 0::2], np.repeat(a[:, [0]], ncols - 1, axis=1)):
+            raise MeasureError("time columns disagree in %s" % path)
+        a = np.column_stack([a[:, 0]] + [a[:, 2 * k + 1] for k in range(ncols - 1)])
+    if a.shape[1] != ncols:
+        raise MeasureError("%d columns in %s, expected %d" % (a.shape[1], path, ncols))
+    if a.shape[0] < 100:
+        raise MeasureError("only %d rows in %s" % (a.shape[0], path))
+    if not np.all(np.isfinite(a)):
+        raise MeasureError("non-finite values in %s" % path)
+    if np.any(np.diff(a[:, 0]) < 0):
+        raise MeasureError("time is not increasing in %s" % path)
+    return a
+
+
+def crossing_phase(t, d, t0=T_DATA - N_PRE * T_BIT, t1=T_DATA, t_bit=T_BIT):
+    """Circular mean, modulo t_bit and relative to t1, of the zero crossings of d in [t0, t1)."""
+    sel = (t >= t0) & (t < t1)
+    idx = np.nonzero(sel)[0]
+    if len(idx) < 4:
+        raise MeasureError("too few samples in the preamble")
+    tt, dd = t[idx[0]:idx[-1] + 1], d[idx[0]:idx[-1] + 1]
+    pos = dd > 0
+    k = np.nonzero(pos[:-1] != pos[1:])[0]
+    if len(k) < MIN_CROSSINGS:
+        raise MeasureError("only %d zero crossings in the preamble" % len(k))
+    tc = tt[k] - dd[k] * (tt[k + 1] - tt[k]) / (dd[k + 1] - dd[k])
+    ang = 2 * np.pi * ((tc - t1) % t_bit) / t_bit
+    z = np.mean(np.exp(1j * ang))
+    if abs(z) < 0.5:
+        raise MeasureError("preamble crossings scattered over the bit (|mean| = %.2f)" % abs(z))
+    return (np.angle(z) % (2 * np.pi)) / (2 * np.pi) * t_bit
+
+
+def decide(t, d, bits, t_data=T_DATA, t_bit=T_BIT):
+    """Decisions on bits: sampled half a bit after the preamble's crossing phase."""
+    phase = crossing_phase(t, d, t_data - N_PRE * t_bit, t_data, t_bit)
+    ts = t_data + np.arange(len(bits)) * t_bit + phase + t_bit / 2
+    if ts[-1] > t[-1]:
+        raise MeasureError("data end at %.3f ns, before the last decision at %.3f ns" % (t[-1] * 1e9, ts[-1] * 1e9))
+    return (np.interp(ts, t, d) > 0).astype(int), phase
+
+
+def rise_time(t, x, level):
+    above = x > level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    return None if len(idx) == 0 else t[idx[0] + 1]
+
+
+def errors(a):
+    t, dhi, dlo, en, rdy_hi, rdy_lo = a.T
+    level = 0.5 * float(np.max(en))
+    if level < 0.25:
+        raise MeasureError("en never rises")
+    for name, r in (("high", rdy_hi), ("low", rdy_lo)):
+        tr = rise_time(t, r, level)
+        if tr is None or tr >= T_DATA:
+            raise MeasureError("ready of the %s-range receiver had not risen before the data start" % name)
+    bits = prbs7()
+    out = {}
+    for name, d in (("high", dhi), ("low", dlo)):
+        dec, _ = decide(t, d, bits)
+        out[name] = int(np.count_nonzero(dec != bits))
+    return out
+
+
+def stimulus(suffix, node):
+    """The deck's light source for one receiver, as SPICE lines: the 1010 light as a PULSE train of
+    exactly its pulses (ngspice's NP), the PRBS-7 as a PWL, both flowing INTO node."""
+    n_pre = int(round((T_DATA - T_LIGHT) / T_BIT))
+    if n_pre % 2:
+        raise ValueError("the 1010 light must hold whole periods")
+    lines = ["* light of receiver %s: 1010 from %.1f ns (%d bits, the last %d the measured preamble),"
+             % (suffix, T_LIGHT * 1e9, n_pre, N_PRE),
+             "* PRBS-7 from %.1f ns; 0 <-> %.0f uA, %.0f ps edges (written by benches/link.py --pwl)"
+             % (T_DATA * 1e9, I_ON * 1e6, T_EDGE * 1e12),
+             "Ipre_%s 0 %s PULSE(0 %.6gu %.6gn %.6gp %.6gp %.6gp %.6gp %d)"
+             % (suffix, node, I_ON * 1e6, T_LIGHT * 1e9, T_EDGE * 1e12, T_EDGE * 1e12,
+                (T_BIT - T_EDGE) * 1e12, 2 * T_BIT * 1e12, n_pre // 2),
+             "Idat_%s 0 %s PWL(" % (suffix, node)]
+    pts = pwl_points(T_DATA, prbs7())
+    lines += ["+ %.6gn %.6gu" % (tp * 1e9, ip * 1e6) for tp, ip in pts]
+    lines[-1] += " )"
+    return lines
+
+
+def main(argv):
+    if len(argv) > 1 and argv[1] == "--pwl":
+        for suffix, node in (("h", "lh"), ("l", "ll")):
+            print("\n".join(stimulus(suffix, node)))
+        return 0
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "link.dat")
+    try:
+        e = errors(load(path, 6))
+    except MeasureError as ex:
+        sys.stderr.write("link.py: %s\n" % ex)
+        return 1
+    print("errors_high = %d" % e["high"])
+    print("errors_low = %d" % e["low"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,45 @@
+* The bench around one Akela-RX receiver, shared by the decks in benches/ (not part of the IP).
+*   rxenv: photodiode model, slicer load, reference current, and the logic inputs through kit buffers
+*   rxb:      rxenv + akela_rx (the product's top level)
+*   rxb_open: rxenv + akela_rx_open (loop-break points brought out, for benches/stab.sp only)
+* Supplies: vdd feeds the IP alone; vbb feeds the bench's buffers and vrs the reference current, so
+* that the IP's supply current is read from vdd alone.
+* Logic inputs *_s are ideal levels or pulses; each reaches the IP through a kit buffer (real edges,
+* real source impedance). Light current flows INTO node light (a photodiode's anode current).
+
+.subckt rxenv vdd vbb vss light in outp outn iref en_s en clk_s clk rst_s rst_n hi_s hi
++ fc3_s fc2_s fc1_s fc0_s fc3 fc2 fc1 fc0
+* photodiode bench model (specification, section 3): 100 fF junction, 50 ohm, 50 fF pad
+Cpd   light vss 100f
+Rpd   light in  50
+Cpad  in    vss 50f
+* slicer load, 50 fF per side
+Cslp  outp vss 50f
+Csln  outn vss 50f
+* reference current: 50 uA into the pin from its own supply
+Vrs   vrs vss {vdd}
+Iref  vrs iref 50u
+* logic inputs through kit buffers on the bench supply
+xben  en    en_s  vbb vss sg13g2_buf_4
+xbclk clk   clk_s vbb vss sg13g2_buf_4
+xbrst rst_n rst_s vbb vss sg13g2_buf_1
+xbhi  hi    hi_s  vbb vss sg13g2_buf_1
+xbf3  fc3   fc3_s vbb vss sg13g2_buf_1
+xbf2  fc2   fc2_s vbb vss sg13g2_buf_1
+xbf1  fc1   fc1_s vbb vss sg13g2_buf_1
+xbf0  fc0   fc0_s vbb vss sg13g2_buf_1
+.ends rxenv
+
+.subckt rxb vdd vbb vss light outp outn en_s clk_s rst_s hi_s fc3_s fc2_s fc1_s fc0_s ready
+xenv vdd vbb vss light in outp outn iref en_s en clk_s clk rst_s rst_n hi_s hi
++ fc3_s fc2_s fc1_s fc0_s fc3 fc2 fc1 fc0 rxenv
+xrx vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready akela_rx
+.ends rxb
+
+.subckt rxb_open vdd vbb vss light outp outn en_s clk_s rst_s hi_s fc3_s fc2_s fc1_s fc0_s ready
++ tia_o fb rep_o rep_fb cor_ocl cor_fb cor_pa
+xenv vdd vbb vss light in outp outn iref en_s en clk_s clk rst_s rst_n hi_s hi
++ fc3_s fc2_s fc1_s fc0_s fc3 fc2 fc1 fc0 rxenv
+xrx vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready
++ tia_o fb rep_o rep_fb cor_ocl cor_fb cor_pa akela_rx_open
+.ends rxb_open

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Wake-up time of the receiver, from the wake bench's waveforms.
+
+Reads $SIGNOFF_DIR/wake.dat (or the file given as the first argument), written by benches/wake.sp with
+ngspice `wrdata` (set wr_singlescale): columns time, en (at the pin), outp, outn, vdd; an optional
+header line of names. Prints `wakeup_ns = X`.
+
+Definition (architecture, "Definitions"): with dark input, en rises at t_en (en crossing vdd/2, read from
+the data). Wake-up is the last instant at which |outp - outn| > 10 mV, or the output common mode
+(outp + outn)/2 is more than 20 mV from its end value (its mean over the last 10 ns), or the common mode
+is above vdd - 0.15 V; measured from t_en. Each condition's last exit is interpolated between the
+samples around it; the latest of the three is the wake-up instant.
+
+Fails (reason on stderr, exit 1, no figure) on: a missing, garbled, short or non-finite file; en that
+never rises; a common mode that never leaves vdd (a dead receiver: asleep, outp = outn = vdd, so the
+difference alone would pass); a condition still violated at the end of the run (never settled).
+"""
+import os
+import sys
+
+import numpy as np
+
+DIFF_MAX = 10e-3      # V, |outp - outn|
+CM_TOL = 20e-3        # V, common mode from its end value
+CM_HEADROOM = 0.15    # V, common mode must be below vdd - this
+END_WINDOW = 10e-9    # s, the end value is the mean over this last window
+MIN_ROWS = 50
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, ncols):
+    """Rows of ncols numbers (a scale column repeated before each vector is also accepted)."""
+    if not os.path.isfile(path):
+        raise MeasureError("missing data file %s" % path)
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f):
+            tok = line.split()
+            if not tok:
+                continue
+            try:
+                vals = [float(t) for t in tok]
+            except ValueError:
+                if n == 0 and not rows:
+                    continue          # header of vector names
+                raise MeasureError("garbled line %d in %s" % (n + 1, path))
+            rows.append(vals)
+    if not rows:
+        raise MeasureError("no data in %s" % path)
+    widths = {len(r) for r in rows}
+    if len(widths) != 1:
+        raise MeasureError("ragged rows in %s" % path)
+    a = np.array(rows, dtype=float)
+    if a.shape[1] == 2 * (ncols - 1) and ncols > 2:
+        # wrdata without wr_singlescale: time, vector, time, vector, ...
+        if not np.array_equal(a[:, 0::2], np.repeat(a[:, [0]], ncols - 1, axis=1)):
+            raise MeasureError("time columns disagree in %s" % path)
+        a = np.column_stack([a[:, 0]] + [a[:, 2 * k + 1] for k in range(ncols - 1)])
+    if a.shape[1] != ncols:
+        raise MeasureError("%d columns in %s, expected %d" % (a.shape[1], path, ncols))
+    if a.shape[0] < MIN_ROWS:
+        raise MeasureError("only %d rows in %s" % (a.shape[0], path))
+    if not np.all(np.isfinite(a)):
+        raise MeasureError("non-finite values in %s" % path)
+    if np.any(np.diff(a[:, 0]) < 0):
+        raise MeasureError("time is not increasing in %s" % path)
+    return a
+
+
+def rising_cross(t, x, level):
+    """First time x crosses level upwards (interpolated), or None."""
+    above = x > level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(idx) == 0:
+        return None
+    i = idx[0]
+    return t[i] + (t[i + 1] - t[i]) * (level - x[i]) / (x[i + 1] - x[i])
+
+
+def last_exit(t, excess):
+    """Last instant at which excess > 0, interpolated to where it returns to <= 0.
+    None if it is never positive; raises if it is still positive at the end."""
+    bad = excess > 0
+    if not np.any(bad):
+        return None
+    i = np.nonzero(bad)[0][-1]
+    if i == len(t) - 1:
+        raise MeasureError("still violated at the end of the run")
+    e0, e1 = excess[i], excess[i + 1]
+    return t[i] + (t[i + 1] - t[i]) * e0 / (e0 - e1)
+
+
+def wakeup(a):
+    """Wake-up time in seconds from columns time, en, outp, outn, vdd."""
+    t, en, outp, outn, vdd = a.T
+    vdd_level = float(np.median(vdd))
+    if vdd_level <= 0.5:
+        raise MeasureError("vdd column reads %.3g V" % vdd_level)
+    if en[0] > vdd_level / 2:
+        raise MeasureError("en is already high at the start")
+    t_en = rising_cross(t, en, vdd_level / 2)
+    if t_en is None:
+        raise MeasureError("en never rises")
+    if t[-1] - t_en < 2 * END_WINDOW:
+        raise MeasureError("the run ends too soon after en")
+
+    after = t >= t_en
+    ta, d, cm, vd = t[after], (outp - outn)[after], ((outp + outn) / 2)[after], vdd[after]
+    if not np.any(cm < vd - CM_HEADROOM):
+        raise MeasureError("output common mode never leaves vdd: the receiver did not wake")
+    end = ta >= ta[-1] - END_WINDOW
+    if np.count_nonzero(end) < 3:
+        raise MeasureError("too few samples in the last 10 ns")
+    cm_end = float(np.mean(cm[end]))
+
+    exits = {
+        "differential": last_exit(ta, np.abs(d) - DIFF_MAX),
+        "common mode from end value": last_exit(ta, np.abs(cm - cm_end) - CM_TOL),
+        "common mode near vdd": last_exit(ta, cm - (vd - CM_HEADROOM)),
+    }
+    times = [x for x in exits.values() if x is not None]
+    t_wake = max(times) if times else ta[0]
+    return t_wake - t_en
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.dat")
+    try:
+        w = wakeup(load(path, 5))
+    except MeasureError as e:
+        sys.stderr.write("wakeup.py: %s\n" % e)
+        return 1
+    print("wakeup_ns = %.3f" % (w * 1e9))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,47 @@
+* Akela-RX top level, written by hand. Leaf cells come from build/netlist/ (xschem, and Yosys for seq).
+* Ports: vdd vss iref in outp outn en clk rst_n hi fast_cycles[3:0] ready
+*   in       photodiode node (the bench's photodiode model and pad sit outside)
+*   iref     50 uA into the pin from the bench's own reference supply
+*   hi       1 selects the high range
+*   fc3..fc0 fast_cycles[3:0]: the fast-settle window, in gated bench-clock cycles
+*   ready    the offset loop has left fast mode; data may start
+*
+* akela_rx is akela_rx_open with its three loop-break points joined by a wire. The break points are
+* the feedback ends of the TIA (fb), of the replica (rep_fb) and of the integrator (cor_fb), and the
+* integrator's output (cor_ocl) apart from the correction pair's gate (cor_pa). Only benches/stab.sp
+* opens them, to measure each loop gain by double injection.
+
+.subckt akela_rx vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready
+xcore vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready
++ tia_o tia_o rep_o rep_o cor cor cor akela_rx_open
+.ends akela_rx
+
+.subckt akela_rx_open vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready
++ tia_o fb rep_o rep_fb cor_ocl cor_fb cor_pa
+* L_G between the input node and the inverter gates (lumped; off the drawn core)
+xlg in g vss lg
+* TIA core: main inverter, replica, range and damping switches
+xtia in g tia_o fb rep_o rep_fb vtia vdd vss hi tia_core
+* bias: iref mirror, vtia header and decap, power-down clamps
+xbias vdd vss iref pwr_on vtia nb_pa nb_cor nb_ota vref bias
+* post-amplifier into the slicer load (the load itself belongs to the bench)
+xpa vdd vss tia_o rep_o outp outn cor_pa vref fast nb_pa nb_cor postamp
+* offset loop: Miller integrator sensing outp - outn, correcting through the post-amplifier
+xocl vdd vss outp outn fast pwr_on nb_ota vref cor_ocl cor_fb ocl
+* wake-up sequencer, synthesised to kit cells
+xseq clk rst_n en fc3 fc2 fc1 fc0 pwr_on fast ready vdd vss seq
+
+* estimated wire loads between blocks (20 to 100 um of route at about 0.1 fF/um)
+xw_tia_o  tia_o  vss cparasitic c=8f    $ TIA output to post-amplifier input, ~80 um
+xw_rep_o  rep_o  vss cparasitic c=5f    $ replica output to the reference RC, ~50 um
+xw_vtia   vtia   vss cparasitic c=10f   $ header to both inverters
+xw_nb_pa  nb_pa  vss cparasitic c=5f    $ bias lines, ~50 um each
+xw_nb_cor nb_cor vss cparasitic c=5f
+xw_nb_ota nb_ota vss cparasitic c=5f
+xw_vref   vref   vss cparasitic c=5f
+xw_outp   outp   vss cparasitic c=5f    $ post-amplifier to slicer and integrator, ~50 um
+xw_outn   outn   vss cparasitic c=5f
+xw_cor    cor_pa vss cparasitic c=3f    $ integrator output to correction pair, ~30 um
+xw_pwr_on pwr_on vss cparasitic c=10f   $ logic to the analog blocks, ~100 um
+xw_fast   fast   vss cparasitic c=10f
+.ends akela_rx_open

@@ -1,0 +1,241 @@
+"""Known-answer tests of benches/link.py (synthetic receivers made here)."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import link  # noqa: E402
+
+T = link.T_BIT
+DT = 4e-12
+T_STOP = link.T_DATA + (link.N_PRBS + 2) * T
+VDD = 1.2
+
+
+def prbs_reference():
+    """PRBS-7 written out independently: x^7 + x^6 + 1 from all ones, as a list of 0/1."""
+    reg = [1] * 7          # reg[0] is the newest bit
+    out = []
+    for _ in range(127):
+        b = reg[6] ^ reg[5]
+        reg = [b] + reg[:6]
+        out.append(b)
+    return out
+
+
+def receiver(t, delay, swing=40e-3, sign=1, offset=0.0, rise=60e-12):
+    """outp - outn of an ideal receiver: the light pattern delayed, edges smoothed over `rise`."""
+    t0, bits = link.light_bits()
+    j = np.floor((t - delay - t0) / T).astype(int)
+    level = np.where((j >= 0) & (j < len(bits)), bits[np.clip(j, 0, len(bits) - 1)], 0)
+    # smooth: a running mean over `rise`
+    n = max(1, int(round(rise / DT)))
+    y = np.convolve(level.astype(float), np.ones(n) / n, mode="same")
+    return sign * swing * (y - 0.5) + offset
+
+
+def data(delay_hi, delay_lo, sign_hi=1, sign_lo=1, t_ready=131e-9, **kw):
+    t = np.arange(0, T_STOP, DT)
+    en = np.where(t > 5e-9, VDD, 0.0)
+    rdy = np.where(t > t_ready, VDD, 0.0)
+    return np.column_stack([t, receiver(t, delay_hi, sign=sign_hi, **kw),
+                            receiver(t, delay_lo, sign=sign_lo, **kw), en, rdy, rdy])
+
+
+def write(path, a):
+    np.savetxt(path, a, fmt="%.9e")
+
+
+def run(path):
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "link.py"), str(path)],
+                       capture_output=True, text=True)
+    return p.returncode, p.stdout, p.stderr
+
+
+def figures(out):
+    f = {}
+    for line in out.splitlines():
+        k, v = line.split(" = ")
+        f[k] = int(v)
+    return f
+
+
+def test_prbs7_matches_independent_generator():
+    p = link.prbs7()
+    assert list(p) == prbs_reference()
+    assert len(p) == 127 and p.sum() == 64
+    # maximal length: the 7-bit windows of one period (cyclic) are all distinct and never all zero
+    w = {tuple(np.roll(p, -k)[:7]) for k in range(127)}
+    assert len(w) == 127 and (0,) * 7 not in w
+
+
+def test_light_pattern():
+    t0, bits = link.light_bits()
+    n_pre = int(round((link.T_DATA - t0) / T))
+    assert t0 == pytest.approx(5.2e-9)
+    assert list(bits[n_pre - 16:n_pre]) == [1, 0] * 8          # the measured preamble
+    assert list(bits[n_pre:]) == list(link.prbs7())
+    pts = link.pwl_points(t0, bits)
+    times = [p[0] for p in pts]
+    assert all(b > a for a, b in zip(times[1:], times[2:]))     # strictly increasing after t = 0
+    assert max(p[1] for p in pts) == pytest.approx(40e-6)
+
+
+@pytest.mark.parametrize("delay", [150e-12, 300e-12])
+def test_known_delay_no_errors(tmp_path, delay):
+    write(tmp_path / "link.dat", data(delay, delay))
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc == 0, err
+    assert figures(out) == {"errors_high": 0, "errors_low": 0}
+
+
+def test_phase_follows_the_crossing():
+    # the crossing phase equals the delay (+ the smoothing's half-width, centred here: 0)
+    for delay in (50e-12, 150e-12, 300e-12, 390e-12):
+        t = np.arange(0, T_STOP, DT)
+        ph = link.crossing_phase(t, receiver(t, delay))
+        err = (ph - delay + T / 2) % T - T / 2
+        assert abs(err) < 6e-12, (delay, ph)
+
+
+def test_decision_on_transitions_is_not_the_method(tmp_path):
+    # 200 ps delay: sampling at T_DATA + k T + T/2, as if there were no delay, would sit on every
+    # transition; the method follows the crossing and samples mid-eye
+    delay = 200e-12
+    a = data(delay, delay, rise=150e-12)
+    t, d = a[:, 0], a[:, 1]
+    bits = link.prbs7()
+    naive = (np.interp(link.T_DATA + np.arange(127) * T + T / 2, t, d) > 0).astype(int)
+    assert np.count_nonzero(naive != bits) > 20       # the naive rule fails here
+    write(tmp_path / "link.dat", a)
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc == 0, err
+    assert figures(out) == {"errors_high": 0, "errors_low": 0}
+
+
+def test_swapped_polarity_all_errors(tmp_path):
+    write(tmp_path / "link.dat", data(150e-12, 150e-12, sign_hi=-1, sign_lo=-1))
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc == 0, err
+    assert figures(out) == {"errors_high": 127, "errors_low": 127}
+
+
+@pytest.mark.parametrize("sign_hi,sign_lo,exp_hi,exp_lo", [(1, -1, 0, 127), (-1, 1, 127, 0)])
+def test_two_receivers_unequal_both_orders(tmp_path, sign_hi, sign_lo, exp_hi, exp_lo):
+    write(tmp_path / "link.dat", data(150e-12, 300e-12, sign_hi=sign_hi, sign_lo=sign_lo))
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc == 0, err
+    assert figures(out) == {"errors_high": exp_hi, "errors_low": exp_lo}
+
+
+def test_offset_within_swing_no_errors(tmp_path):
+    # a 15 mV offset on a 40 mV swing shifts the crossings of rising and falling edges apart;
+    # their circular mean stays mid-edge and the decisions stay right
+    write(tmp_path / "link.dat", data(150e-12, 150e-12, offset=15e-3))
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc == 0, err
+    assert figures(out) == {"errors_high": 0, "errors_low": 0}
+
+
+def test_dead_receiver_fails(tmp_path):
+    a = data(150e-12, 150e-12)
+    a[:, 2] = 0.3              # low receiver's difference stuck: no crossing in the preamble
+    write(tmp_path / "link.dat", a)
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc != 0 and out == "" and "crossings" in err
+
+
+def test_ready_late_fails(tmp_path):
+    write(tmp_path / "link.dat", data(150e-12, 150e-12, t_ready=link.T_DATA + 1e-9))
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc != 0 and out == "" and "ready" in err
+
+
+def test_ready_never_fails(tmp_path):
+    a = data(150e-12, 150e-12)
+    a[:, 5] = 0.0
+    write(tmp_path / "link.dat", a)
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc != 0 and out == "" and "ready" in err
+
+
+def test_short_run_fails(tmp_path):
+    a = data(150e-12, 150e-12)
+    a = a[a[:, 0] < link.T_DATA + 100 * T]
+    write(tmp_path / "link.dat", a)
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc != 0 and out == ""
+
+
+def test_missing_file_fails(tmp_path):
+    rc, out, err = run(tmp_path / "none.dat")
+    assert rc != 0 and out == "" and "missing" in err
+
+
+def test_garbled_file_fails(tmp_path):
+    write(tmp_path / "link.dat", data(150e-12, 150e-12))
+    lines = open(tmp_path / "link.dat").read().splitlines()
+    lines[1000] = lines[1000][:25]
+    open(tmp_path / "link.dat", "w").write("\n".join(lines) + "\n")
+    rc, out, _ = run(tmp_path / "link.dat")
+    assert rc != 0 and out == ""
+
+
+def test_nan_fails(tmp_path):
+    a = data(150e-12, 150e-12)
+    a[40000, 1] = np.nan
+    write(tmp_path / "link.dat", a)
+    rc, out, _ = run(tmp_path / "link.dat")
+    assert rc != 0 and out == ""
+
+
+def test_pwl_mode_prints_the_source():
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "link.py"), "--pwl"],
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and "Ipre_h 0 lh PULSE(" in p.stdout and "Idat_l 0 ll PWL(" in p.stdout
+
+
+def eval_stimulus(lines, t):
+    """Evaluate the deck's PULSE + PWL light (as printed by link.py --pwl) at times t."""
+    pulse = [l for l in lines if l.startswith("Ipre_")][0]
+    args = pulse[pulse.index("(") + 1:pulse.index(")")].split()
+    unit = {"u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+    def num(s):
+        return float(s[:-1]) * unit[s[-1]] if s[-1] in unit else float(s)
+    v1, v2, td, tr, tf, pw, per = (num(x) for x in args[:7])
+    npulse = int(args[7])
+    k = np.floor((t - td) / per)
+    x = t - td - k * per
+    y = np.where(x < tr, v1 + (v2 - v1) * x / tr,
+                 np.where(x < tr + pw, v2, np.where(x < tr + pw + tf, v2 - (v2 - v1) * (x - tr - pw) / tf, v1)))
+    y = np.where((t < td) | (k >= npulse), v1, y)
+    i0 = [i for i, l in enumerate(lines) if l.startswith("Idat_")][0]
+    pts = [l.replace(")", "").split()[1:] for l in lines[i0 + 1:] if l.startswith("+")]
+    tp = np.array([num(a) for a, _ in pts])
+    ip = np.array([num(b) for _, b in pts])
+    return y + np.interp(t, tp, ip)
+
+
+def test_deck_stimulus_equals_the_bits():
+    lines = link.stimulus("h", "lh")
+    t0, bits = link.light_bits()
+    centres = t0 + (np.arange(len(bits)) + 0.5) * T
+    i = eval_stimulus(lines, centres)
+    assert np.allclose(i, bits * 40e-6, atol=1e-9)
+    # mid-edge: half the light at 20 ps after each boundary where the bit changes
+    ch = np.nonzero(np.diff(bits))[0] + 1
+    i = eval_stimulus(lines, t0 + ch * T + 20e-12)
+    assert np.allclose(i, 20e-6, atol=0.5e-6)
+    # dark before the light and after the data
+    assert np.allclose(eval_stimulus(lines, np.array([1e-9, 5.19e-9, T_STOP])), 0, atol=1e-12)
+
+
+def test_deck_holds_the_printed_stimulus():
+    deck = open(os.path.join(ROOT, "benches", "link.sp")).read()
+    for s, n in (("h", "lh"), ("l", "ll")):
+        assert "\n".join(link.stimulus(s, n)) in deck

@@ -1,0 +1,313 @@
+"""Known-answer tests of benches/measure.py: bandwidth, peaking, loop margins and the table reader."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure as m  # noqa: E402
+
+F = np.logspace(5, 10.5, 1201)  # 100 kHz to 31.6 GHz, as the ac bench sweeps
+S = 2j * np.pi * F
+
+
+def db(h):
+    return 20 * np.log10(np.abs(h))
+
+
+def one_pole(fp):
+    return 1 / (1 + S / (2 * np.pi * fp))
+
+
+def skirt(fh=1e6):
+    """The offset loop's high-pass: 3 dB down at fh, tens of dB down at 100 kHz."""
+    return (S / (2 * np.pi * fh)) / (1 + S / (2 * np.pi * fh))
+
+
+def second_order(f0, q):
+    w0 = 2 * np.pi * f0
+    return w0 ** 2 / (S ** 2 + S * w0 / q + w0 ** 2)
+
+
+# ---- bandwidth and peaking -------------------------------------------------------------------
+
+def test_one_pole_bandwidth_and_no_peaking():
+    mag = db(one_pole(1.5e9))
+    assert m.bandwidth(F, mag) == pytest.approx(1.5e9, rel=0.01)
+    assert m.peaking(F, mag) == pytest.approx(0.0, abs=0.01)
+
+
+def test_skirt_is_not_peaking():
+    """A 1 MHz high-pass below midband would read as ~20 dB of dip-to-peak rise if dips were
+    searched from the sweep's start; the definition takes dips only from midband on."""
+    mag = db(one_pole(1.5e9) * skirt(1e6))
+    assert mag[0] < -15  # the skirt is really in the data
+    assert m.peaking(F, mag) == pytest.approx(0.0, abs=0.02)
+    assert m.bandwidth(F, mag) == pytest.approx(1.5e9, rel=0.01)
+
+
+@pytest.mark.parametrize("with_skirt", [False, True])
+def test_second_order_q1(with_skirt):
+    """Q = 1: peak 1/sqrt(1 - 1/(4Q^2)) = 1.1547 (1.249 dB), -3 dB at 1.272 f0."""
+    h = second_order(1e9, 1.0) * (skirt() if with_skirt else 1)
+    mag = db(h)
+    assert m.peaking(F, mag) == pytest.approx(1.249, abs=0.02)
+    assert m.bandwidth(F, mag) == pytest.approx(1.272e9, rel=0.01)
+
+
+def test_midband_value_and_sign():
+    mag = db(1000 * one_pole(2e9))  # 60 dB
+    assert m.value_at(F, mag, 50e6) == pytest.approx(60.0, abs=0.01)
+    assert m.value_at(F, mag - 10, 50e6) == pytest.approx(50.0, abs=0.01)
+
+
+def _piecewise(points):
+    """Magnitude in dB through (frequency, dB) corners, linear in log frequency."""
+    fx, mx = zip(*points)
+    return np.interp(np.log10(F), np.log10(fx), mx)
+
+
+def test_dip_then_rise_counts():
+    """Never above midband, but a 1.5 dB rise from a dip (-2 dB) to a later point (-0.5 dB)."""
+    mag = _piecewise([(1e5, 0), (5e7, 0), (3e8, -2), (1e9, -0.5), (5e9, -20), (3.2e10, -40)])
+    assert m.peaking(F, mag) == pytest.approx(1.5, abs=0.02)
+    bw = m.bandwidth(F, mag)
+    assert 1e9 < bw < 5e9
+
+
+@pytest.mark.parametrize("over,rise", [(1.0, 2.5), (2.5, 1.0)])
+def test_peaking_takes_the_worse_of_overshoot_and_rise(over, rise):
+    """Overshoot above midband and a later dip-to-point rise, unequal, in both orders."""
+    dip = over - rise
+    mag = _piecewise([(1e5, 0), (5e7, 0), (2e8, over), (5e8, dip), (1e9, dip + rise - 0.0),
+                      (6e9, -20), (3.2e10, -40)])
+    # the rise from the dip at 500 MHz reaches dip + rise = over again at 1 GHz
+    assert m.peaking(F, mag) == pytest.approx(max(over, rise), abs=0.05)
+
+
+def test_bandwidth_not_reached_fails():
+    mag = db(one_pole(1e12))
+    with pytest.raises(m.MeasureError):
+        m.bandwidth(F, mag)
+    with pytest.raises(m.MeasureError):
+        m.peaking(F, mag)
+
+
+def test_bad_sweeps_fail():
+    mag = db(one_pole(1e9))
+    with pytest.raises(m.MeasureError):
+        m.bandwidth(F[::-1], mag[::-1])
+    bad = mag.copy()
+    bad[10] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.bandwidth(F, bad)
+    with pytest.raises(m.MeasureError):
+        m.value_at(F[F > 1e8], mag[F > 1e8], 50e6)  # midband outside the sweep
+
+
+# ---- loop margins ------------------------------------------------------------------------------
+
+def test_integrator_with_pole_at_unity_gain():
+    """T = wu/s / (1 + s/wu): |T| = 1 at x^2 = (sqrt(5)-1)/2, phase -90 - atan(0.786): PM 51.83 deg."""
+    wu = 2 * np.pi * 1e8
+    t = wu / S / (1 + S / wu)
+    pm, gm = m.margins(F, t)
+    assert pm == pytest.approx(51.83, abs=0.1)
+    assert gm is None  # two poles never reach -180
+
+
+def test_three_poles_gain_margin():
+    """T = 4 / (1 + s/p)^3: phase -180 at sqrt(3) p, |T| = 4/8 there: GM 6.02 dB."""
+    p = 2 * np.pi * 3e8
+    t = 4 / (1 + S / p) ** 3
+    pm, gm = m.margins(F, t)
+    assert gm == pytest.approx(6.02, abs=0.05)
+    # |T| = 1 where (1 + x^2)^1.5 = 4: x = sqrt(4^(2/3) - 1) = 1.233; PM = 180 - 3 atan(1.233)
+    x = math.sqrt(4 ** (2 / 3) - 1)
+    assert pm == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.2)
+
+
+def test_inverted_loop_reads_no_margin():
+    """The same loop with its sign swapped (positive feedback) reads a margin near 0 or 360, not 56."""
+    wu = 2 * np.pi * 1e8
+    t = wu / S / (1 + S / wu)
+    pm_good, _ = m.margins(F, t)
+    pm_bad, _ = m.margins(F, -t)
+    assert abs(pm_bad - pm_good) > 100
+
+
+def test_double_injection_recovers_loaded_loop_gain():
+    """A forward input admittance Y and a return-side impedance Z load the break: the true loop gain
+    is A/(1 + ZY), Tv = A + ZY, Ti = (1 + A)/(ZY)."""
+    a = 30 / (1 + S / (2 * np.pi * 2e9)) / (1 + S / (2 * np.pi * 8e9))
+    z = 200.0 + 0 * S                        # return side output resistance
+    y = S * 100e-15 + 1 / 2000.0              # forward side: 100 fF || 2 kOhm
+    tv = a + z * y
+    ti = (1 + a) / (z * y)
+    t = m.loop_gain(tv, ti)
+    assert np.allclose(t, a / (1 + z * y), rtol=1e-9)
+    # neither injection alone is the loop gain where the break is loaded
+    assert np.max(np.abs(tv / t - 1)) > 0.1
+    assert np.max(np.abs(ti / t - 1)) > 0.1
+
+
+@pytest.mark.parametrize("order", ["worst_first", "worst_last"])
+def test_worst_of_several_crossings(order):
+    """|T| crosses 1 three times with unequal margins; the smallest is taken in either order."""
+    lf = np.log10(F)
+    mag = np.interp(lf, [5, 7, 8, 8.5, 9, 10.5], [20, 5, -1, 1, -10, -40])
+    if order == "worst_first":
+        ph = np.interp(lf, [5, 7, 8, 8.5, 9, 10.5], [-90, -150, -160, -100, -95, -95])
+    else:
+        ph = np.interp(lf, [5, 7, 8, 8.5, 9, 10.5], [-90, -95, -100, -150, -165, -170])
+    t = 10 ** (mag / 20) * np.exp(1j * np.radians(ph))
+    pm, _ = m.margins(F, t)
+    crossings = []
+    for i in range(len(F) - 1):
+        if (mag[i] > 0) != (mag[i + 1] > 0):
+            crossings.append(180 + ph[i])
+    assert len(crossings) == 3
+    assert pm == pytest.approx(min(crossings), abs=0.5)
+    assert pm < max(crossings) - 20
+
+
+def test_no_unity_crossing_fails():
+    with pytest.raises(m.MeasureError):
+        m.margins(F, 0.5 / (1 + S / 1e9))
+
+
+# ---- the table reader --------------------------------------------------------------------------
+
+def _write(tmp_path, text):
+    p = tmp_path / "t.txt"
+    p.write_text(text)
+    return str(p)
+
+
+def test_reader_reads_named_columns(tmp_path):
+    p = _write(tmp_path, " frequency zh zl\n 1e6 60 50\n 1e7 61 51\n")
+    d = m.read_table(p, ["frequency", "zl"])
+    assert list(d["zl"]) == [50, 51]
+
+
+@pytest.mark.parametrize("text", [
+    "",                                        # empty
+    " frequency zh\n 1e6 60\n",                # one row
+    " frequency zh\n 1e6 60\n 1e7 6x1\n",      # garbled value
+    " frequency zh\n 1e6 60\n 1e7\n",          # short line
+    " frequency zh\n 1e6 60\n 1e7 nan\n",      # not finite
+    " frequency zq\n 1e6 60\n 1e7 61\n",       # wrong column
+])
+def test_reader_fails_on_bad_input(tmp_path, text):
+    with pytest.raises(m.MeasureError):
+        m.read_table(_write(tmp_path, text), ["frequency", "zh"])
+
+
+def test_reader_fails_on_missing_file(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_table(str(tmp_path / "absent.txt"), ["frequency"])
+
+
+# ---- the sequencer's state at an operating point -----------------------------------------------
+
+def _op(fast_h, pwr_h, fast_l=0.0, pwr_l=1.2):
+    return {"supply": [1.2], "fast_h": [fast_h], "pwr_h": [pwr_h], "fast_l": [fast_l], "pwr_l": [pwr_l]}
+
+
+def test_state_normal_mode_passes():
+    m.check_state(_op(0.01, 1.19), ["h", "l"], "low")
+
+
+def test_state_fast_mode_passes():
+    m.check_state(_op(1.18, 1.2, 1.19, 1.2), ["h", "l"], "high")
+
+
+@pytest.mark.parametrize("op,rail", [
+    (_op(1.2, 1.2), "low"),           # fast high where normal mode is named
+    (_op(0.0, 1.2), "high"),          # fast low where fast mode is named
+    (_op(0.6, 1.2), "low"),           # fast mid-rail (a metastable latch)
+    (_op(0.0, 0.9), "low"),           # pwr_on not high
+    (_op(0.0, 1.2, 0.3, 1.2), "low"),  # the second receiver off its rail
+])
+def test_state_off_rail_fails(op, rail):
+    with pytest.raises(m.MeasureError):
+        m.check_state(op, ["h", "l"], rail)
+
+
+# ---- noise integral, time averages, edges ------------------------------------------------------
+
+def test_integrated_rms_of_a_resistor():
+    """1 kOhm at 300.15 K: 4.07 pA/rtHz, over 1 MHz to 1.5 GHz: 157.6 nA rms."""
+    f = np.logspace(6, np.log10(1.5e9), 300)
+    dens = np.full_like(f, math.sqrt(4 * 1.380649e-23 * 300.15 / 1e3))
+    assert m.integrated_rms(f, dens, 1e6, 1.5e9) == pytest.approx(157.6e-9, rel=0.005)
+    # a density that doubles above 100 MHz: sqrt(0.099e9 + 4 * 1.4e9) / sqrt(1.499e9) of the above
+    dens2 = np.where(f > 1e8, 2 * dens, dens)
+    want = 157.6e-9 * math.sqrt((0.099e9 + 4 * 1.4e9) / 1.499e9)
+    assert m.integrated_rms(f, dens2, 1e6, 1.5e9) == pytest.approx(want, rel=0.02)
+
+
+def test_integrated_rms_needs_the_whole_band():
+    f = np.logspace(6, 9, 100)
+    with pytest.raises(m.MeasureError):
+        m.integrated_rms(f, np.ones_like(f), 1e6, 1.5e9)
+    with pytest.raises(m.MeasureError):
+        m.integrated_rms(f, -np.ones_like(f), 1e6, 1e9)
+
+
+def test_mean_over_a_clocked_current():
+    """A 10 ns period: 5 uA for 2 ns, 1 uA for 8 ns; mean 1.8 uA over whole periods, uneven steps."""
+    t = np.sort(np.concatenate([np.arange(0, 100e-9, 0.5e-9), np.arange(0, 100e-9, 0.013e-9)]))
+    t = np.unique(np.append(t, 100e-9))
+    y = np.where((t % 10e-9) < 2e-9, 5e-6, 1e-6)
+    assert m.mean_over(t, y, 20e-9, 100e-9) == pytest.approx(1.8e-6, rel=0.01)
+    assert m.mean_over(t, 3 * y, 20e-9, 100e-9) == pytest.approx(5.4e-6, rel=0.01)
+
+
+def test_mean_over_outside_the_run_fails():
+    t = np.linspace(0, 50e-9, 100)
+    with pytest.raises(m.MeasureError):
+        m.mean_over(t, np.ones_like(t), 20e-9, 100e-9)
+
+
+def test_first_rise_and_its_direction():
+    t = np.linspace(0, 10e-9, 1001)
+    up = np.clip((t - 3e-9) / 1e-9, 0, 1) * 1.2          # rises through 0.6 V at 3.5 ns
+    assert m.first_rise(t, up, 0.6) == pytest.approx(3.5e-9, abs=1e-12)
+    with pytest.raises(m.MeasureError):
+        m.first_rise(t, 1.2 - up, 0.6)                    # a falling edge is not a rise
+
+
+def test_sharp_resonance_needs_a_finer_sweep():
+    """A pole pair of Q = 50 in the loop: sampled at 10 points a decade the phase jumps by more than
+    the limit and the margin is refused; at 2000 points a decade it is measured (PM > 0 here)."""
+    def loop(f):
+        s = 2j * np.pi * f
+        w0 = 2 * np.pi * 1e7
+        return 30 * w0 ** 2 / (s ** 2 + s * w0 / 50 + w0 ** 2) / (1 + s / (2 * np.pi * 1e5))
+    coarse = np.logspace(4, 9, 51)
+    with pytest.raises(m.MeasureError):
+        m.margins(coarse, loop(coarse))
+    fine = np.logspace(4, 9, 10001)
+    pm, _ = m.margins(fine, loop(fine))
+    assert -180 < pm < 180
+
+
+def test_zt_figures_tool(tmp_path):
+    """tools/zt_figures.py on a one-pole 60 dB response: 60.00 dBOhm, 1.500 GHz, 0 dB; garbled fails."""
+    import subprocess
+    tool = os.path.join(os.path.dirname(__file__), "..", "tools", "zt_figures.py")
+    f = np.logspace(7, np.log10(2e10), 600)
+    mag = 60 + 20 * np.log10(np.abs(1 / (1 + 1j * f / 1.5e9)))
+    good = tmp_path / "zt.txt"
+    np.savetxt(good, np.column_stack([f, mag]))
+    out = subprocess.run([sys.executable, tool, str(good)], capture_output=True, text=True)
+    assert out.returncode == 0
+    zm, bw, pk = (float(x) for x in out.stdout.split())
+    assert zm == pytest.approx(60.0, abs=0.01) and bw == pytest.approx(1.5, rel=0.01) and pk < 0.02
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1e7 60\n2e7 sixty\n")
+    out = subprocess.run([sys.executable, tool, str(bad)], capture_output=True, text=True)
+    assert out.returncode == 1 and out.stdout.strip() == "ERR"

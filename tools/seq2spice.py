@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Write build/netlist/seq.spice from Yosys's JSON netlist of akela_seq (syn/seq.ys).
+
+Usage: python3 tools/seq2spice.py [JSON] [OUT]
+  defaults: build/seq/akela_seq_syn.json -> build/netlist/seq.spice
+
+Each kit cell becomes `x<name> <nets in the kit SPICE subckt's port order> sg13g2_<cell>`, the port
+order read from the kit's sg13g2_stdcell.spice (VDD VSS last). Bus bits are renamed (fast_cycles[3] ->
+fc3, cnt[2] -> cnt2), so no net name is bracketed or escaped. Prints the transistor count and exits
+non-zero if it exceeds 350, if a constant reaches a pin, or if the done register's net is missing.
+"""
+import json
+import os
+import re
+import sys
+
+PORTS = ["clk", "rst_n", "en", "fc3", "fc2", "fc1", "fc0", "pwr_on", "fast", "ready", "vdd", "vss"]
+MAX_TRANSISTORS = 350
+KIT_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def die(msg):
+    sys.stderr.write("seq2spice: " + msg + "\n")
+    sys.exit(1)
+
+
+def kit_cells(path):
+    """{cell: (port list, transistor count)} from the kit's SPICE."""
+    cells, name, ports, count = {}, None, None, 0
+    with open(path) as f:
+        for line in f:
+            tok = line.split()
+            if not tok:
+                continue
+            if tok[0].lower() == ".subckt":
+                name, ports, count = tok[1], tok[2:], 0
+            elif tok[0].lower().startswith(".ends") and name:
+                cells[name] = (ports, count)
+                name = None
+            elif name and tok[0][0] in "xXmM" and any(t in ("sg13_lv_nmos", "sg13_lv_pmos") for t in tok):
+                count += 1
+    return cells
+
+
+def clean(name):
+    """A SPICE-safe net name: bus[3] -> bus3, escapes and odd characters dropped."""
+    name = name.lstrip("\\")
+    m = re.fullmatch(r"(.*)\[(\d+)\]", name)
+    if m:
+        name = m.group(1) + m.group(2)
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def main():
+    src = sys.argv[1] if len(sys.argv) > 1 else "build/seq/akela_seq_syn.json"
+    out = sys.argv[2] if len(sys.argv) > 2 else "build/netlist/seq.spice"
+    try:
+        with open(src) as f:
+            mod = json.load(f)["modules"]["akela_seq"]
+    except (OSError, KeyError, ValueError) as e:
+        die("cannot read %s: %s" % (src, e))
+    kit = kit_cells(KIT_SPICE)
+
+    # names of each bit: ports first (fast_cycles[i] -> fc<i>), then public nets, then n<bit>
+    names = {}
+    for pname, p in mod["ports"].items():
+        for i, bit in enumerate(p["bits"]):
+            if pname == "fast_cycles":
+                names[bit] = "fc%d" % i
+            elif len(p["bits"]) == 1:
+                names[bit] = pname
+            else:
+                names[bit] = "%s%d" % (pname, i)
+    for nname, n in sorted(mod["netnames"].items(), key=lambda kv: (kv[1].get("hide_name", 0), kv[0])):
+        if n.get("hide_name", 0):
+            continue
+        for i, bit in enumerate(n["bits"]):
+            if isinstance(bit, int) and bit not in names:
+                names[bit] = clean(nname if len(n["bits"]) == 1 else "%s[%d]" % (nname, i))
+
+    def net(bit):
+        if not isinstance(bit, int):
+            die("constant %r reaches a cell pin (tie cells expected)" % bit)
+        return names.setdefault(bit, "n%d" % bit)
+
+    lines, total, used, taken = [], 0, {}, set()
+    for cname, c in sorted(mod["cells"].items(), key=lambda kv: (kv[1]["type"], kv[0])):
+        typ = c["type"]
+        if typ not in kit:
+            die("cell %s of type %s is not a kit cell" % (cname, typ))
+        kports, ntr = kit[typ]
+        conns = []
+        for kp in kports:
+            if kp in ("VDD", "VSS"):
+                conns.append(kp.lower())
+            elif kp in c["connections"]:
+                conns.append(net(c["connections"][kp][0]))
+            else:
+                die("pin %s of %s (%s) is not connected" % (kp, cname, typ))
+        # short, stable instance names: the hand-placed ones keep theirs (u_cg -> xu_cg), a register is
+        # named by its Q net (xff_done), the rest by cell type and index (xnand2_1_0)
+        if not cname.startswith("$") and not cname.startswith("\\$"):
+            iname = "x" + clean(cname).strip("_")
+        elif "Q" in c["connections"]:
+            iname = "xff_" + net(c["connections"]["Q"][0])
+        else:
+            base, k = "x" + typ.replace("sg13g2_", ""), 0
+            while "%s_%d" % (base, k) in taken:
+                k += 1
+            iname = "%s_%d" % (base, k)
+        if iname in taken:
+            die("instance name %s used twice" % iname)
+        taken.add(iname)
+        lines.append("%s %s %s" % (iname, " ".join(conns), typ))
+        total += ntr
+        used[typ] = used.get(typ, 0) + 1
+
+    if "done" not in names.values():
+        die("the done register's net `done` is missing")
+    hdr = [
+        "* seq.spice -- GENERATED by tools/seq2spice.py from %s (Yosys, syn/seq.ys, rtl/akela_seq.sv)." % src,
+        "* Do not edit: run `make seq`. Kit cells from sg13g2_stdcell.spice, typical liberty mapping.",
+        "* Transistors: %d (limit %d). Cells: %s" % (total, MAX_TRANSISTORS,
+                                                   ", ".join("%d %s" % (n, t) for t, n in sorted(used.items()))),
+        "* Net `done` is the Q of the done register (the fast window is over): a deck may .nodeset it,",
+        "*   e.g. .nodeset v(xh.xrx.xcore.xseq.done)={vdd}; with en and rst_n high that gives ready = 1",
+        "*   and fast = 0 whatever the other registers hold.",
+        "* Other named nets: gclk (gated clock), sync1, sync2 (synchroniser), cnt0..cnt3 (counter).",
+        ".subckt seq " + " ".join(PORTS),
+    ]
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    with open(out, "w") as f:
+        f.write("\n".join(hdr + lines + [".ends seq", ""]))
+    print("seq transistors = %d" % total)
+    if total > MAX_TRANSISTORS:
+        die("%d transistors, over the limit of %d" % (total, MAX_TRANSISTORS))
+
+
+if __name__ == "__main__":
+    main()
