@@ -18,7 +18,8 @@ Assumption: the chain delays less than one bit (400 ps), so the crossing phase i
 errors = decisions that differ from the transmitted bits.
 
 Fails (reason on stderr, exit 1, no figure) on: a missing, garbled, short or non-finite file; data that
-do not reach the last sample; a preamble with too few crossings (a dead or saturated receiver); ready
+do not reach the last sample; a preamble with too few crossings (a dead or saturated receiver) or with
+crossings spread evenly over the bit (no defined phase); ready
 of either receiver not risen before T_DATA.
 """
 import os
@@ -34,6 +35,7 @@ T_EDGE = 40e-12        # s, light edges
 I_ON = 40e-6           # A, light of a 1 (0 for a 0): 20 uA average, 40 uA peak to peak
 N_PRBS = 127
 MIN_CROSSINGS = N_PRE // 2
+MIN_RESULTANT = 0.1    # length of the crossings' mean unit phasor below which the phase is undefined
 
 
 class MeasureError(Exception):
@@ -121,8 +123,10 @@ def crossing_phase(t, d, t0=T_DATA - N_PRE * T_BIT, t1=T_DATA, t_bit=T_BIT):
     tc = tt[k] - dd[k] * (tt[k + 1] - tt[k]) / (dd[k + 1] - dd[k])
     ang = 2 * np.pi * ((tc - t1) % t_bit) / t_bit
     z = np.mean(np.exp(1j * ang))
-    if abs(z) < 0.5:
-        raise MeasureError("preamble crossings scattered over the bit (|mean| = %.2f)" % abs(z))
+    # with an offset, rising and falling edges cross apart (by up to ~half a bit at a slow corner) and
+    # the circular mean is their midpoint; only a resultant near zero leaves the phase undefined
+    if abs(z) < MIN_RESULTANT:
+        raise MeasureError("preamble crossings spread over the whole bit (|mean| = %.2f)" % abs(z))
     return (np.angle(z) % (2 * np.pi)) / (2 * np.pi) * t_bit
 
 

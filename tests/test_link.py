@@ -141,6 +141,30 @@ def test_offset_within_swing_no_errors(tmp_path):
     assert figures(out) == {"errors_high": 0, "errors_low": 0}
 
 
+def test_offset_with_slow_edges_splits_crossings(tmp_path):
+    # slow edges (280 ps) and a 12 mV offset on a 40 mV swing: rising and falling edges cross about
+    # 170 ps apart (the ss_cold case); the circular mean is their midpoint and the decisions are right
+    a = data(150e-12, 300e-12, offset=12e-3, rise=280e-12)
+    t = a[:, 0]
+    sel = (t >= link.T_DATA - 16 * T) & (t < link.T_DATA)
+    pos = a[sel, 1] > 0
+    k = np.nonzero(pos[:-1] != pos[1:])[0]
+    ph = (t[sel][k] - link.T_DATA) % T
+    assert np.ptp(ph[0::2]) < 10e-12 and abs(ph[0] - ph[1]) > 120e-12   # two clusters, far apart
+    write(tmp_path / "link.dat", a)
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc == 0, err
+    assert figures(out) == {"errors_high": 0, "errors_low": 0}
+
+
+def test_crossings_with_no_phase_fail():
+    # crossings spread evenly over the bit: the phase is undefined and the measure refuses it
+    t = np.arange(0, link.T_DATA + 1e-9, 1e-12)
+    d = np.sin(2 * np.pi * t / (T * 16 / 15.5))       # 15.5 periods over 16 bits: phases walk round
+    with pytest.raises(link.MeasureError):
+        link.crossing_phase(t, d)
+
+
 def test_dead_receiver_fails(tmp_path):
     a = data(150e-12, 150e-12)
     a[:, 2] = 0.3              # low receiver's difference stuck: no crossing in the preamble

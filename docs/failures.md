@@ -1,0 +1,60 @@
+# Design failures met
+
+Each entry: what failed, its cause, the fix. Schematic level, ngspice 45, the kit in $PDK_ROOT. The
+runs named are scratch runs of the block benches (TIA alone, post-amplifier with offset loop, sequencer
+alone) or `signoff sim signoff/akela_rx.toml BENCH --corner CORNER` on the whole receiver.
+
+## TIA core and L_G
+
+1. **Range TG at the planned 100 um per device cut the high range's bandwidth at ss_cold** from about
+   2.8 to about 2.0 GHz (TIA alone). Cause: its off capacitance loads tia_o directly and `in` through RF_L.
+   A narrower TG with its PMOS bulk at vdd let the ss_cold range step fall to about 7 dB (row: 8 to 12).
+   Fix: the TG's PMOS bulk on its own source node (own n-well), which halves R_TG at ss_cold; then 60/60 um.
+2. **The low range rang 4 to 6 dB at ss_cold** once L_G went to 18 nH for the high range's sake: the
+   switched damping TG is weak at ss. Fix: self-bulk PMOS in the damping TG, 100/130 um.
+3. **No TIA-alone setting reached the 2.3 GHz block target at ss_cold** (best 2.07 GHz; N from 5 to 11
+   against L_G, a 240-point fixed-seed random search with four local searches, and an always-on TG with a
+   cmim as an adaptive C_F, which was worse). Cause: about 350 fF at `in` (hand estimate), over twice the
+   planned 150 fF, mostly the off switches. Open: the whole chain's bandwidth at ss_cold is reported by
+   the ac bench in every CI run.
+4. **A unit slip in a scratch L_G model** put 10 mF on `in` (spiral capacitance typed as L*1e6 for
+   L*1e-6); the gain read -138 dB, which exposed it. Fix: 1.1 fF per nH at each end of the lumped model.
+
+## Post-amplifier, bias, offset loop
+
+5. **A single NMOS pair gave 7.8 dB at tt** (target 10 to 13 dB). Cause: output resistance at L = 0.13 um
+   and the drains' capacitance on the outputs. Fix: two stages, the second biased from the first's higher
+   output common mode with a saturated tail (as the second review of the plan suggested).
+6. **vref from a PMOS diode sat at 0.30 V at tt and 0.46 V at ss_cold**, so the correction pair was off.
+   Cause: long-L PMOS, and the finger-width clamp of item 8. Fix: an NMOS-diode vref fed by a PMOS mirror,
+   which tracks the correction pair's threshold.
+7. **A single-stage five-transistor OTA could not hold the offset loop at ss_cold**: 27 to 42 mV stayed at
+   the output. Cause: with its input common mode near 0.85 V the tail node came within 0.1 V of the mirror's
+   diode level and the input devices entered triode. Fix: input Vgs near 0.55 V and a second OTA stage.
+8. **The kit's sg13_lv model counts only about 10 um of width per finger**: a 96 um PMOS with ng = 1 drew
+   the same current per width as a 48 um one, with no warning. Fix: every finger at most 5 um wide.
+9. **The offset loop oscillated after the fast window ended** (startup bench at tt: outp - outn swung +51,
+   -42, +9, -88, +71 mV at 150 to 349 ns, growing; period near 100 ns), and the stability bench found a
+   sharp resonance near 4.3 MHz in the integrator's own loop. Cause: the integrator's two-stage OTA was
+   compensated by a small cap at its output to ground, not for a capacitive feedback loop.
+   Fix: see the entry's follow-up below.
+
+## Benches and measurement
+
+10. **.nodeset did not hold the sequencer's done register at the operating point**: every small-signal bench
+    found fast high where normal mode was set. Cause: ngspice's direct Newton does not converge on the kit's
+    flops (even the sequencer alone), and the gmin stepping it falls back to drops .nodeset; the register
+    then comes out cleared. An optran (transient operating point) honoured the nodeset but left the
+    offset loop unsettled (outp - outn 258 mV and still moving). Fix: the benches hold the register's slave
+    latch nodes with 1 kOhm to the wanted rails; at the solution these carry no current, and each post
+    script fails the run unless fast and pwr_on sit within 5 % of the named rails.
+11. **The noise sweep missed its upper limit**: a logarithmic sweep stops at the last point below 1.5 GHz
+    (1.496 GHz), and the measure refused it. Fix: a linear sweep of 3000 points, 1 MHz to 1.5 GHz, whose
+    integral the measure checks against ngspice's own within 2 %.
+12. **A sharp resonance made the unwrapped phase a guess**: at 25 points a decade the integrator's loop
+    phase jumped 208 deg between two points and the unwrap turned it the wrong way, reading 270 deg of phase
+    margin. Fix: the margin measure refuses any sweep whose phase moves more than 60 deg between adjacent
+    points; the stability bench sweeps 100 points a decade.
+13. **The stability bench's post script printed nothing when one loop could not be measured**, so every
+    stability row read "not measured". Fix: each loop's figure is printed on its own; a loop that cannot
+    be measured prints no figure (its row fails) and its reason goes to post.log.
