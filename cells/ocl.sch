@@ -135,12 +135,12 @@ C {lab_pin.sym} 1340 750 0 0 {name=l74 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1380 720 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 750 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {M7: second stage: W/L 2x ML2 at 2x its current, so o1 balances at the diode level (no systematic offset); lets cor sit at vref} 1300 800 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 750 0 0 {name=M8 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 750 0 0 {name=M8 l=2u w=7.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 720 0 0 {name=l77 sig_type=std_logic lab=cor}
 C {lab_pin.sym} 1760 750 0 0 {name=l78 sig_type=std_logic lab=nb_ota}
 C {lab_pin.sym} 1800 780 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1800 750 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {M8: second-stage sink, 1x iref, same L as the reference diode} 1720 800 0 0 0.12 0.12 {}
+T {M8: second-stage sink, ~1x iref, same L as the reference diode; 7.4u (not 7.9u as MTO) because its drain sits at cor ~0.8 V, not 0.45: equal currents keep the OTA free of systematic offset (4.6 -> 1.3 mV at ss_hot, dark)} 1720 800 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 2200 750 0 0 {name=RZ w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 720 0 0 {name=l81 sig_type=std_logic lab=cor}
 C {lab_pin.sym} 2200 780 0 0 {name=l82 sig_type=std_logic lab=cz}

@@ -112,9 +112,9 @@ C {lab_pin.sym} 2180 450 0 0 {name=l58 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 2220 480 0 0 {name=l59 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 2220 450 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {M4: correction reference side, matched to M3} 2140 500 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 750 0 0 {name=MTC l=2u w=73.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 750 0 0 {name=MTC l=2u w=76u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 720 0 0 {name=l61 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 80 750 0 0 {name=l62 sig_type=std_logic lab=nb_cor}
 C {lab_pin.sym} 120 780 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 750 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {MTC: correction tail: 9x the reference diode (72u/2u, same L), 450 uA; full steering gives +-I*RL >= 150 mV; drain ~0.35 V over ground, saturated} 40 800 0 0 0.12 0.12 {}
+T {MTC: correction tail: 9x iref at L 2u as the reference diode, 450 uA; 76u (not 72u) centres its ratio between ss_cold (drain 0.21 V, -6 % at 72u) and ff_cold; full steering gives +-I*RL ~ 100 mV} 40 800 0 0 0.12 0.12 {}

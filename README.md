@@ -1,0 +1,76 @@
+# Akela-RX
+
+Akela-RX is a duty-cycled optical receiver front end in IHP SG13G2 (sg13_lv devices, 1.2 V, 1.08 to
+1.32 V, 0 to 100 C). It turns a photodiode's current into a differential voltage on a 50 fF-per-side
+slicer load: 66 dBOhm over 1.5 GHz in a high range and 8 to 12 dB less in a low range, awake from
+power-down within 200 ns. It is one lane of hundreds that sleep between bursts, so wake-up time and
+power-down current count as much as gain, bandwidth and noise.
+
+Its technique is gate-inductor peaking: a series inductor L_G (18 nH, a lumped model with Q = 8 at
+2 GHz, off the drawn core) sits between the input node and the gates of an inverter shunt-feedback TIA,
+inside the feedback loop (docs/design-equations.md).
+
+## Block diagram
+
+```
+           lg (lumped L_G, 18 nH)
+  in ──┬──────^^^^^^──── g ──┐                           tia_o ──► postamp.inp ─┐      outp ──► 50 fF
+       │   ┌─ damping TGs ┐  │  tia_core                                        ├─ 2 stages, rppd loads ─┤
+       └───┤ RF_H ‖ RF_L+TG├─┘  7-unit inverter ── tia_o                        │  + correction pair     │
+  PD model └──────────────┘     replica inverter ── rep_o ─► reference RC ─► inn┘      outn ──► 50 fF
+                                 ▲ vtia                                            ▲ cor        │
+  iref ──► bias ── header + decap┘, mirrors ─► postamp tails, correction tail, OTA │            │
+            ▲ pwr_on                                                 ocl: Miller integrator ◄───┘ (senses outp−outn)
+  en, clk, rst_n, fast_cycles ──► seq ── pwr_on, fast ──────────────────────► ocl, reference RC bypass
+  hi ──► tia_core range switches                                  seq ── ready
+```
+
+Leaf cells, one a file: cells/tia_core.sch, cells/lg.sch, cells/bias.sch, cells/postamp.sch,
+cells/ocl.sch (xschem), and rtl/akela_seq.sv (SystemVerilog, synthesised with Yosys to the kit's
+cells, simulated at transistor level from the kit's cell netlists). The top level is written by hand:
+netlist/akela_rx.spice, with estimated wire loads between blocks.
+
+## Results
+
+<!-- results -->
+(filled from the last whole sign-off run by `tools/results_table.py`; see below)
+<!-- /results -->
+
+Rows not met, and parts not built yet, stand in signoff/pending with their figures and reasons; CI
+prints that list. docs/review.md answers the design review's findings one by one, each with its run.
+
+## Use
+
+On a machine with the tools below:
+
+    make sim      # the whole receiver at typical: every bench once, its figures printed
+    make test     # the tests: measurement code (pytest) and the sequencer's self-checking bench
+
+Also: `make netlist` (xschem netlists into build/netlist/), `make seq` (Yosys, the sequencer's
+transistor-level netlist), `make signoff` (the whole sign-off), `make lg-sweep` (the L_G sweep of
+docs/design-equations.md). `bash .ci/run` is what CI runs: it installs what it uses, calls `make test`,
+then `signoff run` on each configuration in signoff/.
+
+## Tools the project needs
+
+ngspice 45, xschem, Yosys (read_slang built in), Icarus Verilog, Python 3 with numpy and pytest, the IHP
+SG13G2 kit in $PDK_ROOT/ihp-sg13g2, and `signoff`, the project's sign-off command (installed on the
+machine; the project writes no check of its own in its place). `signoff run signoff/akela_rx.toml`
+runs every bench at the four locked corners (tt; ss at 1.08 V, 0 C and 100 C; ff at 1.32 V, 0 C) and a
+fixed-seed mismatch run, and holds each figure to the specification's limits
+(signoff/akela_rx.limits.toml, an equal copy of the locked file). Its last line is the verdict: only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending; it is not a sign-off.
+
+## Where things are
+
+| path | what |
+|---|---|
+| cells/ | the analog leaf cells (xschem schematics and symbols), reasons for sizes beside the devices |
+| netlist/akela_rx.spice | the top level, by hand |
+| rtl/, syn/, tb/, mk/seq.mk | the sequencer: RTL, Yosys script, Icarus bench with a reference model, make rules |
+| benches/ | plain ngspice decks, one a locked bench, and the measurement code they call (`post`) |
+| tests/ | tests of the measurement code (known answers, both orders, bad input) |
+| tools/ | generators: seq2spice.py (sequencer netlist), lg_sweep.sh, zt_figures.py, results_table.py, plot_lg_sweep.py |
+| signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
+| docs/ | design equations, datasheet, review answers, design failures, plots |
