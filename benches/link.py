@@ -27,6 +27,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wakeup import MeasureError, load  # noqa: E402  (the same wrdata reader and error)
+
 T_BIT = 400e-12        # s, 2.5 Gb/s
 N_PRE = 16             # measured preamble bits, just before T_DATA
 T_DATA = 150e-9        # s, first data bit starts here
@@ -37,9 +40,6 @@ N_PRBS = 127
 MIN_CROSSINGS = N_PRE // 2
 MIN_RESULTANT = 0.1    # length of the crossings' mean unit phasor below which the phase is undefined
 
-
-class MeasureError(Exception):
-    pass
 
 
 def prbs7(n=N_PRBS):
@@ -74,39 +74,6 @@ def pwl_points(t0, bits, t_bit=T_BIT, t_edge=T_EDGE, on=I_ON):
         tb = t0 + len(bits) * t_bit
         pts += [(tb, level), (tb + t_edge, 0.0)]
     return pts
-
-
-def load(path, ncols):
-    if not os.path.isfile(path):
-        raise MeasureError("missing data file %s" % path)
-    rows = []
-    with open(path) as f:
-        for n, line in enumerate(f):
-            tok = line.split()
-            if not tok:
-                continue
-            try:
-                rows.append([float(x) for x in tok])
-            except ValueError:
-                if n == 0 and not rows:
-                    continue
-                raise MeasureError("garbled line %d in %s" % (n + 1, path))
-    if not rows or len({len(r) for r in rows}) != 1:
-        raise MeasureError("no data or ragged rows in %s" % path)
-    a = np.array(rows, dtype=float)
-    if a.shape[1] == 2 * (ncols - 1) and ncols > 2:
-        if not np.array_equal(a[:, 0::2], np.repeat(a[:, [0]], ncols - 1, axis=1)):
-            raise MeasureError("time columns disagree in %s" % path)
-        a = np.column_stack([a[:, 0]] + [a[:, 2 * k + 1] for k in range(ncols - 1)])
-    if a.shape[1] != ncols:
-        raise MeasureError("%d columns in %s, expected %d" % (a.shape[1], path, ncols))
-    if a.shape[0] < 100:
-        raise MeasureError("only %d rows in %s" % (a.shape[0], path))
-    if not np.all(np.isfinite(a)):
-        raise MeasureError("non-finite values in %s" % path)
-    if np.any(np.diff(a[:, 0]) < 0):
-        raise MeasureError("time is not increasing in %s" % path)
-    return a
 
 
 def crossing_phase(t, d, t0=T_DATA - N_PRE * T_BIT, t1=T_DATA, t_bit=T_BIT):
@@ -189,7 +156,7 @@ def main(argv):
         return 0
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "link.dat")
     try:
-        e = errors(load(path, 6))
+        e = errors(load(path, 6, min_rows=100))
     except MeasureError as ex:
         sys.stderr.write("link.py: %s\n" % ex)
         return 1

@@ -19,6 +19,7 @@ import numpy as np
 
 MIDBAND_HZ = 50e6
 MAX_PHASE_STEP = 60.0  # deg between adjacent sweep points, beyond which the unwrapped phase is a guess
+NOTCH_DB = -20.0       # such a guess is allowed only past the last unity crossing and with |T| below this
 
 
 class MeasureError(Exception):
@@ -128,7 +129,10 @@ def margins(freq, t):
     -|T| in dB at each crossing of the phase through -180 (mod 360), the smallest; None when the
     phase never gets there inside the sweep. Raises when |T| never crosses 1, and when the phase
     moves more than MAX_PHASE_STEP between two adjacent points (a resonance too sharp for the sweep,
-    where unwrapping would have to guess which way it turned)."""
+    where unwrapping would have to guess which way it turned) below the last unity crossing or where
+    |T| is above NOTCH_DB. A deep notch past the last crossing is passed: either way round it moves
+    the phase by a multiple of 360 deg, and a -180 crossing inside it is counted (|T| < NOTCH_DB there,
+    so the gain margin it gives is at least 20 dB and no better than the truth)."""
     freq = np.asarray(freq, dtype=float)
     t = np.asarray(t, dtype=complex)
     if freq.size < 3 or freq.shape != t.shape or np.any(np.diff(freq) <= 0):
@@ -138,10 +142,15 @@ def margins(freq, t):
     mag = 20 * np.log10(np.abs(t))
     raw = np.degrees(np.angle(t))
     step = np.abs((np.diff(raw) + 180.0) % 360.0 - 180.0)
-    if np.any(step > MAX_PHASE_STEP):
-        k = int(np.argmax(step))
-        raise MeasureError(f"the phase moves {step[k]:.0f} deg between {freq[k]:.4g} and {freq[k + 1]:.4g} Hz: "
-                           "the sweep is too coarse to tell which way it turned")
+    cross = np.nonzero((mag[:-1] > 0) != (mag[1:] > 0))[0]
+    last_cross = freq[cross[-1] + 1] if cross.size else freq[-1]
+    for k in np.nonzero(step > MAX_PHASE_STEP)[0]:
+        # a jump that the unwrap must guess matters where it comes before a unity crossing (the
+        # phase margin depends on it) or where |T| is large enough for a gain margin to sit there;
+        # a notch far below unity past the last crossing shifts the phase by 360 deg either way
+        if freq[k] < last_cross or max(mag[k], mag[k + 1]) > NOTCH_DB:
+            raise MeasureError(f"the phase moves {step[k]:.0f} deg between {freq[k]:.4g} and {freq[k + 1]:.4g} Hz: "
+                               "the sweep is too coarse to tell which way it turned")
     ph = np.degrees(np.unwrap(np.angle(t)))
     pms = []
     for i in range(len(freq) - 1):

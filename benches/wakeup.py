@@ -31,7 +31,7 @@ class MeasureError(Exception):
     pass
 
 
-def load(path, ncols):
+def load(path, ncols, min_rows=MIN_ROWS):
     """Rows of ncols numbers (a scale column repeated before each vector is also accepted)."""
     if not os.path.isfile(path):
         raise MeasureError("missing data file %s" % path)
@@ -61,7 +61,7 @@ def load(path, ncols):
         a = np.column_stack([a[:, 0]] + [a[:, 2 * k + 1] for k in range(ncols - 1)])
     if a.shape[1] != ncols:
         raise MeasureError("%d columns in %s, expected %d" % (a.shape[1], path, ncols))
-    if a.shape[0] < MIN_ROWS:
+    if a.shape[0] < min_rows:
         raise MeasureError("only %d rows in %s" % (a.shape[0], path))
     if not np.all(np.isfinite(a)):
         raise MeasureError("non-finite values in %s" % path)

@@ -37,7 +37,7 @@
 // go low at 1 ns, as tb/seq_tb.sv does); a pwr_on that is low from the declarations on leaves the
 // registers unknown until one (the outputs stay known: fast and ready are gated by pwr_on). The gate
 // netlist (kit cells, level-sensitive clears) has no such limit.
-// The register done is the one a deck may .nodeset (its Q net in build/netlist/seq.spice is `done`):
+// The register done is the one a small-signal bench holds (its Q net in build/netlist/seq.spice is `done`):
 // with pwr_on high, done = 1 gives ready = 1 and fast = 0 whatever the other registers hold.
 
 module akela_seq (
@@ -93,7 +93,7 @@ module akela_seq (
             done <= 1'b1;
 
     // ready is gated by pwr_on: low at once when asleep (also in a simulation that starts in reset
-    // with no edge on pwr_on), and the done register's Q keeps its own net (done) for .nodeset
+    // with no edge on pwr_on), and the done register's Q keeps its own net (done) for the benches
     assign fast  = pwr_on & ~done;
     assign ready = pwr_on & done;
 endmodule

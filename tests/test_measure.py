@@ -311,3 +311,19 @@ def test_zt_figures_tool(tmp_path):
     bad.write_text("1e7 60\n2e7 sixty\n")
     out = subprocess.run([sys.executable, tool, str(bad)], capture_output=True, text=True)
     assert out.returncode == 1 and out.stdout.strip() == "ERR"
+
+
+def test_deep_notch_past_crossover_is_passed():
+    """A zero pair near the jw axis at 3.5 GHz, 50 dB below unity, after the loop's crossover: a
+    coarse sweep jumps across it, and the margin still equals the fine sweep's."""
+    def loop(f):
+        s = 2j * np.pi * f
+        wz = 2 * np.pi * 3.5e9
+        notch = (s ** 2 + s * wz / 200 + wz ** 2) / wz ** 2
+        return 20 * notch / (1 + s / (2 * np.pi * 5e7)) / (1 + s / (2 * np.pi * 2e9)) / (1 + s / (2 * np.pi * 2e10))
+    coarse = np.logspace(6, 11, 501)
+    fine = np.logspace(6, 11, 50001)
+    pm_c, gm_c = m.margins(coarse, loop(coarse))
+    pm_f, gm_f = m.margins(fine, loop(fine))
+    assert pm_c == pytest.approx(pm_f, abs=0.5)
+    assert (gm_c is None) == (gm_f is None)

@@ -123,9 +123,9 @@ def main():
         "* Do not edit: run `make seq`. Kit cells from sg13g2_stdcell.spice, typical liberty mapping.",
         "* Transistors: %d (limit %d). Cells: %s" % (total, MAX_TRANSISTORS,
                                                    ", ".join("%d %s" % (n, t) for t, n in sorted(used.items()))),
-        "* Net `done` is the Q of the done register (the fast window is over): a deck may .nodeset it,",
-        "*   e.g. .nodeset v(xh.xrx.xcore.xseq.done)={vdd}; with en and rst_n high that gives ready = 1",
-        "*   and fast = 0 whatever the other registers hold.",
+        "* Net `done` is the Q of the done register xff_done (the fast window is over); with en and rst_n",
+        "*   high, done = 1 gives ready = 1 and fast = 0 whatever the other registers hold. The small-signal",
+        "*   benches hold it through its slave latch's nodes (xff_done.net5 = Q, .net2 = not Q).",
         "* Other named nets: gclk (gated clock), sync1, sync2 (synchroniser), cnt0..cnt3 (counter).",
         ".subckt seq " + " ".join(PORTS),
     ]
