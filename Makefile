@@ -14,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := ac noise stab wake link power pdown startup
 CORNER  ?= tt
 
-.PHONY: all netlist sim test signoff lg-sweep clean
+.PHONY: all netlist sim test signoff lg-sweep results clean
 all: netlist seq
 
 netlist: $(NETLIST)
@@ -42,3 +42,7 @@ lg-sweep: netlist
 
 clean:
 	rm -rf build
+
+# the README's table of results from the last whole run (RUN names that run)
+results:
+	python3 tools/results_table.py build/signoff/akela_rx/spec/values.csv "$(RUN)" README.md

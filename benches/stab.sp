@@ -76,14 +76,14 @@ let pwr_c = v(xc.xrx.pwr_on)
 wrdata op_stab.txt supply fast_a pwr_a fast_b pwr_b fast_c pwr_c
 foreach lp tiah tial rep int ocls oclf
   alter @V{$lp}[acmag]=1
-  ac dec 100 1e3 1e11
+  ac dec 100 1e3 1e12
   let tv = -v(r_{$lp})/v(f_{$lp})
   let tv_re = real(tv)
   let tv_im = imag(tv)
   wrdata stab_{$lp}_v.txt tv_re tv_im
   alter @V{$lp}[acmag]=0
   alter @I{$lp}[acmag]=1
-  ac dec 100 1e3 1e11
+  ac dec 100 1e3 1e12
   let ii = i(V{$lp})
   let ti = ii/(1-ii)
   let ti_re = real(ti)

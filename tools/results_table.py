@@ -1,16 +1,41 @@
 """Write the README's table of results from a signoff run's spec/values.csv.
 
-Usage: python3 tools/results_table.py build/signoff/akela_rx/spec/values.csv "RUN" > build/results.md
-RUN names the run that made the figures (for example "signoff run, CI of commit abc1234, 2026-12-19").
-The README's block between the markers <!-- results --> and <!-- /results --> is this script's output,
-pasted by `make results` (generated: do not edit it by hand)."""
+Usage: python3 tools/results_table.py VALUES_CSV "RUN" [README.md]
+VALUES_CSV is a signoff run's spec/values.csv; RUN names the run that made the figures. With README.md
+the block between the markers <!-- results --> and <!-- /results --> is replaced by the table (`make
+results RUN="..."`); that block is generated: do not edit it by hand. Each figure is marked with the
+limit it misses (x) where it misses one; the limits come from signoff/akela_rx.limits.toml."""
 import csv
+import io
+import os
 import sys
+import tomllib
+from contextlib import redirect_stdout
+
+LIMITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "signoff", "akela_rx.limits.toml")
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
-def main(path, run):
+def limits():
+    with open(LIMITS, "rb") as fh:
+        return {r["name"]: r for r in tomllib.load(fh)["spec"]}
+
+
+def mark(spec, value):
+    """The value, with ' x' where it misses its row's limit."""
+    v = float(value)
+    bad = ("min" in spec and v < spec["min"]) or ("max" in spec and v > spec["max"])
+    return f"{value} x" if bad else value
+
+
+def worst(spec, vals):
+    nums = [float(v) for v in vals]
+    return min(nums) if "min" in spec else max(nums)
+
+
+def table(path, run):
+    lim = limits()
     rows = {}
     order = []
     with open(path, newline="") as fh:
@@ -35,17 +60,35 @@ def main(path, run):
         cells = []
         for c in CORNERS:
             vals = r["at"].get(c)
+            spec = lim.get(key, {})
+            vals = [v for v in (vals or []) if v not in ("", "nan")]
             if not vals:
                 cells.append("")
             elif len(vals) == 1:
-                cells.append(vals[0])
+                cells.append(mark(spec, vals[0]))
             else:
-                nums = [float(v) for v in vals if v not in ("", "nan")]
-                cells.append(f"{max(nums):.4g} worst of {len(vals)}" if nums else "not measured")
+                cells.append(mark(spec, f"{worst(spec, vals):.4g}") + f" (worst of {len(vals)})")
         print(f"| {key} | {r['unit']} | " + " | ".join(cells) + " |")
 
 
-if __name__ == "__main__":
-    if len(sys.argv) != 3:
+def main(argv):
+    if len(argv) not in (3, 4):
         sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    buf = io.StringIO()
+    with redirect_stdout(buf):
+        table(argv[1], argv[2])
+    if len(argv) == 3:
+        print(buf.getvalue(), end="")
+        return
+    text = open(argv[3]).read()
+    a, b = "<!-- results -->", "<!-- /results -->"
+    if a not in text or b not in text:
+        sys.exit(f"{argv[3]}: no {a} ... {b} block")
+    head, rest = text.split(a, 1)
+    tail = rest.split(b, 1)[1]
+    with open(argv[3], "w") as fh:
+        fh.write(head + a + "\n" + buf.getvalue() + b + tail)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

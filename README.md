@@ -36,7 +36,10 @@ netlist/akela_rx.spice, with estimated wire loads between blocks.
 (filled from the last whole sign-off run by `tools/results_table.py`; see below)
 <!-- /results -->
 
-Rows not met, and parts not built yet, stand in signoff/pending with their figures and reasons; CI
+![transimpedance](docs/img/ac_response.png)
+
+The plot is made by `tools/plot_ac.py` from the same run's ac data (schematic). Rows not met, and parts
+not built yet, stand in signoff/pending with their figures and reasons; CI
 prints that list. docs/review.md answers the design review's findings one by one, each with its run.
 
 ## Use

@@ -58,3 +58,9 @@ alone) or `signoff sim signoff/akela_rx.toml BENCH --corner CORNER` on the whole
 13. **The stability bench's post script printed nothing when one loop could not be measured**, so every
     stability row read "not measured". Fix: each loop's figure is printed on its own; a loop that cannot
     be measured prints no figure (its row fails) and its reason goes to post.log.
+14. **The TIA's gain margin at ff_cold could not be measured**: up to 100 GHz the loop's phase stayed
+    above -180 deg (lowest -167 deg high range, -175 deg low range, where |T| was -40.5 and -37.4 dB), so
+    there was no phase crossover and no figure (no sentinel is printed). Fix: the stability sweep runs to
+    1 THz, where the crossover is found: 44.4 dB (high) and 39.1 dB (low) at ff_cold. That crossover lies
+    far above the models' characterised range; the figure says only that |T| is 40 dB down wherever the
+    phase can reach -180 deg.
