@@ -49,12 +49,13 @@ def table(path, run):
             rows[key]["netlist"].add(r["netlist"])
             cell = rows[key]["at"].setdefault(corner, [])
             cell.append(r["value"])
-    print(f"Figures of {run}. Source: " + ", ".join(sorted({n for v in rows.values() for n in v['netlist']}))
-          + " (no row here comes from the model or an extracted layout yet). Where a row has mismatch"
-          " samples, the cell shows the worst and the count.")
+    print(f"Figures of {run}. The column 'from' is signoff's word for what each row simulated"
+          " ('configured': the project's own command bench, here the sequencer's RTL in Icarus); no"
+          " row comes from the model or an extracted layout yet. Where a row has mismatch samples, the"
+          " cell shows the worst and the count; x marks a figure that misses its limit.")
     print()
-    print("| row | unit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|" + "---|" * len(CORNERS))
+    print("| row | unit | from | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|" + "---|" * len(CORNERS))
     for key in order:
         r = rows[key]
         cells = []
@@ -68,7 +69,7 @@ def table(path, run):
                 cells.append(mark(spec, vals[0]))
             else:
                 cells.append(mark(spec, f"{worst(spec, vals):.4g}") + f" (worst of {len(vals)})")
-        print(f"| {key} | {r['unit']} | " + " | ".join(cells) + " |")
+        print(f"| {key} | {r['unit']} | {', '.join(sorted(r['netlist']))} | " + " | ".join(cells) + " |")
 
 
 def main(argv):

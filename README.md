@@ -33,7 +33,37 @@ netlist/akela_rx.spice, with estimated wire loads between blocks.
 ## Results
 
 <!-- results -->
-(filled from the last whole sign-off run by `tools/results_table.py`; see below)
+Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of commit d487d7f, 2026-12-19 (SIGNOFF OPEN, 23 of 34 spec items met, 26 minutes on 8 cores). The column 'from' is signoff's word for what each row simulated ('configured': the project's own command bench, here the sequencer's RTL in Icarus); no row comes from the model or an extracted layout yet. Where a row has mismatch samples, the cell shows the worst and the count; x marks a figure that misses its limit.
+
+| row | unit | from | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| gain_high | dBohm | schematic | 69.87 | 64.43 x | 66.38 | 71.76 |
+| gain_step | dB | schematic | 10.44 | 7.688 x | 9.772 | 10.8 |
+| bw_high | GHz | schematic | 1.929 | 1.108 x | 1.422 x | 1.863 |
+| bw_low | GHz | schematic | 2.064 | 1.765 | 1.891 | 2.254 |
+| peak_high | dB | schematic | 0.0 | 0.0 | 0.0 | 0.0 |
+| peak_low | dB | schematic | 0.07779 | 0.02346 | 0.05541 | 0.0647 |
+| noise_high | nA | schematic | 309.7 | 432.3 | 399.0 | 280.6 |
+| wakeup | ns | schematic | 90.382 | 35.3 | 100.068 | 97.028 |
+| wakeup_mismatch | ns | schematic | 102.5 (worst of 10) | 61.27 (worst of 10) | 144.8 (worst of 10) | 125.9 (worst of 10) |
+| power_high | mW | schematic | 6.13 |  |  |  |
+| power_low | mW | schematic | 6.158 |  |  |  |
+| pdown | uA | schematic | 2.335 | 1.365 | 1.365 | 5.524 |
+| func_tt_high | bits | schematic | 0.0 |  |  |  |
+| func_tt_low | bits | schematic | 0.0 |  |  |  |
+| func_high | bits | schematic | 0.0 | 0.0 | 0.0 | 0.0 |
+| func_low | bits | schematic | 0.0 | 0.0 | 0.0 | 0.0 |
+| stab_tia_pm_high | deg | schematic | 78.57 | 77.22 | 80.61 | 77.59 |
+| stab_tia_gm_high | dB | schematic | 45.27 | 10.07 | 12.81 | 44.36 |
+| stab_tia_pm_low | deg | schematic | 81.73 | 73.2 | 75.44 | 89.2 |
+| stab_tia_gm_low | dB | schematic | 41.02 | 46.1 | 44.0 | 39.12 |
+| stab_replica_pm | deg | schematic | 76.79 | 75.51 | 74.83 | 80.58 |
+| stab_ocl_pm_fast | deg | schematic | 83.16 | 83.4 | 86.9 | 84.47 |
+| stab_ocl_pm_slow | deg | schematic | 89.95 | 89.96 | 95.7 | 89.94 |
+| stab_int_pm | deg | schematic | 79.7 | 84.82 | 87.92 | 74.88 |
+| startup | ns | schematic | 188.2 | 148.4 | 210.8 | 197.2 |
+| seq_bench | checks | configured | 0.0 |  |  |  |
+| bw_high_stretch | GHz | schematic | 1.929 x | 1.108 x | 1.422 x | 1.863 x |
 <!-- /results -->
 
 ![transimpedance](docs/img/ac_response.png)

@@ -36,31 +36,75 @@ alone) or `signoff sim signoff/akela_rx.toml BENCH --corner CORNER` on the whole
 9. **The offset loop oscillated after the fast window ended** (startup bench at tt: outp - outn swung +51,
    -42, +9, -88, +71 mV at 150 to 349 ns, growing; period near 100 ns), and the stability bench found a
    sharp resonance near 4.3 MHz in the integrator's own loop. Cause: the integrator's two-stage OTA was
-   compensated by a small cap at its output to ground, not for a capacitive feedback loop.
-   Fix: see the entry's follow-up below.
+   compensated by a small cap at its output to ground, and L = 2 um loads and second stage put about
+   1.8 pF on its inner nodes: no phase margin in its own loop. Fix: Miller compensation (cmim about
+   2.4 pF in series with an rppd nulling resistor of about 2.1 kOhm, above 1/gm of the second stage at
+   every corner), L = 1 um loads and second stage, a shorter, wider input pair (20u/2u). Whole run:
+   int_pm 75 to 88 deg at the four corners, no oscillation in start-up or wake-up.
+10. **The mirrored bias currents missed their iref ratios**: at tt the integrator's tail read 44 uA for 50,
+    the correction tail 310 to 410 uA for 450 (moving with the correction), the vref branch 107 uA for 100.
+    Cause: L = 0.13 um output conductance with drains at different voltages, and the correction tail's
+    drain at 0.21 V (triode). Fix: every iref mirror at L = 2 um (W/L = 4 per 50 uA), widths centred
+    between the ss_cold and ff_cold drain voltages, vref raised to about 0.78 V and the correction pair
+    widened to 30 um for the tail's drain room. Whole run: start-up within 5 % at every corner
+    (148 to 211 ns).
+11. **A cascode on the vref branch with its gate at vref was rejected**: it formed a self-biased loop that
+    settled at zero current at ss_cold.
+12. **The bias lines settled too slowly at ss_cold** (the correction tail at 92 % of its target at 349 ns):
+    1 um pass TGs with mid-rail ends (Vgs near Vth) drove about 1.5 pF of L = 2 um gates. Fix: 1 kOhm
+    rppd from the reference diode's gate, with iref and the lines clamped while asleep.
+13. **Trimming the post-amplifier's current in its second stage alone cost 2.5 dB** (67.5 dBOhm at tt):
+    that stage's gm follows its current. Fix: most of the saving in the first stage (narrower pair,
+    larger loads): 2.94 mA at tt for 3.69 before, 69.87 dBOhm.
+14. **The integrator's OTA had 4.6 mV of systematic offset at ss_hot**: its second stage's sink ran 8 %
+    above the tail, at a different drain voltage. Fix: the sink narrowed to 7.4 um; 1.3 mV.
+
+## Sequencer
+
+15. **The synchroniser collapsed to one stage**: the first RTL fed the counter from sync1, and Yosys removed
+    the unused sync2. Fix: only sync2 feeds logic.
+16. **Over the 350-transistor limit**: synchronous counters came to 398, 370 and 360 transistors (seven
+    flops at 32 each, plus the increment and the compare). Fix: a ripple counter held in reset by sync2:
+    334 transistors. Its bits 1 to 3 are clocks divided from the gated clock, which the flow's timing
+    must be told when it is built.
+17. **A free-running counter could be corrupted at the first clock edge** (found by reading the RTL,
+    not in simulation): a reset-release hazard. Fix: the counter's reset comes from sync2.
+18. **The done register's net merged into the ready port** in Yosys's output, so the generator refused
+    to write the netlist. Fix: ready = pwr_on and done, a gate of its own.
+19. **The Icarus bench saw X on done at the start**: the reset had no falling edge at time 0. Fix: the
+    inputs start unknown and reset falls at 1 ns; ready is gated by pwr_on.
+20. **Bench races**: en dropped on a clock edge gave a false "edge while asleep", and fork/join_any ended
+    a wake early. Fix: stimulus changes away from clock edges; join_none with a fixed hold.
 
 ## Benches and measurement
 
-10. **.nodeset did not hold the sequencer's done register at the operating point**: every small-signal bench
+
+21. **.nodeset did not hold the sequencer's done register at the operating point**: every small-signal bench
     found fast high where normal mode was set. Cause: ngspice's direct Newton does not converge on the kit's
     flops (even the sequencer alone), and the gmin stepping it falls back to drops .nodeset; the register
     then comes out cleared. An optran (transient operating point) honoured the nodeset but left the
     offset loop unsettled (outp - outn 258 mV and still moving). Fix: the benches hold the register's slave
     latch nodes with 1 kOhm to the wanted rails; at the solution these carry no current, and each post
     script fails the run unless fast and pwr_on sit within 5 % of the named rails.
-11. **The noise sweep missed its upper limit**: a logarithmic sweep stops at the last point below 1.5 GHz
+22. **The noise sweep missed its upper limit**: a logarithmic sweep stops at the last point below 1.5 GHz
     (1.496 GHz), and the measure refused it. Fix: a linear sweep of 3000 points, 1 MHz to 1.5 GHz, whose
     integral the measure checks against ngspice's own within 2 %.
-12. **A sharp resonance made the unwrapped phase a guess**: at 25 points a decade the integrator's loop
+23. **A sharp resonance made the unwrapped phase a guess**: at 25 points a decade the integrator's loop
     phase jumped 208 deg between two points and the unwrap turned it the wrong way, reading 270 deg of phase
     margin. Fix: the margin measure refuses any sweep whose phase moves more than 60 deg between adjacent
     points; the stability bench sweeps 100 points a decade.
-13. **The stability bench's post script printed nothing when one loop could not be measured**, so every
+24. **The stability bench's post script printed nothing when one loop could not be measured**, so every
     stability row read "not measured". Fix: each loop's figure is printed on its own; a loop that cannot
     be measured prints no figure (its row fails) and its reason goes to post.log.
-14. **The TIA's gain margin at ff_cold could not be measured**: up to 100 GHz the loop's phase stayed
+25. **The TIA's gain margin at ff_cold could not be measured**: up to 100 GHz the loop's phase stayed
     above -180 deg (lowest -167 deg high range, -175 deg low range, where |T| was -40.5 and -37.4 dB), so
     there was no phase crossover and no figure (no sentinel is printed). Fix: the stability sweep runs to
     1 THz, where the crossover is found: 44.4 dB (high) and 39.1 dB (low) at ff_cold. That crossover lies
     far above the models' characterised range; the figure says only that |T| is 40 dB down wherever the
     phase can reach -180 deg.
+26. **link.py refused valid ss_cold data**: a guard required the preamble's crossing phases to cluster
+    tightly (resultant at least 0.5), but at ss_cold the offset puts rising and falling crossings about
+    140 ps apart. Fix: only a resultant below 0.1 (no defined phase) is refused; tests for split
+    crossings (0 errors) and evenly spread ones (fails).
+27. **The link bench missed its CI budget at 4 ps steps**: 13.1 core-minutes against 8. Fix: 10 ps steps,
+    which gave the same eyes within 0.1 mV and 0 errors at tt; 7.05 core-minutes (docs/review.md, R11).
