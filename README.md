@@ -66,6 +66,9 @@ Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of 
 | bw_high_stretch | GHz | schematic | 1.929 x | 1.108 x | 1.422 x | 1.863 x |
 <!-- /results -->
 
+`.ci/run` on a clean clone of commit 989f839 (which adds only the printing of signoff/pending and two
+of its keys) gave the same table, SIGNOFF OPEN, in 1425 s.
+
 ![transimpedance](docs/img/ac_response.png)
 
 The plot is made by `tools/plot_ac.py` from the same run's ac data (schematic). Rows not met, and parts

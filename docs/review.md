@@ -37,7 +37,8 @@ ff_cold, which it could not measure (docs/failures.md 25).
   with /usr/bin/time: 440 s of wall time, 423 s of CPU, 7.05 core-minutes (budget 8).
 - CI's whole time: `.ci/run` on a clean clone with an empty HOME took 1568 s (26.1 minutes) on 8
   cores, of which the spec check 1549 s; the link deck re-run alone for the timing above shared the
-  machine with its first 7 minutes. The whole run on the working tree before, alone, took 933 s.
+  machine with its first 7 minutes. The whole run on the working tree before, alone, took 933 s; the
+  last `.ci/run` on a clean clone (commit 989f839) took 1425 s (23.8 minutes) with the same figures.
 
 ## Second reading of the plan: S1 to S3
 
