@@ -27,18 +27,6 @@ C {lab_pin.sym} 500 -150 0 0 {name=l6 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 540 -120 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 -150 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {MIFAN: fast_b for the fast-mode TGs} 460 -100 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 -150 0 0 {name=MIPOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 -120 0 0 {name=l9 sig_type=std_logic lab=pob}
-C {lab_pin.sym} 920 -150 0 0 {name=l10 sig_type=std_logic lab=pwr_on}
-C {lab_pin.sym} 960 -180 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 960 -150 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {MIPOP: pwr_on_b (unused gate drive spare)} 880 -100 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -150 0 0 {name=MIPON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 -180 0 0 {name=l13 sig_type=std_logic lab=pob}
-C {lab_pin.sym} 1340 -150 0 0 {name=l14 sig_type=std_logic lab=pwr_on}
-C {lab_pin.sym} 1380 -120 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 -150 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {MIPON: pwr_on_b (unused gate drive spare)} 1300 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 1780 -150 0 0 {name=RIN w=0.5u l=229u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1780 -180 0 0 {name=l17 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1780 -120 0 0 {name=l18 sig_type=std_logic lab=vm}
@@ -50,7 +38,7 @@ T {RIP: matched input R on the non-inverting side} 2140 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=RFN w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 120 0 0 {name=l21 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 100 180 0 0 {name=l22 sig_type=std_logic lab=xn}
-T {RFN: fast-mode R in parallel: ~40x faster loop} 40 200 0 0 0.12 0.12 {}
+T {RFN: fast-mode R, switched in parallel with RIN while fast: 5.5 vs 229 squares, the integrator about 40x faster; measured fast-mode tau about 30 ns at tt, over the plan's 12 ns (wake-up still meets its row)} 40 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 520 150 0 0 {name=RFP w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 120 0 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 520 180 0 0 {name=l24 sig_type=std_logic lab=xp}

@@ -59,52 +59,59 @@ alone) or `signoff sim signoff/akela_rx.toml BENCH --corner CORNER` on the whole
 14. **The integrator's OTA had 4.6 mV of systematic offset at ss_hot**: its second stage's sink ran 8 %
     above the tail, at a different drain voltage. Fix: the sink narrowed to 7.4 um; 1.3 mV.
 
+15. **The offset loop's fast mode settles with a time constant near 30 ns at tt**, against the plan's
+    12 ns: the fast-mode resistor makes the integrator about 40 times faster, but the loop's bandwidth in
+    fast mode is then set by the OTA and the post-amplifier. Open (no row binds it; wake-up meets its
+    row): a smaller fast-mode resistor or a wider fast TG with a faster OTA is the next try.
+16. **A spare inverter on pwr_on (MIPOP, MIPON) drove nothing in the offset-loop cell**, left from the
+    first cut when the reset switches became PMOS gated by pwr_on itself. Removed.
+
 ## Sequencer
 
-15. **The synchroniser collapsed to one stage**: the first RTL fed the counter from sync1, and Yosys removed
+17. **The synchroniser collapsed to one stage**: the first RTL fed the counter from sync1, and Yosys removed
     the unused sync2. Fix: only sync2 feeds logic.
-16. **Over the 350-transistor limit**: synchronous counters came to 398, 370 and 360 transistors (seven
+18. **Over the 350-transistor limit**: synchronous counters came to 398, 370 and 360 transistors (seven
     flops at 32 each, plus the increment and the compare). Fix: a ripple counter held in reset by sync2:
     334 transistors. Its bits 1 to 3 are clocks divided from the gated clock, which the flow's timing
     must be told when it is built.
-17. **A free-running counter could be corrupted at the first clock edge** (found by reading the RTL,
+19. **A free-running counter could be corrupted at the first clock edge** (found by reading the RTL,
     not in simulation): a reset-release hazard. Fix: the counter's reset comes from sync2.
-18. **The done register's net merged into the ready port** in Yosys's output, so the generator refused
+20. **The done register's net merged into the ready port** in Yosys's output, so the generator refused
     to write the netlist. Fix: ready = pwr_on and done, a gate of its own.
-19. **The Icarus bench saw X on done at the start**: the reset had no falling edge at time 0. Fix: the
+21. **The Icarus bench saw X on done at the start**: the reset had no falling edge at time 0. Fix: the
     inputs start unknown and reset falls at 1 ns; ready is gated by pwr_on.
-20. **Bench races**: en dropped on a clock edge gave a false "edge while asleep", and fork/join_any ended
+22. **Bench races**: en dropped on a clock edge gave a false "edge while asleep", and fork/join_any ended
     a wake early. Fix: stimulus changes away from clock edges; join_none with a fixed hold.
 
 ## Benches and measurement
 
 
-21. **.nodeset did not hold the sequencer's done register at the operating point**: every small-signal bench
+23. **.nodeset did not hold the sequencer's done register at the operating point**: every small-signal bench
     found fast high where normal mode was set. Cause: ngspice's direct Newton does not converge on the kit's
     flops (even the sequencer alone), and the gmin stepping it falls back to drops .nodeset; the register
     then comes out cleared. An optran (transient operating point) honoured the nodeset but left the
     offset loop unsettled (outp - outn 258 mV and still moving). Fix: the benches hold the register's slave
     latch nodes with 1 kOhm to the wanted rails; at the solution these carry no current, and each post
     script fails the run unless fast and pwr_on sit within 5 % of the named rails.
-22. **The noise sweep missed its upper limit**: a logarithmic sweep stops at the last point below 1.5 GHz
+24. **The noise sweep missed its upper limit**: a logarithmic sweep stops at the last point below 1.5 GHz
     (1.496 GHz), and the measure refused it. Fix: a linear sweep of 3000 points, 1 MHz to 1.5 GHz, whose
     integral the measure checks against ngspice's own within 2 %.
-23. **A sharp resonance made the unwrapped phase a guess**: at 25 points a decade the integrator's loop
+25. **A sharp resonance made the unwrapped phase a guess**: at 25 points a decade the integrator's loop
     phase jumped 208 deg between two points and the unwrap turned it the wrong way, reading 270 deg of phase
     margin. Fix: the margin measure refuses any sweep whose phase moves more than 60 deg between adjacent
     points; the stability bench sweeps 100 points a decade.
-24. **The stability bench's post script printed nothing when one loop could not be measured**, so every
+26. **The stability bench's post script printed nothing when one loop could not be measured**, so every
     stability row read "not measured". Fix: each loop's figure is printed on its own; a loop that cannot
     be measured prints no figure (its row fails) and its reason goes to post.log.
-25. **The TIA's gain margin at ff_cold could not be measured**: up to 100 GHz the loop's phase stayed
+27. **The TIA's gain margin at ff_cold could not be measured**: up to 100 GHz the loop's phase stayed
     above -180 deg (lowest -167 deg high range, -175 deg low range, where |T| was -40.5 and -37.4 dB), so
     there was no phase crossover and no figure (no sentinel is printed). Fix: the stability sweep runs to
     1 THz, where the crossover is found: 44.4 dB (high) and 39.1 dB (low) at ff_cold. That crossover lies
     far above the models' characterised range; the figure says only that |T| is 40 dB down wherever the
     phase can reach -180 deg.
-26. **link.py refused valid ss_cold data**: a guard required the preamble's crossing phases to cluster
+28. **link.py refused valid ss_cold data**: a guard required the preamble's crossing phases to cluster
     tightly (resultant at least 0.5), but at ss_cold the offset puts rising and falling crossings about
     140 ps apart. Fix: only a resultant below 0.1 (no defined phase) is refused; tests for split
     crossings (0 errors) and evenly spread ones (fails).
-27. **The link bench missed its CI budget at 4 ps steps**: 13.1 core-minutes against 8. Fix: 10 ps steps,
+29. **The link bench missed its CI budget at 4 ps steps**: 13.1 core-minutes against 8. Fix: 10 ps steps,
     which gave the same eyes within 0.1 mV and 0 errors at tt; 7.05 core-minutes (docs/review.md, R11).

@@ -7,7 +7,7 @@ netlists, estimated wire loads, ngspice 45); none from an extracted layout or th
 "Whole run" below is `signoff run signoff/akela_rx.toml` as `.ci/run` ran it on a clean clone of
 commit d487d7f on 2026-12-19 (SIGNOFF OPEN; the README's table of results carries its figures). A
 whole run on the working tree just before gave the same figures, but for the TIA's gain margins at
-ff_cold, which it could not measure (docs/failures.md 25).
+ff_cold, which it could not measure (docs/failures.md 27).
 
 ## First review: R1 to R12
 
@@ -18,8 +18,8 @@ ff_cold, which it could not measure (docs/failures.md 25).
 | R3 | resistor spread counted once | ac zt_high_dbohm at ff_cold | 71.76 dBOhm at ff_cold (bcs resistors), 69.87 at tt: the spread does not cost gain at ff_cold in this design (the post-amplifier's gain rises with its current there). |
 | R4 | a current-capping header leaves vtia floating in band | ac at ff_cold with abs(ZT) at 10 and 50 MHz recorded | The header is a triode switch (PMOS 240 um, gate at vss when on), with about 15 pF of decap. abs(ZT) at ff_cold: 71.82 dBOhm at 10 MHz, 71.76 at 50 MHz (tt: 69.90 and 69.87): no in-band step; peak_high 0 dB at every corner. |
 | R5 | L_G and damping sized at one corner | make lg-sweep (tools/lg_sweep.sh, TIA alone, 6 to 18 nH, four corners, both ranges; table in docs/design-equations.md, plot docs/img/lg_sweep.png); peak_low at every corner | L_G = 18 nH, set by the high range at ss_cold. peak_low on the whole chain 0.02 to 0.08 dB at all four corners; peak_high 0 dB. |
-| R6 | the sequencer's clock breaks the power-down limit | pdown with the bench clock running at 100 MHz, at 100 C, every corner | 2.34 uA tt, 1.37 uA ss_cold and ss_hot, 5.52 uA ff_cold, all at 100 C (row 10 uA). The clock passes sg13g2_lgcp_1 enabled by pwr_on; the sequencer alone draws 1.1 to 1.8 uA asleep (benches/seq_tr.sp). |
-| R7 | logic state undefined at the operating point and on a second wake | seq_tb (two wakes, en pulses shorter than a clock, fast_cycles 0, 1, 15); the operating-point check of ac, noise and stab | seq_tb: failures = 0 (RTL and, by `make seq_tb_gl`, the synthesised netlist). Every small-signal bench holds the done register and fails unless fast and pwr_on sit within 5 % of the named rails (tests/test_measure.py, test_state_*). A .nodeset alone did not hold (docs/failures.md 21). Start-up holds rst_n low through the ramp. |
+| R6 | the sequencer's clock breaks the power-down limit | pdown with the bench clock running at 100 MHz, at 100 C, every corner | 2.34 uA tt, 1.37 uA ss_cold and ss_hot, 5.52 uA ff_cold, all at 100 C (row 10 uA). The clock passes sg13g2_lgcp_1 enabled by pwr_on; the sequencer alone draws 1.1 to 1.8 uA asleep at 27 and 100 C (benches/seq_tr.sp at tt, and scratch copies of it with the ss and ff supply corners; run by hand, not in CI). |
+| R7 | logic state undefined at the operating point and on a second wake | seq_tb (two wakes, en pulses shorter than a clock, fast_cycles 0, 1, 15); the operating-point check of ac, noise and stab | seq_tb: failures = 0 on the RTL in every CI run; `make seq_tb_gl` (the same bench on the synthesised netlist) gave failures = 0 when run by hand, and is not in CI. Every small-signal bench holds the done register and fails unless fast and pwr_on sit within 5 % of the named rails (tests/test_measure.py, test_state_*). A .nodeset alone did not hold (docs/failures.md 23). Start-up holds rst_n low through the ramp. |
 | R8 | wake-up and start-up measures can pass a dead receiver | tests/test_wakeup.py, tests/test_startup.py (known answers) | A dead trace (common mode at vdd) prints nothing and fails; a quiet healthy trace reads its common-mode settling; a last exit at 180 ns reads 180. Start-up compares the integrator's tail, the correction tail and the vref branch with 1, 9 and 2 times 50 uA, never with the run's end; a current settled on a wrong value fails. |
 | R9 | the peaking measure counts the offset loop's skirt | tests/test_measure.py | With and without a 1 MHz high-pass skirt: one pole reads 0 dB, a Q = 1 pair reads 1.25 dB, either way; dips are taken only between midband and the bandwidth. |
 | R10 | the link bench would sample on the transitions | tests/test_link.py; link at every corner | Decisions half a bit after the preamble's mean zero crossing; known delays of 150 and 300 ps read 0 errors, swapped polarity 127. Whole run: 0 errors in both ranges at all four corners. |
@@ -39,6 +39,14 @@ ff_cold, which it could not measure (docs/failures.md 25).
   cores, of which the spec check 1549 s; the link deck re-run alone for the timing above shared the
   machine with its first 7 minutes. The whole run on the working tree before, alone, took 933 s; the
   last `.ci/run` on a clean clone (commit 989f839) took 1425 s (23.8 minutes) with the same figures.
+
+### A plan budget not met
+
+The plan asks for the offset loop's fast mode to be at least 16 times faster than normal mode, with a
+time constant of 12 ns or less. The fast-mode resistor is 5.5 against 229 squares (about 40 times
+faster), but the fast-mode time constant measured at tt on the whole receiver is about 30 ns (start-up
+bench, settling of outp - outn). No row binds it; wake-up, which it serves, meets its row at every
+corner and mismatch sample (worst 144.8 ns of 200). It is left for the next step, with the corners.
 
 ## Second reading of the plan: S1 to S3
 
