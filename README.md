@@ -33,7 +33,7 @@ netlist/akela_rx.spice, with estimated wire loads between blocks.
 ## Results
 
 <!-- results -->
-Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of commit d487d7f, 2026-12-19 (SIGNOFF OPEN, 23 of 34 spec items met, 26 minutes on 8 cores). The column 'from' is signoff's word for what each row simulated ('configured': the project's own command bench, here the sequencer's RTL in Icarus); no row comes from the model or an extracted layout yet. Where a row has mismatch samples, the cell shows the worst and the count; x marks a figure that misses its limit.
+Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of commit 3a883e1, 2026-12-20 (SIGNOFF OPEN, 23 of 34 spec items met, 1458 s on 8 cores). The column 'from' is signoff's word for what each row simulated ('configured': the project's own command bench, here the sequencer's RTL in Icarus); no row comes from the model or an extracted layout yet. Where a row has mismatch samples, the cell shows the worst and the count; x marks a figure that misses its limit.
 
 | row | unit | from | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -44,11 +44,11 @@ Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of 
 | peak_high | dB | schematic | 0.0 | 0.0 | 0.0 | 0.0 |
 | peak_low | dB | schematic | 0.07779 | 0.02346 | 0.05541 | 0.0647 |
 | noise_high | nA | schematic | 309.7 | 432.3 | 399.0 | 280.6 |
-| wakeup | ns | schematic | 90.382 | 35.3 | 100.068 | 97.028 |
-| wakeup_mismatch | ns | schematic | 102.5 (worst of 10) | 61.27 (worst of 10) | 144.8 (worst of 10) | 125.9 (worst of 10) |
+| wakeup | ns | schematic | 90.358 | 35.294 | 100.064 | 97.014 |
+| wakeup_mismatch | ns | schematic | 101.3 (worst of 10) | 54.08 (worst of 10) | 121.4 (worst of 10) | 125.9 (worst of 10) |
 | power_high | mW | schematic | 6.13 |  |  |  |
 | power_low | mW | schematic | 6.158 |  |  |  |
-| pdown | uA | schematic | 2.335 | 1.365 | 1.365 | 5.524 |
+| pdown | uA | schematic | 2.334 | 1.365 | 1.365 | 5.523 |
 | func_tt_high | bits | schematic | 0.0 |  |  |  |
 | func_tt_low | bits | schematic | 0.0 |  |  |  |
 | func_high | bits | schematic | 0.0 | 0.0 | 0.0 | 0.0 |
@@ -61,13 +61,10 @@ Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of 
 | stab_ocl_pm_fast | deg | schematic | 83.16 | 83.4 | 86.9 | 84.47 |
 | stab_ocl_pm_slow | deg | schematic | 89.95 | 89.96 | 95.7 | 89.94 |
 | stab_int_pm | deg | schematic | 79.7 | 84.82 | 87.92 | 74.88 |
-| startup | ns | schematic | 188.2 | 148.4 | 210.8 | 197.2 |
+| startup | ns | schematic | 188.1 | 148.6 | 210.9 | 197.1 |
 | seq_bench | checks | configured | 0.0 |  |  |  |
 | bw_high_stretch | GHz | schematic | 1.929 x | 1.108 x | 1.422 x | 1.863 x |
 <!-- /results -->
-
-`.ci/run` on a clean clone of commit 989f839 (which adds only the printing of signoff/pending and two
-of its keys) gave the same table, SIGNOFF OPEN, in 1425 s.
 
 ![transimpedance](docs/img/ac_response.png)
 

@@ -5,9 +5,12 @@ each with the test or run that answers it and its result. All figures are from t
 netlists, estimated wire loads, ngspice 45); none from an extracted layout or the model.
 
 "Whole run" below is `signoff run signoff/akela_rx.toml` as `.ci/run` ran it on a clean clone of
-commit d487d7f on 2026-12-19 (SIGNOFF OPEN; the README's table of results carries its figures). A
-whole run on the working tree just before gave the same figures, but for the TIA's gain margins at
-ff_cold, which it could not measure (docs/failures.md 27).
+commit 3a883e1 on 2026-12-20 (SIGNOFF OPEN; the README's table of results carries its figures). Two
+clean-clone runs before it (commits d487d7f and 989f839) and a whole run on the working tree gave the
+same small-signal figures; removing an unused inverter from the offset-loop cell in 3a883e1 moved the
+mismatch draws, so wake-up and start-up moved by up to 0.2 ns nominally and the worst wake-up sample
+went from 144.8 to 125.9 ns. The working-tree run could not measure the TIA's gain margins at ff_cold
+(docs/failures.md 27).
 
 ## First review: R1 to R12
 
@@ -38,7 +41,7 @@ ff_cold, which it could not measure (docs/failures.md 27).
 - CI's whole time: `.ci/run` on a clean clone with an empty HOME took 1568 s (26.1 minutes) on 8
   cores, of which the spec check 1549 s; the link deck re-run alone for the timing above shared the
   machine with its first 7 minutes. The whole run on the working tree before, alone, took 933 s; the
-  last `.ci/run` on a clean clone (commit 989f839) took 1425 s (23.8 minutes) with the same figures.
+  clean-clone runs of commits 989f839 and 3a883e1 took 1425 s and 1458 s (24.3 minutes).
 
 ### A plan budget not met
 
@@ -46,7 +49,7 @@ The plan asks for the offset loop's fast mode to be at least 16 times faster tha
 time constant of 12 ns or less. The fast-mode resistor is 5.5 against 229 squares (about 40 times
 faster), but the fast-mode time constant measured at tt on the whole receiver is about 30 ns (start-up
 bench, settling of outp - outn). No row binds it; wake-up, which it serves, meets its row at every
-corner and mismatch sample (worst 144.8 ns of 200). It is left for the next step, with the corners.
+corner and mismatch sample (worst 125.9 ns of 200). It is left for the next step, with the corners.
 
 ## Second reading of the plan: S1 to S3
 
