@@ -5,7 +5,7 @@
 #   make sim       the whole receiver at typical: every bench once, figures printed
 #   make test      the measurement code's tests and the sequencer's bench
 #   make signoff   signoff run, whole (only SIGNOFF PASS is signed off)
-#   make lg-sweep  the L_G sweep over the four corners and both ranges (recorded in docs/)
+#   make lg-sweep  the L_G sweep over the four corners and both ranges (recorded in doc/)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CELLS   := lg tia_core bias postamp ocl

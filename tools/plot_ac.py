@@ -1,6 +1,6 @@
 """Plot the receiver's transimpedance, both ranges, at the four corners, from a signoff run's ac data.
 
-Usage: python3 tools/plot_ac.py build/signoff/akela_rx/spec/ac docs/img/ac_response.png
+Usage: python3 tools/plot_ac.py build/signoff/akela_rx/spec/ac doc/img/ac_response.png
 Reads CORNER/ac_zt.txt (frequency, zh, zl in dBOhm, written by benches/ac.sp) for each corner found.
 Generated plot; the run it shows is named in the README's table of results."""
 import os

@@ -8,7 +8,7 @@ power-down current count as much as gain, bandwidth and noise.
 
 Its technique is gate-inductor peaking: a series inductor L_G (18 nH, a lumped model with Q = 8 at
 2 GHz, off the drawn core) sits between the input node and the gates of an inverter shunt-feedback TIA,
-inside the feedback loop (docs/design-equations.md).
+inside the feedback loop (doc/design-equations.md).
 
 ## Block diagram
 
@@ -66,11 +66,11 @@ Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of 
 | bw_high_stretch | GHz | schematic | 1.929 x | 1.108 x | 1.422 x | 1.863 x |
 <!-- /results -->
 
-![transimpedance](docs/img/ac_response.png)
+![transimpedance](doc/img/ac_response.png)
 
 The plot is made by `tools/plot_ac.py` from the same run's ac data (schematic). Rows not met, and parts
 not built yet, stand in signoff/pending with their figures and reasons; CI
-prints that list. docs/review.md answers the design review's findings one by one, each with its run.
+prints that list. doc/review.md answers the design review's findings one by one, each with its run.
 
 ## Use
 
@@ -81,7 +81,7 @@ On a machine with the tools below:
 
 Also: `make netlist` (xschem netlists into build/netlist/), `make seq` (Yosys, the sequencer's
 transistor-level netlist), `make signoff` (the whole sign-off), `make lg-sweep` (the L_G sweep of
-docs/design-equations.md). `bash .ci/run` is what CI runs: it installs what it uses, calls `make test`,
+doc/design-equations.md). `bash .ci/run` is what CI runs: it installs what it uses, calls `make test`,
 then `signoff run` on each configuration in signoff/.
 
 ## Tools the project needs
@@ -106,4 +106,4 @@ signoff/pending; it is not a sign-off.
 | tests/ | tests of the measurement code (known answers, both orders, bad input) |
 | tools/ | generators: seq2spice.py (sequencer netlist), lg_sweep.sh, zt_figures.py, results_table.py, plot_lg_sweep.py |
 | signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
-| docs/ | design equations, datasheet, review answers, design failures, plots |
+| doc/ | design equations, datasheet, review answers, design failures, plots |

@@ -131,7 +131,7 @@ raises the peaking at tt and ff_cold, which the damping has to hold. The sweep
 | ff_cold | 16 | 58.21 | 2.386 | 0.54 | 47.02 | 3.711 | 0.73 | 11.19 |
 | ff_cold | 18 | 58.21 | 2.299 | 0.61 | 47.02 | 3.685 | 0.72 | 11.19 |
 
-docs/img/lg_sweep.png plots this table (`tools/plot_lg_sweep.py`).
+doc/img/lg_sweep.png plots this table (`tools/plot_lg_sweep.py`).
 
 **Chosen: L_G = 18 nH.** This is the top of the allowed range and the only swept value at which the high
 range reaches 2 GHz at ss_cold (2.07 GHz). The cost is 1.35 dB of high-range peaking at tt.

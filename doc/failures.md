@@ -114,4 +114,4 @@ alone) or `signoff sim signoff/akela_rx.toml BENCH --corner CORNER` on the whole
     140 ps apart. Fix: only a resultant below 0.1 (no defined phase) is refused; tests for split
     crossings (0 errors) and evenly spread ones (fails).
 29. **The link bench missed its CI budget at 4 ps steps**: 13.1 core-minutes against 8. Fix: 10 ps steps,
-    which gave the same eyes within 0.1 mV and 0 errors at tt; 7.05 core-minutes (docs/review.md, R11).
+    which gave the same eyes within 0.1 mV and 0 errors at tt; 7.05 core-minutes (doc/review.md, R11).
