@@ -89,43 +89,38 @@ C {lab_pin.sym} 1540 -100 0 0 {name=l64 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1580 -70 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -100 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {Main inverter: 7 units, each Wn 10u (ng=4) / Wp 20u (ng=8), L 0.13u, gates at g, drains at tia_o, PMOS on vtia. One instance per unit, no m=, so each unit draws its own mismatch.} 0 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=RFH w=2u l=7.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=RFH w=2u l=6.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 120 0 1 {name=l67 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 0 180 0 1 {name=l68 sig_type=std_logic lab=in}
-T {RF_H 7.3u x 2u (~980 Ohm): high-range feedback; sets the midband gain (about 59 dBOhm at tt) and ~160 nA rms of the noise (4kT/R over 1.5 GHz)} 60 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MTGN l=0.13u w=60u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {RF_H 6.8u x 2u (~910 Ohm): high-range feedback, about 58.5 dBOhm at tt. Lower than the gain alone would ask, because R_F C_I and the ss_cold droop set the bandwidth; the post-amplifier makes up the gain.} 60 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MTGN l=0.13u w=45u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 120 0 1 {name=l69 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 280 150 0 0 {name=l70 sig_type=std_logic lab=hib}
 C {lab_pin.sym} 320 180 0 1 {name=l71 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 320 150 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 350 0 0 {name=MTGP l=0.13u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 350 0 0 {name=MTGP l=0.13u w=80u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 380 0 1 {name=l73 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 280 350 0 0 {name=l74 sig_type=std_logic lab=hi}
 C {lab_pin.sym} 320 320 0 1 {name=l75 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 320 350 0 1 {name=l76 sig_type=std_logic lab=nl}
-T {Range TG 60u/60u (2.5u fingers), at the fb end, on when hi = 0. R_TG is part of RF_L + R_TG; wide enough that R_TG stays a small part of it at ss_cold (the step holds 8.5 to 11.5 dB), no wider: its off capacitance loads tia_o and, through RF_L, in.} 420 90 0 0 0.15 0.15 {}
+T {Range TG 45u/80u (2.5u fingers) at the fb end, on when hi = 0. At ss_cold both ends sit near the trip point and the PMOS carries most of the current, so it is the wider half. Its far side (nl) loads in through RF_L, so it is no wider than the step at ss_cold needs.} 420 90 0 0 0.15 0.15 {}
 T {MTGP bulk tied to its own source node nl (own n-well): removes about 0.5 V of reverse body bias, so R_TG at ss_cold is about half that of a PMOS with its bulk at vdd.} 420 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 550 0 0 {name=CNWTG model=cparasitic C=18f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 550 0 0 {name=CNWTG model=cparasitic C=24f spiceprefix=X}
 C {lab_pin.sym} 300 520 0 1 {name=l77 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 300 580 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {n-well of MTGP to substrate (estimate, 0.3 fF per um of width)} 360 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=RFL w=2u l=2.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=RFL w=2u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 520 0 1 {name=l79 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 0 580 0 1 {name=l80 sig_type=std_logic lab=in}
-T {RF_L 2.55u x 2u (~365 Ohm): RF_H || (RF_L + R_TG) gives the range step: 10.9 dB at tt, 8.6 dB at ss_cold} 60 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=MDN l=0.13u w=100u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 820 0 1 {name=l81 sig_type=std_logic lab=in}
-C {lab_pin.sym} -20 850 0 0 {name=l82 sig_type=std_logic lab=hib}
-C {lab_pin.sym} 20 880 0 1 {name=l83 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 20 850 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=MDP l=0.13u w=130u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {RF_L 2.4u x 2u (~340 Ohm): with R_TG sets the step, 8.7 dB at ss_cold and 11.0 dB at ff_cold on the TIA alone} 60 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=MDP l=0.13u w=140u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1080 0 1 {name=l85 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 1050 0 0 {name=l86 sig_type=std_logic lab=hi}
 C {lab_pin.sym} 20 1020 0 1 {name=l87 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 20 1050 0 1 {name=l88 sig_type=std_logic lab=nd}
-T {Low-range damping TG 100u/130u across L_G, on when hi = 0: with RDL and the always-on branch, 76 Ohm across L_G at tt and 54 Ohm at ff_cold (<= 150 Ohm), 249 Ohm at ss_cold; the low range rings 7 dB without it. MDP bulk on nd (own n-well) so it still damps at ss_cold.} 120 790 0 0 0.15 0.15 {}
-T {No wider: off, in the high range, it adds about 0.9 fF per um at in, and in sets the input pole at ss_cold.} 120 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1050 0 0 {name=CNWD model=cparasitic C=39f spiceprefix=X}
+T {Low-range damping 140u PMOS across L_G, on when hi = 0, bulk on nd (own n-well) so that it still conducts at ss_cold. PMOS alone: an NMOS here put its drain junction on in, to substrate, while the PMOS junction at in faces its own well, that is g through RDL.} 120 790 0 0 0.15 0.15 {}
+T {Together with CFL it holds the low-range peaking to about 1.6 dB at ss_cold and 0.2 dB at tt on the TIA alone; L_G = 20 nH rings 10 dB in the low range without them.} 120 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1050 0 0 {name=CNWD model=cparasitic C=42f spiceprefix=X}
 C {lab_pin.sym} 300 1020 0 1 {name=l89 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 300 1080 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {n-well of MDP (estimate, 0.3 fF per um)} 360 1040 0 0 0.15 0.15 {}
@@ -142,8 +137,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 1550 0 0 {name=MDHP l=0.13u w=14u ng=6 m=1 mode
 C {lab_pin.sym} 20 1580 0 1 {name=l97 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 1550 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1520 0 1 {name=l99 sig_type=std_logic lab=nd2}
-C {lab_pin.sym} 20 1550 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {Always-on damping TG 20u/14u (bulks at the rails): with RDH it puts 532 Ohm across L_G at tt, 319 Ohm at ff_cold and 3.1 kOhm at ss_cold, so it damps L_G where Gm and ringing are high (tt, ff_cold: 10 to 18 dB of peaking without it) and leaves ss_cold nearly undamped. N 20u > P 14u: the NMOS has the larger ss_cold/ff_cold ratio per um.} 120 1290 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1550 0 1 {name=l100 sig_type=std_logic lab=nd2}
+T {Always-on damping TG 20u/14u, NMOS gate at vdd, PMOS gate at vss with its bulk on nd2 (own n-well). With RDH it damps L_G in both ranges, strongly at tt and ff_cold where Gm and ringing are high, weakly at ss_cold where the high range needs the L_G pair.} 120 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 1350 0 0 {name=RDH w=1u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1320 0 1 {name=l101 sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 300 1380 0 1 {name=l102 sig_type=std_logic lab=g}
@@ -194,3 +189,7 @@ C {sg13g2_pr/cap_cpara.sym} 3200 650 0 0 {name=CW4 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 3200 620 0 1 {name=l129 sig_type=std_logic lab=rep_o}
 C {lab_pin.sym} 3200 680 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {replica drain, ~20 um (estimate)} 3260 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 550 0 0 {name=CFL model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 520 0 0 {name=l200 sig_type=std_logic lab=in}
+C {lab_pin.sym} 600 580 0 0 {name=l201 sig_type=std_logic lab=nl}
+T {CFL 10u x 10u (~150 fF) across RF_L: a feedback zero in the low range that cuts its peaking at tt and ff_cold from 5 to 9 dB to under 1 dB. In the high range nl already loads in through RF_L, so it costs the high range little.} 660 540 0 0 0.15 0.15 {}
