@@ -6,6 +6,7 @@
 #   make test      the measurement code's tests and the sequencer's bench
 #   make signoff   signoff run, whole (only SIGNOFF PASS is signed off)
 #   make lg-sweep  the L_G sweep over the four corners and both ranges (recorded in doc/)
+#   make lg-tol    the whole receiver's ac bench at ss_cold and ss_hot with L_G at -10 % and +10 %
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CELLS   := lg tia_core bias postamp ocl
@@ -14,7 +15,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := ac noise stab wake link power pdown startup
 CORNER  ?= tt
 
-.PHONY: all netlist sim test signoff lg-sweep results clean
+.PHONY: all netlist sim test signoff lg-sweep lg-tol results clean
 all: netlist seq
 
 netlist: $(NETLIST)
@@ -39,6 +40,9 @@ signoff: netlist seq
 
 lg-sweep: netlist
 	bash tools/lg_sweep.sh
+
+lg-tol: netlist seq
+	bash tools/lg_tolerance.sh
 
 clean:
 	rm -rf build

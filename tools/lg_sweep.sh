@@ -1,8 +1,8 @@
 #!/bin/bash
-# Sweep L_G from 6 to 18 nH over the four corners and both ranges with benches/lg_sweep.sp, and print
+# Sweep L_G from 6 to 20 nH over the four corners and both ranges with benches/lg_sweep.sp, and print
 # a table: midband |Z| at 50 MHz, -3 dB bandwidth and peaking, as benches/measure.py defines them.
 # Needs build/netlist/tia_core.spice (xschem netlist of cells/tia_core.sch). One ngspice at a time.
-# Usage: tools/lg_sweep.sh [L values in nH ...]   (default: 6 8 10 12 14 16 18)
+# Usage: tools/lg_sweep.sh [L values in nH ...]   (default: 6 8 10 12 14 16 18 20)
 set -e
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 PDK=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/ngspice
@@ -18,7 +18,7 @@ osdi $PDK/osdi/psp103.osdi
 osdi $PDK/osdi/r3_cmc.osdi
 osdi $PDK/osdi/mosvar.osdi
 EOI
-LGS=${*:-6 8 10 12 14 16 18}
+LGS=${*:-6 8 10 12 14 16 18 20}
 corner() { # name -> mos res cap temp vdd
   case $1 in
     tt)      echo "mos_tt res_typ cap_typ 27 1.2";;

@@ -52,120 +52,123 @@ The range switch and the damping enter as substitutions in the same equations:
 
 ## The numbers for this design
 
-G and r come from the operating point of the schematic (7 units). R_TG, the damping and R_F were measured on
-the cells' devices with both ends at the corner's trip point. The capacitances are hand estimates.
+G and r come from the operating point of the schematic (7 units, unchanged from the first core). R_F was
+measured on the cell's rppd devices at each corner's resistor and temperature setting. C_I and the step come
+from the TIA-alone deck of the L_G sweep (below) and from the input-admittance runs described after the table.
 
 | quantity | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | G (7 units) | 30.5 mS | 9.45 mS | 15.3 mS | 54.6 mS |
 | r | 563 ohm | 1.98 kohm | 1.06 kohm | 316 ohm |
 | A = G r | 17.2 | 18.7 | 16.1 | 17.3 |
-| loop gain at low frequency (double-injection run) | 24.7 dB | 25.4 dB | 24.1 dB | 24.9 dB |
-| R_F, high range (R_FH, rppd 2u x 7.3u) | 978 ohm | 1069 ohm | 1085 ohm | 881 ohm |
-| R_F, low range (R_FH || (R_FL + R_TG), R_FL rppd 2u x 2.55u, TG 60/60 um) | 303 ohm | 467 ohm | 378 ohm | 258 ohm |
-| damping across L_G, high range (always-on branch) | 532 ohm | 3.1 kohm | 1.1 kohm | 319 ohm |
-| damping across L_G, low range (both branches) | 76 ohm | 249 ohm | 128 ohm | 54 ohm |
-| C_I (hand estimate) | about 350 fF: 150 fF source, 20 fF spiral, 4 fF wire, about 100 fF of the off low-range damping TG, about 20 fF of the always-on TG, about 60 fF of the range TG's far side through R_FL | | | |
-| C_G (hand estimate) | 7 x 24 fF Cgs plus 26 fF spiral and wire: about 194 fF; Cgd 7 x 12 = 84 fF from g to tia_o | | | |
-| C_L (hand estimate) | about 160 fF: 60 fF stand-in, 7 drains, 6 fF wire, about 50 fF of the off range TG | | | |
+| R_FH (rppd 2u x 6.8u) | 914 ohm | 998 ohm | 1013 ohm | 823 ohm |
+| R_FL (rppd 2u x 2.4u), in series with the range TG | 345 ohm | 376 ohm | 379 ohm | 314 ohm |
+| core's capacitance at `in` to ground (g and tia_o driven in phase) | 187 fF | 173 fF | 179 fF | 196 fF |
+| core's capacitance at `in` with g and tia_o at AC ground | 224 fF | 219 fF | 227 fF | 229 fF |
+| range step, TIA alone | 10.87 dB | 8.80 dB | 10.36 dB | 11.10 dB |
 
-Poles of Z_T from the hand model (the nodal equations above, with Cgd, C_F = 5 fF and the estimated
-capacitances). This model predicts about 20 to 30 % more bandwidth than the schematic gives; it shows the
-mechanism, not the sign-off figures.
+The two capacitance rows come from a scratch deck that drives `in` of a biased core (high range) through a
+large capacitor and reads the imaginary part of the input admittance at 100 MHz. The first row drives g and
+tia_o with the same AC voltage, so it holds only the capacitance from `in` to ground (C_I's share of the core).
+The second row adds what `in` sees toward g (across L_G) and toward tia_o (C_F). With every switch and CFL
+removed the first row falls to 8 fF, so about 165 to 190 fF is switch capacitance, and most of it is the
+range TG's far side (node nl, about 100 fF of junction, overlap and n-well) seen through R_FL. With the
+photodiode and pad (150 fF) and the spiral's pad side (22 fF), C_I is about 350 fF at every corner.
 
-| corner | range | poles (hand model) |
-|---|---|---|
-| tt | high | real 1.26 GHz; pair 2.21 GHz Q 2.45; real 9.11 GHz |
-| tt | low | real 0.93 GHz; pair 3.48 GHz Q 0.86; real 21.07 GHz |
-| ss_cold | high | pair 1.60 GHz Q 0.60; pair 2.44 GHz Q 1.78 |
-| ss_cold | low | real 1.59 GHz; pair 1.97 GHz Q 1.21; real 6.20 GHz |
-| ss_hot | high | real 1.37 GHz; pair 2.17 GHz Q 2.09; real 3.83 GHz |
-| ss_hot | low | real 1.27 GHz; pair 2.35 GHz Q 0.99; real 12.02 GHz |
-| ff_cold | high | real 1.28 GHz; pair 2.35 GHz Q 1.84; real 16.38 GHz |
-| ff_cold | low | real 0.73 GHz; pair 4.86 GHz Q 0.79; real 31.76 GHz |
+### What sets the bandwidth at ss_cold
 
-Mechanism: a real pole near 1.2 to 1.6 GHz (the input node, large C_I) and the L_G C_G pair near 2 to 2.4 GHz,
-of Q about 2 in the high range. In the schematic the high range at ss_cold and ss_hot droops from a few
-hundred MHz onto a shelf close to -3 dB, and the pair lifts the shelf. So the -3 dB point jumps once L_G brings
-the pair low enough: at 14 nH for ss_hot and 18 nH for ss_cold. That is why ss_cold sets L_G at the top of the
-range. At tt and ff_cold the same pair peaks. The always-on damping TG (NMOS 20 um, PMOS 14 um, bulks at the
-rails) holds that peaking: across L_G it is 532 ohm at tt and 319 ohm at ff_cold, and 3.1 kohm at ss_cold,
-where the shelf needs the pair undamped.
+At ss_cold the inverters run at 29 uA a unit, r is 1.98 kohm and the output pole r C_L sits near 500 MHz
+open loop. The closed loop then droops from a few hundred megahertz onto a shelf near -2 dB, and only the
+L_G C_G pair lifts it. Three things moved the shelf on the first core, measured on the TIA alone with a 60 fF
+load at tia_o (response at 1.5 GHz against 50 MHz, high range):
+
+- The range TG's far side is the largest single load at `in`: without it (and without the damping) the
+  response at ss_cold was -0.27 dB, with it -1.78 dB. A narrower TG loses the step at ss_cold (30/30 um gave
+  6.3 dB), so it stays, as 45/80 um. Its PMOS carries most of the current at ss_cold, so that half is wider.
+- Capacitance at tia_o costs more than the same capacitance at `in` at ss_cold, because r is high there.
+  Moving the range TG's n-well from nl to tia_o saved 30 fF at `in` and cost 0.3 dB.
+- The low-range damping's NMOS put its drain junction to substrate on `in` (about 50 fF). The PMOS alone,
+  with its bulk on nd, faces its own well, which is g through RDL: that junction sits across L_G, where
+  it is nearly harmless.
+
+With these, a lower R_FH (910 ohm at tt for 980) and L_G at 20 nH, the TIA alone reads -0.63 dB at 1.5 GHz
+at ss_cold (-1.34 dB at 18 nH, -2.02 dB at 16 nH, -2.21 dB for the first core at 18 nH).
+
+The lower R_FH and the larger L_G raise the low range's ringing. The PMOS damping (140 um) and a 150 fF cmim
+across R_FL (CFL) hold it. CFL is a feedback zero in the low range only: in the high range the TG is off and
+nl already loads `in` through R_FL, so CFL adds almost nothing there. On the TIA alone the low range peaks
+1.5 dB at ss_cold and 0.1 dB at tt (7 to 10 dB without the damping and CFL).
 
 ## L_G from the equations and the sweep
 
 The equations say L_G must bring the L_G C_G pair down to where the first pole's droop sits at ss_cold, about
-2 GHz. With C_G near 200 to 290 fF (Cgd partly counted), that means L_G of about 17 to 18 nH. A larger L_G
-raises the peaking at tt and ff_cold, which the damping has to hold. The sweep
-(`tools/lg_sweep.sh`, deck `benches/lg_sweep.sp`, schematic, TIA alone; the L_G model is L, R_Q for Q = 8 at
-2 GHz, and 1.1 fF/nH of spiral capacitance at each end) gives:
+2 GHz. A larger L_G raises the peaking at tt and ff_cold, which the always-on damping holds. The sweep
+(`make lg-sweep`: `tools/lg_sweep.sh`, deck `benches/lg_sweep.sp`, schematic, TIA alone with 60 fF at tia_o;
+the L_G model is L, R_Q for Q = 8 at 2 GHz, and 1.1 fF/nH of spiral capacitance at each end) gives, on the
+present core:
 
 | corner | L_G nH | high dBOhm | high BW GHz | high pk dB | low dBOhm | low BW GHz | low pk dB | step dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6 | 59.00 | 1.488 | 0.00 | 48.07 | 3.447 | 0.79 | 10.93 |
-| tt | 8 | 59.00 | 2.328 | 0.00 | 48.07 | 3.329 | 0.90 | 10.93 |
-| tt | 10 | 59.00 | 2.661 | 0.13 | 48.07 | 3.244 | 0.96 | 10.93 |
-| tt | 12 | 59.00 | 2.565 | 0.45 | 48.07 | 3.179 | 0.97 | 10.93 |
-| tt | 14 | 59.00 | 2.457 | 0.78 | 48.07 | 3.128 | 0.98 | 10.93 |
-| tt | 16 | 59.00 | 2.357 | 1.08 | 48.07 | 3.087 | 0.97 | 10.93 |
-| tt | 18 | 59.00 | 2.268 | 1.35 | 48.07 | 3.053 | 0.96 | 10.93 |
-| ss_cold | 6 | 59.19 | 1.016 | 0.00 | 50.63 | 2.005 | 0.11 | 8.56 |
-| ss_cold | 8 | 59.19 | 1.059 | 0.00 | 50.63 | 2.150 | 0.21 | 8.56 |
-| ss_cold | 10 | 59.19 | 1.114 | 0.00 | 50.63 | 2.197 | 0.36 | 8.56 |
-| ss_cold | 12 | 59.19 | 1.189 | 0.00 | 50.63 | 2.184 | 0.57 | 8.56 |
-| ss_cold | 14 | 59.19 | 1.305 | 0.00 | 50.63 | 2.148 | 0.81 | 8.56 |
-| ss_cold | 16 | 59.19 | 1.656 | 0.00 | 50.63 | 2.105 | 1.03 | 8.56 |
-| ss_cold | 18 | 59.20 | 2.067 | 0.00 | 50.63 | 2.061 | 1.23 | 8.57 |
-| ss_hot | 6 | 59.62 | 1.121 | 0.00 | 49.30 | 2.703 | 0.42 | 10.32 |
-| ss_hot | 8 | 59.62 | 1.194 | 0.00 | 49.30 | 2.651 | 0.64 | 10.32 |
-| ss_hot | 10 | 59.62 | 1.306 | 0.00 | 49.30 | 2.582 | 0.83 | 10.32 |
-| ss_hot | 12 | 59.62 | 1.547 | 0.00 | 49.30 | 2.516 | 0.96 | 10.32 |
-| ss_hot | 14 | 59.62 | 2.177 | 0.00 | 49.31 | 2.459 | 1.06 | 10.31 |
-| ss_hot | 16 | 59.62 | 2.180 | 0.11 | 49.31 | 2.409 | 1.12 | 10.31 |
-| ss_hot | 18 | 59.62 | 2.127 | 0.41 | 49.31 | 2.366 | 1.16 | 10.31 |
-| ff_cold | 6 | 58.21 | 1.972 | 0.00 | 47.02 | 4.016 | 0.74 | 11.19 |
-| ff_cold | 8 | 58.21 | 2.877 | 0.05 | 47.02 | 3.907 | 0.77 | 11.19 |
-| ff_cold | 10 | 58.21 | 2.745 | 0.20 | 47.02 | 3.834 | 0.77 | 11.19 |
-| ff_cold | 12 | 58.21 | 2.607 | 0.34 | 47.02 | 3.782 | 0.76 | 11.19 |
-| ff_cold | 14 | 58.21 | 2.488 | 0.45 | 47.02 | 3.742 | 0.74 | 11.19 |
-| ff_cold | 16 | 58.21 | 2.386 | 0.54 | 47.02 | 3.711 | 0.73 | 11.19 |
-| ff_cold | 18 | 58.21 | 2.299 | 0.61 | 47.02 | 3.685 | 0.72 | 11.19 |
+| tt | 6 | 58.38 | 1.850 | 0.00 | 47.51 | 3.195 | 0.00 | 10.87 |
+| tt | 8 | 58.38 | 3.047 | 0.09 | 47.51 | 3.119 | 0.00 | 10.87 |
+| tt | 10 | 58.38 | 2.937 | 0.45 | 47.51 | 3.043 | 0.00 | 10.87 |
+| tt | 12 | 58.38 | 2.793 | 0.78 | 47.51 | 2.979 | 0.03 | 10.87 |
+| tt | 14 | 58.38 | 2.661 | 1.05 | 47.51 | 2.926 | 0.06 | 10.87 |
+| tt | 16 | 58.38 | 2.547 | 1.27 | 47.51 | 2.882 | 0.08 | 10.87 |
+| tt | 18 | 58.38 | 2.448 | 1.45 | 47.51 | 2.844 | 0.10 | 10.87 |
+| tt | 20 | 58.38 | 2.363 | 1.59 | 47.51 | 2.813 | 0.11 | 10.87 |
+| ss_cold | 6 | 58.53 | 1.170 | 0.00 | 49.73 | 2.046 | 0.03 | 8.80 |
+| ss_cold | 8 | 58.53 | 1.234 | 0.00 | 49.73 | 2.334 | 0.09 | 8.80 |
+| ss_cold | 10 | 58.53 | 1.322 | 0.00 | 49.73 | 2.457 | 0.20 | 8.80 |
+| ss_cold | 12 | 58.53 | 1.455 | 0.00 | 49.73 | 2.453 | 0.39 | 8.80 |
+| ss_cold | 14 | 58.53 | 1.755 | 0.00 | 49.73 | 2.408 | 0.66 | 8.80 |
+| ss_cold | 16 | 58.53 | 2.216 | 0.00 | 49.73 | 2.353 | 0.96 | 8.80 |
+| ss_cold | 18 | 58.53 | 2.219 | 0.00 | 49.73 | 2.298 | 1.23 | 8.80 |
+| ss_cold | 20 | 58.53 | 2.170 | 0.19 | 49.73 | 2.245 | 1.46 | 8.80 |
+| ss_hot | 6 | 58.98 | 1.315 | 0.00 | 48.62 | 2.573 | 0.00 | 10.36 |
+| ss_hot | 8 | 58.98 | 1.443 | 0.00 | 48.62 | 2.658 | 0.00 | 10.36 |
+| ss_hot | 10 | 58.98 | 1.703 | 0.00 | 48.62 | 2.632 | 0.06 | 10.36 |
+| ss_hot | 12 | 58.98 | 2.360 | 0.00 | 48.62 | 2.578 | 0.18 | 10.36 |
+| ss_hot | 14 | 58.98 | 2.405 | 0.02 | 48.62 | 2.522 | 0.31 | 10.36 |
+| ss_hot | 16 | 58.98 | 2.347 | 0.32 | 48.63 | 2.469 | 0.42 | 10.35 |
+| ss_hot | 18 | 58.98 | 2.274 | 0.72 | 48.63 | 2.421 | 0.50 | 10.35 |
+| ss_hot | 20 | 58.98 | 2.202 | 1.12 | 48.63 | 2.379 | 0.57 | 10.35 |
+| ff_cold | 6 | 57.61 | 3.441 | 0.15 | 46.51 | 3.573 | 0.00 | 11.10 |
+| ff_cold | 8 | 57.61 | 3.250 | 0.33 | 46.51 | 3.476 | 0.00 | 11.10 |
+| ff_cold | 10 | 57.61 | 3.041 | 0.44 | 46.51 | 3.405 | 0.00 | 11.10 |
+| ff_cold | 12 | 57.61 | 2.868 | 0.52 | 46.51 | 3.351 | 0.00 | 11.10 |
+| ff_cold | 14 | 57.61 | 2.726 | 0.56 | 46.51 | 3.309 | 0.00 | 11.10 |
+| ff_cold | 16 | 57.61 | 2.609 | 0.59 | 46.51 | 3.276 | 0.00 | 11.10 |
+| ff_cold | 18 | 57.61 | 2.510 | 0.60 | 46.51 | 3.249 | 0.00 | 11.10 |
+| ff_cold | 20 | 57.61 | 2.426 | 0.61 | 46.51 | 3.226 | 0.01 | 11.10 |
 
 doc/img/lg_sweep.png plots this table (`tools/plot_lg_sweep.py`).
 
-**Chosen: L_G = 18 nH.** This is the top of the allowed range and the only swept value at which the high
-range reaches 2 GHz at ss_cold (2.07 GHz). The cost is 1.35 dB of high-range peaking at tt.
-
-Figures at 18 nH against the targets:
-- Met: midband gain at tt is 59.00 dBOhm, and high-range bandwidth at ff_cold is 2.30 GHz.
-- Not met: high-range bandwidth >= 2.3 GHz at ss_cold, ss_hot and tt (2.07, 2.13 and 2.27 GHz).
-- Not met: peaking <= 1.0 dB. High range at tt gives 1.35 dB; low range gives 1.23 dB at ss_cold and 1.16 dB
-  at ss_hot.
-- Just missed: the gain aim of 59.5 dBOhm. R_FH was lowered from 1.03 kohm to 0.98 kohm, which gave
-  0.5 dB of gain for about 0.3 GHz of ss_cold bandwidth. The result also holds up better to L_G: at 16.2 nH
-  (-10 %) the worst bandwidth is 1.84 GHz, against 1.33 GHz for an otherwise similar sizing with
-  R_FH = 1.03 kohm (exploration runs).
-- Range step: 10.9, 8.6, 10.3 and 11.2 dB (tt, ss_cold, ss_hot, ff_cold), inside 8.5 to 11.5 dB.
-
-The ss_cold figure sits on the edge of the jump described above: at 16 nH it is 1.66 GHz.
+**Chosen: L_G = 20 nH**, the top of the allowed range. The -3 dB figures of the sweep hide the shelf: at
+ss_cold the bandwidth is 2.2 GHz from 16 nH up, while the response at 1.5 GHz improves from -2.0 dB at 16 nH
+to -0.6 dB at 20 nH, and that is the margin the chain needs once the post-amplifier's poles are added. The
+cost is peaking on the TIA alone, 1.59 dB in the high range at tt and 1.46 dB in the low range at ss_cold;
+on the whole chain the post-amplifier's poles take it down (the ac bench's peak_high and peak_low). With
+L_G at -10 % and +10 % the whole chain is run by `make lg-tol` (doc/lg_tolerance.md).
 
 ## Sizes and why (the same reasons stand as text in cells/tia_core.sch)
 
 | device | size | why |
 |---|---|---|
-| MN1..MN7, MP1..MP7 | Wn 10u ng=4, Wp 20u ng=8, L 0.13u, one instance a unit | N = 7 gives G = 9.45 mS at ss_cold (>= 7 mS). N = 8 or 9 added C_G and C_L and gave no bandwidth back at ss_cold. Wp = 2 Wn puts the trip point near mid-rail. Each unit has its own instance so that it draws its own mismatch. |
-| RFH | rppd 2u x 7.3u, about 980 ohm | high-range feedback; sets about 59 dBOhm at tt; its 4kT/R noise over 1.5 GHz is about 160 nA rms of the 239 nA total (.noise, tt) |
-| MTGN, MTGP | 60u/60u, ng=24 (2.5u fingers), at the fb end | range TG. It is wide enough that R_TG stays small against R_FL at ss_cold (step 8.6 dB there); at 50u the step fell to 8.1 dB. It is no wider because its off capacitance loads tia_o, and loads `in` through R_FL. MTGP's bulk is on its own source node nl, in its own n-well: with no body effect its resistance at ss_cold halves. |
-| CNWTG | cparasitic 18f | estimated n-well capacitance of MTGP, 0.3 fF per um |
-| RFL | rppd 2u x 2.55u, about 365 ohm | with R_TG sets the low range about 11 dB below at tt and 8.6 dB at ss_cold |
-| MDN, MDP | 100u / 130u, ng=40/52 | low-range damping TG across L_G; on when hi = 0. Without it the low range rings 7 dB. MDP's bulk is on nd, so it still damps at ss_cold (249 ohm). It is no wider because, when off, it adds about 0.9 fF per um to `in`. |
-| CNWD | cparasitic 39f | estimated n-well capacitance of MDP |
+| MN1..MN7, MP1..MP7 | Wn 10u ng=4, Wp 20u ng=8, L 0.13u, one instance a unit | N = 7 gives G = 9.45 mS at ss_cold (>= 7 mS). N = 8 added C_G and C_L and lost 0.2 dB at 1.5 GHz at ss_cold. Wp = 2 Wn puts the trip point near mid-rail. Each unit has its own instance so that it draws its own mismatch. |
+| RFH | rppd 2u x 6.8u, about 910 ohm | high-range feedback, about 58.4 dBOhm at tt on the TIA alone |
+| MTGN, MTGP | 45u / 80u, ng=18/32 (2.5u fingers), at the fb end | range TG; the PMOS carries most of the current at ss_cold, so it is the wider half. Its bulk is on its own source node nl, in its own n-well, which halves its resistance at ss_cold. |
+| CNWTG | cparasitic 24f | estimated n-well capacitance of MTGP, 0.3 fF per um |
+| RFL | rppd 2u x 2.4u, about 345 ohm | with R_TG sets the step: 10.9, 8.8, 10.4 and 11.1 dB on the TIA alone |
+| CFL | cmim 10u x 10u, about 150 fF | feedback zero across R_FL, low range only |
+| MDP | 140u, ng=56, bulk on nd | low-range damping across L_G, on when hi = 0 |
+| CNWD | cparasitic 42f | estimated n-well capacitance of MDP |
 | RDL | rppd 4u x 0.5u, about 50 ohm | fixed part of the low-range damping |
-| MDHN, MDHP | 20u / 14u, gates at vdd / vss, bulks at the rails | always-on damping; its resistance falls with Gm (3.1 kohm at ss_cold, 532 ohm at tt, 319 ohm at ff_cold with RDH) |
+| MDHN, MDHP | 20u / 14u, gates at vdd / vss, MDHP's bulk on nd2 | always-on damping; strong at tt and ff_cold, weak at ss_cold where the high range needs the L_G pair |
 | RDH | rppd 1u x 0.5u, about 200 ohm | floor of the always-on damping |
-| MIP, MIN | 4u / 2u | hi_b inverter from vdd/vss; the TG gates swing rail to rail. It is static, so it is small. |
-| MRN, MRP | one unit: 10u / 20u on vtia | replica. It sits at the main inverter's trip point and tracks it (0 mV difference at all four corners, DC). |
-| RR | rppd 1u x 7u, about 1.9 kohm | replica feedback. It sets only DC and stability (phase margin 68 to 74 degrees), because the output is RC-filtered downstream. |
-| CW0..CW4 | cparasitic 6, 6, 4, 2, 2 fF | estimated wire loads of g, tia_o, in, rg and rep_o |
-| lg: L1, RQ | 18 nH, 28.27 ohm | L_G from the sweep; RQ = 2 pi 2 GHz L/8 for Q = 8 at 2 GHz. These are ideal elements because the kit has no inductor model. |
-| lg: CA, CB | cparasitic 20f each | estimated spiral-to-substrate capacitance, split between the ends (about 1.1 fF/nH at each end) |
+| MIP, MIN | 4u / 2u | hi_b inverter from vdd/vss; static, so small |
+| MRN, MRP | one unit: 10u / 20u on vtia | replica at the main inverter's trip point |
+| RR | rppd 1u x 7u, about 1.9 kohm | replica feedback; sets only DC and stability |
+| CW0..CW4 | cparasitic 6, 6, 4, 2, 2 fF | estimated wire loads of g, tia_o, in, rg and rep_o (schematic only) |
+| lg: L1, RQ | 20 nH, 31.42 ohm | L_G; RQ = 2 pi 2 GHz L/8 for Q = 8 at 2 GHz. Ideal elements, because the kit has no inductor model. |
+| lg: CA, CB | cparasitic 22f each | estimated spiral-to-substrate capacitance, about 1.1 fF/nH at each end |
