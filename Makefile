@@ -26,6 +26,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
 
 include mk/seq.mk
+include mk/records.mk
 
 sim: netlist seq
 	@for b in $(BENCHES); do signoff sim signoff/akela_rx.toml $$b --corner $(CORNER) || exit 1; done
