@@ -7,6 +7,8 @@
 #   make signoff   signoff run, whole (only SIGNOFF PASS is signed off)
 #   make lg-sweep  the L_G sweep over the four corners and both ranges (recorded in doc/)
 #   make lg-tol    the whole receiver's ac bench at ss_cold and ss_hot with L_G at -10 % and +10 %
+#   make crossed   each block's shortest bench at the crossed corners (doc/crossed_corners.md)
+#   make mismatch  wake-up with 100 fixed-seed samples at tt and ff_cold (doc/mismatch.md)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CELLS   := lg tia_core bias postamp ocl
