@@ -1,0 +1,442 @@
+import os
+import sys
+
+import pya
+
+# DEVICE SIZES, matched to build/netlist/tia_core.spice (W and L in um, ng fingers)
+UNIT = {"nmos": (10, 0.13, 4), "pmos": (20, 0.13, 8)}  # one main unit and the replica, drawn as two halves
+MAIN_UNITS = 7
+SWITCHES = {
+    "MDP": ("pmos", 130, 0.13, 52),
+    "MDN": ("nmos", 100, 0.13, 40),
+    "MDHN": ("nmos", 20, 0.13, 8),
+    "MDHP": ("pmos", 14, 0.13, 6),
+    "MIP": ("pmos", 4, 0.13, 2),
+    "MIN": ("nmos", 2, 0.13, 1),
+    "MTGN": ("nmos", 60, 0.13, 24),
+    "MTGP": ("pmos", 60, 0.13, 24),
+}
+RESISTORS = {"RDL": (4, 0.5), "RDH": (1, 0.5), "RFL": (2, 2.55), "RFH": (2, 7.3), "RR": (1, 7)}  # rppd w, l
+
+# CONNECTIONS
+# switches: even diffusion columns, odd columns, gate
+SWITCH_NETS = {
+    "MDP": ("nd", "in", "hi"),
+    "MDN": ("nd", "in", "hib"),
+    "MDHN": ("nd2", "in", "vdd"),
+    "MDHP": ("nd2", "in", "vss"),
+    "MIP": ("vdd", "hib", "hi"),
+    "MIN": ("vss", "hib", "hi"),
+    "MTGN": ("nl", "fb", "hib"),
+    "MTGP": ("nl", "fb", "hi"),
+}
+RESISTOR_NETS = {"RDL": ("nd", "g"), "RDH": ("nd2", "g"), "RFL": ("nl", "in"), "RFH": ("fb", "in")}
+WELL_TIES = {"MDP": "nd", "MIP": "vdd", "MTGP": "nl"}  # an ntap under each, fed by its even columns
+SHARED_WELL = {"MDHP": "MIP"}
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build/layout/tia_core.gds")
+PNG = os.path.join(ROOT, "doc/img/tia_core_layout.png")
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("tia_core")
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
+          "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0)}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+METALS = ["M1", "M2", "M3", "M4"]
+VIAS = ["V1", "V2", "V3"]
+
+
+# DRAWING HELPERS
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(name, x1, y1, x2, y2, width=0.4):
+    half = width / 2
+    rect(top, name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def stack(cell, x, y, low, high):
+    # vias from metal `low` up to metal `high` (1..4), with a 0.39 um pad on each metal above `low`
+    for level in range(low, high):
+        rect(cell, VIAS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        rect(cell, METALS[level], x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+
+def label(name, metal, x, y):
+    number = LAYERS[metal][0]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(name, x, y))
+    top.shapes(layout.layer(number, 2)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+
+def shapes_of(cell, name):
+    boxes = set()
+    iterator = cell.begin_shapes_rec(layer[name])
+    while not iterator.at_end():
+        box = iterator.shape().dbbox().transformed(iterator.dtrans())
+        boxes.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
+        iterator.next()
+    return sorted(boxes)
+
+
+# MOS CELL
+# A device cell holds the kit's PCell with its wiring in local coordinates: active from y = 0 to the
+# finger width wf, the gates joined by a poly bar above it, straps on Metal2 over the active (even
+# columns low, odd columns high) and over the poly bar.
+def mos_cell(name, kind, w, l, ng, dummy=False):
+    cell = layout.create_cell(name)
+    pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+    active = max(shapes_of(pcell, "Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    wf = active[3] - active[1]  # the PCell's finger width, on its grid
+    columns = sorted({(b[0] + b[2]) / 2 for b in shapes_of(pcell, "M1") if b[3] - b[1] > 0.9 * wf})
+    gates = [b for b in shapes_of(pcell, "GatPoly") if abs(b[2] - b[0] - l) < 1e-3]
+    assert len(columns) == ng + 1 and len(gates) == ng, name
+
+    # poly bar and gate strap
+    centres = [(g[0] + g[2]) / 2 for g in gates]
+    for x in centres:
+        rect(cell, "Cont", x - 0.08, wf + 0.25, x + 0.08, wf + 0.41)
+    rect(cell, "GatPoly", centres[0] - 0.15, wf + 0.18, centres[-1] + 0.15, wf + 0.48)
+    left, right = active[0], active[2]
+    rect(cell, "M1", left, wf + 0.20, right, wf + 0.46)
+    rect(cell, "M2", left, wf + 0.18, right, wf + 0.48)
+    for x in centres[::4]:
+        rect(cell, "V1", x - 0.095, wf + 0.235, x + 0.095, wf + 0.425)
+
+    # diffusion straps
+    low, high = 0.5, wf - 0.5
+    for index, x in enumerate(columns):
+        y = low if (dummy or index % 2 == 0) else high
+        rect(cell, "M1", x - 0.11, y - 0.15, x + 0.11, y + 0.15)
+        rect(cell, "V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, "M2", columns[0] - 0.15, 0.15, columns[-1] + 0.15, 0.85)
+    if dummy:
+        middle = (active[0] + active[2]) / 2
+        rect(cell, "M2", middle - 0.2, 0.15, middle + 0.2, wf + 0.48)
+    else:
+        rect(cell, "M2", columns[0] - 0.15, wf - 0.85, columns[-1] + 0.15, wf - 0.15)
+
+    return {"cell": cell, "wf": wf, "columns": columns, "active": active,
+            "width": active[2] - active[0]}
+
+
+class Placed:
+    """A device cell placed at (x, y), mirrored about its active's mid-line when flip is set."""
+
+    def __init__(self, device, x, y, flip=False):
+        self.device, self.x, self.y, self.flip = device, x, y, flip
+        wf = device["wf"]
+        trans = pya.DTrans(pya.DTrans.M0, pya.DVector(x, y + wf)) if flip else pya.DTrans(x, y)
+        top.insert(pya.DCellInstArray(device["cell"].cell_index(), trans))
+        self.trans = trans
+        active = device["active"]
+        self.left, self.right = x + active[0], x + active[2]
+        self.centre = ((self.left + self.right) / 2, y + wf / 2)
+
+    def band(self, which):
+        wf = self.device["wf"]
+        low, high = {"even": (0.15, 0.85), "odd": (wf - 0.85, wf - 0.15), "gate": (wf + 0.18, wf + 0.48)}[which]
+        if self.flip:
+            low, high = wf - high, wf - low
+        return self.y + low, self.y + high
+
+    def column_x(self, index):
+        return self.x + self.device["columns"][index]
+
+
+# INVERTER ROWS
+# Each polarity is one row: a dummy, seven main halves, the replica's two halves, seven main halves,
+# a dummy. The replica sits in the middle, so both inverters share one centroid.
+PITCH = 3.0
+NMOS_Y, PMOS_Y = 0.0, 4.6
+halves = {}
+for kind in ("nmos", "pmos"):
+    w, l, ng = UNIT[kind]
+    assert ng % 2 == 0, "a unit splits into two halves of equal fingers"
+    halves[kind] = mos_cell(f"{kind}_half", kind, w / 2, l, ng // 2)
+    halves[kind + "_dummy"] = mos_cell(f"{kind}_dummy", kind, w / 2, l, ng // 2, dummy=True)
+
+SLOTS = ["dummy"] + ["main"] * MAIN_UNITS + ["replica"] * 2 + ["main"] * MAIN_UNITS + ["dummy"]
+rows = {"nmos": [], "pmos": []}
+for kind, y, flip in (("nmos", NMOS_Y, False), ("pmos", PMOS_Y, True)):
+    for slot, role in enumerate(SLOTS):
+        device = halves[kind + "_dummy"] if role == "dummy" else halves[kind]
+        x = PITCH * slot + PITCH / 2 - device["width"] / 2 - device["active"][0]
+        rows[kind].append((role, Placed(device, x, y, flip)))
+
+row_left = rows["pmos"][0][1].left
+row_right = rows["pmos"][-1][1].right
+row_length = round(row_right - row_left + 0.6, 2)
+WF = halves["nmos"]["wf"]
+
+# sources and taps
+for kind, placed_row in rows.items():
+    low, high = placed_row[0][1].band("even")
+    rect(top, "M2", row_left - 0.3, low, row_right + 0.3, high)
+    outward = -1 if kind == "nmos" else 1
+    edge = NMOS_Y if kind == "nmos" else PMOS_Y + WF
+    tap_height = 0.7 if kind == "nmos" else 1.0
+    tap_near = edge + outward * 0.6
+    tap_far = tap_near + outward * tap_height
+    tap = layout.create_cell("ptap1" if kind == "nmos" else "ntap1", "SG13_dev",
+                             {"w": f"{row_length:g}u", "l": f"{tap_height:g}u"})
+    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(row_left - 0.3, min(tap_near, tap_far))))
+    for role, placed in placed_row:
+        for index in range(0, len(placed.device["columns"]), 2):
+            x = placed.column_x(index)
+            rect(top, "M1", x - 0.08, edge, x + 0.08, tap_near + outward * 0.15)
+        if role == "dummy":
+            for index in range(1, len(placed.device["columns"]), 2):
+                x = placed.column_x(index)
+                rect(top, "M1", x - 0.08, edge, x + 0.08, tap_near + outward * 0.15)
+rect(top, "pSD", row_left - 0.18, PMOS_Y - 0.3, row_right + 0.18, PMOS_Y + WF + 0.3)
+rect(top, "NWell", row_left - 0.31, PMOS_Y - 0.31, row_right + 0.31, PMOS_Y + WF + 0.6 + 1.0 + 0.24)
+NTAP_TOP = PMOS_Y + WF + 1.6
+PTAP_MID = NMOS_Y - 0.6 - 0.35
+
+
+def span(row, roles, which):
+    chosen = [placed for role, placed in rows[row] if role in roles]
+    low, high = chosen[0].band(which)
+    return min(p.left for p in chosen) - 0.1, low, max(p.right for p in chosen) + 0.1, high
+
+
+# g: one Metal3 sheet over both rows' gate straps, vias on the main halves only
+g_left = -1.5
+g_bottom = rows["nmos"][0][1].band("gate")[0]
+g_top = rows["pmos"][0][1].band("gate")[1]
+rect(top, "M3", g_left - 0.2, g_bottom, span("nmos", ["main"], "gate")[2], g_top)
+for kind in ("nmos", "pmos"):
+    for role, placed in rows[kind]:
+        if role == "main":
+            low, high = placed.band("gate")
+            stack(top, placed.centre[0], (low + high) / 2, 2, 3)
+label("g", "M3", 10.0, (g_bottom + g_top) / 2)
+
+# rg: the replica's gate straps joined on Metal2 and run out to RR along a Metal2 track
+replica_n = [p for role, p in rows["nmos"] if role == "replica"]
+rect(top, "M2", replica_n[0].left, g_bottom, replica_n[-1].right, g_top)
+RG_Y = (g_bottom + g_top) / 2
+rr_x = row_right + 2.5
+
+# tia_o: Metal3 over the drain straps, left and right of the replica, joined over the PMOS sources
+for kind in ("nmos", "pmos"):
+    for side in (slice(1, 1 + MAIN_UNITS), slice(3 + MAIN_UNITS, 3 + 2 * MAIN_UNITS)):
+        chosen = [p for role, p in rows[kind][side]]
+        low, high = chosen[0].band("odd")
+        rect(top, "M3", chosen[0].left - 0.1, low, chosen[-1].right + 0.1, high)
+        for placed in chosen:
+            stack(top, placed.centre[0], (low + high) / 2, 2, 3)
+p_main = [p for role, p in rows["pmos"] if role == "main"]
+drain_low = p_main[0].band("odd")[0]
+source_high = p_main[0].band("even")[1]
+for placed in (p_main[0], p_main[-1]):
+    rect(top, "M3", placed.left - 0.1, drain_low, placed.right + 0.1, source_high)
+rect(top, "M3", p_main[0].left - 0.1, p_main[0].band("even")[0], p_main[-1].right + 0.1, source_high)
+n_drain = sum(rows["nmos"][1][1].band("odd")) / 2
+p_drain = sum(rows["pmos"][1][1].band("odd")) / 2
+for (role, n_placed), (_, p_placed) in zip(rows["nmos"], rows["pmos"]):
+    if role == "main":
+        x = n_placed.centre[0]
+        stack(top, x, n_drain, 3, 4)
+        stack(top, x, p_drain, 3, 4)
+        wire("M4", x, n_drain, x, p_drain)
+label("tia_o", "M3", p_main[0].centre[0], source_high - 0.35)
+
+# rep_o: the replica's drains joined on Metal4 at the centroid
+replica_p = [p for role, p in rows["pmos"] if role == "replica"]
+centroid_x = (replica_n[0].centre[0] + replica_n[1].centre[0]) / 2
+for placed_pair, y in ((replica_n, n_drain), (replica_p, p_drain)):
+    rect(top, "M3", placed_pair[0].left - 0.1, y - 0.35, placed_pair[1].right + 0.1, y + 0.35)
+    for placed in placed_pair:
+        stack(top, placed.centre[0], y, 2, 3)
+    stack(top, centroid_x, y, 3, 4)
+wire("M4", centroid_x, n_drain, centroid_x, p_drain)
+label("rep_o", "M4", centroid_x, (n_drain + p_drain) / 2)
+
+label("vss", "M2", 10.0, sum(rows["nmos"][0][1].band("even")) / 2)
+label("vtia", "M2", 10.0, sum(rows["pmos"][0][1].band("even")) / 2)
+
+# replica feedback resistor, beside the rows
+rr_w, rr_l = RESISTORS["RR"]
+rr = layout.create_cell("rppd", "SG13_dev", {"w": f"{rr_w:g}u", "l": f"{rr_l:g}u", "b": "0"})
+rr_y = RG_Y + 0.28
+top.insert(pya.DCellInstArray(rr.cell_index(), pya.DTrans(rr_x, rr_y)))
+rect(top, "M2", replica_n[-1].right, RG_Y - 0.2, rr_x + rr_w, RG_Y + 0.2)
+for x in (rr_x + rr_w / 2,):
+    stack(top, x, RG_Y, 1, 2)
+    stack(top, x, rr_y + rr_l + 0.28, 1, 2)
+rect(top, "M2", rr_x, rr_y + rr_l + 0.08, rr_x + rr_w, rr_y + rr_l + 0.48)
+label("rep_fb", "M2", rr_x + rr_w / 2, rr_y + rr_l + 0.28)
+
+
+# SWITCH ROW
+# Below the inverters, gates up. Metal3 tracks above it carry the gate nets, Metal3 tracks below it the
+# diffusion and resistor nets; Metal2 jogs and Metal4 drops reach them.
+SWITCH_Y = -7.0
+GATE_TRACKS = {"vss": PTAP_MID, "vdd": -1.8, "hi": -2.6, "hib": -3.4}
+LOW_TRACKS = {"in": -9.6, "nd": -10.4, "nd2": -11.2, "fb": -12.0, "nl": -12.8, "g": -13.6}
+RESISTOR_TOP = -14.6
+ORDER = ["MDP", "MDN", "MDHN", "MDHP", "MIP", "MIN", "MTGN", "MTGP"]
+
+drops = []  # Metal4 drops: (x, net)
+track_points = []  # where each track is met: (x, net)
+
+
+def free_x(low, high):
+    x = low
+    while x <= high:
+        if all(abs(x - used) >= 0.8 for used, _ in drops):
+            return x
+        x += 0.1
+    print(f"no free Metal4 column in {low:.2f} .. {high:.2f}", file=sys.stderr)
+    sys.exit(1)
+
+
+def drop(net, x, y_from, metal_from, y_to, metal_to):
+    stack(top, x, y_from, metal_from, 4)
+    stack(top, x, y_to, metal_to, 4)
+    wire("M4", x, y_from, x, y_to)
+    drops.append((x, net))
+    track_points.append((x, net))
+
+
+switches = {}
+x = 0.0
+for index, name in enumerate(ORDER):
+    kind, w, l, ng = SWITCHES[name]
+    device = mos_cell(name.lower(), kind, w, l, ng)
+    placed = Placed(device, x - device["active"][0], SWITCH_Y)
+    switches[name] = placed
+    if index + 1 < len(ORDER):
+        after = SWITCHES[ORDER[index + 1]][0]
+        together = SHARED_WELL.get(name) == ORDER[index + 1] or (kind == after == "nmos")
+        x = placed.right + (1.0 if together else 1.5)
+
+# straps shared between neighbours
+for first, second in zip(ORDER, ORDER[1:]):
+    a, b = switches[first], switches[second]
+    for which, position in (("even", 0), ("odd", 1), ("gate", 2)):
+        if SWITCH_NETS[first][position] == SWITCH_NETS[second][position]:
+            low = max(a.band(which)[0], b.band(which)[0])
+            high = min(a.band(which)[1], b.band(which)[1])
+            rect(top, "M2", a.right - 0.2, low, b.left + 0.2, high)
+
+# wells and their taps
+# A tap spans its whole well: a shorter one leaves a sliver where its buried layer meets the one
+# that the deck generates under a wide well (NBL.a).
+for name, net in WELL_TIES.items():
+    placed = switches[name]
+    sharing = [switches[k] for k, v in SHARED_WELL.items() if v == name]
+    first = sharing[0] if sharing else placed
+    tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{placed.right - first.left + 0.2:.2f}u", "l": "1u"})
+    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(first.left - 0.1, SWITCH_Y - 1.6)))
+    for index in range(0, len(placed.device["columns"]), 2):
+        column = placed.column_x(index)
+        rect(top, "M1", column - 0.08, SWITCH_Y, column + 0.08, SWITCH_Y - 0.75)
+    rect(top, "NWell", first.left - 0.31, SWITCH_Y - 1.84, placed.right + 0.31, SWITCH_Y + placed.device["wf"] + 0.31)
+tap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "0.7u"})
+min_placed = switches["MIN"]
+top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(min_placed.left - 0.1, SWITCH_Y - 1.3)))
+rect(top, "M1", min_placed.column_x(0) - 0.08, SWITCH_Y, min_placed.column_x(0) + 0.08, SWITCH_Y - 0.75)
+
+# gate nets: Metal2 jogs up to their tracks
+for name in ORDER:
+    placed = switches[name]
+    net = SWITCH_NETS[name][2]
+    if name == "MIN":
+        continue  # shares the strap of MIP
+    low, high = placed.band("gate")
+    jog = placed.left + 0.6
+    rect(top, "M2", jog - 0.2, low, jog + 0.2, GATE_TRACKS[net] + 0.2)
+    stack(top, jog, GATE_TRACKS[net], 2, 3)
+    track_points.append((jog, net))
+for x in [row_left + PITCH * k for k in range(1, 17, 3)]:
+    stack(top, x, PTAP_MID, 1, 3)
+    track_points.append((x, "vss"))
+
+# diffusion nets that meet the gate tracks
+for name, position, net in (("MIP", 0, "vdd"), ("MIN", 0, "vss"), ("MIP", 1, "hib")):
+    placed = switches[name]
+    low, high = placed.band("even" if position == 0 else "odd")
+    x = free_x(placed.left + 0.3, placed.right - 0.2)
+    drop(net, x, (low + high) / 2, 2, GATE_TRACKS[net], 3)
+
+# g from the sheet down to its low track
+drop("g", g_left, (g_bottom + g_top) / 2, 3, LOW_TRACKS["g"], 3)
+
+# resistors in a row below the low tracks, turned so that both ends face up
+x = 0.0
+resistor_pins = []
+for name, (nets) in RESISTOR_NETS.items():
+    w, l = RESISTORS[name]
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"})
+    rotated = pya.DTrans(pya.DTrans.R90, pya.DVector(0, 0))
+    box = cell.dbbox().transformed(rotated)
+    shift = pya.DVector(x - box.left, RESISTOR_TOP - box.top)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R90, shift)))
+    ends = sorted(shapes_of(cell, "M1"), key=lambda b: b[1])
+    for net, end in zip(nets, ends):
+        pad = pya.DBox(*end).transformed(pya.DTrans(pya.DTrans.R90, shift))
+        resistor_pins.append((net, pad.center().x, pad.center().y))
+    x = box.width() + x + 2.0
+for net, px, py in resistor_pins:
+    drop(net, px, py, 1, LOW_TRACKS[net], 3)
+
+# diffusion nets down to the low tracks
+for name, position in (("MDP", 0), ("MDP", 1), ("MDHN", 0), ("MTGN", 0), ("MTGN", 1)):
+    placed = switches[name]
+    net = SWITCH_NETS[name][position]
+    low, high = placed.band("even" if position == 0 else "odd")
+    x = free_x(placed.left + 0.5, placed.right - 0.5)
+    drop(net, x, (low + high) / 2, 2, LOW_TRACKS[net], 3)
+
+# tracks from their first drop to their last
+for tracks in (GATE_TRACKS, LOW_TRACKS):
+    for net, y in tracks.items():
+        xs = [x for x, n in track_points if n == net]
+        if net == "vss":
+            xs += [row_left, row_right]
+        rect(top, "M3", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+
+label("in", "M3", min(x for x, n in track_points if n == "in") + 0.5, LOW_TRACKS["in"])
+label("fb", "M3", min(x for x, n in track_points if n == "fb") + 0.5, LOW_TRACKS["fb"])
+label("hi", "M3", min(x for x, n in track_points if n == "hi") + 0.5, GATE_TRACKS["hi"])
+label("vdd", "M3", min(x for x, n in track_points if n == "vdd") + 0.5, GATE_TRACKS["vdd"])
+
+
+# CENTROIDS
+# Both inverters must share one centroid in each row.
+failed = False
+for kind, placed_row in rows.items():
+    found = {}
+    for role in ("main", "replica"):
+        centres = [p.centre for r, p in placed_row if r == role]
+        found[role] = (sum(c[0] for c in centres) / len(centres), sum(c[1] for c in centres) / len(centres))
+        print(f"centroid {kind} {role} ({len(centres)} halves): x = {found[role][0]:.3f} um, y = {found[role][1]:.3f} um")
+    if any(abs(a - b) > 0.0005 for a, b in zip(found["main"], found["replica"])):
+        print(f"centroid {kind}: main and replica differ")
+        failed = True
+box = top.dbbox()
+print(f"tia_core: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+if failed:
+    sys.exit(1)
+
+# OUTPUT
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+print(f"wrote {GDS}")
+
+view = pya.LayoutView()
+view.load_layout(GDS, "sg13g2")
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+os.makedirs(os.path.dirname(PNG), exist_ok=True)
+view.save_image(PNG, 1000, 360)
+print(f"wrote {PNG}")
