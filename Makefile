@@ -6,6 +6,8 @@
 #   make test      the measurement code's tests and the sequencer's bench
 #   make signoff   signoff run, whole (only SIGNOFF PASS is signed off)
 #   make lg-sweep  the L_G sweep over the four corners and both ranges (recorded in doc/)
+#   make layout    the TIA core's GDS (build/layout/) and its picture, doc/img/tia_core_layout.png,
+#                  which is generated from that GDS and committed
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CELLS   := lg tia_core bias postamp ocl
@@ -14,7 +16,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := ac noise stab wake link power pdown startup
 CORNER  ?= tt
 
-.PHONY: all netlist sim test signoff lg-sweep results clean
+.PHONY: all netlist sim test signoff lg-sweep results clean layout
 all: netlist seq
 
 netlist: $(NETLIST)
@@ -36,6 +38,10 @@ test: seq
 
 signoff: netlist seq
 	signoff run signoff/akela_rx.toml
+
+# the PNG is written after the GDS, from it
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia_core.py
 
 lg-sweep: netlist
 	bash tools/lg_sweep.sh

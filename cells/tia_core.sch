@@ -174,23 +174,3 @@ C {lab_pin.sym} 2300 220 0 1 {name=l119 sig_type=std_logic lab=rep_fb}
 C {lab_pin.sym} 2300 280 0 1 {name=l120 sig_type=std_logic lab=rg}
 T {RR 7u x 1u (~1.88 kOhm): replica feedback; sets only DC and stability (its output is RC-filtered)} 2360 240 0 0 0.15 0.15 {}
 T {Replica: ONE unit (same Wn 10u / Wp 20u, on vtia), self-biased through RR: rep_o sits at the trip point of the main inverter and tracks it.} 2000 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 650 0 0 {name=CW0 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 2000 620 0 1 {name=l121 sig_type=std_logic lab=g}
-C {lab_pin.sym} 2000 680 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {g bus over 7 gate pairs, ~60 um (estimate)} 2060 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 650 0 0 {name=CW1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 2300 620 0 1 {name=l123 sig_type=std_logic lab=tia_o}
-C {lab_pin.sym} 2300 680 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {tia_o bus over 7 drain pairs, ~60 um (estimate)} 2360 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 650 0 0 {name=CW2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2600 620 0 1 {name=l125 sig_type=std_logic lab=in}
-C {lab_pin.sym} 2600 680 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {in: RF ends and damping TGs, ~40 um (estimate)} 2660 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 650 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2900 620 0 1 {name=l127 sig_type=std_logic lab=rg}
-C {lab_pin.sym} 2900 680 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {replica gate, ~20 um (estimate)} 2960 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 650 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3200 620 0 1 {name=l129 sig_type=std_logic lab=rep_o}
-C {lab_pin.sym} 3200 680 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {replica drain, ~20 um (estimate)} 3260 640 0 0 0.15 0.15 {}

@@ -85,8 +85,9 @@ def shapes_of(cell, name):
 
 # MOS CELL
 # A device cell holds the kit's PCell with its wiring in local coordinates: active from y = 0 to the
-# finger width wf, the gates joined by a poly bar above it, straps on Metal2 over the active (even
-# columns low, odd columns high) and over the poly bar.
+# finger width wf, the gates joined by a poly bar above it, straps on Metal2 over the active and over
+# the poly bar. Even columns are strapped next to the gate, odd ones on the far side: in the inverters
+# the source strap then lies between g and tia_o.
 def mos_cell(name, kind, w, l, ng, dummy=False):
     cell = layout.create_cell(name)
     pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
@@ -109,17 +110,17 @@ def mos_cell(name, kind, w, l, ng, dummy=False):
         rect(cell, "V1", x - 0.095, wf + 0.235, x + 0.095, wf + 0.425)
 
     # diffusion straps
-    low, high = 0.5, wf - 0.5
+    near, far = wf - 0.5, 0.5
     for index, x in enumerate(columns):
-        y = low if (dummy or index % 2 == 0) else high
+        y = near if (dummy or index % 2 == 0) else far
         rect(cell, "M1", x - 0.11, y - 0.15, x + 0.11, y + 0.15)
         rect(cell, "V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(cell, "M2", columns[0] - 0.15, 0.15, columns[-1] + 0.15, 0.85)
+    rect(cell, "M2", columns[0] - 0.15, wf - 0.85, columns[-1] + 0.15, wf - 0.15)
     if dummy:
         middle = (active[0] + active[2]) / 2
-        rect(cell, "M2", middle - 0.2, 0.15, middle + 0.2, wf + 0.48)
+        rect(cell, "M2", middle - 0.2, wf - 0.85, middle + 0.2, wf + 0.48)
     else:
-        rect(cell, "M2", columns[0] - 0.15, wf - 0.85, columns[-1] + 0.15, wf - 0.15)
+        rect(cell, "M2", columns[0] - 0.15, 0.15, columns[-1] + 0.15, 0.85)
 
     return {"cell": cell, "wf": wf, "columns": columns, "active": active,
             "width": active[2] - active[0]}
@@ -140,7 +141,7 @@ class Placed:
 
     def band(self, which):
         wf = self.device["wf"]
-        low, high = {"even": (0.15, 0.85), "odd": (wf - 0.85, wf - 0.15), "gate": (wf + 0.18, wf + 0.48)}[which]
+        low, high = {"even": (wf - 0.85, wf - 0.15), "odd": (0.15, 0.85), "gate": (wf + 0.18, wf + 0.48)}[which]
         if self.flip:
             low, high = wf - high, wf - low
         return self.y + low, self.y + high
@@ -224,7 +225,8 @@ rect(top, "M2", replica_n[0].left, g_bottom, replica_n[-1].right, g_top)
 RG_Y = (g_bottom + g_top) / 2
 rr_x = row_right + 2.5
 
-# tia_o: Metal3 over the drain straps, left and right of the replica, joined over the PMOS sources
+# tia_o: Metal3 over the drain straps on the rows' outer sides, away from g. Its two sides join over
+# the PMOS row's tap, the rows through four Metal4 straps.
 for kind in ("nmos", "pmos"):
     for side in (slice(1, 1 + MAIN_UNITS), slice(3 + MAIN_UNITS, 3 + 2 * MAIN_UNITS)):
         chosen = [p for role, p in rows[kind][side]]
@@ -233,20 +235,20 @@ for kind in ("nmos", "pmos"):
         for placed in chosen:
             stack(top, placed.centre[0], (low + high) / 2, 2, 3)
 p_main = [p for role, p in rows["pmos"] if role == "main"]
+n_main = [p for role, p in rows["nmos"] if role == "main"]
 drain_low = p_main[0].band("odd")[0]
-source_high = p_main[0].band("even")[1]
+bar_low, bar_high = NTAP_TOP - 0.9, NTAP_TOP - 0.2
 for placed in (p_main[0], p_main[-1]):
-    rect(top, "M3", placed.left - 0.1, drain_low, placed.right + 0.1, source_high)
-rect(top, "M3", p_main[0].left - 0.1, p_main[0].band("even")[0], p_main[-1].right + 0.1, source_high)
+    rect(top, "M3", placed.left - 0.1, drain_low, placed.right + 0.1, bar_high)
+rect(top, "M3", p_main[0].left - 0.1, bar_low, p_main[-1].right + 0.1, bar_high)
 n_drain = sum(rows["nmos"][1][1].band("odd")) / 2
 p_drain = sum(rows["pmos"][1][1].band("odd")) / 2
-for (role, n_placed), (_, p_placed) in zip(rows["nmos"], rows["pmos"]):
-    if role == "main":
-        x = n_placed.centre[0]
-        stack(top, x, n_drain, 3, 4)
-        stack(top, x, p_drain, 3, 4)
-        wire("M4", x, n_drain, x, p_drain)
-label("tia_o", "M3", p_main[0].centre[0], source_high - 0.35)
+for index in (0, MAIN_UNITS - 1, MAIN_UNITS, 2 * MAIN_UNITS - 1):
+    x = n_main[index].centre[0]
+    stack(top, x, n_drain, 3, 4)
+    stack(top, x, p_drain, 3, 4)
+    wire("M4", x, n_drain, x, p_drain)
+label("tia_o", "M3", p_main[0].centre[0], (bar_low + bar_high) / 2)
 
 # rep_o: the replica's drains joined on Metal4 at the centroid
 replica_p = [p for role, p in rows["pmos"] if role == "replica"]
