@@ -105,10 +105,6 @@ C {lab_pin.sym} 320 320 0 1 {name=l75 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 320 350 0 1 {name=l76 sig_type=std_logic lab=nl}
 T {Range TG 60u/60u (2.5u fingers), at the fb end, on when hi = 0. R_TG is part of RF_L + R_TG; wide enough that R_TG stays a small part of it at ss_cold (the step holds 8.5 to 11.5 dB), no wider: its off capacitance loads tia_o and, through RF_L, in.} 420 90 0 0 0.15 0.15 {}
 T {MTGP bulk tied to its own source node nl (own n-well): removes about 0.5 V of reverse body bias, so R_TG at ss_cold is about half that of a PMOS with its bulk at vdd.} 420 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 550 0 0 {name=CNWTG model=cparasitic C=18f spiceprefix=X}
-C {lab_pin.sym} 300 520 0 1 {name=l77 sig_type=std_logic lab=nl}
-C {lab_pin.sym} 300 580 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {n-well of MTGP to substrate (estimate, 0.3 fF per um of width)} 360 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=RFL w=2u l=2.55u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 520 0 1 {name=l79 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 0 580 0 1 {name=l80 sig_type=std_logic lab=in}
@@ -125,10 +121,6 @@ C {lab_pin.sym} 20 1020 0 1 {name=l87 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 20 1050 0 1 {name=l88 sig_type=std_logic lab=nd}
 T {Low-range damping TG 100u/130u across L_G, on when hi = 0: with RDL and the always-on branch, 76 Ohm across L_G at tt and 54 Ohm at ff_cold (<= 150 Ohm), 249 Ohm at ss_cold; the low range rings 7 dB without it. MDP bulk on nd (own n-well) so it still damps at ss_cold.} 120 790 0 0 0.15 0.15 {}
 T {No wider: off, in the high range, it adds about 0.9 fF per um at in, and in sets the input pole at ss_cold.} 120 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1050 0 0 {name=CNWD model=cparasitic C=39f spiceprefix=X}
-C {lab_pin.sym} 300 1020 0 1 {name=l89 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 300 1080 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {n-well of MDP (estimate, 0.3 fF per um)} 360 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 850 0 0 {name=RDL w=4u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 820 0 1 {name=l91 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 300 880 0 1 {name=l92 sig_type=std_logic lab=g}
