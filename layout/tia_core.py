@@ -7,22 +7,20 @@ import pya
 UNIT = {"nmos": (10, 0.13, 4), "pmos": (20, 0.13, 8)}  # one main unit and the replica, drawn as two halves
 MAIN_UNITS = 7
 SWITCHES = {
-    "MDP": ("pmos", 130, 0.13, 52),
-    "MDN": ("nmos", 100, 0.13, 40),
+    "MDP": ("pmos", 140, 0.13, 56),
     "MDHN": ("nmos", 20, 0.13, 8),
     "MDHP": ("pmos", 14, 0.13, 6),
     "MIP": ("pmos", 4, 0.13, 2),
     "MIN": ("nmos", 2, 0.13, 1),
-    "MTGN": ("nmos", 60, 0.13, 24),
-    "MTGP": ("pmos", 60, 0.13, 24),
+    "MTGN": ("nmos", 45, 0.13, 18),
+    "MTGP": ("pmos", 80, 0.13, 32),
 }
-RESISTORS = {"RDL": (4, 0.5), "RDH": (1, 0.5), "RFL": (2, 2.55), "RFH": (2, 7.3), "RR": (1, 7)}  # rppd w, l
+RESISTORS = {"RDL": (4, 0.5), "RDH": (1, 0.5), "RFL": (2, 2.4), "RFH": (2, 6.8), "RR": (1, 7)}  # rppd w, l
 
 # CONNECTIONS
 # switches: even diffusion columns, odd columns, gate
 SWITCH_NETS = {
     "MDP": ("nd", "in", "hi"),
-    "MDN": ("nd", "in", "hib"),
     "MDHN": ("nd2", "in", "vdd"),
     "MDHP": ("nd2", "in", "vss"),
     "MIP": ("vdd", "hib", "hi"),
@@ -31,8 +29,9 @@ SWITCH_NETS = {
     "MTGP": ("nl", "fb", "hi"),
 }
 RESISTOR_NETS = {"RDL": ("nd", "g"), "RDH": ("nd2", "g"), "RFL": ("nl", "in"), "RFH": ("fb", "in")}
-WELL_TIES = {"MDP": "nd", "MIP": "vdd", "MTGP": "nl"}  # an ntap under each, fed by its even columns
-SHARED_WELL = {"MDHP": "MIP"}
+WELL_TIES = {"MDP": "nd", "MDHP": "nd2", "MIP": "vdd", "MTGP": "nl"}  # an ntap under each, fed by its even columns
+SHARED_WELL = {}
+CAPACITORS = {"CFL": (10, 10, "in", "nl")}  # cmim w, l, top plate, bottom plate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build/layout/tia_core.gds")
@@ -44,7 +43,8 @@ layout.dbu = 0.001
 top = layout.create_cell("tia_core")
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
-          "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0)}
+          "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0),
+          "V4": (66, 0), "M5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 METALS = ["M1", "M2", "M3", "M4"]
 VIAS = ["V1", "V2", "V3"]
@@ -207,17 +207,22 @@ def span(row, roles, which):
     return min(p.left for p in chosen) - 0.1, low, max(p.right for p in chosen) + 0.1, high
 
 
-# g: one Metal3 sheet over both rows' gate straps, vias on the main halves only
+# g: one narrow Metal3 line over each row's gate straps, joined at the left end. A wide sheet here
+# put about 35 fF on g, the L_G tank node, which cost a third of the high-range bandwidth.
 g_left = -1.5
-g_bottom = rows["nmos"][0][1].band("gate")[0]
-g_top = rows["pmos"][0][1].band("gate")[1]
-rect(top, "M3", g_left - 0.2, g_bottom, span("nmos", ["main"], "gate")[2], g_top)
+G_WIDTH = 0.3
+g_lines = {}
 for kind in ("nmos", "pmos"):
+    low, high = rows[kind][0][1].band("gate")
+    g_lines[kind] = (low + high) / 2
+    rect(top, "M3", g_left - G_WIDTH / 2, g_lines[kind] - G_WIDTH / 2, span(kind, ["main"], "gate")[2] - 0.1, g_lines[kind] + G_WIDTH / 2)
     for role, placed in rows[kind]:
         if role == "main":
-            low, high = placed.band("gate")
-            stack(top, placed.centre[0], (low + high) / 2, 2, 3)
-label("g", "M3", 10.0, (g_bottom + g_top) / 2)
+            stack(top, placed.centre[0], g_lines[kind], 2, 3)
+rect(top, "M3", g_left - G_WIDTH / 2, g_lines["nmos"], g_left + G_WIDTH / 2, g_lines["pmos"])
+g_bottom = rows["nmos"][0][1].band("gate")[0]
+g_top = rows["pmos"][0][1].band("gate")[1]
+label("g", "M3", 10.0, g_lines["nmos"])
 
 # rg: the replica's gate straps joined on Metal2 and run out to RR along a Metal2 track
 replica_n = [p for role, p in rows["nmos"] if role == "replica"]
@@ -284,7 +289,7 @@ SWITCH_Y = -7.0
 GATE_TRACKS = {"vss": PTAP_MID, "vdd": -1.8, "hi": -2.6, "hib": -3.4}
 LOW_TRACKS = {"in": -9.6, "nd": -10.4, "nd2": -11.2, "fb": -12.0, "nl": -12.8, "g": -13.6}
 RESISTOR_TOP = -14.6
-ORDER = ["MDP", "MDN", "MDHN", "MDHP", "MIP", "MIN", "MTGN", "MTGP"]
+ORDER = ["MDP", "MDHN", "MDHP", "MIP", "MIN", "MTGN", "MTGP"]
 
 drops = []  # Metal4 drops: (x, net)
 track_points = []  # where each track is met: (x, net)
@@ -318,7 +323,8 @@ for index, name in enumerate(ORDER):
     if index + 1 < len(ORDER):
         after = SWITCHES[ORDER[index + 1]][0]
         together = SHARED_WELL.get(name) == ORDER[index + 1] or (kind == after == "nmos")
-        x = placed.right + (1.0 if together else 1.5)
+        apart = kind == after == "pmos"  # two n-wells on different nets
+        x = placed.right + (1.0 if together else 4.0 if apart else 1.5)
 
 # straps shared between neighbours
 for first, second in zip(ORDER, ORDER[1:]):
@@ -370,7 +376,7 @@ for name, position, net in (("MIP", 0, "vdd"), ("MIN", 0, "vss"), ("MIP", 1, "hi
     drop(net, x, (low + high) / 2, 2, GATE_TRACKS[net], 3)
 
 # g from the sheet down to its low track
-drop("g", g_left, (g_bottom + g_top) / 2, 3, LOW_TRACKS["g"], 3)
+drop("g", g_left, g_lines["nmos"], 3, LOW_TRACKS["g"], 3)
 
 # resistors in a row below the low tracks, turned so that both ends face up
 x = 0.0
@@ -389,6 +395,27 @@ for name, (nets) in RESISTOR_NETS.items():
     x = box.width() + x + 2.0
 for net, px, py in resistor_pins:
     drop(net, px, py, 1, LOW_TRACKS[net], 3)
+
+# feedback capacitor beside the resistors. Its bottom plate (Metal5) reaches Metal4 through its
+# margin, its top plate through a TopMetal1 tab onto a Metal5 island beside it.
+for name, (w, l, top_net, bottom_net) in CAPACITORS.items():
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
+    plate = cell.dbbox()
+    origin = pya.DVector(x + 0.5 - plate.left, RESISTOR_TOP - plate.top)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(origin)))
+    plate = plate.moved(origin)
+    bottom_x, bottom_y = plate.left + 1.0, plate.top - 0.3
+    rect(top, "V4", bottom_x - 0.095, bottom_y - 0.095, bottom_x + 0.095, bottom_y + 0.095)
+    rect(top, "M4", bottom_x - 0.2, bottom_y - 0.2, bottom_x + 0.2, bottom_y + 0.2)
+    drop(bottom_net, bottom_x, bottom_y, 4, LOW_TRACKS[bottom_net], 3)
+    island_x, island_y = plate.right + 0.7, plate.top - 1.6
+    rect(top, "M5", island_x - 0.4, island_y - 0.4, island_x + 0.4, island_y + 0.4)
+    rect(top, "TopVia1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
+    rect(top, "TopMetal1", plate.right - 2.0, island_y - 0.82, island_x + 0.82, island_y + 0.82)
+    rect(top, "V4", island_x - 0.095, island_y - 0.095, island_x + 0.095, island_y + 0.095)
+    rect(top, "M4", island_x - 0.2, island_y - 0.2, island_x + 0.2, island_y + 0.2)
+    drop(top_net, island_x, island_y, 4, LOW_TRACKS[top_net], 3)
+    x = plate.right + 3.0
 
 # diffusion nets down to the low tracks
 for name, position in (("MDP", 0), ("MDP", 1), ("MDHN", 0), ("MTGN", 0), ("MTGN", 1)):
