@@ -100,27 +100,27 @@ def mos_cell(name, kind, w, l, ng, dummy=False):
 
     # poly bar and gate strap
     centres = [(g[0] + g[2]) / 2 for g in gates]
-    for x in centres:
-        rect(cell, "Cont", x - 0.08, wf + 0.25, x + 0.08, wf + 0.41)
+    # The poly bar joins the fingers; Metal1 only where it meets the strap, to keep g small.
     rect(cell, "GatPoly", centres[0] - 0.15, wf + 0.18, centres[-1] + 0.15, wf + 0.48)
     left, right = active[0], active[2]
-    rect(cell, "M1", left, wf + 0.20, right, wf + 0.46)
     rect(cell, "M2", left, wf + 0.18, right, wf + 0.48)
     for x in centres[::4]:
+        rect(cell, "Cont", x - 0.08, wf + 0.25, x + 0.08, wf + 0.41)
+        rect(cell, "M1", x - 0.18, wf + 0.20, x + 0.18, wf + 0.46)
         rect(cell, "V1", x - 0.095, wf + 0.235, x + 0.095, wf + 0.425)
 
     # diffusion straps
-    near, far = wf - 0.5, 0.5
+    near, far = wf - 0.75, 0.4
     for index, x in enumerate(columns):
         y = near if (dummy or index % 2 == 0) else far
         rect(cell, "M1", x - 0.11, y - 0.15, x + 0.11, y + 0.15)
         rect(cell, "V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(cell, "M2", columns[0] - 0.15, wf - 0.85, columns[-1] + 0.15, wf - 0.15)
+    rect(cell, "M2", columns[0] - 0.15, wf - 0.95, columns[-1] + 0.15, wf - 0.55)
     if dummy:
         middle = (active[0] + active[2]) / 2
-        rect(cell, "M2", middle - 0.2, wf - 0.85, middle + 0.2, wf + 0.48)
+        rect(cell, "M2", middle - 0.2, wf - 0.95, middle + 0.2, wf + 0.48)
     else:
-        rect(cell, "M2", columns[0] - 0.15, 0.15, columns[-1] + 0.15, 0.85)
+        rect(cell, "M2", columns[0] - 0.15, 0.15, columns[-1] + 0.15, 0.65)
 
     return {"cell": cell, "wf": wf, "columns": columns, "active": active,
             "width": active[2] - active[0]}
@@ -141,7 +141,7 @@ class Placed:
 
     def band(self, which):
         wf = self.device["wf"]
-        low, high = {"even": (wf - 0.85, wf - 0.15), "odd": (0.15, 0.85), "gate": (wf + 0.18, wf + 0.48)}[which]
+        low, high = {"even": (wf - 0.95, wf - 0.55), "odd": (0.15, 0.65), "gate": (wf + 0.18, wf + 0.48)}[which]
         if self.flip:
             low, high = wf - high, wf - low
         return self.y + low, self.y + high
@@ -207,62 +207,80 @@ def span(row, roles, which):
     return min(p.left for p in chosen) - 0.1, low, max(p.right for p in chosen) + 0.1, high
 
 
-# g: one narrow Metal3 line over each row's gate straps, joined at the left end. A wide sheet here
-# put about 35 fF on g, the L_G tank node, which cost a third of the high-range bandwidth.
-g_left = -1.5
-G_WIDTH = 0.3
-g_lines = {}
-for kind in ("nmos", "pmos"):
-    low, high = rows[kind][0][1].band("gate")
-    g_lines[kind] = (low + high) / 2
-    rect(top, "M3", g_left - G_WIDTH / 2, g_lines[kind] - G_WIDTH / 2, span(kind, ["main"], "gate")[2] - 0.1, g_lines[kind] + G_WIDTH / 2)
-    for role, placed in rows[kind]:
-        if role == "main":
-            stack(top, placed.centre[0], g_lines[kind], 2, 3)
-rect(top, "M3", g_left - G_WIDTH / 2, g_lines["nmos"], g_left + G_WIDTH / 2, g_lines["pmos"])
-g_bottom = rows["nmos"][0][1].band("gate")[0]
-g_top = rows["pmos"][0][1].band("gate")[1]
-label("g", "M3", 10.0, g_lines["nmos"])
+def segments(kind, role="main"):
+    """The halves of one role in a row, as runs of neighbours (the replica splits the main halves)."""
+    runs, run = [], []
+    for slot_role, placed in rows[kind]:
+        if slot_role == role:
+            run.append(placed)
+        elif run:
+            runs.append(run)
+            run = []
+    return runs + ([run] if run else [])
 
-# rg: the replica's gate straps joined on Metal2 and run out to RR along a Metal2 track
-replica_n = [p for role, p in rows["nmos"] if role == "replica"]
-rect(top, "M2", replica_n[0].left, g_bottom, replica_n[-1].right, g_top)
-RG_Y = (g_bottom + g_top) / 2
-rr_x = row_right + 2.5
 
-# tia_o: Metal3 over the drain straps on the rows' outer sides, away from g. Its two sides join over
-# the PMOS row's tap, the rows through four Metal4 straps.
-for kind in ("nmos", "pmos"):
-    for side in (slice(1, 1 + MAIN_UNITS), slice(3 + MAIN_UNITS, 3 + 2 * MAIN_UNITS)):
-        chosen = [p for role, p in rows[kind][side]]
-        low, high = chosen[0].band("odd")
-        rect(top, "M3", chosen[0].left - 0.1, low, chosen[-1].right + 0.1, high)
-        for placed in chosen:
-            stack(top, placed.centre[0], (low + high) / 2, 2, 3)
-p_main = [p for role, p in rows["pmos"] if role == "main"]
+def join(run, which):
+    low, high = run[0].band(which)
+    rect(top, "M2", run[0].left, low, run[-1].right, high)
+    return low, high
+
+
 n_main = [p for role, p in rows["nmos"] if role == "main"]
-drain_low = p_main[0].band("odd")[0]
-bar_low, bar_high = NTAP_TOP - 0.9, NTAP_TOP - 0.2
-for placed in (p_main[0], p_main[-1]):
-    rect(top, "M3", placed.left - 0.1, drain_low, placed.right + 0.1, bar_high)
-rect(top, "M3", p_main[0].left - 0.1, bar_low, p_main[-1].right + 0.1, bar_high)
-n_drain = sum(rows["nmos"][1][1].band("odd")) / 2
-p_drain = sum(rows["pmos"][1][1].band("odd")) / 2
-for index in (0, MAIN_UNITS - 1, MAIN_UNITS, 2 * MAIN_UNITS - 1):
-    x = n_main[index].centre[0]
-    stack(top, x, n_drain, 3, 4)
-    stack(top, x, p_drain, 3, 4)
-    wire("M4", x, n_drain, x, p_drain)
-label("tia_o", "M3", p_main[0].centre[0], (bar_low + bar_high) / 2)
-
-# rep_o: the replica's drains joined on Metal4 at the centroid
+p_main = [p for role, p in rows["pmos"] if role == "main"]
+replica_n = [p for role, p in rows["nmos"] if role == "replica"]
 replica_p = [p for role, p in rows["pmos"] if role == "replica"]
 centroid_x = (replica_n[0].centre[0] + replica_n[1].centre[0]) / 2
-for placed_pair, y in ((replica_n, n_drain), (replica_p, p_drain)):
-    rect(top, "M3", placed_pair[0].left - 0.1, y - 0.35, placed_pair[1].right + 0.1, y + 0.35)
-    for placed in placed_pair:
-        stack(top, placed.centre[0], y, 2, 3)
-    stack(top, centroid_x, y, 3, 4)
+
+# g: the gate straps joined on Metal2 along each row, Metal3 only where it must cross the replica and
+# join the rows. A Metal3 sheet over both rows put about 35 fF on g, the L_G tank node.
+g_lines = {}
+for kind in ("nmos", "pmos"):
+    runs = segments(kind)
+    low, high = join(runs[0], "gate")
+    join(runs[1], "gate")
+    y = g_lines[kind] = (low + high) / 2
+    ends = (runs[0][-1].right - 0.3, runs[1][0].left + 0.3)
+    for x in ends:
+        stack(top, x, y, 2, 3)
+    wire("M3", ends[0], y, ends[1], y, 0.3)
+joiner_x = n_main[0].centre[0]
+for kind in ("nmos", "pmos"):
+    stack(top, joiner_x, g_lines[kind], 2, 3)
+wire("M3", joiner_x, g_lines["nmos"], joiner_x, g_lines["pmos"], 0.3)
+RG_Y = (g_lines["nmos"] + g_lines["pmos"]) / 2
+g_left = -1.5
+wire("M3", g_left, RG_Y, joiner_x, RG_Y, 0.3)
+label("g", "M2", n_main[1].centre[0], g_lines["nmos"])
+
+# rg: the replica's gate straps, one Metal2 rung between the rows, a Metal3 track out to RR
+for run in (replica_n, replica_p):
+    join(run, "gate")
+rect(top, "M2", centroid_x - 0.2, g_lines["nmos"], centroid_x + 0.2, g_lines["pmos"])
+rr_x = row_right + 2.5
+stack(top, centroid_x, RG_Y, 2, 3)
+
+# tia_o: the drain straps joined on Metal2 along each row, the four runs tied by two Metal4 rungs
+# and one Metal4 line above the PMOS row's tap
+tia_top = NTAP_TOP + 0.6
+rungs = []
+for index in range(2):
+    n_run, p_run = segments("nmos")[index], segments("pmos")[index]
+    n_low, n_high = join(n_run, "odd")
+    p_low, p_high = join(p_run, "odd")
+    x = n_run[len(n_run) // 2].centre[0]
+    stack(top, x, (n_low + n_high) / 2, 2, 4)
+    stack(top, x, (p_low + p_high) / 2, 2, 4)
+    wire("M4", x, (n_low + n_high) / 2, x, tia_top)
+    rungs.append(x)
+wire("M4", rungs[0], tia_top, rungs[1], tia_top)
+label("tia_o", "M4", rungs[0], tia_top)
+n_drain = sum(rows["nmos"][1][1].band("odd")) / 2
+p_drain = sum(rows["pmos"][1][1].band("odd")) / 2
+
+# rep_o: the replica's drains joined on Metal4 at the centroid
+for run, y in ((replica_n, n_drain), (replica_p, p_drain)):
+    join(run, "odd")
+    stack(top, centroid_x, y, 2, 4)
 wire("M4", centroid_x, n_drain, centroid_x, p_drain)
 label("rep_o", "M4", centroid_x, (n_drain + p_drain) / 2)
 
@@ -274,9 +292,9 @@ rr_w, rr_l = RESISTORS["RR"]
 rr = layout.create_cell("rppd", "SG13_dev", {"w": f"{rr_w:g}u", "l": f"{rr_l:g}u", "b": "0"})
 rr_y = RG_Y + 0.28
 top.insert(pya.DCellInstArray(rr.cell_index(), pya.DTrans(rr_x, rr_y)))
-rect(top, "M2", replica_n[-1].right, RG_Y - 0.2, rr_x + rr_w, RG_Y + 0.2)
+wire("M3", centroid_x, RG_Y, rr_x + rr_w / 2, RG_Y, 0.3)
 for x in (rr_x + rr_w / 2,):
-    stack(top, x, RG_Y, 1, 2)
+    stack(top, x, RG_Y, 1, 3)
     stack(top, x, rr_y + rr_l + 0.28, 1, 2)
 rect(top, "M2", rr_x, rr_y + rr_l + 0.08, rr_x + rr_w, rr_y + rr_l + 0.48)
 label("rep_fb", "M2", rr_x + rr_w / 2, rr_y + rr_l + 0.28)
@@ -376,7 +394,7 @@ for name, position, net in (("MIP", 0, "vdd"), ("MIN", 0, "vss"), ("MIP", 1, "hi
     drop(net, x, (low + high) / 2, 2, GATE_TRACKS[net], 3)
 
 # g from the sheet down to its low track
-drop("g", g_left, g_lines["nmos"], 3, LOW_TRACKS["g"], 3)
+drop("g", g_left, RG_Y, 3, LOW_TRACKS["g"], 3)
 
 # resistors in a row below the low tracks, turned so that both ends face up
 x = 0.0
