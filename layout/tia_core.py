@@ -305,8 +305,9 @@ label("rep_fb", "M2", rr_x + rr_w / 2, rr_y + rr_l + 0.28)
 # diffusion and resistor nets; Metal2 jogs and Metal4 drops reach them.
 SWITCH_Y = -7.0
 GATE_TRACKS = {"vss": PTAP_MID, "vdd": -1.8, "hi": -2.6, "hib": -3.4}
-LOW_TRACKS = {"in": -9.6, "nd": -10.4, "nd2": -11.2, "fb": -12.0, "nl": -12.8, "g": -13.6}
-RESISTOR_TOP = -14.6
+# fb sits apart: across the open range TG, fb to nl or in is feedback capacitance around RF_H
+LOW_TRACKS = {"fb": -9.6, "in": -11.0, "nl": -11.8, "nd": -12.6, "nd2": -13.4, "g": -14.2}
+RESISTOR_TOP = -15.2
 ORDER = ["MDP", "MDHN", "MDHP", "MIP", "MIN", "MTGN", "MTGP"]
 
 drops = []  # Metal4 drops: (x, net)
@@ -401,6 +402,8 @@ x = 0.0
 resistor_pins = []
 for name, (nets) in RESISTOR_NETS.items():
     w, l = RESISTORS[name]
+    if name == "RFL":
+        x = max(x, switches["MTGN"].left)  # the feedback branch under the range TG, so fb stays short
     cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"})
     rotated = pya.DTrans(pya.DTrans.R90, pya.DVector(0, 0))
     box = cell.dbbox().transformed(rotated)
