@@ -123,7 +123,56 @@ def mos_cell(name, kind, w, l, ng, dummy=False):
         rect(cell, "M2", columns[0] - 0.15, 0.15, columns[-1] + 0.15, 0.65)
 
     return {"cell": cell, "wf": wf, "columns": columns, "active": active,
-            "width": active[2] - active[0]}
+            "width": active[2] - active[0],
+            "bands": {"even": (wf - 0.95, wf - 0.55), "odd": (0.15, 0.65), "gate": (wf + 0.18, wf + 0.48)}}
+
+
+# SPLIT SWITCH CELL
+# The range TG sits across RF_H: with the TG off, every femtofarad from fb to nl is feedback
+# capacitance. Full-height Metal1 columns of alternate nets couple about 0.1 fF per um of width, so
+# the PCell's contacts are cut back: even columns (nl) keep two contacts at the bottom and leave on a
+# Metal1 strap below the active, odd columns (fb) keep two at the top and leave on a Metal1 strap
+# above it. The gates run on past the fb strap to a poly bar.
+def split_cell(name, kind, w, l, ng):
+    cell = layout.create_cell(name)
+    pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+    cell.flatten(True)
+    active = max(shapes_of(cell, "Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    wf = active[3] - active[1]
+    columns = sorted({(b[0] + b[2]) / 2 for b in shapes_of(cell, "M1") if b[3] - b[1] > 0.9 * wf})
+    gates = [b for b in shapes_of(cell, "GatPoly") if abs(b[2] - b[0] - l) < 1e-3]
+    assert len(columns) == ng + 1 and len(gates) == ng, name
+    for index in (layer["Cont"], layer["M1"], layout.layer(8, 2)):
+        cell.shapes(index).clear()
+
+    # contacts and straps
+    bands = {"even": (-0.55, -0.25), "odd": (wf + 0.25, wf + 0.55), "gate": (wf + 0.85, wf + 1.15)}
+    for index, x in enumerate(columns):
+        ys = (0.15, 0.625) if index % 2 == 0 else (wf - 0.15, wf - 0.625)
+        for y in ys:
+            rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        if index % 2 == 0:
+            rect(cell, "M1", x - 0.08, bands["even"][0], x + 0.08, 0.755)
+        else:
+            rect(cell, "M1", x - 0.08, wf - 0.755, x + 0.08, bands["odd"][1])
+    for low, high in (bands["even"], bands["odd"]):
+        rect(cell, "M1", active[0], low, active[2], high)
+
+    # gates on to the poly bar
+    centres = [(g[0] + g[2]) / 2 for g in gates]
+    for x in centres:
+        rect(cell, "GatPoly", x - l / 2, wf, x + l / 2, bands["gate"][1])
+    low, high = bands["gate"]
+    rect(cell, "GatPoly", centres[0] - 0.15, low, centres[-1] + 0.15, high)
+    rect(cell, "M2", active[0], low, active[2], high)
+    for x in centres[::4]:
+        rect(cell, "Cont", x - 0.08, low + 0.07, x + 0.08, high - 0.07)
+        rect(cell, "M1", x - 0.18, low + 0.02, x + 0.18, high - 0.02)
+        rect(cell, "V1", x - 0.095, low + 0.055, x + 0.095, high - 0.055)
+
+    return {"cell": cell, "wf": wf, "columns": columns, "active": active,
+            "width": active[2] - active[0], "bands": bands}
 
 
 class Placed:
@@ -141,7 +190,7 @@ class Placed:
 
     def band(self, which):
         wf = self.device["wf"]
-        low, high = {"even": (wf - 0.95, wf - 0.55), "odd": (0.15, 0.65), "gate": (wf + 0.18, wf + 0.48)}[which]
+        low, high = self.device["bands"][which]
         if self.flip:
             low, high = wf - high, wf - low
         return self.y + low, self.y + high
@@ -305,10 +354,10 @@ label("rep_fb", "M2", rr_x + rr_w / 2, rr_y + rr_l + 0.28)
 # diffusion and resistor nets; Metal2 jogs and Metal4 drops reach them.
 SWITCH_Y = -7.0
 GATE_TRACKS = {"vss": PTAP_MID, "vdd": -1.8, "hi": -2.6, "hib": -3.4}
-# fb sits apart: across the open range TG, fb to nl or in is feedback capacitance around RF_H
-LOW_TRACKS = {"fb": -9.6, "in": -11.0, "nl": -11.8, "nd": -12.6, "nd2": -13.4, "g": -14.2}
+LOW_TRACKS = {"in": -11.0, "nl": -11.8, "nd": -12.6, "nd2": -13.4, "g": -14.2}
 RESISTOR_TOP = -15.2
 ORDER = ["MDP", "MDHN", "MDHP", "MIP", "MIN", "MTGN", "MTGP"]
+SPLIT = ("MTGN", "MTGP")  # the range TG, drawn with fb and nl on opposite sides
 
 drops = []  # Metal4 drops: (x, net)
 track_points = []  # where each track is met: (x, net)
@@ -336,7 +385,7 @@ switches = {}
 x = 0.0
 for index, name in enumerate(ORDER):
     kind, w, l, ng = SWITCHES[name]
-    device = mos_cell(name.lower(), kind, w, l, ng)
+    device = (split_cell if name in SPLIT else mos_cell)(name.lower(), kind, w, l, ng)
     placed = Placed(device, x - device["active"][0], SWITCH_Y)
     switches[name] = placed
     if index + 1 < len(ORDER):
@@ -348,6 +397,8 @@ for index, name in enumerate(ORDER):
 # straps shared between neighbours
 for first, second in zip(ORDER, ORDER[1:]):
     a, b = switches[first], switches[second]
+    if first in SPLIT or second in SPLIT:
+        continue
     for which, position in (("even", 0), ("odd", 1), ("gate", 2)):
         if SWITCH_NETS[first][position] == SWITCH_NETS[second][position]:
             low = max(a.band(which)[0], b.band(which)[0])
@@ -359,13 +410,17 @@ for first, second in zip(ORDER, ORDER[1:]):
 # that the deck generates under a wide well (NBL.a).
 for name, net in WELL_TIES.items():
     placed = switches[name]
+    if name in SPLIT:
+        low = placed.band("even")[0]
+        rect(top, "M1", placed.left, SWITCH_Y - 0.75, placed.right, low + 0.01)
+    else:
+        for index in range(0, len(placed.device["columns"]), 2):
+            column = placed.column_x(index)
+            rect(top, "M1", column - 0.08, SWITCH_Y, column + 0.08, SWITCH_Y - 0.75)
     sharing = [switches[k] for k, v in SHARED_WELL.items() if v == name]
     first = sharing[0] if sharing else placed
     tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{placed.right - first.left + 0.2:.2f}u", "l": "1u"})
     top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(first.left - 0.1, SWITCH_Y - 1.6)))
-    for index in range(0, len(placed.device["columns"]), 2):
-        column = placed.column_x(index)
-        rect(top, "M1", column - 0.08, SWITCH_Y, column + 0.08, SWITCH_Y - 0.75)
     rect(top, "NWell", first.left - 0.31, SWITCH_Y - 1.84, placed.right + 0.31, SWITCH_Y + placed.device["wf"] + 0.31)
 tap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "0.7u"})
 min_placed = switches["MIN"]
@@ -402,6 +457,8 @@ x = 0.0
 resistor_pins = []
 for name, (nets) in RESISTOR_NETS.items():
     w, l = RESISTORS[name]
+    if name == "RFH":
+        continue  # stands beside the range TG
     if name == "RFL":
         x = max(x, switches["MTGN"].left)  # the feedback branch under the range TG, so fb stays short
     cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"})
@@ -439,12 +496,36 @@ for name, (w, l, top_net, bottom_net) in CAPACITORS.items():
     x = plate.right + 3.0
 
 # diffusion nets down to the low tracks
-for name, position in (("MDP", 0), ("MDP", 1), ("MDHN", 0), ("MTGN", 0), ("MTGN", 1)):
+for name, position in (("MDP", 0), ("MDP", 1), ("MDHN", 0)):
     placed = switches[name]
     net = SWITCH_NETS[name][position]
     low, high = placed.band("even" if position == 0 else "odd")
     x = free_x(placed.left + 0.5, placed.right - 0.5)
     drop(net, x, (low + high) / 2, 2, LOW_TRACKS[net], 3)
+
+# RANGE TG
+# fb leaves the TG on its top strap and runs on Metal1 straight to RF_H, which stands upright to the
+# right of the TG with its in end on the in track. nl leaves on the bottom strap, down to RF_L and CFL.
+tg_n, tg_p = switches["MTGN"], switches["MTGP"]
+fb_low, fb_high = tg_n.band("odd")
+nl_low, nl_high = tg_n.band("even")
+rect(top, "M1", tg_n.right - 0.2, nl_low, tg_p.left + 0.2, nl_high)
+rect(top, "M1", tg_n.right - 0.2, fb_low, tg_p.left + 0.2, fb_high)
+x = free_x(tg_n.left + 0.5, tg_n.right - 0.5)
+drop("nl", x, (nl_low + nl_high) / 2, 1, LOW_TRACKS["nl"], 3)
+
+rfh_w, rfh_l = RESISTORS["RFH"]
+rfh = layout.create_cell("rppd", "SG13_dev", {"w": f"{rfh_w:g}u", "l": f"{rfh_l:g}u", "b": "0"})
+ends = sorted(shapes_of(rfh, "M1"), key=lambda b: b[1])
+rfh_x = tg_p.right + 2.0
+rfh_y = LOW_TRACKS["in"] - (ends[0][1] + ends[0][3]) / 2
+top.insert(pya.DCellInstArray(rfh.cell_index(), pya.DTrans(rfh_x, rfh_y)))
+head_low, head_high = rfh_y + ends[1][1], rfh_y + ends[1][3]
+rect(top, "M1", tg_p.right - 0.2, fb_low, rfh_x + rfh_w - 0.02, fb_high)
+rect(top, "M1", rfh_x + 0.02, fb_low, rfh_x + rfh_w - 0.02, head_high)
+stack(top, rfh_x + rfh_w / 2, LOW_TRACKS["in"], 1, 3)
+track_points.append((rfh_x + rfh_w / 2, "in"))
+label("fb", "M1", tg_p.centre[0], (fb_low + fb_high) / 2)
 
 # tracks from their first drop to their last
 for tracks in (GATE_TRACKS, LOW_TRACKS):
@@ -455,7 +536,6 @@ for tracks in (GATE_TRACKS, LOW_TRACKS):
         rect(top, "M3", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
 
 label("in", "M3", min(x for x, n in track_points if n == "in") + 0.5, LOW_TRACKS["in"])
-label("fb", "M3", min(x for x, n in track_points if n == "fb") + 0.5, LOW_TRACKS["fb"])
 label("hi", "M3", min(x for x, n in track_points if n == "hi") + 0.5, GATE_TRACKS["hi"])
 label("vdd", "M3", min(x for x, n in track_points if n == "vdd") + 0.5, GATE_TRACKS["vdd"])
 
