@@ -83,12 +83,18 @@ def shapes_of(cell, name):
     return sorted(boxes)
 
 
-# MOS CELL
-# A device cell holds the kit's PCell with its wiring in local coordinates: active from y = 0 to the
-# finger width wf, the gates joined by a poly bar above it, straps on Metal2 over the active and over
-# the poly bar. Even columns are strapped next to the gate, odd ones on the far side: in the inverters
-# the source strap then lies between g and tia_o.
-def mos_cell(name, kind, w, l, ng, dummy=False):
+def cut_contacts(cell, columns, stubs):
+    """Replace the flattened PCell's full-height column contacts by the stubs given per column,
+    each (contact centres, Metal1 bottom, Metal1 top)."""
+    for index in (layer["Cont"], layer["M1"], layout.layer(8, 2)):
+        cell.shapes(index).clear()
+    for x, (ys, low, high) in zip(columns, stubs):
+        for y in ys:
+            rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        rect(cell, "M1", x - 0.08, low, x + 0.08, high)
+
+
+def pcell_device(name, kind, w, l, ng):
     cell = layout.create_cell(name)
     pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
     cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
@@ -97,6 +103,26 @@ def mos_cell(name, kind, w, l, ng, dummy=False):
     columns = sorted({(b[0] + b[2]) / 2 for b in shapes_of(pcell, "M1") if b[3] - b[1] > 0.9 * wf})
     gates = [b for b in shapes_of(pcell, "GatPoly") if abs(b[2] - b[0] - l) < 1e-3]
     assert len(columns) == ng + 1 and len(gates) == ng, name
+    return cell, active, wf, columns, gates
+
+
+# MOS CELL
+# A device cell holds the kit's PCell with its wiring in local coordinates: active from y = 0 to the
+# finger width wf, the gates joined by a poly bar above it, straps on Metal2 over the active and over
+# the poly bar. Even columns are strapped next to the gate, odd ones on the far side: in the inverters
+# the source strap then lies between g and tia_o.
+# With half set, even columns keep their contacts in the half next to the gate and odd ones in the far
+# half. Full-height Metal1 columns of alternate nets couple about 0.1 fF per um of width, which put
+# 20 fF from tia_o to each supply.
+def mos_cell(name, kind, w, l, ng, dummy=False, half=False):
+    cell, active, wf, columns, gates = pcell_device(name, kind, w, l, ng)
+    if half:
+        cell.flatten(True)
+        pitch = 0.475
+        count = int((wf / 2 - 0.07) // pitch) + 1  # contacts that fit in half the finger
+        near = ([wf - 0.15 - pitch * k for k in range(count)], wf - 0.30 - pitch * (count - 1), wf)
+        far = ([0.15 + pitch * k for k in range(count)], 0.0, 0.30 + pitch * (count - 1))
+        cut_contacts(cell, columns, [near if index % 2 == 0 else far for index in range(len(columns))])
 
     # poly bar and gate strap
     centres = [(g[0] + g[2]) / 2 for g in gates]
@@ -134,28 +160,14 @@ def mos_cell(name, kind, w, l, ng, dummy=False):
 # Metal1 strap below the active, odd columns (fb) keep two at the top and leave on a Metal1 strap
 # above it. The gates run on past the fb strap to a poly bar.
 def split_cell(name, kind, w, l, ng):
-    cell = layout.create_cell(name)
-    pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
-    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+    cell, active, wf, columns, gates = pcell_device(name, kind, w, l, ng)
     cell.flatten(True)
-    active = max(shapes_of(cell, "Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    wf = active[3] - active[1]
-    columns = sorted({(b[0] + b[2]) / 2 for b in shapes_of(cell, "M1") if b[3] - b[1] > 0.9 * wf})
-    gates = [b for b in shapes_of(cell, "GatPoly") if abs(b[2] - b[0] - l) < 1e-3]
-    assert len(columns) == ng + 1 and len(gates) == ng, name
-    for index in (layer["Cont"], layer["M1"], layout.layer(8, 2)):
-        cell.shapes(index).clear()
 
     # contacts and straps
     bands = {"even": (-0.55, -0.25), "odd": (wf + 0.25, wf + 0.55), "gate": (wf + 0.85, wf + 1.15)}
-    for index, x in enumerate(columns):
-        ys = (0.15, 0.625) if index % 2 == 0 else (wf - 0.15, wf - 0.625)
-        for y in ys:
-            rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        if index % 2 == 0:
-            rect(cell, "M1", x - 0.08, bands["even"][0], x + 0.08, 0.755)
-        else:
-            rect(cell, "M1", x - 0.08, wf - 0.755, x + 0.08, bands["odd"][1])
+    bottom = ((0.15, 0.625), bands["even"][0], 0.755)
+    upper = ((wf - 0.15, wf - 0.625), wf - 0.755, bands["odd"][1])
+    cut_contacts(cell, columns, [bottom if index % 2 == 0 else upper for index in range(len(columns))])
     for low, high in (bands["even"], bands["odd"]):
         rect(cell, "M1", active[0], low, active[2], high)
 
@@ -208,7 +220,7 @@ halves = {}
 for kind in ("nmos", "pmos"):
     w, l, ng = UNIT[kind]
     assert ng % 2 == 0, "a unit splits into two halves of equal fingers"
-    halves[kind] = mos_cell(f"{kind}_half", kind, w / 2, l, ng // 2)
+    halves[kind] = mos_cell(f"{kind}_half", kind, w / 2, l, ng // 2, half=True)
     halves[kind + "_dummy"] = mos_cell(f"{kind}_dummy", kind, w / 2, l, ng // 2, dummy=True)
 
 SLOTS = ["dummy"] + ["main"] * MAIN_UNITS + ["replica"] * 2 + ["main"] * MAIN_UNITS + ["dummy"]
@@ -236,14 +248,12 @@ for kind, placed_row in rows.items():
     tap = layout.create_cell("ptap1" if kind == "nmos" else "ntap1", "SG13_dev",
                              {"w": f"{row_length:g}u", "l": f"{tap_height:g}u"})
     top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(row_left - 0.3, min(tap_near, tap_far))))
+    # The tap meets the sources only at the dummies, because a source column run out to it would
+    # pass the drains again.
     for role, placed in placed_row:
-        for index in range(0, len(placed.device["columns"]), 2):
-            x = placed.column_x(index)
-            rect(top, "M1", x - 0.08, edge, x + 0.08, tap_near + outward * 0.15)
         if role == "dummy":
-            for index in range(1, len(placed.device["columns"]), 2):
-                x = placed.column_x(index)
-                rect(top, "M1", x - 0.08, edge, x + 0.08, tap_near + outward * 0.15)
+            for x in placed.device["columns"]:
+                rect(top, "M1", placed.x + x - 0.08, edge, placed.x + x + 0.08, tap_near + outward * 0.15)
 rect(top, "pSD", row_left - 0.18, PMOS_Y - 0.3, row_right + 0.18, PMOS_Y + WF + 0.3)
 rect(top, "NWell", row_left - 0.31, PMOS_Y - 0.31, row_right + 0.31, PMOS_Y + WF + 0.6 + 1.0 + 0.24)
 NTAP_TOP = PMOS_Y + WF + 1.6
