@@ -12,8 +12,8 @@ SWITCHES = {
     "MDHP": ("pmos", 14, 0.13, 6),
     "MIP": ("pmos", 4, 0.13, 2),
     "MIN": ("nmos", 2, 0.13, 1),
-    "MTGN": ("nmos", 45, 0.13, 18),
-    "MTGP": ("pmos", 80, 0.13, 32),
+    "MTGN": ("nmos", 45, 0.13, 9),  # drawn in half the schematic's fingers, so fb's strap is half as long
+    "MTGP": ("pmos", 80, 0.13, 16),
 }
 RESISTORS = {"RDL": (4, 0.5), "RDH": (1, 0.5), "RFL": (2, 2.4), "RFH": (2, 6.8), "RR": (1, 7)}  # rppd w, l
 
@@ -121,7 +121,9 @@ def mos_cell(name, kind, w, l, ng, dummy=False, half=False):
         pitch = 0.475
         count = int((wf / 2 - 0.07) // pitch) + 1  # contacts that fit in half the finger
         near = ([wf - 0.15 - pitch * k for k in range(count)], wf - 0.30 - pitch * (count - 1), wf)
-        far = ([0.15 + pitch * k for k in range(count)], 0.0, 0.30 + pitch * (count - 1))
+        # The drains keep one contact only, because their resistance does not degenerate the stage
+        # and 42 drain columns share the output current.
+        far = ([0.15], 0.0, 0.30)
         cut_contacts(cell, columns, [near if index % 2 == 0 else far for index in range(len(columns))])
 
     # poly bar and gate strap
@@ -136,21 +138,23 @@ def mos_cell(name, kind, w, l, ng, dummy=False, half=False):
         rect(cell, "V1", x - 0.095, wf + 0.235, x + 0.095, wf + 0.425)
 
     # diffusion straps
-    near, far = wf - 0.75, 0.4
+    # The source strap keeps 1 um from the drain strap and 0.6 um from the gate strap: tia_o is worth
+    # several times more than g.
+    bands = {"even": (wf - 0.75, wf - 0.45), "odd": (0.25, 0.55), "gate": (wf + 0.18, wf + 0.48)}
+    near, far = sum(bands["even"]) / 2, sum(bands["odd"]) / 2
     for index, x in enumerate(columns):
         y = near if (dummy or index % 2 == 0) else far
         rect(cell, "M1", x - 0.11, y - 0.15, x + 0.11, y + 0.15)
         rect(cell, "V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(cell, "M2", columns[0] - 0.15, wf - 0.95, columns[-1] + 0.15, wf - 0.55)
+    rect(cell, "M2", columns[0] - 0.15, bands["even"][0], columns[-1] + 0.15, bands["even"][1])
     if dummy:
         middle = (active[0] + active[2]) / 2
-        rect(cell, "M2", middle - 0.2, wf - 0.95, middle + 0.2, wf + 0.48)
+        rect(cell, "M2", middle - 0.2, bands["even"][0], middle + 0.2, bands["gate"][1])
     else:
-        rect(cell, "M2", columns[0] - 0.15, 0.15, columns[-1] + 0.15, 0.65)
+        rect(cell, "M2", columns[0] - 0.15, bands["odd"][0], columns[-1] + 0.15, bands["odd"][1])
 
     return {"cell": cell, "wf": wf, "columns": columns, "active": active,
-            "width": active[2] - active[0],
-            "bands": {"even": (wf - 0.95, wf - 0.55), "odd": (0.15, 0.65), "gate": (wf + 0.18, wf + 0.48)}}
+            "width": active[2] - active[0], "bands": bands}
 
 
 # SPLIT SWITCH CELL
@@ -158,13 +162,14 @@ def mos_cell(name, kind, w, l, ng, dummy=False, half=False):
 # capacitance. Full-height Metal1 columns of alternate nets couple about 0.1 fF per um of width, so
 # the PCell's contacts are cut back: even columns (nl) keep two contacts at the bottom and leave on a
 # Metal1 strap below the active, odd columns (fb) keep two at the top and leave on a Metal1 strap
-# above it. The gates run on past the fb strap to a poly bar.
+# above it, clear of the n-well edge. The gates run down past the nl strap to a poly bar, so that fb
+# crosses no gate.
 def split_cell(name, kind, w, l, ng):
     cell, active, wf, columns, gates = pcell_device(name, kind, w, l, ng)
     cell.flatten(True)
 
     # contacts and straps
-    bands = {"even": (-0.55, -0.25), "odd": (wf + 0.25, wf + 0.55), "gate": (wf + 0.85, wf + 1.15)}
+    bands = {"even": (-0.55, -0.25), "odd": (wf + 0.45, wf + 0.75), "gate": (-1.15, -0.85)}
     bottom = ((0.15, 0.625), bands["even"][0], 0.755)
     upper = ((wf - 0.15, wf - 0.625), wf - 0.755, bands["odd"][1])
     cut_contacts(cell, columns, [bottom if index % 2 == 0 else upper for index in range(len(columns))])
@@ -174,11 +179,13 @@ def split_cell(name, kind, w, l, ng):
     # gates on to the poly bar
     centres = [(g[0] + g[2]) / 2 for g in gates]
     for x in centres:
-        rect(cell, "GatPoly", x - l / 2, wf, x + l / 2, bands["gate"][1])
+        rect(cell, "GatPoly", x - l / 2, bands["gate"][0], x + l / 2, 0)
     low, high = bands["gate"]
+    # The gate is static, so the poly bar alone carries it and one contact at its left end meets the
+    # Metal2 jog. A Metal2 strap along the bar put 2 fF more on nl.
     rect(cell, "GatPoly", centres[0] - 0.15, low, centres[-1] + 0.15, high)
-    rect(cell, "M2", active[0], low, active[2], high)
-    for x in centres[::4]:
+    rect(cell, "M2", active[0], low, centres[0] + 0.2, high)
+    for x in centres[:1]:
         rect(cell, "Cont", x - 0.08, low + 0.07, x + 0.08, high - 0.07)
         rect(cell, "M1", x - 0.18, low + 0.02, x + 0.18, high - 0.02)
         rect(cell, "V1", x - 0.095, low + 0.055, x + 0.095, high - 0.055)
@@ -319,8 +326,8 @@ rr_x = row_right + 2.5
 stack(top, centroid_x, RG_Y, 2, 3)
 
 # tia_o: the drain straps joined on Metal2 along each row, the four runs tied by two Metal4 rungs
-# and one Metal4 line above the PMOS row's tap
-tia_top = NTAP_TOP + 0.6
+# and one Metal5 line over the PMOS drain straps. A Metal4 line above the PMOS row's tap put 2 fF
+# on tia_o toward vtia.
 rungs = []
 for index in range(2):
     n_run, p_run = segments("nmos")[index], segments("pmos")[index]
@@ -329,12 +336,14 @@ for index in range(2):
     x = n_run[len(n_run) // 2].centre[0]
     stack(top, x, (n_low + n_high) / 2, 2, 4)
     stack(top, x, (p_low + p_high) / 2, 2, 4)
-    wire("M4", x, (n_low + n_high) / 2, x, tia_top)
+    wire("M4", x, (n_low + n_high) / 2, x, (p_low + p_high) / 2)
     rungs.append(x)
-wire("M4", rungs[0], tia_top, rungs[1], tia_top)
-label("tia_o", "M4", rungs[0], tia_top)
 n_drain = sum(rows["nmos"][1][1].band("odd")) / 2
 p_drain = sum(rows["pmos"][1][1].band("odd")) / 2
+for x in rungs:
+    rect(top, "V4", x - 0.095, p_drain - 0.095, x + 0.095, p_drain + 0.095)
+wire("M5", rungs[0], p_drain, rungs[1], p_drain)
+label("tia_o", "M4", rungs[0], (n_drain + p_drain) / 2)
 
 # rep_o: the replica's drains joined on Metal4 at the centroid
 for run, y in ((replica_n, n_drain), (replica_p, p_drain)):
@@ -363,6 +372,7 @@ label("rep_fb", "M2", rr_x + rr_w / 2, rr_y + rr_l + 0.28)
 # Below the inverters, gates up. Metal3 tracks above it carry the gate nets, Metal3 tracks below it the
 # diffusion and resistor nets; Metal2 jogs and Metal4 drops reach them.
 SWITCH_Y = -7.0
+SWITCH_TOP = SWITCH_Y + 2.5
 GATE_TRACKS = {"vss": PTAP_MID, "vdd": -1.8, "hi": -2.6, "hib": -3.4}
 LOW_TRACKS = {"in": -11.0, "nl": -11.8, "nd": -12.6, "nd2": -13.4, "g": -14.2}
 RESISTOR_TOP = -15.2
@@ -396,7 +406,8 @@ x = 0.0
 for index, name in enumerate(ORDER):
     kind, w, l, ng = SWITCHES[name]
     device = (split_cell if name in SPLIT else mos_cell)(name.lower(), kind, w, l, ng)
-    placed = Placed(device, x - device["active"][0], SWITCH_Y)
+    y = SWITCH_TOP - device["wf"] if name in SPLIT else SWITCH_Y  # tops aligned
+    placed = Placed(device, x - device["active"][0], y)
     switches[name] = placed
     if index + 1 < len(ORDER):
         after = SWITCHES[ORDER[index + 1]][0]
@@ -411,8 +422,8 @@ for first, second in zip(ORDER, ORDER[1:]):
         continue
     for which, position in (("even", 0), ("odd", 1), ("gate", 2)):
         if SWITCH_NETS[first][position] == SWITCH_NETS[second][position]:
-            low = max(a.band(which)[0], b.band(which)[0])
-            high = min(a.band(which)[1], b.band(which)[1])
+            low = min(a.band(which)[0], b.band(which)[0])
+            high = max(a.band(which)[1], b.band(which)[1])
             rect(top, "M2", a.right - 0.2, low, b.left + 0.2, high)
 
 # wells and their taps
@@ -420,18 +431,24 @@ for first, second in zip(ORDER, ORDER[1:]):
 # that the deck generates under a wide well (NBL.a).
 for name, net in WELL_TIES.items():
     placed = switches[name]
+    tap_y, margin = SWITCH_Y - 1.6, 0.1
     if name in SPLIT:
-        low = placed.band("even")[0]
-        rect(top, "M1", placed.left, SWITCH_Y - 0.75, placed.right, low + 0.01)
+        # The tap sits below the poly bar and meets the nl strap at both ends of the device.
+        tap_y, margin = placed.y - 2.6, 0.5
+        low, high = placed.band("even")
+        for x in (placed.left - 0.35, placed.right + 0.35):
+            rect(top, "M1", x - 0.15, tap_y + 0.5, x + 0.15, high)
+        rect(top, "M1", placed.left - 0.5, low, placed.right + 0.5, high)
     else:
         for index in range(0, len(placed.device["columns"]), 2):
             column = placed.column_x(index)
             rect(top, "M1", column - 0.08, SWITCH_Y, column + 0.08, SWITCH_Y - 0.75)
     sharing = [switches[k] for k, v in SHARED_WELL.items() if v == name]
     first = sharing[0] if sharing else placed
-    tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{placed.right - first.left + 0.2:.2f}u", "l": "1u"})
-    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(first.left - 0.1, SWITCH_Y - 1.6)))
-    rect(top, "NWell", first.left - 0.31, SWITCH_Y - 1.84, placed.right + 0.31, SWITCH_Y + placed.device["wf"] + 0.31)
+    tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{placed.right - first.left + 2 * margin:.2f}u", "l": "1u"})
+    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(first.left - margin, tap_y)))
+    edge = max(0.31, margin + 0.24)
+    rect(top, "NWell", first.left - edge, tap_y - 0.24, placed.right + edge, placed.y + placed.device["wf"] + 0.31)
 tap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "0.7u"})
 min_placed = switches["MIN"]
 top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(min_placed.left - 0.1, SWITCH_Y - 1.3)))
@@ -444,7 +461,9 @@ for name in ORDER:
     if name == "MIN":
         continue  # shares the strap of MIP
     low, high = placed.band("gate")
-    jog = placed.left + 0.6
+    jog = placed.left - 0.5 if name in SPLIT else placed.left + 0.6  # the range TG's beside it, clear of fb
+    if name in SPLIT:
+        rect(top, "M2", jog - 0.2, low, placed.left + 0.2, high)
     rect(top, "M2", jog - 0.2, low, jog + 0.2, GATE_TRACKS[net] + 0.2)
     stack(top, jog, GATE_TRACKS[net], 2, 3)
     track_points.append((jog, net))
