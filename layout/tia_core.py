@@ -12,8 +12,8 @@ SWITCHES = {
     "MDHP": ("pmos", 14, 0.13, 6),
     "MIP": ("pmos", 4, 0.13, 2),
     "MIN": ("nmos", 2, 0.13, 1),
-    "MTGN": ("nmos", 45, 0.13, 9),  # drawn in half the schematic's fingers, so fb's strap is half as long
-    "MTGP": ("pmos", 80, 0.13, 16),
+    "MTGN": ("nmos", 45, 0.13, 18),
+    "MTGP": ("pmos", 80, 0.13, 32),
 }
 RESISTORS = {"RDL": (4, 0.5), "RDH": (1, 0.5), "RFL": (2, 2.4), "RFH": (2, 6.8), "RR": (1, 7)}  # rppd w, l
 
@@ -160,8 +160,8 @@ def mos_cell(name, kind, w, l, ng, dummy=False, half=False):
 # SPLIT SWITCH CELL
 # The range TG sits across RF_H: with the TG off, every femtofarad from fb to nl is feedback
 # capacitance. Full-height Metal1 columns of alternate nets couple about 0.1 fF per um of width, so
-# the PCell's contacts are cut back: even columns (nl) keep two contacts at the bottom and leave on a
-# Metal1 strap below the active, odd columns (fb) keep two at the top and leave on a Metal1 strap
+# the PCell's contacts are cut back: even columns (nl) keep one contact at the bottom and leave on a
+# Metal1 strap below the active, odd columns (fb) keep one at the top and leave on a Metal1 strap
 # above it, clear of the n-well edge. The gates run down past the nl strap to a poly bar, so that fb
 # crosses no gate.
 def split_cell(name, kind, w, l, ng):
@@ -170,8 +170,8 @@ def split_cell(name, kind, w, l, ng):
 
     # contacts and straps
     bands = {"even": (-0.55, -0.25), "odd": (wf + 0.45, wf + 0.75), "gate": (-1.15, -0.85)}
-    bottom = ((0.15, 0.625), bands["even"][0], 0.755)
-    upper = ((wf - 0.15, wf - 0.625), wf - 0.755, bands["odd"][1])
+    bottom = ((0.15,), bands["even"][0], 0.30)
+    upper = ((wf - 0.15,), wf - 0.30, bands["odd"][1])
     cut_contacts(cell, columns, [bottom if index % 2 == 0 else upper for index in range(len(columns))])
     for low, high in (bands["even"], bands["odd"]):
         rect(cell, "M1", active[0], low, active[2], high)
@@ -221,7 +221,7 @@ class Placed:
 # INVERTER ROWS
 # Each polarity is one row: a dummy, seven main halves, the replica's two halves, seven main halves,
 # a dummy. The replica sits in the middle, so both inverters share one centroid.
-PITCH = 3.0
+PITCH = 2.7
 NMOS_Y, PMOS_Y = 0.0, 4.6
 halves = {}
 for kind in ("nmos", "pmos"):
@@ -374,8 +374,8 @@ label("rep_fb", "M2", rr_x + rr_w / 2, rr_y + rr_l + 0.28)
 SWITCH_Y = -7.0
 SWITCH_TOP = SWITCH_Y + 2.5
 GATE_TRACKS = {"vss": PTAP_MID, "vdd": -1.8, "hi": -2.6, "hib": -3.4}
-LOW_TRACKS = {"in": -11.0, "nl": -11.8, "nd": -12.6, "nd2": -13.4, "g": -14.2}
-RESISTOR_TOP = -15.2
+LOW_TRACKS = {"in": -12.5, "nl": -13.3, "nd": -14.1, "nd2": -14.9, "g": -15.7}
+RESISTOR_TOP = -16.7
 ORDER = ["MDP", "MDHN", "MDHP", "MIP", "MIN", "MTGN", "MTGP"]
 SPLIT = ("MTGN", "MTGP")  # the range TG, drawn with fb and nl on opposite sides
 
@@ -405,9 +405,16 @@ switches = {}
 x = 0.0
 for index, name in enumerate(ORDER):
     kind, w, l, ng = SWITCHES[name]
-    device = (split_cell if name in SPLIT else mos_cell)(name.lower(), kind, w, l, ng)
-    y = SWITCH_TOP - device["wf"] if name in SPLIT else SWITCH_Y  # tops aligned
-    placed = Placed(device, x - device["active"][0], y)
+    if name in SPLIT:
+        # Two halves, the upper one mirrored, so that both share one fb strap between them.
+        device = split_cell(name.lower(), kind, w / 2, l, ng // 2)
+        upper_y = SWITCH_TOP - device["wf"]
+        lower_y = upper_y - 1.2 - device["wf"]
+        switches[name + "_upper"] = Placed(device, x - device["active"][0], upper_y, flip=True)
+        placed = Placed(device, x - device["active"][0], lower_y)
+    else:
+        device = mos_cell(name.lower(), kind, w, l, ng)
+        placed = Placed(device, x - device["active"][0], SWITCH_Y)
     switches[name] = placed
     if index + 1 < len(ORDER):
         after = SWITCHES[ORDER[index + 1]][0]
@@ -448,7 +455,8 @@ for name, net in WELL_TIES.items():
     tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{placed.right - first.left + 2 * margin:.2f}u", "l": "1u"})
     top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(first.left - margin, tap_y)))
     edge = max(0.31, margin + 0.24)
-    rect(top, "NWell", first.left - edge, tap_y - 0.24, placed.right + edge, placed.y + placed.device["wf"] + 0.31)
+    well_top = switches.get(name + "_upper", placed).y + placed.device["wf"] + 0.31
+    rect(top, "NWell", first.left - edge, tap_y - 0.24, placed.right + edge, well_top)
 tap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "0.7u"})
 min_placed = switches["MIN"]
 top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(min_placed.left - 0.1, SWITCH_Y - 1.3)))
@@ -463,7 +471,8 @@ for name in ORDER:
     low, high = placed.band("gate")
     jog = placed.left - 0.5 if name in SPLIT else placed.left + 0.6  # the range TG's beside it, clear of fb
     if name in SPLIT:
-        rect(top, "M2", jog - 0.2, low, placed.left + 0.2, high)
+        for half in (placed, switches[name + "_upper"]):
+            rect(top, "M2", jog - 0.2, half.band("gate")[0], half.left + 0.2, half.band("gate")[1])
     rect(top, "M2", jog - 0.2, low, jog + 0.2, GATE_TRACKS[net] + 0.2)
     stack(top, jog, GATE_TRACKS[net], 2, 3)
     track_points.append((jog, net))
@@ -533,28 +542,41 @@ for name, position in (("MDP", 0), ("MDP", 1), ("MDHN", 0)):
     drop(net, x, (low + high) / 2, 2, LOW_TRACKS[net], 3)
 
 # RANGE TG
-# fb leaves the TG on its top strap and runs on Metal1 straight to RF_H, which stands upright to the
-# right of the TG with its in end on the in track. nl leaves on the bottom strap, down to RF_L and CFL.
+# fb runs on one Metal1 strap between the two rows of halves and straight on to RF_H, which lies
+# beside the TG at the same height with its in end dropped to the in track. The nl straps lie at the
+# outer edges of the rows and meet on one Metal4 drop to RF_L and CFL.
 tg_n, tg_p = switches["MTGN"], switches["MTGP"]
 fb_low, fb_high = tg_n.band("odd")
-nl_low, nl_high = tg_n.band("even")
-rect(top, "M1", tg_n.right - 0.2, nl_low, tg_p.left + 0.2, nl_high)
+fb_mid = (fb_low + fb_high) / 2
 rect(top, "M1", tg_n.right - 0.2, fb_low, tg_p.left + 0.2, fb_high)
-x = free_x(tg_n.left + 0.5, tg_n.right - 0.5)
-drop("nl", x, (nl_low + nl_high) / 2, 1, LOW_TRACKS["nl"], 3)
+nl_x = tg_p.right + 1.0
+nl_ys = []
+for lower in (tg_n, switches["MTGN_upper"]):
+    upper_p = tg_p if lower is tg_n else switches["MTGP_upper"]
+    low, high = lower.band("even")
+    rect(top, "M1", lower.right - 0.2, low, nl_x + 0.2, high)
+    nl_ys.append((low + high) / 2)
+for y in nl_ys:
+    stack(top, nl_x, y, 1, 4)
+wire("M4", nl_x, max(nl_ys), nl_x, LOW_TRACKS["nl"])
+stack(top, nl_x, LOW_TRACKS["nl"], 3, 4)
+drops.append((nl_x, "nl"))
+track_points.append((nl_x, "nl"))
 
 rfh_w, rfh_l = RESISTORS["RFH"]
 rfh = layout.create_cell("rppd", "SG13_dev", {"w": f"{rfh_w:g}u", "l": f"{rfh_l:g}u", "b": "0"})
-ends = sorted(shapes_of(rfh, "M1"), key=lambda b: b[1])
-rfh_x = tg_p.right + 2.0
-rfh_y = LOW_TRACKS["in"] - (ends[0][1] + ends[0][3]) / 2
-top.insert(pya.DCellInstArray(rfh.cell_index(), pya.DTrans(rfh_x, rfh_y)))
-head_low, head_high = rfh_y + ends[1][1], rfh_y + ends[1][3]
-rect(top, "M1", tg_p.right - 0.2, fb_low, rfh_x + rfh_w - 0.02, fb_high)
-rect(top, "M1", rfh_x + 0.02, fb_low, rfh_x + rfh_w - 0.02, head_high)
-stack(top, rfh_x + rfh_w / 2, LOW_TRACKS["in"], 1, 3)
-track_points.append((rfh_x + rfh_w / 2, "in"))
-label("fb", "M1", tg_p.centre[0], (fb_low + fb_high) / 2)
+turn = pya.DTrans(pya.DTrans.R90, pya.DVector(0, 0))
+box = rfh.dbbox().transformed(turn)
+shift = pya.DVector(tg_p.right + 2.0 - box.left, fb_mid - box.center().y)
+top.insert(pya.DCellInstArray(rfh.cell_index(), pya.DTrans(pya.DTrans.R90, shift)))
+heads = sorted((pya.DBox(*end).transformed(pya.DTrans(pya.DTrans.R90, shift)) for end in shapes_of(rfh, "M1")),
+               key=lambda b: b.left)
+rect(top, "M1", tg_p.right - 0.2, fb_low, heads[0].right, fb_high)
+in_x = heads[1].center().x
+stack(top, in_x, fb_mid, 1, 3)
+wire("M3", in_x, fb_mid, in_x, LOW_TRACKS["in"])
+track_points.append((in_x, "in"))
+label("fb", "M1", tg_p.centre[0], fb_mid)
 
 # tracks from their first drop to their last
 for tracks in (GATE_TRACKS, LOW_TRACKS):
