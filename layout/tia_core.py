@@ -113,7 +113,7 @@ def pcell_device(name, kind, w, l, ng):
 # the source strap then lies between g and tia_o.
 # With half set, even columns keep their contacts in the half next to the gate and odd ones in the far
 # half. Full-height Metal1 columns of alternate nets couple about 0.1 fF per um of width, which put
-# 20 fF from tia_o to each supply.
+# 16 to 21 fF from tia_o on each supply.
 def mos_cell(name, kind, w, l, ng, dummy=False, half=False):
     cell, active, wf, columns, gates = pcell_device(name, kind, w, l, ng)
     if half:
@@ -138,8 +138,8 @@ def mos_cell(name, kind, w, l, ng, dummy=False, half=False):
         rect(cell, "V1", x - 0.095, wf + 0.235, x + 0.095, wf + 0.425)
 
     # diffusion straps
-    # The source strap keeps 1 um from the drain strap and 0.6 um from the gate strap: tia_o is worth
-    # several times more than g.
+    # The source strap keeps 1.2 um from the drain strap and 0.6 um from the gate strap, because a
+    # femtofarad on tia_o costs several times more bandwidth than one on g.
     bands = {"even": (wf - 0.75, wf - 0.45), "odd": (0.25, 0.55), "gate": (wf + 0.18, wf + 0.48)}
     near, far = sum(bands["even"]) / 2, sum(bands["odd"]) / 2
     for index, x in enumerate(columns):
@@ -162,8 +162,7 @@ def mos_cell(name, kind, w, l, ng, dummy=False, half=False):
 # capacitance. Full-height Metal1 columns of alternate nets couple about 0.1 fF per um of width, so
 # the PCell's contacts are cut back: even columns (nl) keep one contact at the bottom and leave on a
 # Metal1 strap below the active, odd columns (fb) keep one at the top and leave on a Metal1 strap
-# above it, clear of the n-well edge. The gates run down past the nl strap to a poly bar, so that fb
-# crosses no gate.
+# above it. The gates run down past the nl strap to a poly bar, so that fb crosses no gate.
 def split_cell(name, kind, w, l, ng):
     cell, active, wf, columns, gates = pcell_device(name, kind, w, l, ng)
     cell.flatten(True)
@@ -182,7 +181,7 @@ def split_cell(name, kind, w, l, ng):
         rect(cell, "GatPoly", x - l / 2, bands["gate"][0], x + l / 2, 0)
     low, high = bands["gate"]
     # The gate is static, so the poly bar alone carries it and one contact at its left end meets the
-    # Metal2 jog. A Metal2 strap along the bar put 2 fF more on nl.
+    # Metal2 jog. A Metal2 strap along the bar put about 1.5 fF more on nl.
     rect(cell, "GatPoly", centres[0] - 0.15, low, centres[-1] + 0.15, high)
     rect(cell, "M2", active[0], low, centres[0] + 0.2, high)
     for x in centres[:1]:
@@ -326,8 +325,7 @@ rr_x = row_right + 2.5
 stack(top, centroid_x, RG_Y, 2, 3)
 
 # tia_o: the drain straps joined on Metal2 along each row, the four runs tied by two Metal4 rungs
-# and one Metal5 line over the PMOS drain straps. A Metal4 line above the PMOS row's tap put 2 fF
-# on tia_o toward vtia.
+# and one Metal5 line over the PMOS drain straps, clear of the taps.
 rungs = []
 for index in range(2):
     n_run, p_run = segments("nmos")[index], segments("pmos")[index]
@@ -469,7 +467,7 @@ for name in ORDER:
     if name == "MIN":
         continue  # shares the strap of MIP
     low, high = placed.band("gate")
-    jog = placed.left - 0.5 if name in SPLIT else placed.left + 0.6  # the range TG's beside it, clear of fb
+    jog = placed.left - 0.5 if name in SPLIT else placed.left + 0.6  # beside the range TG, clear of fb
     if name in SPLIT:
         for half in (placed, switches[name + "_upper"]):
             rect(top, "M2", jog - 0.2, half.band("gate")[0], half.left + 0.2, half.band("gate")[1])
