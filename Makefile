@@ -6,6 +6,8 @@
 #   make test      the measurement code's tests and the sequencer's bench
 #   make signoff   signoff run, whole (only SIGNOFF PASS is signed off)
 #   make lg-sweep  the L_G sweep over the four corners and both ranges (recorded in doc/)
+#   make layout    the TIA core's GDS (build/layout/) and its picture, doc/img/tia_core_layout.png,
+#                  which is generated from that GDS and committed
 #   make lg-tol    the whole receiver's ac bench at ss_cold and ss_hot with L_G at -10 % and +10 %
 #   make crossed   each block's shortest bench at the crossed corners (doc/crossed_corners.md)
 #   make mismatch  wake-up with 100 fixed-seed samples at tt and ff_cold (doc/mismatch.md)
@@ -17,7 +19,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := ac noise stab wake link power pdown startup
 CORNER  ?= tt
 
-.PHONY: all netlist sim test signoff lg-sweep lg-tol results clean
+.PHONY: all netlist sim test signoff lg-sweep lg-tol results clean layout
 all: netlist seq
 
 netlist: $(NETLIST)
@@ -31,20 +33,24 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 include mk/seq.mk
 include mk/records.mk
 
-sim: netlist seq
+sim: netlist seq layout
 	@for b in $(BENCHES); do signoff sim signoff/akela_rx.toml $$b --corner $(CORNER) || exit 1; done
 
 test: seq
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s seq_tb
 
-signoff: netlist seq
+signoff: netlist seq layout
 	signoff run signoff/akela_rx.toml
+
+# the PNG is written after the GDS, from it
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia_core.py
 
 lg-sweep: netlist
 	bash tools/lg_sweep.sh
 
-lg-tol: netlist seq
+lg-tol: netlist seq layout
 	bash tools/lg_tolerance.sh
 
 clean:

@@ -105,10 +105,6 @@ C {lab_pin.sym} 320 320 0 1 {name=l75 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 320 350 0 1 {name=l76 sig_type=std_logic lab=nl}
 T {Range TG 45u/80u (2.5u fingers) at the fb end, on when hi = 0. At ss_cold both ends sit near the trip point and the PMOS carries most of the current, so it is the wider half. Its far side (nl) loads in through RF_L, so it is no wider than the step at ss_cold needs.} 420 90 0 0 0.15 0.15 {}
 T {MTGP bulk tied to its own source node nl (own n-well): removes about 0.5 V of reverse body bias, so R_TG at ss_cold is about half that of a PMOS with its bulk at vdd.} 420 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 550 0 0 {name=CNWTG model=cparasitic C=24f spiceprefix=X}
-C {lab_pin.sym} 300 520 0 1 {name=l77 sig_type=std_logic lab=nl}
-C {lab_pin.sym} 300 580 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {n-well of MTGP to substrate (estimate, 0.3 fF per um of width)} 360 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=RFL w=2u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 520 0 1 {name=l79 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 0 580 0 1 {name=l80 sig_type=std_logic lab=in}
@@ -120,10 +116,6 @@ C {lab_pin.sym} 20 1020 0 1 {name=l87 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 20 1050 0 1 {name=l88 sig_type=std_logic lab=nd}
 T {Low-range damping 140u PMOS across L_G, on when hi = 0, bulk on nd (own n-well) so that it still conducts at ss_cold. PMOS alone: an NMOS here put its drain junction on in, to substrate, while the PMOS junction at in faces its own well, that is g through RDL.} 120 790 0 0 0.15 0.15 {}
 T {Together with CFL it holds the low-range peaking to about 1.6 dB at ss_cold and 0.2 dB at tt on the TIA alone; L_G = 20 nH rings 10 dB in the low range without them.} 120 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1050 0 0 {name=CNWD model=cparasitic C=42f spiceprefix=X}
-C {lab_pin.sym} 300 1020 0 1 {name=l89 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 300 1080 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {n-well of MDP (estimate, 0.3 fF per um)} 360 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 850 0 0 {name=RDL w=4u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 820 0 1 {name=l91 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 300 880 0 1 {name=l92 sig_type=std_logic lab=g}
@@ -169,26 +161,6 @@ C {lab_pin.sym} 2300 220 0 1 {name=l119 sig_type=std_logic lab=rep_fb}
 C {lab_pin.sym} 2300 280 0 1 {name=l120 sig_type=std_logic lab=rg}
 T {RR 7u x 1u (~1.88 kOhm): replica feedback; sets only DC and stability (its output is RC-filtered)} 2360 240 0 0 0.15 0.15 {}
 T {Replica: ONE unit (same Wn 10u / Wp 20u, on vtia), self-biased through RR: rep_o sits at the trip point of the main inverter and tracks it.} 2000 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 650 0 0 {name=CW0 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 2000 620 0 1 {name=l121 sig_type=std_logic lab=g}
-C {lab_pin.sym} 2000 680 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {g bus over 7 gate pairs, ~60 um (estimate)} 2060 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 650 0 0 {name=CW1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 2300 620 0 1 {name=l123 sig_type=std_logic lab=tia_o}
-C {lab_pin.sym} 2300 680 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {tia_o bus over 7 drain pairs, ~60 um (estimate)} 2360 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 650 0 0 {name=CW2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2600 620 0 1 {name=l125 sig_type=std_logic lab=in}
-C {lab_pin.sym} 2600 680 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {in: RF ends and damping TGs, ~40 um (estimate)} 2660 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 650 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2900 620 0 1 {name=l127 sig_type=std_logic lab=rg}
-C {lab_pin.sym} 2900 680 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {replica gate, ~20 um (estimate)} 2960 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 650 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3200 620 0 1 {name=l129 sig_type=std_logic lab=rep_o}
-C {lab_pin.sym} 3200 680 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {replica drain, ~20 um (estimate)} 3260 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 550 0 0 {name=CFL model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 520 0 0 {name=l200 sig_type=std_logic lab=in}
 C {lab_pin.sym} 600 580 0 0 {name=l201 sig_type=std_logic lab=nl}
