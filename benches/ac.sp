@@ -47,10 +47,22 @@ let tia_l = v(xl.xrx.tia_o)
 let vtia_h = v(xh.xrx.xcore.vtia)
 let tail_h = v(xh.xrx.xcore.xpa.ts)
 let tail_l = v(xl.xrx.xcore.xpa.ts)
-wrdata op_ac.txt supply fast_h pwr_h fast_l pwr_l cm_h cm_l tia_h tia_l vtia_h tail_h tail_l
+let tail2_h = v(xh.xrx.xcore.xpa.t2)
+let tail2_l = v(xl.xrx.xcore.xpa.t2)
+let gate_sig_h = v(xh.xrx.xcore.xpa.sig_shift)
+let gate_ref_h = v(xh.xrx.xcore.xpa.inn)
+let shift_h = v(xh.xrx.xcore.xpa.sig_shift) - v(xh.xrx.tia_o)
+let source_vds_h = v(vdd) - v(xh.xrx.xcore.xpa.sig_shift)
+let source_ref_vds_h = v(vdd) - v(xh.xrx.xcore.xpa.rep_shift)
+wrdata op_ac.txt supply fast_h pwr_h fast_l pwr_l cm_h cm_l tia_h tia_l vtia_h tail_h tail_l tail2_h tail2_l gate_sig_h gate_ref_h shift_h source_vds_h source_ref_vds_h
 ac dec 40 1e5 3e10
 let zh = db(v(outp_h) - v(outn_h))
 let zl = db(v(outp_l) - v(outn_l))
-wrdata ac_zt.txt zh zl
+* post-amplifier alone: from tia_o (inn carries no signal) through the shifter and both stages
+let pa_h = db((v(outp_h) - v(outn_h)) / v(xh.xrx.tia_o))
+let shifter_h = db(v(xh.xrx.xcore.xpa.sig_shift) / v(xh.xrx.tia_o))
+let stage1_h = db((v(xh.xrx.xcore.xpa.an) - v(xh.xrx.xcore.xpa.ap)) / (v(xh.xrx.xcore.xpa.sig_shift) - v(xh.xrx.xcore.xpa.inn)))
+let stage2_h = db((v(outn_h) - v(outp_h)) / (v(xh.xrx.xcore.xpa.an) - v(xh.xrx.xcore.xpa.ap)))
+wrdata ac_zt.txt zh zl pa_h shifter_h stage1_h stage2_h
 .endc
 .end

@@ -189,6 +189,52 @@ def integrated_rms(freq, density, f_lo, f_hi):
     return float(np.sqrt(np.sum(0.5 * (s2[1:] + s2[:-1]) * np.diff(f))))
 
 
+def read_raw_point(path):
+    """Every vector of a one-point ngspice ascii raw file (`set filetype=ascii`, `write`), such as the
+    integrated-noise plot, as a dict from the vector's name (with its i() or v()) to its value. Fails on a
+    missing file, a header that is not ngspice's, a count that does not match, or a value that does not
+    parse or is not finite."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as fh:
+        lines = fh.read().splitlines()
+    try:
+        nvar = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(ln for ln in lines if ln.startswith("No. Points:")).split(":")[1])
+        top = lines.index("Variables:")
+        bottom = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path}: not an ngspice ascii raw file") from None
+    if npts != 1 or bottom - top - 1 != nvar:
+        raise MeasureError(f"{path}: {npts} points and {bottom - top - 1} names for {nvar} variables")
+    names = []
+    for ln in lines[top + 1:bottom]:
+        parts = ln.split("\t")
+        if len(parts) < 3:
+            raise MeasureError(f"{path}: unparsed variable line: {ln.strip()}")
+        names.append(parts[2])
+    values = []
+    for ln in lines[bottom + 1:]:
+        parts = ln.split()
+        if not parts:
+            continue
+        try:
+            values.append(float(parts[-1].rstrip(",")))
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed value: {ln.strip()}") from None
+    if len(values) != nvar or not all(math.isfinite(v) for v in values):
+        raise MeasureError(f"{path}: {len(values)} finite values for {nvar} variables")
+    return dict(zip(names, values))
+
+
+def rss_of(values, names):
+    """Root sum of squares of the named entries; fails if one is missing."""
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise MeasureError(f"no entry {', '.join(missing)}")
+    return math.sqrt(sum(values[n] ** 2 for n in names))
+
+
 def mean_over(t, y, t0, t1):
     """Time average of y(t) from t0 to t1 (trapezoids on the simulator's own, uneven, steps)."""
     t = np.asarray(t, dtype=float)

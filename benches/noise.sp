@@ -40,6 +40,9 @@ noise v(outp_h, outn_h) Ilh lin 3000 1e6 1.5e9 1
 setplot noise1
 wrdata noise_density.txt inoise_spectrum
 setplot noise2
+* every device's integrated share, for the shifters' record in benches/noise_post.py
+set filetype=ascii
+write noise_contrib.raw
 let irn = inoise_total
 let irn2 = inoise_total
 wrdata noise_total.txt irn irn2

@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -100 80 100 {}
+B 4 -80 -100 80 120 {}
 T {@symname} -40 -125 0 0 0.3 0.3 {}
-T {@name} -40 105 0 0 0.2 0.2 {}
+T {@name} -40 125 0 0 0.2 0.2 {}
 B 5 -122.5 -82.5 -117.5 -77.5 {name=vdd dir=inout}
 L 7 -120 -80 -80 -80 {}
 T {vdd} -75 -86 0 0 0.2 0.2 {}
@@ -37,3 +37,6 @@ T {nb_ota} 75 54 0 1 0.2 0.2 {}
 B 5 117.5 77.5 122.5 82.5 {name=vref dir=out}
 L 7 80 80 120 80 {}
 T {vref} 75 74 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=pb_shift dir=out}
+L 7 80 100 120 100 {}
+T {pb_shift} 75 94 0 1 0.2 0.2 {}

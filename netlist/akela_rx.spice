@@ -23,9 +23,9 @@ xlg in g vss lg
 * TIA core: main inverter, replica, range and damping switches
 xtia in g tia_o fb rep_o rep_fb vtia vdd vss hi tia_core
 * bias: iref mirror, vtia header and decap, power-down clamps
-xbias vdd vss iref pwr_on vtia nb_pa nb_cor nb_ota vref bias
+xbias vdd vss iref pwr_on vtia nb_pa nb_cor nb_ota vref pb_shift bias
 * post-amplifier into the slicer load (the load itself belongs to the bench)
-xpa vdd vss tia_o rep_o outp outn cor_pa vref fast nb_pa nb_cor postamp
+xpa vdd vss tia_o rep_o outp outn cor_pa vref fast nb_pa nb_cor pb_shift postamp
 * offset loop: Miller integrator sensing outp - outn, correcting through the post-amplifier
 xocl vdd vss outp outn fast pwr_on nb_ota vref cor_ocl cor_fb ocl
 * wake-up sequencer, synthesised to kit cells
@@ -38,6 +38,7 @@ xw_vtia   vtia   vss cparasitic c=10f   $ header to both inverters
 xw_nb_pa  nb_pa  vss cparasitic c=5f    $ bias lines, ~50 um each
 xw_nb_cor nb_cor vss cparasitic c=5f
 xw_nb_ota nb_ota vss cparasitic c=5f
+xw_pb_shift pb_shift vss cparasitic c=5f
 xw_vref   vref   vss cparasitic c=5f
 xw_outp   outp   vss cparasitic c=5f    $ post-amplifier to slicer and integrator, ~50 um
 xw_outn   outn   vss cparasitic c=5f

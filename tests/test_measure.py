@@ -327,3 +327,43 @@ def test_deep_notch_past_crossover_is_passed():
     pm_f, gm_f = m.margins(fine, loop(fine))
     assert pm_c == pytest.approx(pm_f, abs=0.5)
     assert (gm_c is None) == (gm_f is None)
+
+
+# ---- one-point raw file and root sum of squares ----
+
+RAW = os.path.join(os.path.dirname(__file__), "cases", "noise_point.raw")
+
+
+def test_raw_point_known_values():
+    v = m.read_raw_point(RAW)
+    assert v["i(inoise_total)"] == pytest.approx(500e-9)
+    assert v["i(inoise_total_n.xb.nsg13_lv_pmos)"] == pytest.approx(40e-9)
+
+
+def test_rss_known_answer_either_order():
+    v = m.read_raw_point(RAW)
+    a, b = "i(inoise_total_n.xa.nr1)", "i(inoise_total_n.xb.nsg13_lv_pmos)"
+    assert m.rss_of(v, [a, b]) == pytest.approx(50e-9)
+    assert m.rss_of(v, [b, a]) == pytest.approx(50e-9)
+
+
+def test_rss_missing_entry_fails():
+    with pytest.raises(m.MeasureError):
+        m.rss_of(m.read_raw_point(RAW), ["i(inoise_total_n.xc.nr1)"])
+
+
+def test_raw_point_missing_file_fails(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_raw_point(str(tmp_path / "none.raw"))
+
+
+def test_raw_point_garbled_fails(tmp_path):
+    text = open(RAW).read()
+    bad = tmp_path / "bad.raw"
+    bad.write_text(text.replace("4.000000000000000e-08", "4.0e-0x"))
+    with pytest.raises(m.MeasureError):
+        m.read_raw_point(str(bad))
+    short = tmp_path / "short.raw"
+    short.write_text(text.replace("No. Variables: 3", "No. Variables: 4"))
+    with pytest.raises(m.MeasureError):
+        m.read_raw_point(str(short))
