@@ -33,15 +33,15 @@ C {lab_pin.sym} 960 -120 0 0 {name=l9 sig_type=std_logic lab=sig_shift}
 C {lab_pin.sym} 920 -150 0 0 {name=l10 sig_type=std_logic lab=pb_shift}
 C {lab_pin.sym} 960 -180 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 -150 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {MSS: I_S = 7/8 of MVP, 87.5 uA} 880 -100 0 0 0.12 0.12 {}
+T {MSS: I_S 175 uA, 1.75x MVP} 880 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 1360 -150 0 0 {name=RS w=1u l=3.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 -180 0 0 {name=l13 sig_type=std_logic lab=sig_shift}
 C {lab_pin.sym} 1360 -120 0 0 {name=l14 sig_type=std_logic lab=inp}
-T {RS: R_S 2.15k: gate 0.19 V above tia_o} 1300 -100 0 0 0.12 0.12 {}
+T {RS: R_S 1.07k: the gate sits 0.19 V above tia_o} 1300 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1780 -150 0 0 {name=CS model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 1780 -180 0 0 {name=l15 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1780 -120 0 0 {name=l16 sig_type=std_logic lab=sig_shift}
-T {CS: C_S 5 pF, R_S C_S 11 ns; bottom plate on the gate side} 1720 -100 0 0 0.12 0.12 {}
+T {CS: C_S 5 pF; bottom plate on the gate side} 1720 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 2200 -150 0 0 {name=CBP model=cparasitic C=25f spiceprefix=X}
 C {lab_pin.sym} 2200 -180 0 0 {name=l17 sig_type=std_logic lab=sig_shift}
 C {lab_pin.sym} 2200 -120 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 120 180 0 0 {name=l19 sig_type=std_logic lab=rep_shift}
 C {lab_pin.sym} 80 150 0 0 {name=l20 sig_type=std_logic lab=pb_shift}
 C {lab_pin.sym} 120 120 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 150 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {MSR: I_S/7 for the one-unit replica} 40 200 0 0 0.12 0.12 {}
+T {MSR: I_S/7 for the one-unit replica; 7 R_S C_REF sets its settling while fast, so R_S is kept low} 40 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 520 150 0 0 {name=RSR w=1u l=28.57u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 120 0 0 {name=l23 sig_type=std_logic lab=rep_shift}
 C {lab_pin.sym} 520 180 0 0 {name=l24 sig_type=std_logic lab=rep}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 120 420 0 0 {name=l37 sig_type=std_logic lab=an}
 C {lab_pin.sym} 80 450 0 0 {name=l38 sig_type=std_logic lab=sig_shift}
 C {lab_pin.sym} 120 480 0 0 {name=l39 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 120 450 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {M1: first pair, 48u: widest that tia_o allows} 40 500 0 0 0.12 0.12 {}
+T {M1: first pair, 48u: its tail keeps 150 mV or more at ss_cold} 40 500 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 450 0 0 {name=M2 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 420 0 0 {name=l41 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 500 450 0 0 {name=l42 sig_type=std_logic lab=inn}
