@@ -60,16 +60,17 @@ C {sg13g2_pr/rppd.sym} 940 150 0 0 {name=RREF w=0.5u l=23u model=rppd body=vss s
 C {lab_pin.sym} 940 120 0 0 {name=l25 sig_type=std_logic lab=rep_shift}
 C {lab_pin.sym} 940 180 0 0 {name=l26 sig_type=std_logic lab=inn}
 T {RREF: reference filter, carries no DC} 880 200 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 150 0 0 {name=CREF model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 150 0 0 {name=CREF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 120 0 0 {name=l27 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1360 180 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 150 0 0 {name=MBN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CREF: 1.0 pF: settles through 7 R_S while fast} 1300 200 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 150 0 0 {name=MBN l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 120 0 0 {name=l29 sig_type=std_logic lab=rep_shift}
 C {lab_pin.sym} 1760 150 0 0 {name=l30 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1800 180 0 0 {name=l31 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1800 150 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {MBN: RREF bypass while fast} 1720 200 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 150 0 0 {name=MBP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 150 0 0 {name=MBP l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 180 0 0 {name=l33 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2180 150 0 0 {name=l34 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 2220 120 0 0 {name=l35 sig_type=std_logic lab=rep_shift}
