@@ -35,33 +35,33 @@ C {sg13g2_pr/rppd.sym} 2200 -150 0 0 {name=RIP w=0.5u l=229u model=rppd body=vss
 C {lab_pin.sym} 2200 -180 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2200 -120 0 0 {name=l20 sig_type=std_logic lab=vp}
 T {RIP: matched input R on the non-inverting side} 2140 -100 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=RFN w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=RFN w=0.5u l=2.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 120 0 0 {name=l21 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 100 180 0 0 {name=l22 sig_type=std_logic lab=xn}
-T {RFN: fast-mode R, switched in parallel with RIN while fast: 5.5 vs 229 squares, the integrator about 40x faster; measured fast-mode tau about 30 ns at tt, over the plan's 12 ns (wake-up still meets its row)} 40 200 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 520 150 0 0 {name=RFP w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RFN: fast-mode R, switched in parallel with RIN while fast: 2.2 vs 229 squares, the integrator about 100x faster} 40 200 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 520 150 0 0 {name=RFP w=0.5u l=2.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 120 0 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 520 180 0 0 {name=l24 sig_type=std_logic lab=xp}
 T {RFP: fast-mode R, non-inverting side} 460 200 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 150 0 0 {name=MFNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 150 0 0 {name=MFNN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 120 0 0 {name=l25 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 920 150 0 0 {name=l26 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 960 180 0 0 {name=l27 sig_type=std_logic lab=vm}
 C {lab_pin.sym} 960 150 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {MFNN: fast TG NMOS: small, injects little charge at the fast-to-normal switch} 880 200 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 150 0 0 {name=MFNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MFNN: fast TG NMOS 4u: small against RFN at ss_cold, where its ends sit near mid-rail} 880 200 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 150 0 0 {name=MFNP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 180 0 0 {name=l29 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1340 150 0 0 {name=l30 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1380 120 0 0 {name=l31 sig_type=std_logic lab=vm}
 C {lab_pin.sym} 1380 150 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {MFNP: fast TG PMOS: carries it near vdd (ss_cold)} 1300 200 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 150 0 0 {name=MFPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 150 0 0 {name=MFPN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 120 0 0 {name=l33 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1760 150 0 0 {name=l34 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1800 180 0 0 {name=l35 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1800 150 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {MFPN: fast TG NMOS: small, injects little charge at the fast-to-normal switch} 1720 200 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 150 0 0 {name=MFPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MFPN: fast TG NMOS, as MFNN} 1720 200 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 150 0 0 {name=MFPP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 180 0 0 {name=l37 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 2180 150 0 0 {name=l38 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 2220 120 0 0 {name=l39 sig_type=std_logic lab=vp}

@@ -46,16 +46,16 @@ C {sg13g2_pr/cap_cpara.sym} 2200 -150 0 0 {name=CBP model=cparasitic C=25f spice
 C {lab_pin.sym} 2200 -180 0 0 {name=l17 sig_type=std_logic lab=sig_shift}
 C {lab_pin.sym} 2200 -120 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {CBP: C_S bottom plate, 7 aF/um2 (estimate)} 2140 -100 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 150 0 0 {name=MSR l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 150 0 0 {name=MSR l=0.5u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 180 0 0 {name=l19 sig_type=std_logic lab=rep_shift}
 C {lab_pin.sym} 80 150 0 0 {name=l20 sig_type=std_logic lab=pb_shift}
 C {lab_pin.sym} 120 120 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 150 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {MSR: I_S/7 for the one-unit replica; 7 R_S C_REF sets its settling while fast, so R_S is kept low} 40 200 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 520 150 0 0 {name=RSR w=1u l=28.57u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {MSR: I_S, the signal side's source again, so that both shifts match in current, noise and corner} 40 200 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 520 150 0 0 {name=RSR w=1u l=3.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 120 0 0 {name=l23 sig_type=std_logic lab=rep_shift}
 C {lab_pin.sym} 520 180 0 0 {name=l24 sig_type=std_logic lab=rep}
-T {RSR: 7 R_S, contact heads included} 460 200 0 0 0.12 0.12 {}
+T {RSR: R_S again; rep_shift then follows rep_o through R_S into C_REF in 1 to 2 ns while fast} 460 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 940 150 0 0 {name=RREF w=0.5u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 120 0 0 {name=l25 sig_type=std_logic lab=rep_shift}
 C {lab_pin.sym} 940 180 0 0 {name=l26 sig_type=std_logic lab=inn}
@@ -138,3 +138,9 @@ C {lab_pin.sym} 80 1050 0 0 {name=l78 sig_type=std_logic lab=nb_cor}
 C {lab_pin.sym} 120 1080 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1050 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {MTC: 9x iref} 40 1100 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1500 0 0 {name=MSK l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1470 0 1 {name=l300 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2980 1500 0 0 {name=l301 sig_type=std_logic lab=nb_pa}
+C {lab_pin.sym} 3020 1530 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 1500 0 1 {name=l303 sig_type=std_logic lab=vss}
+T {MSK: sinks 6/7 of I_S (3x the nb_pa diode) from rep_o, so the one-unit replica takes I_S/7, as each main unit does, and both outputs shift alike} 3100 1480 0 0 0.12 0.12 {}
