@@ -4,7 +4,7 @@
 * runs (fast_cycles = 10: it ends at 130.5 ns, ready rises); the last 16 bits of that light, 143.6 to
 * 150 ns, are the measured preamble; from 150 ns one PRBS-7 period (127 bits) at 2.5 Gb/s. Steps of at
 * most 10 ps, to 202 ns (a 4 ps run gave the same eyes within 0.1 mV at tt and cost 13 core-minutes;
-* doc/review.md, R11). benches/link.py reads link.dat (time, outp - outn of each receiver, en at the
+* doc/design_review.rst, R11). benches/link.py reads link.dat (time, outp - outn of each receiver, en at the
 * pin, ready of each), checks that ready rose before the data, regenerates the bits and prints
 * errors_high and errors_low. The light sources below are written by `python3 benches/link.py --pwl`.
 .include $ROOT/netlist/akela_rx.spice

@@ -6,21 +6,21 @@ slicer load: 66 dBOhm over 1.5 GHz in a high range and 8 to 12 dB less in a low 
 power-down within 200 ns. It is one lane of hundreds that sleep between bursts, so wake-up time and
 power-down current count as much as gain, bandwidth and noise.
 
-Its technique is gate-inductor peaking: a series inductor L_G (18 nH, a lumped model with Q = 8 at
+Its technique is gate-inductor peaking: a series inductor L_G (20 nH, a lumped model with Q = 8 at
 2 GHz, off the drawn core) sits between the input node and the gates of an inverter shunt-feedback TIA,
 inside the feedback loop (doc/design-equations.md).
 
 ## Block diagram
 
 ```
-           lg (lumped L_G, 18 nH)
-  in ──┬──────^^^^^^──── g ──┐                           tia_o ──► postamp.inp ─┐      outp ──► 50 fF
-       │   ┌─ damping TGs ┐  │  tia_core                                        ├─ 2 stages, rppd loads ─┤
-       └───┤ RF_H ‖ RF_L+TG├─┘  7-unit inverter ── tia_o                        │  + correction pair     │
-  PD model └──────────────┘     replica inverter ── rep_o ─► reference RC ─► inn┘      outn ──► 50 fF
-                                 ▲ vtia                                            ▲ cor        │
-  iref ──► bias ── header + decap┘, mirrors ─► postamp tails, correction tail, OTA │            │
-            ▲ pwr_on                                                 ocl: Miller integrator ◄───┘ (senses outp−outn)
+           lg (lumped L_G, 20 nH)
+  in ──┬──────^^^^^^──── g ──┐                    tia_o ─► level shift ─► inp ─┐       outp ──► 50 fF
+       │   ┌ damping TG, PMOS┐│  tia_core (drawn)        (I_S, R_S ‖ C_S)     ├─ 2 stages, rppd loads ─┤
+       └───┤ RF_H ‖ RF_L+TG  ├┘  7-unit inverter ── tia_o                      │  + correction pair     │
+  PD model └ CFL across RF_L ┘   replica inverter ── rep_o ─► level shift ─► reference RC ─► inn┘  outn ─► 50 fF
+                                 ▲ vtia                  (I_S, R_S, sink 6/7 I_S)      ▲ cor       │
+  iref ──► bias ── header + decap┘, mirrors ─► shifters, tails, correction tail, OTA   │           │
+            ▲ pwr_on                                                 ocl: Miller integrator ◄──────┘ (senses outp−outn)
   en, clk, rst_n, fast_cycles ──► seq ── pwr_on, fast ──────────────────────► ocl, reference RC bypass
   hi ──► tia_core range switches                                  seq ── ready
 ```
@@ -28,7 +28,11 @@ inside the feedback loop (doc/design-equations.md).
 Leaf cells, one a file: cells/tia_core.sch, cells/lg.sch, cells/bias.sch, cells/postamp.sch,
 cells/ocl.sch (xschem), and rtl/akela_seq.sv (SystemVerilog, synthesised with Yosys to the kit's
 cells, simulated at transistor level from the kit's cell netlists). The top level is written by hand:
-netlist/akela_rx.spice, with estimated wire loads between blocks.
+netlist/akela_rx.spice, with estimated wire loads between blocks. The TIA core (both inverters
+common-centroid, the feedback resistors, the range and damping switches, CFL) is drawn by
+layout/tia_core.py on the kit's PCells, and every row of the receiver runs on its extraction.
+
+![TIA core layout](doc/img/tia_core_layout.png)
 
 ## Results
 
@@ -68,9 +72,19 @@ Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of 
 
 ![transimpedance](doc/img/ac_response.png)
 
-The plot is made by `tools/plot_ac.py` from the same run's ac data (schematic). Rows not met, and parts
-not built yet, stand in signoff/pending with their figures and reasons; CI
-prints that list. doc/review.md answers the design review's findings one by one, each with its run.
+The plot is made by `tools/plot_ac.py` from the same run's ac data. Rows not met, and parts not built
+yet, stand in signoff/pending with their figures and reasons; CI prints that list.
+doc/design_review.rst holds the design review's findings, each with its fix and the test or run that
+covers it, and doc/failures.md the design failures met, with their causes and fixes.
+
+Records made outside CI, by make targets (each document names its run):
+
+| record | target | document |
+|---|---|---|
+| L_G sweep, TIA alone, four corners, both ranges | make lg-sweep | doc/design-equations.md |
+| the whole chain with L_G at -10 % and +10 %, ss_cold and ss_hot | make lg-tol | doc/lg_tolerance.md |
+| each block's shortest bench at the crossed corners | make crossed | doc/crossed_corners.md |
+| wake-up and residual offset over fixed-seed mismatch | make mismatch | doc/mismatch.md |
 
 ## Use
 
@@ -80,30 +94,35 @@ On a machine with the tools below:
     make test     # the tests: measurement code (pytest) and the sequencer's self-checking bench
 
 Also: `make netlist` (xschem netlists into build/netlist/), `make seq` (Yosys, the sequencer's
-transistor-level netlist), `make signoff` (the whole sign-off), `make lg-sweep` (the L_G sweep of
-doc/design-equations.md). `bash .ci/run` is what CI runs: it installs what it uses, calls `make test`,
-then `signoff run` on each configuration in signoff/.
+transistor-level netlist), `make layout` (the TIA core's GDS in build/layout/ and its picture),
+`make signoff` (the whole sign-off), and the record targets above. `bash .ci/run` is what CI runs: it
+installs what it uses, builds the netlists and the layout, calls `make test`, then `signoff run` on each
+configuration in signoff/.
 
 ## Tools the project needs
 
-ngspice 45, xschem, Yosys (read_slang built in), Icarus Verilog, Python 3 with numpy and pytest, the IHP
-SG13G2 kit in $PDK_ROOT/ihp-sg13g2, and `signoff`, the project's sign-off command (installed on the
-machine; the project writes no check of its own in its place). `signoff run signoff/akela_rx.toml`
-runs every bench at the four locked corners (tt; ss at 1.08 V, 0 C and 100 C; ff at 1.32 V, 0 C) and a
-fixed-seed mismatch run, and holds each figure to the specification's limits
-(signoff/akela_rx.limits.toml, an equal copy of the locked file). Its last line is the verdict: only
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending; it is not a sign-off.
+ngspice 45, xschem, KLayout, Magic and Netgen (for the drawn core's DRC, LVS and extraction), Yosys
+(read_slang built in), Icarus Verilog, Python 3 with numpy, matplotlib and pytest, the IHP SG13G2 kit in
+$PDK_ROOT/ihp-sg13g2, and `signoff`, the project's sign-off command (installed on the machine; the project
+writes no check of its own in its place). `signoff run signoff/akela_rx.toml` runs every bench at the four
+locked corners (tt; ss at 1.08 V, 0 C and 100 C; ff at 1.32 V, 0 C) and a fixed-seed mismatch run, and
+holds each figure to the specification's limits (signoff/akela_rx.limits.toml, an equal copy of the locked
+file). `signoff run signoff/tia_core.toml` checks the drawn core alone: DRC, LVS, its extraction and one
+row, the TIA's share of the chain's bandwidth. The last line of each is the verdict: only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending;
+it is not a sign-off.
 
 ## Where things are
 
 | path | what |
 |---|---|
 | cells/ | the analog leaf cells (xschem schematics and symbols), reasons for sizes beside the devices |
+| layout/ | the TIA core's layout script (KLayout, the kit's PCells) |
 | netlist/akela_rx.spice | the top level, by hand |
 | rtl/, syn/, tb/, mk/seq.mk | the sequencer: RTL, Yosys script, Icarus bench with a reference model, make rules |
 | benches/ | plain ngspice decks, one a locked bench, and the measurement code they call (`post`) |
-| tests/ | tests of the measurement code (known answers, both orders, bad input) |
-| tools/ | generators: seq2spice.py (sequencer netlist), lg_sweep.sh, zt_figures.py, results_table.py, plot_lg_sweep.py |
-| signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
-| doc/ | design equations, datasheet, review answers, design failures, plots |
+| tests/ | tests of the measurement code (known answers, both orders, bad input); tests/faults/ holds the planted faults |
+| tools/ | generators and record scripts: seq2spice.py, lg_sweep.sh, lg_tolerance.sh, zt_figures.py, results_table.py, plot_ac.py, plot_lg_sweep.py, crossed_table.py, mismatch_summary.py |
+| mk/ | make rules of the sequencer and of the records |
+| signoff/ | the sign-off configurations, the locked limits' copy, the pending list; signoff/crossed/ holds the crossed corners' configuration, which CI does not run |
+| doc/ | design equations, datasheet, design review, design failures, records, plots |

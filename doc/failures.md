@@ -1,8 +1,10 @@
 # Design failures met
 
-Each entry: what failed, its cause, the fix. Schematic level, ngspice 45, the kit in $PDK_ROOT. The
-runs named are scratch runs of the block benches (TIA alone, post-amplifier with offset loop, sequencer
-alone) or `signoff sim signoff/akela_rx.toml BENCH --corner CORNER` on the whole receiver.
+Each entry: what failed, its cause, the fix. ngspice 45, the kit in $PDK_ROOT. Entries 1 to 29 are from
+the first integration, on the schematic. Entries 30 onwards are from closing the corners and drawing the
+TIA core; the layout entries are on the extracted core. The runs named are scratch runs of the block
+benches (TIA alone, post-amplifier with offset loop, sequencer alone) or
+`signoff sim signoff/akela_rx.toml BENCH --corner CORNER` on the whole receiver.
 
 ## TIA core and L_G
 
@@ -114,4 +116,84 @@ alone) or `signoff sim signoff/akela_rx.toml BENCH --corner CORNER` on the whole
     140 ps apart. Fix: only a resultant below 0.1 (no defined phase) is refused; tests for split
     crossings (0 errors) and evenly spread ones (fails).
 29. **The link bench missed its CI budget at 4 ps steps**: 13.1 core-minutes against 8. Fix: 10 ps steps,
-    which gave the same eyes within 0.1 mV and 0 errors at tt; 7.05 core-minutes (doc/review.md, R11).
+    which gave the same eyes within 0.1 mV and 0 errors at tt; 7.05 core-minutes (doc/design_review.rst, R11).
+
+## Closing the corners
+
+The three rows that the first integration missed at the slow corners (gain_high, gain_step and bw_high)
+were closed in three recorded attempts:
+
+- Attempt 1 (entries 30 to 33) reworked the TIA's input node and L_G. On the first post-amplifier it gave
+  1.90 GHz at ss_cold, but gain_high stayed at 63.9 dBOhm and the step at 7.8 dB.
+- Attempt 2 (entries 34 to 37) replaced the post-amplifier's input with a level shift. It met all three
+  rows, but wake-up failed at ss_cold.
+- Attempt 3 (entries 38 and 39) matched the reference shifter and sped up the offset loop's fast mode.
+
+30. **The range TG's far side was twice the estimate.** Estimated at 60 fF, it measured about 110 fF to
+    ground at `in`: junctions, overlap and the n-well of nl, seen through R_FL. The range TG alone cost
+    1.5 dB at 1.5 GHz at ss_cold on the TIA alone, and the damping another 0.5 dB. A 30/30 um TG met the
+    plan's 90 fF switch budget but gave a 6.3 dB step at ss_cold. Fix: none that keeps the step. The TG
+    stays, as 45/80 um (PMOS wider, since it carries the current at ss_cold).
+31. **The low-range damping's NMOS put about 50 fF on `in`**, its drain junction to substrate. Fix: the PMOS
+    alone (140 um, bulk on nd), whose junction at `in` faces its own well, which reaches g through RDL and
+    so sits across L_G.
+32. **Moving the range TG's n-well from nl to tia_o cost bandwidth.** It saved 30 fF at `in` and lost
+    0.3 dB at 1.5 GHz at ss_cold, because at ss_cold the inverters' output resistance is 2 kOhm and tia_o
+    is the more sensitive node. Reverted.
+33. **The plan's C_I budget (280 fF, switches at most 90 fF) is not met.** The core puts 173 to 196 fF on
+    `in` to ground (scratch input-admittance runs, doc/design-equations.md), so C_I is about 350 fF. The
+    bandwidth that the budget served was recovered instead by L_G at 20 nH and R_FH at 910 ohm: the TIA
+    alone reads -0.63 dB at 1.5 GHz at ss_cold on the schematic (the plan's share: -1.5 dB).
+34. **With L_G at 18 nH (-10 %) the chain fell to 1.29 GHz at ss_cold** on the first post-amplifier
+    (make lg-tol). Cause: the ss_cold shelf sits near -3 dB and the first post-amplifier's poles took it
+    under. Fix: the faster post-amplifier (entry 35); see doc/lg_tolerance.md for the run on this design.
+35. **The post-amplifier's first stage had no headroom at ss_cold** (tail at 8.5 mV, gain 0.2 dB). Fix:
+    the plan's level shift. A PMOS source pushes I_S = 175 uA through R_S = 1.07 kOhm into tia_o, with
+    C_S = 5 pF across R_S. Both pairs then run with saturated tails (180 and 193 mV at ss_cold), and the
+    post-amplifier gives 9.2 to 9.6 dB at tt, ss_cold and ff_cold and 7.8 dB at ss_hot.
+36. **The post-amplifier loads tia_o with about 98 fF** (52 fF of pair gate, mostly overlap, and 25 fF of
+    C_S's bottom plate), so tia_o carries about 175 fF against the plan's 130 fF. A cascode on the first
+    pair did not help (the overlap dominates) and took its tail to 144 mV. Open: no row misses on it.
+37. **The shifters' noise is 105 to 118 nA** input-referred against the plan's 60 nA. The PMOS sources
+    dominate. noise_high stays inside its row (the whole run's figures are in the README).
+38. **Wake-up failed at ss_cold with the level shift** (10.8 mV still at 300 ns). Cause: the reference
+    side shifted with I_S/7 through 7 R_S into C_REF and settled later than the signal side, whose gate
+    follows tia_o through C_S. The gates differed by tens of millivolts for 30 to 50 ns, the fast loop hit
+    the correction pair's limit, and the slow normal-mode loop could not finish. Fix: the reference side
+    gets the signal side's source and R_S (I_S into R_S), and an NMOS sink (MSK) takes 6/7 of I_S from the
+    replica's output, so the replica still absorbs I_S/7. A review of this change (by reading) found that
+    the reference shift now builds up faster than the signal side's (2 ns against 5.4 ns) and gives a
+    wrong-way kick of about 60 mV at the gates for a few nanoseconds. The wake bench at ss_cold then read
+    277 ns: the kick was small, and the fast loop itself was too slow.
+39. **The offset loop's fast mode was too slow** (time constant about 70 ns at ss_cold after entry 38, 30 ns
+    at tt in the first integration, against the plan's 12 ns). Cause: the fast path's TG (1 and 2 um) sat
+    near mid-rail at ss_cold and added kilohms to the 5.5-square fast resistor. Fix: 4/8 um TG and 2.2
+    squares. Wake-up: 126.1 ns at tt and 126.5 ns at ss_cold, with 0.3 mV left at 300 ns. Adding a 5 pF
+    cmim across the reference R_S as well (the review's other suggestion) stopped ngspice's operating
+    point at ss_cold and was not kept.
+
+## TIA core layout
+
+40. **The extraction lost a third of the bandwidth at tt and 40 % at ss_cold** (first drawing: 1.32 GHz at
+    tt against 1.96 on the schematic). Cause: a wide Metal3 g sheet beside tia_o's Metal3 (24.5 fF from g
+    to tia_o, multiplied by the inverter's gain) and 35 fF of g to the supplies. Fix: g on Metal2 along
+    the rows with narrow bridges, sources strapped between gate and drain.
+41. **The extraction still lost 40 % at ss_cold** (1.18 against 2.00 GHz). Cause: the kit cells' full-height
+    Metal1 source and drain columns. In the open range TG, fb and nl columns faced each other for 125 um,
+    17 fF in all, which acts as a feedback capacitor across R_FH (nl follows `in` through R_FL and CFL).
+    In the inverters the same columns put 37 fF from tia_o to the supplies. Fix: each finger keeps its
+    contacts only at opposite ends, fb and nl leave on opposite sides, tia_o on a Metal5 line. fb to nl is
+    now 1.8 fF, and the receiver reads 1.91 GHz at ss_cold on the extraction. The cut-back contacts add
+    source and drain resistance, which a C-only extraction does not show; it was not simulated.
+42. **Longer TG fingers changed the device.** Half as many 5 um fingers shortened fb's strap, but moved R_TG
+    at ss_cold (step 7.83 to 8.28 dB) away from the schematic's. Fix: the schematic's 2.5 um fingers, in two
+    mirrored rows that share one fb strap.
+43. **LVS refused the n-well estimates** (cparasitic in the schematic, ideal elements to LVS). They were
+    removed with the wire-load estimates. Magic's extraction does not give the wells' junctions back
+    (1.6 fF at nd and 3.5 fF at nl, against estimates of 42 and 24 fF), so the extracted core lacks about
+    20 fF at nl, which reaches `in` through R_FL.
+44. **DRC and LVS slips while drawing**: two PMOS wells on different nets at 3 um broke NBL.c (now 4 um); the
+    CFL top-plate tab stuck out of its TopMetal1 (TM1.a); leftover Metal1 pin shapes of the flattened cells
+    (Pin.e) and contacts without a Metal1 end cap (M1.c1); a via stack of nl landed on the `in` track and
+    shorted them (LVS). Each was fixed in the script.
+
