@@ -111,7 +111,7 @@ C {lab_pin.sym} 500 750 0 0 {name=l66 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 540 720 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 750 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {ML2: first-stage mirror output} 460 800 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 750 0 0 {name=MTO l=2u w=7.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 750 0 0 {name=MTO l=2u w=8.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 720 0 0 {name=l69 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 920 750 0 0 {name=l70 sig_type=std_logic lab=nb_ota}
 C {lab_pin.sym} 960 780 0 0 {name=l71 sig_type=std_logic lab=vss}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 1340 750 0 0 {name=l74 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1380 720 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 750 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {M7: second stage: W/L 2x ML2 at 2x its current, so o1 balances at the diode level (no systematic offset); lets cor sit at vref} 1300 800 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 750 0 0 {name=M8 l=2u w=7.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 750 0 0 {name=M8 l=2u w=7.62u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 720 0 0 {name=l77 sig_type=std_logic lab=cor}
 C {lab_pin.sym} 1760 750 0 0 {name=l78 sig_type=std_logic lab=nb_ota}
 C {lab_pin.sym} 1800 780 0 0 {name=l79 sig_type=std_logic lab=vss}

@@ -87,10 +87,10 @@ C {lab_pin.sym} 500 450 0 0 {name=l42 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 540 480 0 0 {name=l43 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 540 450 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 940 450 0 0 {name=R1P w=2u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 420 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 420 0 0 {name=l45 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 940 480 0 0 {name=l46 sig_type=std_logic lab=ap}
 C {sg13g2_pr/rppd.sym} 1360 450 0 0 {name=R1N w=2u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 420 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 420 0 0 {name=l47 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 1360 480 0 0 {name=l48 sig_type=std_logic lab=an}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 450 0 0 {name=MT l=0.5u w=130u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 420 0 0 {name=l49 sig_type=std_logic lab=ts}
@@ -144,3 +144,32 @@ C {lab_pin.sym} 2980 1500 0 0 {name=l301 sig_type=std_logic lab=nb_pa}
 C {lab_pin.sym} 3020 1530 0 1 {name=l302 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 1500 0 1 {name=l303 sig_type=std_logic lab=vss}
 T {MSK: sinks 6/7 of I_S (3x the nb_pa diode) from rep_o, so the one-unit replica takes I_S/7, as each main unit does, and both outputs shift alike} 3100 1480 0 0 0.12 0.12 {}
+C {ipin.sym} -300 420 0 0 {name=p20 lab=pwr_on}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2300 0 0 {name=MPWP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 2330 0 1 {name=l320 sig_type=std_logic lab=pwr_b}
+C {lab_pin.sym} 2980 2300 0 0 {name=l321 sig_type=std_logic lab=pwr_on}
+C {lab_pin.sym} 3020 2270 0 1 {name=l322 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 2300 0 1 {name=l323 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2500 0 0 {name=MPWN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 2470 0 1 {name=l324 sig_type=std_logic lab=pwr_b}
+C {lab_pin.sym} 2980 2500 0 0 {name=l325 sig_type=std_logic lab=pwr_on}
+C {lab_pin.sym} 3020 2530 0 1 {name=l326 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 2500 0 1 {name=l327 sig_type=std_logic lab=vss}
+T {MPWP, MPWN: pwr_b for the first stage's header and clamps} 3100 2280 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2700 0 0 {name=MHL l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 2730 0 1 {name=l330 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 2980 2700 0 0 {name=l331 sig_type=std_logic lab=pwr_b}
+C {lab_pin.sym} 3020 2670 0 1 {name=l332 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 2700 0 1 {name=l333 sig_type=std_logic lab=vdd}
+T {MHL: header of the first stage's loads. Asleep it opens and the clamps pull ap and an low, so the second pair is off and its 620 um tail no longer leaks about 16 uA at ff, 100 C.} 3100 2680 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2900 0 0 {name=MCLP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 2870 0 1 {name=l340 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 2980 2900 0 0 {name=l341 sig_type=std_logic lab=pwr_b}
+C {lab_pin.sym} 3020 2930 0 1 {name=l342 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 2900 0 1 {name=l343 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3100 0 0 {name=MCLN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 3070 0 1 {name=l350 sig_type=std_logic lab=an}
+C {lab_pin.sym} 2980 3100 0 0 {name=l351 sig_type=std_logic lab=pwr_b}
+C {lab_pin.sym} 3020 3130 0 1 {name=l352 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 3100 0 1 {name=l353 sig_type=std_logic lab=vss}
+T {MCLP, MCLN: clamps, asleep only} 3100 3080 0 0 0.12 0.12 {}

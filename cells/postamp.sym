@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -120 80 140 {}
+B 4 -80 -120 80 160 {}
 T {@symname} -40 -145 0 0 0.3 0.3 {}
-T {@name} -40 145 0 0 0.2 0.2 {}
+T {@name} -40 165 0 0 0.2 0.2 {}
 B 5 -122.5 -102.5 -117.5 -97.5 {name=vdd dir=inout}
 L 7 -120 -100 -80 -100 {}
 T {vdd} -75 -106 0 0 0.2 0.2 {}
@@ -46,3 +46,6 @@ T {nb_cor} -75 94 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=pb_shift dir=in}
 L 7 -120 120 -80 120 {}
 T {pb_shift} -75 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=pwr_on dir=in}
+L 7 -120 140 -80 140 {}
+T {pwr_on} -75 134 0 0 0.2 0.2 {}

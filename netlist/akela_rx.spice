@@ -25,7 +25,7 @@ xtia in g tia_o fb rep_o rep_fb vtia vdd vss hi tia_core
 * bias: iref mirror, vtia header and decap, power-down clamps
 xbias vdd vss iref pwr_on vtia nb_pa nb_cor nb_ota vref pb_shift bias
 * post-amplifier into the slicer load (the load itself belongs to the bench)
-xpa vdd vss tia_o rep_o outp outn cor_pa vref fast nb_pa nb_cor pb_shift postamp
+xpa vdd vss tia_o rep_o outp outn cor_pa vref fast nb_pa nb_cor pb_shift pwr_on postamp
 * offset loop: Miller integrator sensing outp - outn, correcting through the post-amplifier
 xocl vdd vss outp outn fast pwr_on nb_ota vref cor_ocl cor_fb ocl
 * wake-up sequencer, synthesised to kit cells

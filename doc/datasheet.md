@@ -1,10 +1,10 @@
-# Akela-RX datasheet (first cut, schematic)
+# Akela-RX datasheet
 
-A duty-cycled optical receiver front end for one photodiode lane, IHP SG13G2, sg13_lv devices. Every
-figure here comes from the schematic (xschem netlists of the leaf cells, estimated wire loads, the kit's
-models in ngspice 45); none comes from an extracted layout or from the model yet. The figures per
-corner are in the README's table of results, which names its run. This page states what a user
-of the block needs, per range.
+A duty-cycled optical receiver front end for one photodiode lane, IHP SG13G2, sg13_lv devices. The
+receiver's figures come from ngspice 45 with the TIA core extracted from its drawn layout and the other
+blocks from their xschem schematics with estimated wire loads; none comes from the model yet. The figures
+per corner are in the README's table of results, which names its run. This page states what a user of
+the block needs, per range.
 
 ## Pins
 

@@ -99,6 +99,23 @@ across R_FL (CFL) hold it. CFL is a feedback zero in the low range only: in the 
 nl already loads `in` through R_FL, so CFL adds almost nothing there. On the TIA alone the low range peaks
 1.5 dB at ss_cold and 0.1 dB at tt (7 to 10 dB without the damping and CFL).
 
+## The chain at ss_cold
+
+The post-amplifier adds two poles per side after the TIA, each above 4.3 GHz at ss_cold, and its input
+(pair gate through C_S, about 98 fF) loads tia_o. The split of the response at 1.5 GHz against 50 MHz,
+high range, at ss_cold:
+
+| part | at 1.5 GHz | budget of the plan | from |
+|---|---|---|---|
+| TIA alone, 60 fF at tia_o | -0.28 dB | -1.5 dB | tia_core.toml row tia_share_1g5, extracted core |
+| post-amplifier, pair gates to outputs | -0.96 dB | -1.0 dB | ac record postamp_1g5_rel_db, whole run |
+| the whole chain | -3 dB at 1.667 GHz | -3 dB at 1.5 GHz | ac bw_high_ghz, whole run, extracted core |
+
+The TIA's share is taken with a 60 fF stand-in at tia_o, where the post-amplifier presents about 98 fF,
+so the two shares do not add exactly to the chain's. With L_G at -10 % the TIA alone reads -1.34 dB at
+1.5 GHz on the schematic, so the chain keeps less margin there; `make lg-tol` runs the whole chain at
+ss_cold and ss_hot with L_G at 18 and 22 nH (doc/lg_tolerance.md).
+
 ## L_G from the equations and the sweep
 
 The equations say L_G must bring the L_G C_G pair down to where the first pole's droop sits at ss_cold, about

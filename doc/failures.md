@@ -197,3 +197,22 @@ were closed in three recorded attempts:
     (Pin.e) and contacts without a Metal1 end cap (M1.c1); a via stack of nl landed on the `in` track and
     shorted them (LVS). Each was fixed in the script.
 
+## Found by the whole run of the revised receiver
+
+45. **Power-down current at ff_cold, 100 C was 21.8 uA** (row 10). Cause: the second stage's 620 um tail
+    leaked 15.8 uA: asleep, the first stage carries no current, so its outputs sat at vdd, the second pair
+    was on and the tail saw the full supply. Its leakage scaled with width, not length (310 um at 0.5 um:
+    8.0 uA; 620 um at 1 um: 14.0 uA). Fix: a PMOS header (MHL) on the first stage's loads and two small
+    clamps pull that stage's outputs low while asleep, so the second pair is off and the tail's drain
+    falls. pdown at ff_cold, 100 C: 5.66 uA.
+46. **Start-up missed at ss_cold and ss_hot**: the integrator's tail settled at 46.7 and 47.1 uA against
+    50 uA within 5 %. Cause: the post-amplifier's output common mode fell from about 0.84 to 0.73 V at
+    ss_cold, so the integrator's tail node and its mirror's drain sat lower. Fix: the tail 3 % wider
+    (8.15 um), and the second stage's sink with it (7.62 um) to keep the OTA's balance. Start-up: 223.6 ns
+    at ss_cold, 153.7 ns at ss_hot.
+47. **The wake bench's operating point failed** at ss_cold on one mismatch sample of the whole run, and on
+    the nominal run once the header of entry 45 was in ("timestep too small" in the transient operating
+    point, the photodiode node at NaN). Cause: asleep, the TIA's nodes (in, g, tia_o, nl, nd) hang between
+    off devices and resistors, with no path to a rail. Fix: ngspice's rshunt option, 1 TOhm from every
+    node to ground (about 2 nA in all at 1 V), in the configurations' [spice] options.
+
