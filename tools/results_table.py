@@ -34,8 +34,28 @@ def worst(spec, vals):
     return min(nums) if "min" in spec else max(nums)
 
 
+def core_view(spec_dir, bench):
+    """How the TIA core entered a bench's runs: read from the header that signoff writes into each run's
+    cells.spice ('extracted', 'schematic', 'mixed'), or '' for a command bench with no run folders."""
+    folder = os.path.join(spec_dir, bench)
+    if not os.path.isdir(folder):
+        return ""
+    seen = set()
+    for run in sorted(os.listdir(folder)):
+        cells = os.path.join(folder, run, "cells.spice")
+        if not os.path.isfile(cells):
+            continue
+        with open(cells) as fh:
+            text = fh.read(200000)
+        seen.add("extracted" if "tia_core, extracted" in text else "schematic")
+    if not seen:
+        return ""
+    return seen.pop() if len(seen) == 1 else "mixed"
+
+
 def table(path, run):
     lim = limits()
+    spec_dir = os.path.dirname(os.path.abspath(path))
     rows = {}
     order = []
     with open(path, newline="") as fh:
@@ -50,12 +70,15 @@ def table(path, run):
             cell = rows[key]["at"].setdefault(corner, [])
             cell.append(r["value"])
     print(f"Figures of {run}. The column 'from' is signoff's word for what each row simulated"
-          " ('configured': the project's own command bench, here the sequencer's RTL in Icarus); no"
-          " row comes from the model or an extracted layout yet. Where a row has mismatch samples, the"
-          " cell shows the worst and the count; x marks a figure that misses its limit.")
+          " ('configured': the project's own command bench, here the sequencer's RTL in Icarus;"
+          " 'schematic': netlists, with the blocks that have no layout from their schematics). The"
+          " column 'TIA core' says how the drawn core entered that row's runs, read from each run's"
+          " netlist: 'extracted' is its layout's extraction. No row comes from the model yet. Where a"
+          " row has mismatch samples, the cell shows the worst and the count; x marks a figure that"
+          " misses its limit.")
     print()
-    print("| row | unit | from | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|" + "---|" * len(CORNERS))
+    print("| row | unit | from | TIA core | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|---|" + "---|" * len(CORNERS))
     for key in order:
         r = rows[key]
         cells = []
@@ -69,7 +92,9 @@ def table(path, run):
                 cells.append(mark(spec, vals[0]))
             else:
                 cells.append(mark(spec, f"{worst(spec, vals):.4g}") + f" (worst of {len(vals)})")
-        print(f"| {key} | {r['unit']} | {', '.join(sorted(r['netlist']))} | " + " | ".join(cells) + " |")
+        bench = lim.get(key, {}).get("figure", ".").split(".")[0]
+        view = core_view(spec_dir, bench)
+        print(f"| {key} | {r['unit']} | {', '.join(sorted(r['netlist']))} | {view} | " + " | ".join(cells) + " |")
 
 
 def main(argv):
