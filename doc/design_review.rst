@@ -120,8 +120,8 @@ the plan; *minor* costs neither.
    * - R15
      - The shifters' noise lies inside the band.
      - margin
-     - Not met as budgeted: the shifters give 105 to 118 nA against 60 nA (doc/failures.md 37).
-       noise_high stays inside its row.
+     - Not met as budgeted: the shifters give 80 to 101 nA against 60 nA (noise records of the whole
+       run; doc/failures.md 37). noise_high stays inside its row, 327 to 378 nA.
      - noise at every corner; noise_post.py records the shifters' share.
    * - R16
      - The switches cannot fit in 60 fF at ``in``.
@@ -129,8 +129,9 @@ the plan; *minor* costs neither.
      - Not met: the core puts 173 to 196 fF on ``in`` (doc/failures.md 30, 33), because the range
        TG's far side cannot shrink without losing the step. The bandwidth it served is recovered by
        L_G = 20 nH and R_FH = 910 ohm.
-     - ac at ss_cold; make lg-tol; tia_core.toml row tia_share_1g5 (the TIA's share of the chain's
-       bandwidth on the extracted core).
+     - ac at ss_cold; tia_core.toml row tia_share_1g5 (the TIA's share of the chain's bandwidth on
+       the extracted core); make lg-tol, where L_G at -10 % gives 1.36 GHz at ss_cold, short of the
+       plan's 1.5 GHz (doc/failures.md 34).
    * - R17
      - Two stages with poles at 4 GHz miss the post-amplifier's -1.0 dB at 1.5 GHz.
      - minor

@@ -113,8 +113,9 @@ high range, at ss_cold:
 
 The TIA's share is taken with a 60 fF stand-in at tia_o, where the post-amplifier presents about 98 fF,
 so the two shares do not add exactly to the chain's. With L_G at -10 % the TIA alone reads -1.34 dB at
-1.5 GHz on the schematic, so the chain keeps less margin there; `make lg-tol` runs the whole chain at
-ss_cold and ss_hot with L_G at 18 and 22 nH (doc/lg_tolerance.md).
+1.5 GHz on the schematic, so the chain keeps less margin there. `make lg-tol` runs the whole chain at
+ss_cold and ss_hot with L_G at 18 and 22 nH (doc/lg_tolerance.md): at 18 nH the high range reads 1.36 GHz
+at ss_cold, short of 1.5 GHz, so the plan's tolerance of -10 % on L_G is not met there.
 
 ## L_G from the equations and the sweep
 

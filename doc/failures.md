@@ -144,9 +144,12 @@ were closed in three recorded attempts:
     `in` to ground (scratch input-admittance runs, doc/design-equations.md), so C_I is about 350 fF. The
     bandwidth that the budget served was recovered instead by L_G at 20 nH and R_FH at 910 ohm: the TIA
     alone reads -0.63 dB at 1.5 GHz at ss_cold on the schematic (the plan's share: -1.5 dB).
-34. **With L_G at 18 nH (-10 %) the chain fell to 1.29 GHz at ss_cold** on the first post-amplifier
-    (make lg-tol). Cause: the ss_cold shelf sits near -3 dB and the first post-amplifier's poles took it
-    under. Fix: the faster post-amplifier (entry 35); see doc/lg_tolerance.md for the run on this design.
+34. **With L_G at -10 % (18 nH) the high range at ss_cold misses 1.5 GHz.** On the first post-amplifier it
+    read 1.29 GHz. On this design (make lg-tol, extracted core, doc/lg_tolerance.md) it reads 1.36 GHz at
+    ss_cold and 1.83 GHz at ss_hot; at +10 % (22 nH) 1.84 and 1.90 GHz. Cause: at ss_cold the TIA alone
+    droops onto a shelf near -1.3 dB at 18 nH, and the post-amplifier's -1 dB at 1.5 GHz takes the chain
+    under. Open: the plan's tolerance budget is not met; the rows hold at the nominal L_G. More margin
+    would need a lower R_FH with more post-amplifier gain, or less capacitance at tia_o.
 35. **The post-amplifier's first stage had no headroom at ss_cold** (tail at 8.5 mV, gain 0.2 dB). Fix:
     the plan's level shift. A PMOS source pushes I_S = 175 uA through R_S = 1.07 kOhm into tia_o, with
     C_S = 5 pF across R_S. Both pairs then run with saturated tails (180 and 193 mV at ss_cold), and the
@@ -154,8 +157,9 @@ were closed in three recorded attempts:
 36. **The post-amplifier loads tia_o with about 98 fF** (52 fF of pair gate, mostly overlap, and 25 fF of
     C_S's bottom plate), so tia_o carries about 175 fF against the plan's 130 fF. A cascode on the first
     pair did not help (the overlap dominates) and took its tail to 144 mV. Open: no row misses on it.
-37. **The shifters' noise is 105 to 118 nA** input-referred against the plan's 60 nA. The PMOS sources
-    dominate. noise_high stays inside its row (the whole run's figures are in the README).
+37. **The shifters' noise is 80 to 101 nA** input-referred against the plan's 60 nA (105 to 118 nA before
+    the reference side got the signal side's source and R_S). The PMOS sources dominate. noise_high stays
+    inside its row (the whole run's figures are in the README).
 38. **Wake-up failed at ss_cold with the level shift** (10.8 mV still at 300 ns). Cause: the reference
     side shifted with I_S/7 through 7 R_S into C_REF and settled later than the signal side, whose gate
     follows tia_o through C_S. The gates differed by tens of millivolts for 30 to 50 ns, the fast loop hit
