@@ -219,4 +219,11 @@ were closed in three recorded attempts:
     point, the photodiode node at NaN). Cause: asleep, the TIA's nodes (in, g, tia_o, nl, nd) hang between
     off devices and resistors, with no path to a rail. Fix: ngspice's rshunt option, 1 TOhm from every
     node to ground (about 2 nA in all at 1 V), in the configurations' [spice] options.
+48. **At the crossed corner ss, 1.08 V, 0 C with bcs passives the high-range gain is 63.54 dBOhm** (row
+    66; make crossed, schematic core, doc/crossed_corners.md). Cause: R_FH and every post-amplifier load
+    are rppd and fall 10 % together while the devices are slow, and the first stage's tail is at 152 mV,
+    so the post-amplifier gives 6.9 dB there against 9.6 dB at ss_cold. Not mended in this step; it stands
+    in signoff/pending as crossed_gain_ss_bcs. Two other crossings sit at their limits: gain_high 66.0
+    dBOhm at ff, 1.08 V, 100 C, and bw_high 1.507 GHz at ff, 1.32 V, 0 C with wcs passives. Every other
+    figure of the crossed runs meets its row.
 
