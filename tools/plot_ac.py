@@ -34,7 +34,7 @@ def main(folder, out):
     ax.set_ylim(30, 80)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("|ZT| to outp - outn (dBOhm)")
-    ax.set_title("Akela-RX transimpedance, schematic (solid: high range, dashed: low)")
+    ax.set_title("Akela-RX transimpedance, TIA core extracted (solid: high range, dashed: low)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, ncol=2, loc="lower left")
     fig.tight_layout()
