@@ -47,7 +47,8 @@ def core_view(spec_dir, bench):
             continue
         with open(cells) as fh:
             text = fh.read(200000)
-        seen.add("extracted" if "tia_core, extracted" in text else "schematic")
+        if "tia_core" in text:
+            seen.add("extracted" if "tia_core, extracted" in text else "schematic")
     if not seen:
         return ""
     return seen.pop() if len(seen) == 1 else "mixed"

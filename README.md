@@ -37,38 +37,50 @@ layout/tia_core.py on the kit's PCells, and every row of the receiver runs on it
 ## Results
 
 <!-- results -->
-Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of commit 3a883e1, 2026-12-20 (SIGNOFF OPEN, 23 of 34 spec items met, 1458 s on 8 cores). The column 'from' is signoff's word for what each row simulated ('configured': the project's own command bench, here the sequencer's RTL in Icarus); no row comes from the model or an extracted layout yet. Where a row has mismatch samples, the cell shows the worst and the count; x marks a figure that misses its limit.
+Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of commit 8ffe2ad with an empty HOME, 2026-12-20 (SIGNOFF OPEN, 26 of 34 spec items met, the other 8 the model's and the sequencer's flow, not built yet; the whole .ci/run took 4284 s on 8 cores). The column 'from' is signoff's word for what each row simulated ('configured': the project's own command bench, here the sequencer's RTL in Icarus; 'schematic': netlists, with the blocks that have no layout from their schematics). The column 'TIA core' says how the drawn core entered that row's runs, read from each run's netlist: 'extracted' is its layout's extraction. No row comes from the model yet. Where a row has mismatch samples, the cell shows the worst and the count; x marks a figure that misses its limit.
 
-| row | unit | from | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| gain_high | dBohm | schematic | 69.87 | 64.43 x | 66.38 | 71.76 |
-| gain_step | dB | schematic | 10.44 | 7.688 x | 9.772 | 10.8 |
-| bw_high | GHz | schematic | 1.929 | 1.108 x | 1.422 x | 1.863 |
-| bw_low | GHz | schematic | 2.064 | 1.765 | 1.891 | 2.254 |
-| peak_high | dB | schematic | 0.0 | 0.0 | 0.0 | 0.0 |
-| peak_low | dB | schematic | 0.07779 | 0.02346 | 0.05541 | 0.0647 |
-| noise_high | nA | schematic | 309.7 | 432.3 | 399.0 | 280.6 |
-| wakeup | ns | schematic | 90.358 | 35.294 | 100.064 | 97.014 |
-| wakeup_mismatch | ns | schematic | 101.3 (worst of 10) | 54.08 (worst of 10) | 121.4 (worst of 10) | 125.9 (worst of 10) |
-| power_high | mW | schematic | 6.13 |  |  |  |
-| power_low | mW | schematic | 6.158 |  |  |  |
-| pdown | uA | schematic | 2.334 | 1.365 | 1.365 | 5.523 |
-| func_tt_high | bits | schematic | 0.0 |  |  |  |
-| func_tt_low | bits | schematic | 0.0 |  |  |  |
-| func_high | bits | schematic | 0.0 | 0.0 | 0.0 | 0.0 |
-| func_low | bits | schematic | 0.0 | 0.0 | 0.0 | 0.0 |
-| stab_tia_pm_high | deg | schematic | 78.57 | 77.22 | 80.61 | 77.59 |
-| stab_tia_gm_high | dB | schematic | 45.27 | 10.07 | 12.81 | 44.36 |
-| stab_tia_pm_low | deg | schematic | 81.73 | 73.2 | 75.44 | 89.2 |
-| stab_tia_gm_low | dB | schematic | 41.02 | 46.1 | 44.0 | 39.12 |
-| stab_replica_pm | deg | schematic | 76.79 | 75.51 | 74.83 | 80.58 |
-| stab_ocl_pm_fast | deg | schematic | 83.16 | 83.4 | 86.9 | 84.47 |
-| stab_ocl_pm_slow | deg | schematic | 89.95 | 89.96 | 95.7 | 89.94 |
-| stab_int_pm | deg | schematic | 79.7 | 84.82 | 87.92 | 74.88 |
-| startup | ns | schematic | 188.1 | 148.6 | 210.9 | 197.1 |
-| seq_bench | checks | configured | 0.0 |  |  |  |
-| bw_high_stretch | GHz | schematic | 1.929 x | 1.108 x | 1.422 x | 1.863 x |
+| row | unit | from | TIA core | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| gain_high | dBohm | schematic | extracted | 67.59 | 68.11 | 66.77 | 67.23 |
+| gain_step | dB | schematic | extracted | 10.81 | 8.88 | 10.31 | 11.02 |
+| bw_high | GHz | schematic | extracted | 2.006 | 1.661 | 1.904 | 1.948 |
+| bw_low | GHz | schematic | extracted | 1.919 | 1.877 | 1.888 | 2.036 |
+| peak_high | dB | schematic | extracted | 4.455e-06 | 0.01278 | 0.003948 | 0.0 |
+| peak_low | dB | schematic | extracted | 3.248e-06 | 0.01449 | 0.009049 | 0.0 |
+| noise_high | nA | schematic | extracted | 332.5 | 350.6 | 378.2 | 326.8 |
+| wakeup | ns | schematic | extracted | 126.128 | 126.472 | 51.977 | 125.958 |
+| wakeup_mismatch | ns | schematic | extracted | 126.2 (worst of 10) | 126.5 (worst of 10) | 126.4 (worst of 10) | 126 (worst of 10) |
+| power_high | mW | schematic | extracted | 7.804 |  |  |  |
+| power_low | mW | schematic | extracted | 7.798 |  |  |  |
+| pdown | uA | schematic | extracted | 2.336 | 1.37 | 1.37 | 5.663 |
+| func_tt_high | bits | schematic | extracted | 0.0 |  |  |  |
+| func_tt_low | bits | schematic | extracted | 0.0 |  |  |  |
+| func_high | bits | schematic | extracted | 0.0 | 0.0 | 0.0 | 0.0 |
+| func_low | bits | schematic | extracted | 0.0 | 0.0 | 0.0 | 0.0 |
+| stab_tia_pm_high | deg | schematic | extracted | 74.4 | 74.57 | 77.01 | 75.31 |
+| stab_tia_gm_high | dB | schematic | extracted | 52.08 | 11.27 | 53.85 | 51.59 |
+| stab_tia_pm_low | deg | schematic | extracted | 83.41 | 71.2 | 74.81 | 92.3 |
+| stab_tia_gm_low | dB | schematic | extracted | 49.45 | 54.06 | 52.01 | 47.95 |
+| stab_replica_pm | deg | schematic | extracted | 78.57 | 86.92 | 81.93 | 79.47 |
+| stab_ocl_pm_fast | deg | schematic | extracted | 78.84 | 80.57 | 78.73 | 77.98 |
+| stab_ocl_pm_slow | deg | schematic | extracted | 89.81 | 89.84 | 90.36 | 89.8 |
+| stab_int_pm | deg | schematic | extracted | 78.62 | 83.77 | 79.75 | 74.86 |
+| startup | ns | schematic | extracted | 223.2 | 223.6 | 153.7 | 223.2 |
+| seq_bench | checks | configured |  | 0.0 |  |  |  |
+| bw_high_stretch | GHz | schematic | extracted | 2.006 | 1.661 x | 1.904 x | 1.948 x |
 <!-- /results -->
+
+The drawn core alone, `signoff run signoff/tia_core.toml` in the same `.ci/run`: SIGNOFF PASS (DRC, LVS,
+extraction, the row and the layout fault), area 2942.6 um2. Its row, the TIA alone with L_G and the
+photodiode model, high range, response at 1.5 GHz against 50 MHz (at least -1.5 dB, the plan's share of the
+chain's bandwidth), on the extracted core:
+
+| row | unit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| tia_share_1g5 | dB | 0.558 | -0.277 | 0.290 | 0.026 |
+
+Both planted faults of this step were caught in that run: range_switch_polarity by gain_step, and
+layout_tg_control by LVS.
 
 ![transimpedance](doc/img/ac_response.png)
 
@@ -85,6 +97,16 @@ Records made outside CI, by make targets (each document names its run):
 | the whole chain with L_G at -10 % and +10 %, ss_cold and ss_hot | make lg-tol | doc/lg_tolerance.md |
 | each block's shortest bench at the crossed corners | make crossed | doc/crossed_corners.md |
 | wake-up and residual offset over fixed-seed mismatch | make mismatch | doc/mismatch.md |
+
+doc/mismatch.md now summarises the whole run's own mismatch samples (10 at each locked corner). The
+target's default run, 100 samples at tt and at ss_cold, was not made: one wake run costs about 7 minutes of
+a core on the extracted core, so the 200 runs would take about 23 core-hours. The crossed corners ran
+on the schematic core (their configuration lists no layout), and one of them misses gain_high; it stands in
+signoff/pending.
+
+CI's wall time is over its aim: the whole `.ci/run` took 4284 s on 8 cores, of which the receiver's spec
+check 4184 s. The wake and link benches on the extracted core cost about three times what they did on the
+first schematic, and 44 wake runs (four corners and 40 mismatch samples) dominate.
 
 ## Use
 

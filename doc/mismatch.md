@@ -9,11 +9,14 @@ Sigma is the sample standard deviation. The worst offset is the one of largest m
 
 | corner | samples | no figure | wake-up mean (ns) | sigma (ns) | worst (ns) | over 200 ns | offset mean (mV) | sigma (mV) | worst (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0 | 96.7 | 5.3 | 101.3 (sample 2) | 0 | -3.62 | 0.71 | -4.41 |
+| ff_cold | 10 | 0 | 126.0 | 0.0 | 126.0 (sample 8) | 0 | -0.31 | 1.05 | -1.56 |
+| ss_cold | 10 | 0 | 126.5 | 0.0 | 126.5 (sample 8) | 0 | -0.22 | 1.30 | -2.25 |
+| ss_hot | 10 | 0 | 96.3 | 32.9 | 126.4 (sample 5) | 0 | 1.28 | 1.41 | 3.70 |
+| tt | 10 | 0 | 126.1 | 0.0 | 126.2 (sample 8) | 0 | -0.07 | 1.11 | 1.63 |
 
 ## Commands
 
 Each run has its own folder:
 
-    signoff sim signoff/akela_rx.toml wake --corner tt --samples 3 -j 2 --out build/mismatch/tt
-    python3 tools/mismatch_summary.py doc/mismatch.md build/mismatch/tt
+    signoff run signoff/akela_rx.toml (the whole run of .ci/run, 10 fixed-seed samples at each locked corner)
+    python3 tools/mismatch_summary.py doc/mismatch.md build/signoff/akela_rx
