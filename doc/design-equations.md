@@ -109,7 +109,7 @@ high range, at ss_cold:
 |---|---|---|---|
 | TIA alone, 60 fF at tia_o | -0.28 dB | -1.5 dB | tia_core.toml row tia_share_1g5, extracted core |
 | post-amplifier, pair gates to outputs | -0.96 dB | -1.0 dB | ac record postamp_1g5_rel_db, whole run |
-| the whole chain | -3 dB at 1.667 GHz | -3 dB at 1.5 GHz | ac bw_high_ghz, whole run, extracted core |
+| the whole chain | -3 dB at 1.661 GHz | -3 dB at 1.5 GHz | ac bw_high_ghz, whole run, extracted core |
 
 The TIA's share is taken with a 60 fF stand-in at tia_o, where the post-amplifier presents about 98 fF,
 so the two shares do not add exactly to the chain's. With L_G at -10 % the TIA alone reads -1.34 dB at

@@ -152,7 +152,7 @@ were closed in three recorded attempts:
     would need a lower R_FH with more post-amplifier gain, or less capacitance at tia_o.
 35. **The post-amplifier's first stage had no headroom at ss_cold** (tail at 8.5 mV, gain 0.2 dB). Fix:
     the plan's level shift. A PMOS source pushes I_S = 175 uA through R_S = 1.07 kOhm into tia_o, with
-    C_S = 5 pF across R_S. Both pairs then run with saturated tails (180 and 193 mV at ss_cold), and the
+    C_S = 5 pF across R_S. Both pairs then run with saturated tails (176 and 183 mV at ss_cold in the whole run), and the
     post-amplifier gives 9.2 to 9.6 dB at tt, ss_cold and ff_cold and 7.8 dB at ss_hot.
 36. **The post-amplifier loads tia_o with about 98 fF** (52 fF of pair gate, mostly overlap, and 25 fF of
     C_S's bottom plate), so tia_o carries about 175 fF against the plan's 130 fF. A cascode on the first
