@@ -331,23 +331,45 @@ def test_deep_notch_past_crossover_is_passed():
 
 # ---- one-point raw file and root sum of squares ----
 
-RAW = os.path.join(os.path.dirname(__file__), "cases", "noise_point.raw")
+RAW_TEXT = """Title: * two-device integrated noise
+Date: Sun Dec 20 04:17:06  2026
+Command: ngspice-45
+Plotname: Integrated Noise
+Flags: real
+No. Variables: 3
+No. Points: 1
+Variables:
+\t0\ti(inoise_total)\tcurrent
+\t1\ti(inoise_total_n.xa.nr1)\tcurrent
+\t2\ti(inoise_total_n.xb.nsg13_lv_pmos)\tcurrent
+Values:
+ 0\t5.000000000000000e-07
+\t3.000000000000000e-08
+\t4.000000000000000e-08
+"""
 
 
-def test_raw_point_known_values():
+@pytest.fixture
+def RAW(tmp_path):
+    path = tmp_path / "noise_point.raw"
+    path.write_text(RAW_TEXT)
+    return str(path)
+
+
+def test_raw_point_known_values(RAW):
     v = m.read_raw_point(RAW)
     assert v["i(inoise_total)"] == pytest.approx(500e-9)
     assert v["i(inoise_total_n.xb.nsg13_lv_pmos)"] == pytest.approx(40e-9)
 
 
-def test_rss_known_answer_either_order():
+def test_rss_known_answer_either_order(RAW):
     v = m.read_raw_point(RAW)
     a, b = "i(inoise_total_n.xa.nr1)", "i(inoise_total_n.xb.nsg13_lv_pmos)"
     assert m.rss_of(v, [a, b]) == pytest.approx(50e-9)
     assert m.rss_of(v, [b, a]) == pytest.approx(50e-9)
 
 
-def test_rss_missing_entry_fails():
+def test_rss_missing_entry_fails(RAW):
     with pytest.raises(m.MeasureError):
         m.rss_of(m.read_raw_point(RAW), ["i(inoise_total_n.xc.nr1)"])
 
@@ -358,7 +380,7 @@ def test_raw_point_missing_file_fails(tmp_path):
 
 
 def test_raw_point_garbled_fails(tmp_path):
-    text = open(RAW).read()
+    text = RAW_TEXT
     bad = tmp_path / "bad.raw"
     bad.write_text(text.replace("4.000000000000000e-08", "4.0e-0x"))
     with pytest.raises(m.MeasureError):
