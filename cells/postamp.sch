@@ -63,7 +63,7 @@ T {RREF: reference filter, carries no DC} 880 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 150 0 0 {name=CREF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 120 0 0 {name=l27 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1360 180 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {CREF: 1.0 pF: settles through 7 R_S while fast} 1300 200 0 0 0.12 0.12 {}
+T {CREF: 1.0 pF: with RREF, a corner near 13 MHz on the replica's noise; settles through R_S while fast} 1300 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 150 0 0 {name=MBN l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 120 0 0 {name=l29 sig_type=std_logic lab=rep_shift}
 C {lab_pin.sym} 1760 150 0 0 {name=l30 sig_type=std_logic lab=fast}
@@ -173,3 +173,5 @@ C {lab_pin.sym} 2980 3100 0 0 {name=l351 sig_type=std_logic lab=pwr_b}
 C {lab_pin.sym} 3020 3130 0 1 {name=l352 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 3100 0 1 {name=l353 sig_type=std_logic lab=vss}
 T {MCLP, MCLN: clamps, asleep only} 3100 3080 0 0 0.12 0.12 {}
+T {R1P, R1N: first-stage loads, 2.8u x 2u: about 4 dB of gain at tt and ss_cold, and an output common mode high enough for the second pair's tail} 1000 420 0 0 0.12 0.12 {}
+T {RLP, RLN: output loads, 1.45u x 2u: low enough that the output pole with 50 fF of slicer stays above 4.3 GHz at ss_cold} 1000 720 0 0 0.12 0.12 {}
