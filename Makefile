@@ -10,7 +10,7 @@
 #                  which is generated from that GDS and committed
 #   make lg-tol    the whole receiver's ac bench at ss_cold and ss_hot with L_G at -10 % and +10 %
 #   make crossed   each block's shortest bench at the crossed corners (doc/crossed_corners.md)
-#   make mismatch  wake-up with 100 fixed-seed samples at tt and ff_cold (doc/mismatch.md)
+#   make mismatch  wake-up with 100 fixed-seed samples at tt and ss_cold (doc/mismatch.md)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CELLS   := lg tia_core bias postamp ocl

@@ -7,7 +7,7 @@ CROSSED_BENCHES ?= ac stab startup pdown wake
 CROSSED_JOBS    ?= 4
 CROSSED_RUNS     = $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log))
 
-MISMATCH_CORNER  ?= ff_cold
+MISMATCH_CORNER  ?= ss_cold
 MISMATCH_CORNERS ?= tt $(MISMATCH_CORNER)
 MISMATCH_SAMPLES ?= 100
 MISMATCH_JOBS    ?= 4
