@@ -2,6 +2,8 @@
 #   make netlist   xschem leaf cells -> build/netlist/*.spice
 #   make seq       the sequencer: Yosys to kit cells -> build/netlist/seq.spice
 #   make seq_tb    the sequencer's self-checking Icarus bench (prints failures = N)
+#   make seq_reset the sequencer's reset test, RTL and gate netlist (prints unknown_outputs = N)
+#   make seq_flow  the sequencer through the stock OpenROAD flow, timed at slow and fast (build/seq_flow)
 #   make sim       the whole receiver at typical: every bench once, figures printed
 #   make test      the measurement code's tests and the sequencer's bench
 #   make signoff   signoff run, whole (only SIGNOFF PASS is signed off)

@@ -227,3 +227,20 @@ were closed in three recorded attempts:
     dBOhm at ff, 1.08 V, 100 C, and bw_high 1.507 GHz at ff, 1.32 V, 0 C with wcs passives. Every other
     figure of the crossed runs meets its row.
 
+
+## The sequencer through the stock flow
+
+49. **The stock power grid did not fit** a core at 30 % utilisation (PDN-0185: 40.8 um of width for
+    the TopMetal1 straps at a 13.6 um offset). Fix: CORE_UTILIZATION = 10 in flow/config.mk, a die of
+    106 um square.
+50. **The clock tree builder crashed** (signal 11 in checkFanoutPreamble) with the counter's divided
+    clocks declared on the inverters after bits 0 to 2. Cause: the flow's CTS step first clones each
+    clock inverter for every one of its loads (repair_clock_inverters), and these inverters also feed
+    their own bit's D pin, so the pins that the clocks were declared on were deleted. Fix: each
+    divided clock sits on the clock pin of the counter register that it drives.
+51. **Hold repair put 12 delay cells on sync2**, in front of the counter's clears (6.7 ns at the
+    slow corner on the way to bit 1). Cause: a removal check of sync2's release at bits 1 to 3
+    against a divided-clock edge at the same gated edge, which cannot occur because cnt[0] has to
+    rise and fall first. Fix: a hold false path from the sync2 register to the RESET_B pins of bits
+    1 to 3, with its reason in the SDC. The removal check at bit 0 stays (0.23 ns of slack at the
+    fast corner).
