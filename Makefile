@@ -21,7 +21,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := ac noise stab wake link power pdown startup
 CORNER  ?= tt
 
-.PHONY: all netlist sim test signoff lg-sweep lg-tol results clean layout
+.PHONY: all netlist sim test signoff lg-sweep lg-tol results datasheet clean layout
 all: netlist seq
 
 netlist: $(NETLIST)
@@ -61,3 +61,7 @@ clean:
 # the README's table of results from the last whole run (RUN names that run)
 results:
 	python3 tools/results_table.py build/signoff/akela_rx/spec/values.csv "$(RUN)" README.md
+
+# the datasheet's tables per range from the same run
+datasheet:
+	python3 tools/datasheet_tables.py build/signoff/akela_rx/spec/values.csv "$(RUN)" doc/datasheet.md
