@@ -227,3 +227,31 @@ were closed in three recorded attempts:
     dBOhm at ff, 1.08 V, 100 C, and bw_high 1.507 GHz at ff, 1.32 V, 0 C with wcs passives. Every other
     figure of the crossed runs meets its row.
 
+
+## The model
+
+Entries 49 to 51 compare the model bench's high-range bandwidth (model/, `signoff sim
+signoff/akela_rx.toml model --corner CORNER`) with the transistors' (its chain deck, the receiver as
+benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
+
+49. **The first composition read 2.23 GHz against 2.006 GHz at tt** (11 %). Cause: it took the range
+    control hi as an AC ground. The bench drives hi from a kit buffer with about 2 kOhm of output
+    resistance, and in the high range the low-range damping PMOS (140 um, off) ties hi to nd and so to
+    g through its gate capacitance; a loaded hi adds a series RC at the L_G tank node. A scratch deck with
+    hi from an ideal source read 2.20 GHz, with the buffer 2.006 GHz. Fix: hi is a port of the core deck,
+    and the buffer's own output admittance is measured and stamped at it.
+50. **Two real poles did not describe the post-amplifier** (model 2.173 GHz against 2.006 at tt, 8.3 %).
+    Cause: the second stage has a pole-zero doublet near 250 MHz, a 0.3 dB shelf that two poles fitted
+    up to 6 GHz cannot follow, so the fitted response was 0.3 to 1.2 dB high from 0.5 to 3 GHz. Fix: a
+    rational fit with two zeros and three poles (Sanathanan and Koerner), within 0.02 dB up to 4 GHz.
+51. **The model missed ss_cold by 11.8 %** (1.857 against 1.661 GHz; tt 2.0 %, ss_hot 2.7 %, ff_cold
+    1.0 %). Cause: the core deck's ports were in, g, tia_o, fb, nl, vtia and hi, and the matrix is taken
+    as G + jwC at 1 GHz. The damping switches' inner nodes nd and nd2 (between each TG and its rppd) and
+    hib are RC sections whose conductance at g rises with frequency (0.54 to 0.88 mS from 0.1 to 3 GHz at
+    ss_cold), which one frequency holds constant. At ss_cold the response lies on a shelf near -2 dB from
+    1 to 2 GHz, so the 0.2 to 0.5 dB this left from 1.6 to 2 GHz moved the -3 dB point by 12 %. The core's
+    matrix taken at every frequency met the chain within 0.1 dB, which located the cause. Fix: nd, nd2 and hib are
+    ports of their own, and fb is joined to tia_o as in the top level to make room, because ngspice 45
+    does not return from an sp analysis with ten or more ports; the bias block's and the range driver's
+    admittances moved to model/decks/bias.sp for the same reason. ss_cold: 4.3 %, the other corners
+    under 0.5 %.
