@@ -19,11 +19,15 @@ Vf0 f0 0 0
 Ilh 0 lh dc 0
 xh vdd vbb 0 lh outp_h outn_h vbb clk_s rst_s hi1_s f3 f2 f1 f0 rdy_h rxb
 
+* reltol 1e-3 and 100 ps steps: at tt settle_ns read 223.3 against 223.2 with 1e-4 and 20 ps, in
+* 2.3 core-minutes instead of 8
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
 save time outp_h outn_h vdd rdy_h @n.xh.xrx.xcore.xocl.xmto.nsg13_lv_nmos[ids] @n.xh.xrx.xcore.xpa.xmtc.nsg13_lv_nmos[ids] @n.xh.xrx.xcore.xbias.xmvs.nsg13_lv_nmos[ids]
-tran 20p 350n 0 20p
+tran 100p 350n 0 100p
 let supply = v(vdd)
 let outp = v(outp_h)
 let outn = v(outn_h)
