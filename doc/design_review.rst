@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before the first circuit (R1 to R12), read again after the first
 integration (S1 to S3), and revised after the first integration (R13 to R17). The change to the
 post-amplifier's reference shifter made while closing the corners was reviewed once more, by
-reading (F1 to F3). Each finding is listed with its failing case, its severity, the fix or the
+reading (F1 to F3). The model, the sequencer's flow and the last faults brought M1 to M3. Each finding is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 
 "Whole run" means ``signoff run signoff/akela_rx.toml`` as ``.ci/run`` ran it on a clean clone;
@@ -83,7 +83,10 @@ the plan; *minor* costs neither.
    * - R11
      - CI runs past its 30-minute aim.
      - margin
-     - Wake at 20 ps steps over 300 ns; link at 10 ps steps; link first.
+     - The first landing ran wake at 20 ps steps and link at 10 ps, and the extracted core took CI to
+       71 minutes (doc/failures.md 55). The transient benches now run at reltol 1e-3, wake and
+       start-up at 100 ps steps and link at 20 ps, each compared at tt with reltol 1e-4 and the finer
+       steps: wake-up within 0.04 ns, settling within 0.1 ns, the sampled eye within 0.3 mV. Link first.
      - CI's wall time, in the README.
    * - R12
      - Gain times bandwidth may not close at ss_cold.
@@ -156,3 +159,26 @@ the plan; *minor* costs neither.
      - minor
      - The failures note and this table describe it as F1 does.
      - none needed.
+   * - M1
+     - The high range's bandwidth depends on what drives ``hi``: the off low-range damping PMOS
+       ties ``hi`` to the L_G tank node through its gate, so a stiff driver reads 2.20 GHz at tt and
+       the benches' sg13g2_buf_1 2.006 GHz.
+     - margin
+     - None in the circuit: every bench drives ``hi`` through sg13g2_buf_1, and the datasheet states
+       that driver. The model stamps the buffer's measured output admittance at ``hi``
+       (doc/failures.md 52).
+     - ac at every corner; model at every corner (model_bw).
+   * - M2
+     - A unit finger typed tenfold narrow does not move model_bw, because the model's block decks
+       read the same netlist and follow the transistors (bw_high 2.0 to 1.5 GHz in both at tt).
+     - minor
+     - The fault is caught by the range step (6.0 to 21.9 dB at the four corners against 8 to 12);
+       the model's figures with and without it are in doc/model.md.
+     - [[fault]] finger_width (spec:gain_step).
+   * - M3
+     - The flow's hold repair put 6.7 ns of delay cells on sync2, ahead of the counter's clears,
+       for a removal check against a divided-clock edge that cannot occur.
+     - minor
+     - A hold false path from the sync2 register to the clears of bits 1 to 3, with its reason in
+       flow/akela_seq.sdc (doc/failures.md 51). The check at bit 0 stays.
+     - seq_flow (slack rows); seq_tb and seq_reset on the RTL and the gates.

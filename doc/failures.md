@@ -272,3 +272,15 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     does not return from an sp analysis with ten or more ports; the bias block's and the range driver's
     admittances moved to model/decks/bias.sp for the same reason. ss_cold: 4.3 %, the other corners
     under 0.5 %.
+
+## CI time
+
+55. **CI took 71 minutes against its aim of 30** once every row ran on the extracted core (4284 s on
+    8 cores). Cause: at reltol 1e-4 a wake run took 6.7 core-minutes, a link run 23 and a start-up run 8,
+    and a sign-off holds 44 wake runs (four corners and 40 mismatch samples). Neither the extraction nor
+    the step limit was the cost: with the step limit at 100 ps instead of 20 ps, wake still took 3.5
+    minutes, and with reltol 1e-3 it took 1.8 at either limit. Fix: the transient benches set reltol
+    1e-3 in their own decks (wake and start-up at 100 ps steps, link at 20 ps), after a comparison at tt
+    against the old settings: wake-up 126.17 against 126.13 ns with the same residual offset, settling
+    223.3 against 223.2 ns, and the link's sampled eye within 0.3 mV and its decision phase within 2 ps.
+    A second step of 40 ps for link saved another quarter but moved the eye by 1 mV, so it was not taken.
