@@ -1,13 +1,13 @@
 """Write the datasheet's tables per range from a signoff run's spec/values.csv.
 
 Usage: python3 tools/datasheet_tables.py VALUES_CSV "RUN" [doc/datasheet.md]
-With the datasheet, the block between <!-- tables --> and <!-- /tables --> is replaced (`make datasheet
-RUN="..."`); that block is generated: do not edit it by hand. Every row of signoff/akela_rx.limits.toml is
-placed in exactly one table; a row with no figure in the run is shown with an empty cell per corner."""
-import io
+With the datasheet, each block between <!-- table KEY --> and <!-- /table KEY --> (KEY: high, low,
+shared) is replaced (`make datasheet RUN="..."`); those blocks are generated: do not edit them by hand.
+Every row of signoff/akela_rx.limits.toml is placed in exactly one table; a row with no figure in the
+run is shown with an empty cell per corner."""
+import csv
 import os
 import sys
-from contextlib import redirect_stdout
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import results_table as rt  # noqa: E402
@@ -45,7 +45,6 @@ def source(spec, spec_dir):
 
 def rows_of(path):
     """{row: {corner: [values]}} from values.csv."""
-    import csv
     out = {}
     with open(path, newline="") as fh:
         reader = csv.DictReader(fh)
@@ -66,7 +65,11 @@ def cell(spec, vals):
     return rt.mark(spec, f"{rt.worst(spec, vals):.4g}") + f" (worst of {len(vals)})"
 
 
+TABLES = {"high": HIGH, "low": LOW, "shared": SHARED}
+
+
 def tables(path, run):
+    """{key: markdown} for the three tables."""
     lim = rt.limits()
     placed = HIGH + LOW + SHARED
     missing = [name for name in lim if name not in placed]
@@ -74,42 +77,38 @@ def tables(path, run):
         raise SystemExit("datasheet_tables: rows in no table: " + ", ".join(missing))
     spec_dir = os.path.dirname(os.path.abspath(path))
     got = rows_of(path)
-    print(f"Figures of {run}. 'TIA core extracted' means the drawn core's extraction with every other block"
-          " from its schematic; 'model' is the Python model, whose parameters come from block benches at the"
-          " same corner; x marks a figure that misses its limit. Rows with mismatch samples show the worst"
-          " and the count.")
-    for title, names in (("High range (hi = 1)", HIGH), ("Low range (hi = 0)", LOW),
-                         ("Both ranges", SHARED)):
-        print()
-        print(f"### {title}")
-        print()
-        print("| row | limit | unit | from | " + " | ".join(rt.CORNERS) + " |")
-        print("|---|---|---|---|" + "---|" * len(rt.CORNERS))
+    out = {}
+    for key, names in TABLES.items():
+        lines = [f"Figures of {run}.", "",
+                 "| row | limit | unit | from | " + " | ".join(rt.CORNERS) + " |",
+                 "|---|---|---|---|" + "---|" * len(rt.CORNERS)]
         for name in names:
             spec = lim[name]
             values = got.get(name, {})
             cells = [cell(spec, values.get(c)) for c in rt.CORNERS]
-            print(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | {source(spec, spec_dir)} | "
-                  + " | ".join(cells) + " |")
+            lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | {source(spec, spec_dir)} | "
+                         + " | ".join(cells) + " |")
+        out[key] = "\n".join(lines) + "\n"
+    return out
 
 
 def main(argv):
     if len(argv) not in (3, 4):
         sys.exit(__doc__)
-    buf = io.StringIO()
-    with redirect_stdout(buf):
-        tables(argv[1], argv[2])
+    made = tables(argv[1], argv[2])
     if len(argv) == 3:
-        print(buf.getvalue(), end="")
+        for key, text in made.items():
+            print(f"{key}:\n{text}")
         return
     text = open(argv[3]).read()
-    a, b = "<!-- tables -->", "<!-- /tables -->"
-    if a not in text or b not in text:
-        sys.exit(f"{argv[3]}: no {a} ... {b} block")
-    head, rest = text.split(a, 1)
-    tail = rest.split(b, 1)[1]
+    for key, table in made.items():
+        a, b = f"<!-- table {key} -->", f"<!-- /table {key} -->"
+        if a not in text or b not in text:
+            sys.exit(f"{argv[3]}: no {a} ... {b} block")
+        head, rest = text.split(a, 1)
+        text = head + a + "\n" + table + b + rest.split(b, 1)[1]
     with open(argv[3], "w") as fh:
-        fh.write(head + a + "\n" + buf.getvalue() + b + tail)
+        fh.write(text)
 
 
 if __name__ == "__main__":
