@@ -78,20 +78,29 @@ def value_at(freq, mag_db, f0):
     return float(np.interp(math.log10(f0), np.log10(freq), mag_db))
 
 
-def bandwidth(freq, mag_db, mid_hz=MIDBAND_HZ):
-    """First frequency above midband at which the response falls 3 dB below its midband value."""
+def _fall_3db(freq, mag_db, mid_hz, indices, where):
+    """First point along indices, walking away from midband, 3 dB under midband; log-interpolated."""
     freq, mag_db = _check_sweep(freq, mag_db)
     ref = value_at(freq, mag_db, mid_hz)
     lf = np.log10(freq)
-    above = np.nonzero(freq > mid_hz)[0]
     prev_f, prev_m = math.log10(mid_hz), ref
-    for i in above:
+    for i in indices(freq):
         if mag_db[i] <= ref - 3.0:
             # interpolate the crossing between the previous point and this one
             frac = (ref - 3.0 - prev_m) / (mag_db[i] - prev_m)
             return 10 ** (prev_f + frac * (lf[i] - prev_f))
         prev_f, prev_m = lf[i], mag_db[i]
-    raise MeasureError("the response never falls 3 dB below midband within the sweep")
+    raise MeasureError(f"the response never falls 3 dB below midband {where} within the sweep")
+
+
+def bandwidth(freq, mag_db, mid_hz=MIDBAND_HZ):
+    """First frequency above midband at which the response falls 3 dB below its midband value."""
+    return _fall_3db(freq, mag_db, mid_hz, lambda f: np.nonzero(f > mid_hz)[0], "above it")
+
+
+def low_corner(freq, mag_db, mid_hz=MIDBAND_HZ):
+    """Highest frequency below midband at which the response is 3 dB under its midband value."""
+    return _fall_3db(freq, mag_db, mid_hz, lambda f: np.nonzero(f < mid_hz)[0][::-1], "below it")
 
 
 def peaking(freq, mag_db, mid_hz=MIDBAND_HZ):

@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from model import spice
+from model.spice import measure
 
 MIDBAND_HZ = 50e6
 FIT_FROM_HZ = 50e6   # the poles and zeros are fitted over this span of the post-amplifier's own response
@@ -50,21 +51,11 @@ def roots_hz(coefficients):
 
 
 def low_corner(freq, mag_db, mid_hz=MIDBAND_HZ):
-    """Highest frequency below midband at which the response is 3 dB under its midband value."""
-    freq = np.asarray(freq, dtype=float)
-    mag_db = np.asarray(mag_db, dtype=float)
-    if freq.size < 3 or np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(mag_db)):
-        raise ModelError("bad sweep for the high-pass corner")
-    lf = np.log10(freq)
-    ref = float(np.interp(math.log10(mid_hz), lf, mag_db))
-    below = np.nonzero(freq < mid_hz)[0][::-1]
-    prev_f, prev_m = math.log10(mid_hz), ref
-    for i in below:
-        if mag_db[i] <= ref - 3.0:
-            frac = (ref - 3.0 - prev_m) / (mag_db[i] - prev_m)
-            return 10 ** (prev_f + frac * (lf[i] - prev_f))
-        prev_f, prev_m = lf[i], mag_db[i]
-    raise ModelError("the response does not fall 3 dB below midband at the sweep's low end")
+    """The offset loop's high-pass corner: where the response is 3 dB under midband, below it."""
+    try:
+        return measure.low_corner(freq, mag_db, mid_hz)
+    except measure.MeasureError as err:
+        raise ModelError(f"high-pass corner: {err}") from None
 
 
 class PostAmp:

@@ -95,6 +95,20 @@ def test_bandwidth_not_reached_fails():
         m.peaking(F, mag)
 
 
+@pytest.mark.parametrize("corner", [200e3, 2e6])
+def test_low_corner_of_a_high_pass(corner):
+    """A first-order high-pass times a far low-pass: its corner, not twice or half of it."""
+    s = 1j * F / corner
+    mag = db(s / (1 + s) * one_pole(5e9))
+    assert m.low_corner(F, mag) == pytest.approx(corner, rel=0.02)
+    assert m.bandwidth(F, mag) == pytest.approx(5e9, rel=0.02)
+
+
+def test_low_corner_not_reached_fails():
+    with pytest.raises(m.MeasureError):
+        m.low_corner(F, db(one_pole(5e9)))
+
+
 def test_bad_sweeps_fail():
     mag = db(one_pole(1e9))
     with pytest.raises(m.MeasureError):

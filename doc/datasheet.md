@@ -1,10 +1,17 @@
 # Akela-RX datasheet
 
-A duty-cycled optical receiver front end for one photodiode lane, IHP SG13G2, sg13_lv devices. The
-receiver's figures come from ngspice 45 with the TIA core extracted from its drawn layout and the other
-blocks from their xschem schematics with estimated wire loads; none comes from the model yet. The figures
-per corner are in the README's table of results, which names its run. This page states what a user of
-the block needs, per range.
+Akela-RX is a duty-cycled optical receiver front end for one photodiode lane, in IHP SG13G2 with sg13_lv
+devices. An inverter shunt-feedback TIA with a gate inductor L_G inside its loop turns the photodiode's
+current into a voltage, a replica TIA gives the pseudo-differential reference, and a two-stage
+resistively loaded post-amplifier drives the slicer. A Miller-integrator loop removes the output offset,
+fast while the receiver wakes and slowly afterwards. The whole receiver sleeps at a few microamperes
+and is awake within about 130 ns of enable.
+
+The figures below come from ngspice 45. "TIA core extracted" means that the drawn core (both inverters,
+the feedback resistors and the range and damping switches) is simulated from its layout's extraction and
+every other block from its xschem schematic with estimated wire loads. "model" means the Python model of
+doc/model.md, whose parameters are measured by block benches at the same corner. Each table names the
+run that made it.
 
 ## Pins
 
@@ -17,36 +24,61 @@ the block needs, per range.
 | en | in | asynchronous enable: the analog blocks power up at once (pwr_on = en and rst_n) |
 | clk | in | bench clock, 100 MHz; it may run while asleep (gated inside) |
 | rst_n | in | asynchronous reset, active low; hold it low while the supply ramps |
-| hi | in | 1: high range; 0: low range (8 to 12 dB less transimpedance) |
+| hi | in | 1: high range; 0: low range (8 to 12 dB less transimpedance); characterised driven by sg13g2_buf_1 |
 | fast_cycles[3:0] | in | length of the offset loop's fast-settle window; static while awake |
 | ready | out | the fast window is over: data may start |
+
+The range input is part of the high range's frequency response. The off low-range damping PMOS couples
+`hi` to the L_G tank through its gate, so the driver's output impedance enters the loop. Every figure
+below was taken with sg13g2_buf_1 driving `hi`; an ideal source reads about 10 % more bandwidth at tt.
 
 ## Wake-up and the start of a burst
 
 From en rising, the sequencer holds the offset loop in its fast-settle mode for fast_cycles + 2 to
 fast_cycles + 3 clock periods (120 to 130 ns with fast_cycles = 10 at 100 MHz), then raises ready.
 
-**Light during the fast window.** The offset loop nulls whatever the input carries while it settles. A
-receiver that settles in the dark nulls the dark output; a burst that then arrives with 0 and 40 uA
-levels gives 0 and +120 mV-equivalent, not +-60 mV, and its zeros sit on the slicer's threshold until the
-normal-mode loop (high-pass corner below 1 MHz) moves the threshold, tens of bits later. So **balanced
-1010 light at the burst's average power must run from en until ready**, repeating the 16-bit 1010
-preamble, and data starts after ready. benches/link.sp does exactly this; the wake-up row itself is taken
-with dark input, as the specification defines it.
+The offset loop nulls whatever the input carries while it settles. A receiver that settles in the dark
+nulls the dark output, so a burst that then arrives with 0 and 40 uA levels gives 0 and +120
+mV-equivalent instead of +-60 mV, and its zeros sit on the slicer's threshold until the normal-mode loop
+(high-pass corner below 1 MHz) moves the threshold, tens of bits later. Balanced 1010 light at the
+burst's average power must therefore run from en until ready, repeating the 16-bit 1010 preamble, and
+data starts after ready. benches/link.sp does exactly this. The wake-up row itself is taken with dark
+input.
 
-## Per range
+![wake-up at tt](img/wake_tt.png)
 
-| | high range (hi = 1) | low range (hi = 0) |
-|---|---|---|
-| midband transimpedance, 50 MHz | row gain_high, at least 66 dBOhm | row gain_step: 8 to 12 dB below the high range |
-| -3 dB bandwidth | at least 1.5 GHz | at least 1.5 GHz |
-| peaking | at most 1.5 dB | at most 1.5 dB |
-| input-referred noise, 1 MHz to 1.5 GHz | at most 450 nA rms | not specified |
-| bit errors, 2.5 Gb/s PRBS-7, 20 uA average, 40 uA pp | 0 | 0 |
-| active power, 1.2 V, 27 C, tt | at most 14 mW | at most 14 mW |
+The trace is the wake bench at tt in the run named below (tools/plot_wake.py). The short dip 125.5 ns
+after en is the end of the fast window.
 
-Power-down (en low, clock running): at most 10 uA from vdd at 100 C. Wake-up with dark input: at most
-200 ns to |outp - outn| within 10 mV, with the output common mode settled.
+## High range (hi = 1)
 
-The measured values per corner and range, and the rows not met, are in the README's table and in
-signoff/pending.
+<!-- table high -->
+<!-- /table high -->
+
+<!-- range high -->
+<!-- /range high -->
+
+![eye, high range, model](img/model_eye_high.png)
+
+## Low range (hi = 0)
+
+<!-- table low -->
+<!-- /table low -->
+
+<!-- range low -->
+<!-- /range low -->
+
+![eye, low range, model](img/model_eye_low.png)
+
+## Both ranges
+
+<!-- table shared -->
+<!-- /table shared -->
+
+Power-down is taken with en low and the clock running, at 100 C. The sequencer's rows are those of its
+RTL and gate netlist in Icarus and of the stock OpenROAD flow on the kit's cells (doc/seq_flow.md).
+
+![transimpedance](img/ac_response.png)
+
+The eyes are the model's, with noise shaped from the .noise densities and a fixed seed (doc/model.md).
+The transimpedance curves are the ac bench's at the four corners of the same run.
