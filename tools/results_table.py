@@ -71,12 +71,13 @@ def table(path, run):
             cell = rows[key]["at"].setdefault(corner, [])
             cell.append(r["value"])
     print(f"Figures of {run}. The column 'from' is signoff's word for what each row simulated"
-          " ('configured': the project's own command bench, here the sequencer's RTL in Icarus;"
-          " 'schematic': netlists, with the blocks that have no layout from their schematics). The"
-          " column 'TIA core' says how the drawn core entered that row's runs, read from each run's"
-          " netlist: 'extracted' is its layout's extraction. No row comes from the model yet. Where a"
-          " row has mismatch samples, the cell shows the worst and the count; x marks a figure that"
-          " misses its limit.")
+          " ('configured': a command bench of the project's that simulates no receiver netlist, here"
+          " the sequencer's Icarus benches and its stock flow; 'schematic': netlists, with the blocks"
+          " that have no layout from their schematics). The column 'TIA core' says how the drawn core"
+          " entered that row's runs, read from each run's netlist: 'extracted' is its layout's"
+          " extraction. model_bw and eye_stretch come from the Python model (bench model), whose"
+          " parameters its block decks measure at the same corner. Where a row has mismatch samples,"
+          " the cell shows the worst and the count; x marks a figure that misses its limit.")
     print()
     print("| row | unit | from | TIA core | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|---|" + "---|" * len(CORNERS))
