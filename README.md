@@ -96,17 +96,8 @@ Records made outside CI, by make targets (each document names its run):
 | L_G sweep, TIA alone, four corners, both ranges | make lg-sweep | doc/design-equations.md |
 | the whole chain with L_G at -10 % and +10 %, ss_cold and ss_hot | make lg-tol | doc/lg_tolerance.md |
 | each block's shortest bench at the crossed corners | make crossed | doc/crossed_corners.md |
-| wake-up and residual offset over fixed-seed mismatch | make mismatch | doc/mismatch.md |
-
-doc/mismatch.md now summarises the whole run's own mismatch samples (10 at each locked corner). The
-target's default run, 100 samples at tt and at ss_cold, was not made: one wake run costs about 7 minutes of
-a core on the extracted core, so the 200 runs would take about 23 core-hours. The crossed corners ran
-on the schematic core (their configuration lists no layout), and one of them misses gain_high; it stands in
-signoff/pending.
-
-CI's wall time is over its aim: the whole `.ci/run` took 4284 s on 8 cores, of which the receiver's spec
-check 4184 s. The wake and link benches on the extracted core cost about three times what they did on the
-first schematic, and 44 wake runs (four corners and 40 mismatch samples) dominate.
+| wake-up and residual offset over 100 fixed-seed mismatch samples, tt and ss_cold | make mismatch | doc/mismatch.md |
+| the light each range receives with no error, tt and ss_cold | make input-range | doc/input_range.md |
 
 ## Use
 
@@ -124,7 +115,8 @@ configuration in signoff/.
 ## Tools the project needs
 
 ngspice 45, xschem, KLayout, Magic and Netgen (for the drawn core's DRC, LVS and extraction), Yosys
-(read_slang built in), Icarus Verilog, Python 3 with numpy, matplotlib and pytest, the IHP SG13G2 kit in
+(read_slang built in), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (the sequencer's
+flow), Python 3 with numpy, matplotlib and pytest, the IHP SG13G2 kit in
 $PDK_ROOT/ihp-sg13g2, and `signoff`, the project's sign-off command (installed on the machine; the project
 writes no check of its own in its place). `signoff run signoff/akela_rx.toml` runs every bench at the four
 locked corners (tt; ss at 1.08 V, 0 C and 100 C; ff at 1.32 V, 0 C) and a fixed-seed mismatch run, and
@@ -141,10 +133,12 @@ it is not a sign-off.
 | cells/ | the analog leaf cells (xschem schematics and symbols), reasons for sizes beside the devices |
 | layout/ | the TIA core's layout script (KLayout, the kit's PCells) |
 | netlist/akela_rx.spice | the top level, by hand |
-| rtl/, syn/, tb/, mk/seq.mk | the sequencer: RTL, Yosys script, Icarus bench with a reference model, make rules |
+| rtl/, syn/, tb/, mk/seq.mk | the sequencer: RTL, Yosys script, Icarus benches (self-checking, with a reference model, and the reset test), make rules |
+| flow/ | the sequencer through the kit's stock OpenROAD flow: configuration, SDC, the script that runs it and times both corners |
+| model/ | the Python model of the receiver and its command bench, with its block decks in model/decks/ |
 | benches/ | plain ngspice decks, one a locked bench, and the measurement code they call (`post`) |
 | tests/ | tests of the measurement code (known answers, both orders, bad input); tests/faults/ holds the planted faults |
-| tools/ | generators and record scripts: seq2spice.py, lg_sweep.sh, lg_tolerance.sh, zt_figures.py, results_table.py, plot_ac.py, plot_lg_sweep.py, crossed_table.py, mismatch_summary.py |
+| tools/ | generators, record scripts and report readers: seq2spice.py, seq_flow_report.py, lg_sweep.sh, lg_tolerance.sh, zt_figures.py, results_table.py, datasheet_tables.py, plot_ac.py, plot_wake.py, plot_lg_sweep.py, model_plots.py, crossed_table.py, mismatch_summary.py, input_range.py, inrange_deck.py |
 | mk/ | make rules of the sequencer and of the records |
 | signoff/ | the sign-off configurations, the locked limits' copy, the pending list; signoff/crossed/ holds the crossed corners' configuration, which CI does not run |
 | doc/ | design equations, datasheet, design review, design failures, records, plots |
