@@ -13,15 +13,18 @@
 #   make lg-tol    the whole receiver's ac bench at ss_cold and ss_hot with L_G at -10 % and +10 %
 #   make crossed   each block's shortest bench at the crossed corners (doc/crossed_corners.md)
 #   make mismatch  wake-up with 100 fixed-seed samples at tt and ss_cold (doc/mismatch.md)
+#   make results, make datasheet, make plots
+#                  the README's table, the datasheet's tables and the committed plots, from the last
+#                  whole run in build/signoff/akela_rx (RUN names that run)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CELLS   := lg tia_core bias postamp ocl
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-BENCHES := ac noise stab wake link power pdown startup
+BENCHES := ac noise stab wake link power pdown startup model
 CORNER  ?= tt
 
-.PHONY: all netlist sim test signoff lg-sweep lg-tol results datasheet clean layout
+.PHONY: all netlist sim test signoff lg-sweep lg-tol results datasheet plots clean layout
 all: netlist seq
 
 netlist: $(NETLIST)
@@ -65,3 +68,10 @@ results:
 # the datasheet's tables per range from the same run
 datasheet:
 	python3 tools/datasheet_tables.py build/signoff/akela_rx/spec/values.csv "$(RUN)" doc/datasheet.md
+
+# the committed plots, from the last whole run's folders (CI's own outputs)
+SPEC_RUN ?= build/signoff/akela_rx/spec
+plots:
+	python3 tools/plot_ac.py $(SPEC_RUN)/ac doc/img/ac_response.png
+	python3 tools/plot_wake.py $(SPEC_RUN)/wake/tt doc/img/wake_tt.png
+	python3 tools/model_plots.py $(SPEC_RUN)/model/tt
