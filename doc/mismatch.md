@@ -9,14 +9,13 @@ Sigma is the sample standard deviation. The worst offset is the one of largest m
 
 | corner | samples | no figure | wake-up mean (ns) | sigma (ns) | worst (ns) | over 200 ns | offset mean (mV) | sigma (mV) | worst (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 10 | 0 | 126.0 | 0.0 | 126.0 (sample 8) | 0 | -0.31 | 1.05 | -1.56 |
-| ss_cold | 10 | 0 | 126.5 | 0.0 | 126.5 (sample 8) | 0 | -0.22 | 1.30 | -2.25 |
-| ss_hot | 10 | 0 | 96.3 | 32.9 | 126.4 (sample 5) | 0 | 1.28 | 1.41 | 3.70 |
-| tt | 10 | 0 | 126.1 | 0.0 | 126.2 (sample 8) | 0 | -0.07 | 1.11 | 1.63 |
+| tt | 100 | 0 | 126.2 | 0.0 | 126.2 (sample 90) | 0 | -0.20 | 0.97 | 2.27 |
+| ss_cold | 100 | 0 | 126.5 | 0.1 | 127.3 (sample 95) | 0 | -0.48 | 1.22 | -4.37 |
 
 ## Commands
 
 Each run has its own folder:
 
-    signoff run signoff/akela_rx.toml (the whole run of .ci/run, 10 fixed-seed samples at each locked corner)
-    python3 tools/mismatch_summary.py doc/mismatch.md build/signoff/akela_rx
+    signoff sim signoff/akela_rx.toml wake --corner tt --samples 100 -j 3 --out build/mismatch/tt
+    signoff sim signoff/akela_rx.toml wake --corner ss_cold --samples 100 -j 2 --out build/mismatch/ss_cold
+    python3 tools/mismatch_summary.py doc/mismatch.md build/mismatch/tt build/mismatch/ss_cold
