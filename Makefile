@@ -13,6 +13,8 @@
 #   make lg-tol    the whole receiver's ac bench at ss_cold and ss_hot with L_G at -10 % and +10 %
 #   make crossed   each block's shortest bench at the crossed corners (doc/crossed_corners.md)
 #   make mismatch  wake-up with 100 fixed-seed samples at tt and ss_cold (doc/mismatch.md)
+#   make input-range  the link bench with its light swept by factors of two, tt and ss_cold
+#                  (doc/input_range.md)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CELLS   := lg tia_core bias postamp ocl
