@@ -13,6 +13,7 @@ RANGES = ("high", "low")
 FIGURE = re.compile(r"([A-Za-z_]\w*)=(\S+)")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 ROW_NAME = {"func_high": "high", "func_low": "low"}
+NO_VALUE = ("failed", "not measured")      # signoff's words for a row whose runs gave no figure
 Q_FACTOR = 7                 # OMA = 2 Q sigma for a Gaussian noise sigma at the slicer's input
 STOP = 3
 
@@ -122,7 +123,7 @@ def read_run(path):
         verdict, text = rows[name]
         value = figures.get(f"errors_{name}")
         if value is None:
-            if not verdict.startswith("failed"):
+            if not verdict.startswith(NO_VALUE):
                 raise RangeError(f"{path}: row func_{name} is {verdict} with no figure")
             run[name] = {"errors": None, "status": "failed",
                          "text": reasons.get(name) or reasons.get("both") or fault or text}
