@@ -87,7 +87,7 @@ def test_report(tmp_path):
     assert "| high | ss_cold | 10 | 5 | 40 | 80 |" in text
     assert "| low | ss_cold | 40 | 20 | 160 | 320 |" in text
     assert "The low range at ss_cold was also received at 10 uA, beyond a failure." in text
-    assert "| high | tt | 332.5 | 4.66 |" in text and "| high | ss_cold | 350.6 | 4.91 |" in text
+    assert "| high | tt | 332.5 | 4.66 | 10 |" in text and "| high | ss_cold | 350.6 | 4.91 | 10 |" in text
     assert "| tt | 5 | 2.5 | 2 errors | no figure (only 0 zero crossings in the preamble) | extracted | 705 |" in text
     assert "| tt | 2.5 | 1.25 | not run | not run |  |  |" in text
     assert "| tt | 640 | 320 | no figure (ngspice: Timestep too small" in text

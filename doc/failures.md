@@ -244,3 +244,21 @@ were closed in three recorded attempts:
     rise and fall first. Fix: a hold false path from the sync2 register to the RESET_B pins of bits
     1 to 3, with its reason in the SDC. The removal check at bit 0 stays (0.23 ns of slack at the
     fast corner).
+
+
+## The input range
+
+52. **At the ends of the input range the link bench makes bit errors** (make input-range, extracted
+    core, doc/input_range.md). No row of the specification sets an input range, so no row is missed.
+    The causes below are read from the runs' link.dat.
+    - Low end: the low range makes 9 errors at tt and 31 at ss_cold at 5 uA OMA, and the high range
+      has no defined preamble phase at 1.25 uA (tt) and 2.5 uA (ss_cold). Cause: the offset left at
+      the slicer. At 5 uA the low range's outp - outn averages -1.6 mV (tt) and -2.2 mV (ss_cold)
+      over the measured preamble and -0.5 and -0.8 mV over the data, against a swing of about 4 mV,
+      and every error is a one read as a zero. At tt the high range's noise-limited end (4.7 uA for
+      Q = 7) lies above its noiseless one.
+    - High end: the high range makes 31 errors at 640 uA at both corners, and the low range 31 at
+      2560 uA. Every error is a zero read as a one, because the output's average sits 110 to 150 mV
+      positive over the data. We did not probe whether the TIA clips or the offset loop runs out of
+      range there.
+    Fix: none in this step. The ranges overlap from 10 to 320 uA at both corners.
