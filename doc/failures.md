@@ -284,3 +284,20 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     against the old settings: wake-up 126.17 against 126.13 ns with the same residual offset, settling
     223.3 against 223.2 ns, and the link's sampled eye within 0.3 mV and its decision phase within 2 ps.
     A second step of 40 ps for link saved another quarter but moved the eye by 1 mV, so it was not taken.
+
+## The input range
+
+56. **At the ends of the input range the link bench makes bit errors** (make input-range, extracted
+    core, doc/input_range.md). No row of the specification sets an input range, so no row is missed.
+    The causes below are read from the runs' link.dat.
+    - Low end: the low range makes 9 errors at tt and 31 at ss_cold at 5 uA OMA, and the high range
+      has no defined preamble phase at 1.25 uA (tt) and 2.5 uA (ss_cold). Cause: the offset left at
+      the slicer. At 5 uA the low range's outp - outn averages -1.6 mV (tt) and -2.2 mV (ss_cold)
+      over the measured preamble and -0.5 and -0.8 mV over the data, against a swing of about 4 mV,
+      and every error is a one read as a zero. At tt the high range's noise-limited end (4.7 uA for
+      Q = 7) lies above its noiseless one.
+    - High end: the high range makes 31 errors at 640 uA at both corners, and the low range 31 at
+      2560 uA. Every error is a zero read as a one, because the output's average sits 110 to 150 mV
+      positive over the data. We did not probe whether the TIA clips or the offset loop runs out of
+      range there.
+    Fix: none in this step. The ranges overlap from 10 to 320 uA at both corners.
