@@ -77,6 +77,19 @@ def core_view(run_folder, corner):
     return "schematic" if "tia_core" in head else ""
 
 
+def deck_settings(run_folder, corner):
+    """'STEP, reltol R': the transient's largest step and the last reltol of the run's deck, or ''."""
+    deck = run_folder / "spec" / "link" / corner / "run.sp"
+    if not deck.is_file():
+        return ""
+    text = deck.read_text()
+    steps = re.findall(r"^\s*tran\s+\S+\s+\S+\s+\S+\s+(\S+)", text, flags=re.M)
+    reltols = re.findall(r"^\.option.*\breltol=(\S+)", text, flags=re.M | re.I)
+    if not steps or not reltols:
+        raise RangeError(f"{deck}: no tran line with a largest step, or no reltol")
+    return f"{steps[-1]}, reltol {reltols[-1]}"
+
+
 def read_run(path):
     """{corner, oma, stopped, command, seconds, exit, core, high: result, low: result}, where a result
     is {errors: int or None, status: received, errors or failed, text}."""
@@ -112,6 +125,7 @@ def read_run(path):
     run_folder = path.with_suffix("")
     reasons = post_reasons(run_folder, corner)
     run["core"] = core_view(run_folder, corner)
+    run["settings"] = deck_settings(run_folder, corner)
     if not rows:
         text = fault or "; ".join(other) or f"the sim printed no row (exit {status})"
         for name in RANGES:
@@ -285,16 +299,18 @@ def report(out, noises, runs):
     lines += ["## Runs", "",
               "Every run of the sweep, with its bit errors per range. A range with no figure could not be"
               " measured (no defined phase in its preamble, or ready late) and counts as not received. 'not"
-              " run' marks an OMA that the sweep skipped after both ranges failed.", "",
-              "| corner | OMA (uA) | average (uA) | high range | low range | TIA core | seconds |",
-              "|---|---|---|---|---|---|---|"]
+              " run' marks an OMA that the sweep skipped after both ranges failed. The largest step and reltol"
+              " are read from each run's deck.", "",
+              "| corner | OMA (uA) | average (uA) | high range | low range | TIA core | largest step, reltol"
+              " | seconds |",
+              "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for oma in omas:
             for run in runs:
                 if run["corner"] == corner and run["oma"] == oma:
                     lines.append(f"| {corner} | {fmt(oma)} | {fmt(oma / 2)} | {result_text(run, 'high')}"
                                  f" | {result_text(run, 'low')} | {run.get('core', '') if not run['stopped'] else ''}"
-                                 f" | {run.get('seconds', '')} |")
+                                 f" | {run.get('settings', '')} | {run.get('seconds', '')} |")
     lines += ["", f"{len(made)} link runs and {len(noises)} noise runs took {seconds} s in all, each on one core"
               f" ({seconds / 60:.0f} core-minutes).", ""]
 

@@ -30,36 +30,36 @@ The noise bench (benches/noise.sp) has the high range alone, so the low range's 
 
 ## Runs
 
-Every run of the sweep, with its bit errors per range. A range with no figure could not be measured (no defined phase in its preamble, or ready late) and counts as not received. 'not run' marks an OMA that the sweep skipped after both ranges failed.
+Every run of the sweep, with its bit errors per range. A range with no figure could not be measured (no defined phase in its preamble, or ready late) and counts as not received. 'not run' marks an OMA that the sweep skipped after both ranges failed. The largest step and reltol are read from each run's deck.
 
-| corner | OMA (uA) | average (uA) | high range | low range | TIA core | seconds |
-|---|---|---|---|---|---|---|
-| tt | 0.625 | 0.3125 | not run | not run |  |  |
-| tt | 1.25 | 0.625 | no figure (only 6 zero crossings in the preamble) | no figure (only 0 zero crossings in the preamble) | extracted | 501 |
-| tt | 2.5 | 1.25 | 0 errors | no figure (only 0 zero crossings in the preamble) | extracted | 445 |
-| tt | 5 | 2.5 | 0 errors | 9 errors | extracted | 498 |
-| tt | 10 | 5 | 0 errors | 0 errors | extracted | 606 |
-| tt | 20 | 10 | 0 errors | 0 errors | extracted | 1524 |
-| tt | 40 | 20 | 0 errors | 0 errors | extracted | 1528 |
-| tt | 80 | 40 | 0 errors | 0 errors | extracted | 1761 |
-| tt | 160 | 80 | 0 errors | 0 errors | extracted | 642 |
-| tt | 320 | 160 | 0 errors | 0 errors | extracted | 599 |
-| tt | 640 | 320 | 31 errors | 0 errors | extracted | 633 |
-| tt | 1280 | 640 | no figure (only 0 zero crossings in the preamble) | 0 errors | extracted | 678 |
-| tt | 2560 | 1280 | no figure (only 0 zero crossings in the preamble) | 31 errors | extracted | 542 |
-| ss_cold | 0.625 | 0.3125 | not run | not run |  |  |
-| ss_cold | 1.25 | 0.625 | not run | not run |  |  |
-| ss_cold | 2.5 | 1.25 | no figure (preamble crossings spread over the whole bit (|mean| = 0.01)) | no figure (only 0 zero crossings in the preamble) | extracted | 501 |
-| ss_cold | 5 | 2.5 | 0 errors | 31 errors | extracted | 500 |
-| ss_cold | 10 | 5 | 0 errors | 0 errors | extracted | 607 |
-| ss_cold | 20 | 10 | 0 errors | 0 errors | extracted | 1665 |
-| ss_cold | 40 | 20 | 0 errors | 0 errors | extracted | 1587 |
-| ss_cold | 80 | 40 | 0 errors | 0 errors | extracted | 1634 |
-| ss_cold | 160 | 80 | 0 errors | 0 errors | extracted | 605 |
-| ss_cold | 320 | 160 | 0 errors | 0 errors | extracted | 630 |
-| ss_cold | 640 | 320 | 31 errors | 0 errors | extracted | 672 |
-| ss_cold | 1280 | 640 | no figure (only 0 zero crossings in the preamble) | 0 errors | extracted | 562 |
-| ss_cold | 2560 | 1280 | no figure (only 0 zero crossings in the preamble) | 31 errors | extracted | 515 |
+| corner | OMA (uA) | average (uA) | high range | low range | TIA core | largest step, reltol | seconds |
+|---|---|---|---|---|---|---|---|
+| tt | 0.625 | 0.3125 | not run | not run |  |  |  |
+| tt | 1.25 | 0.625 | no figure (only 6 zero crossings in the preamble) | no figure (only 0 zero crossings in the preamble) | extracted | 20p, reltol 1e-3 | 501 |
+| tt | 2.5 | 1.25 | 0 errors | no figure (only 0 zero crossings in the preamble) | extracted | 20p, reltol 1e-3 | 445 |
+| tt | 5 | 2.5 | 0 errors | 9 errors | extracted | 20p, reltol 1e-3 | 498 |
+| tt | 10 | 5 | 0 errors | 0 errors | extracted | 20p, reltol 1e-3 | 606 |
+| tt | 20 | 10 | 0 errors | 0 errors | extracted | 10p, reltol 1e-4 | 1524 |
+| tt | 40 | 20 | 0 errors | 0 errors | extracted | 10p, reltol 1e-4 | 1528 |
+| tt | 80 | 40 | 0 errors | 0 errors | extracted | 10p, reltol 1e-4 | 1761 |
+| tt | 160 | 80 | 0 errors | 0 errors | extracted | 20p, reltol 1e-3 | 642 |
+| tt | 320 | 160 | 0 errors | 0 errors | extracted | 20p, reltol 1e-3 | 599 |
+| tt | 640 | 320 | 31 errors | 0 errors | extracted | 20p, reltol 1e-3 | 633 |
+| tt | 1280 | 640 | no figure (only 0 zero crossings in the preamble) | 0 errors | extracted | 20p, reltol 1e-3 | 678 |
+| tt | 2560 | 1280 | no figure (only 0 zero crossings in the preamble) | 31 errors | extracted | 20p, reltol 1e-3 | 542 |
+| ss_cold | 0.625 | 0.3125 | not run | not run |  |  |  |
+| ss_cold | 1.25 | 0.625 | not run | not run |  |  |  |
+| ss_cold | 2.5 | 1.25 | no figure (preamble crossings spread over the whole bit (|mean| = 0.01)) | no figure (only 0 zero crossings in the preamble) | extracted | 20p, reltol 1e-3 | 501 |
+| ss_cold | 5 | 2.5 | 0 errors | 31 errors | extracted | 20p, reltol 1e-3 | 500 |
+| ss_cold | 10 | 5 | 0 errors | 0 errors | extracted | 20p, reltol 1e-3 | 607 |
+| ss_cold | 20 | 10 | 0 errors | 0 errors | extracted | 10p, reltol 1e-4 | 1665 |
+| ss_cold | 40 | 20 | 0 errors | 0 errors | extracted | 10p, reltol 1e-4 | 1587 |
+| ss_cold | 80 | 40 | 0 errors | 0 errors | extracted | 10p, reltol 1e-4 | 1634 |
+| ss_cold | 160 | 80 | 0 errors | 0 errors | extracted | 20p, reltol 1e-3 | 605 |
+| ss_cold | 320 | 160 | 0 errors | 0 errors | extracted | 20p, reltol 1e-3 | 630 |
+| ss_cold | 640 | 320 | 31 errors | 0 errors | extracted | 20p, reltol 1e-3 | 672 |
+| ss_cold | 1280 | 640 | no figure (only 0 zero crossings in the preamble) | 0 errors | extracted | 20p, reltol 1e-3 | 562 |
+| ss_cold | 2560 | 1280 | no figure (only 0 zero crossings in the preamble) | 31 errors | extracted | 20p, reltol 1e-3 | 515 |
 
 23 link runs and 2 noise runs took 19533 s in all, each on one core (326 core-minutes).
 
