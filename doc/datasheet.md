@@ -55,8 +55,12 @@ after en is the end of the fast window.
 <!-- table high -->
 <!-- /table high -->
 
-<!-- range high -->
-<!-- /range high -->
+**Input range.** With light between 0 and the OMA (average OMA/2), the high range receives 2.5 to
+320 uA at tt and 5 to 320 uA at ss_cold with no bit error in the link bench (doc/input_range.md, by
+factors of two). Those transients carry no device noise. The input-referred noise of 333 nA at tt and
+351 nA at ss_cold needs about 4.7 and 4.9 uA for Q = 7, which is the binding low end. At 640 uA every
+error is a zero read as a one, with the output's average 110 to 150 mV positive. Whether the TIA clips
+or the offset loop runs out of range there was not probed.
 
 ![eye, high range, model](img/model_eye_high.png)
 
@@ -65,8 +69,10 @@ after en is the end of the fast window.
 <!-- table low -->
 <!-- /table low -->
 
-<!-- range low -->
-<!-- /range low -->
+**Input range.** The low range receives 10 to 1280 uA at both tt and ss_cold (doc/input_range.md). At
+5 uA the residual offset at the slicer, about 2 mV, is comparable to the 4 mV swing. The low range's
+noise was not simulated, so its noise-limited low end is not given. Between them the two ranges cover
+2.5 (noise: about 5) to 1280 uA, and they overlap from 10 to 320 uA.
 
 ![eye, low range, model](img/model_eye_low.png)
 
