@@ -75,8 +75,8 @@ def table(path, run):
           " the sequencer's Icarus benches and its stock flow; 'schematic': netlists, with the blocks"
           " that have no layout from their schematics). The column 'TIA core' says how the drawn core"
           " entered that row's runs, read from each run's netlist: 'extracted' is its layout's"
-          " extraction. model_bw and eye_stretch come from the Python model (bench model), whose"
-          " parameters its block decks measure at the same corner. Where a row has mismatch samples,"
+          " extraction. 'model' marks the rows of the Python model (bench model, model_bw and eye_stretch),"
+          " whose parameters its block decks measure at the same corner on the same netlists. Where a row has mismatch samples,"
           " the cell shows the worst and the count; x marks a figure that misses its limit.")
     print()
     print("| row | unit | from | TIA core | " + " | ".join(CORNERS) + " |")
@@ -96,7 +96,8 @@ def table(path, run):
                 cells.append(mark(spec, f"{worst(spec, vals):.4g}") + f" (worst of {len(vals)})")
         bench = lim.get(key, {}).get("figure", ".").split(".")[0]
         view = core_view(spec_dir, bench)
-        print(f"| {key} | {r['unit']} | {', '.join(sorted(r['netlist']))} | {view} | " + " | ".join(cells) + " |")
+        source = "model" if bench == "model" else ", ".join(sorted(r["netlist"]))
+        print(f"| {key} | {r['unit']} | {source} | {view} | " + " | ".join(cells) + " |")
 
 
 def main(argv):
