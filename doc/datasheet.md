@@ -82,7 +82,9 @@ noise was not simulated, so its noise-limited low end is not given. Between them
 <!-- /table shared -->
 
 Power-down is taken with en low and the clock running, at 100 C. The sequencer's rows are those of its
-RTL and gate netlist in Icarus and of the stock OpenROAD flow on the kit's cells (doc/seq_flow.md).
+RTL and gate netlist in Icarus and of the stock OpenROAD flow on the kit's cells (doc/seq_flow.md). They
+stand in the tt column because no analog corner bears on them; the flow times the kit's slow and fast
+corners itself.
 
 ![transimpedance](img/ac_response.png)
 
