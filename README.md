@@ -37,7 +37,7 @@ layout/tia_core.py on the kit's PCells, and every row of the receiver runs on it
 ## Results
 
 <!-- results -->
-Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of commit 8ffe2ad with an empty HOME, 2026-12-20 (SIGNOFF OPEN, 26 of 34 spec items met, the other 8 the model's and the sequencer's flow, not built yet; the whole .ci/run took 4284 s on 8 cores). The column 'from' is signoff's word for what each row simulated ('configured': the project's own command bench, here the sequencer's RTL in Icarus; 'schematic': netlists, with the blocks that have no layout from their schematics). The column 'TIA core' says how the drawn core entered that row's runs, read from each run's netlist: 'extracted' is its layout's extraction. No row comes from the model yet. Where a row has mismatch samples, the cell shows the worst and the count; x marks a figure that misses its limit.
+Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of commit 0573a13 with an empty HOME, 2026-12-20 (SIGNOFF PASS, 34 of 34 spec items and 3 of 3 faults; the whole .ci/run took 1805 s on 8 cores). The column 'from' is signoff's word for what each row simulated ('configured': a command bench of the project's that simulates no receiver netlist, here the sequencer's Icarus benches and its stock flow; 'schematic': netlists, with the blocks that have no layout from their schematics). The column 'TIA core' says how the drawn core entered that row's runs, read from each run's netlist: 'extracted' is its layout's extraction. 'model' marks the rows of the Python model (bench model, model_bw and eye_stretch), whose parameters its block decks measure at the same corner on the same netlists. Where a row has mismatch samples, the cell shows the worst and the count; x marks a figure that misses its limit.
 
 | row | unit | from | TIA core | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -48,8 +48,8 @@ Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of 
 | peak_high | dB | schematic | extracted | 4.455e-06 | 0.01278 | 0.003948 | 0.0 |
 | peak_low | dB | schematic | extracted | 3.248e-06 | 0.01449 | 0.009049 | 0.0 |
 | noise_high | nA | schematic | extracted | 332.5 | 350.6 | 378.2 | 326.8 |
-| wakeup | ns | schematic | extracted | 126.128 | 126.472 | 51.977 | 125.958 |
-| wakeup_mismatch | ns | schematic | extracted | 126.2 (worst of 10) | 126.5 (worst of 10) | 126.4 (worst of 10) | 126 (worst of 10) |
+| wakeup | ns | schematic | extracted | 126.165 | 126.535 | 51.988 | 125.984 |
+| wakeup_mismatch | ns | schematic | extracted | 126.2 (worst of 10) | 126.6 (worst of 10) | 126.4 (worst of 10) | 126 (worst of 10) |
 | power_high | mW | schematic | extracted | 7.804 |  |  |  |
 | power_low | mW | schematic | extracted | 7.798 |  |  |  |
 | pdown | uA | schematic | extracted | 2.336 | 1.37 | 1.37 | 5.663 |
@@ -65,9 +65,18 @@ Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of 
 | stab_ocl_pm_fast | deg | schematic | extracted | 78.84 | 80.57 | 78.73 | 77.98 |
 | stab_ocl_pm_slow | deg | schematic | extracted | 89.81 | 89.84 | 90.36 | 89.8 |
 | stab_int_pm | deg | schematic | extracted | 78.62 | 83.77 | 79.75 | 74.86 |
-| startup | ns | schematic | extracted | 223.2 | 223.6 | 153.7 | 223.2 |
+| startup | ns | schematic | extracted | 223.3 | 223.7 | 153.7 | 223.2 |
+| model_bw | % | model | extracted | 0.445 | 4.308 | 0.06117 | 0.1551 |
 | seq_bench | checks | configured |  | 0.0 |  |  |  |
+| seq_reset | outputs | configured |  | 0.0 |  |  |  |
+| seq_routed | violations | configured |  | 0.0 |  |  |  |
+| seq_setup_slow | ns | configured |  | 4.2871 |  |  |  |
+| seq_hold_slow | ns | configured |  | 0.2785 |  |  |  |
+| seq_setup_fast | ns | configured |  | 4.7012 |  |  |  |
+| seq_hold_fast | ns | configured |  | 0.1174 |  |  |  |
+| seq_derate | % | configured |  | 5.0 |  |  |  |
 | bw_high_stretch | GHz | schematic | extracted | 2.006 | 1.661 x | 1.904 x | 1.948 x |
+| eye_stretch | % | model | extracted | 90.56 | 91.6 | 91.42 | 91.85 |
 <!-- /results -->
 
 The drawn core alone, `signoff run signoff/tia_core.toml` in the same `.ci/run`: SIGNOFF PASS (DRC, LVS,
@@ -79,8 +88,16 @@ chain's bandwidth), on the extracted core:
 |---|---|---|---|---|---|
 | tia_share_1g5 | dB | 0.558 | -0.277 | 0.290 | 0.026 |
 
-Both planted faults of this step were caught in that run: range_switch_polarity by gain_step, and
-layout_tg_control by LVS.
+All four planted faults were caught in that run. In signoff/akela_rx.toml, range_switch_polarity
+(gain_step 0.29 to 4.6 dB) and finger_width (gain_step 6.0 to 21.9 dB) were caught by gain_step, and
+seq_count by seq_bench (48 failed checks). In signoff/tia_core.toml, layout_tg_control was caught by
+LVS.
+
+The model (doc/model.md) agrees with the transistors on high-range bandwidth within 4.3 % at every
+corner and gives a vertical eye opening of 90.6 to 91.9 % at 2.5 Gb/s, against the stretch row's 60 %.
+The sequencer routes with no violation through the stock flow, with at least 0.12 ns of hold slack and
+4.29 ns of setup slack at the slow and fast corners under a 5 % derate (doc/seq_flow.md). The datasheet
+(doc/datasheet.md) gives these rows per range, with each range's input range.
 
 ![transimpedance](doc/img/ac_response.png)
 
@@ -98,6 +115,18 @@ Records made outside CI, by make targets (each document names its run):
 | each block's shortest bench at the crossed corners | make crossed | doc/crossed_corners.md |
 | wake-up and residual offset over 100 fixed-seed mismatch samples, tt and ss_cold | make mismatch | doc/mismatch.md |
 | the light each range receives with no error, tt and ss_cold | make input-range | doc/input_range.md |
+
+The mismatch record has 100 fixed-seed samples at tt and at ss_cold, whose 10 samples in CI are the
+slowest to wake. The worst wake-up is 127.3 ns and the worst residual offset -4.4 mV, both at ss_cold.
+The input range was swept on the extracted core. Its first six runs (20 to 80 uA) used the link deck's
+earlier settings, reltol 1e-4 and 10 ps steps, and the record lists each run's settings. The crossed
+corners ran on the schematic core (their configuration lists no layout). One of them misses gain_high
+and stands in signoff/pending, which is the only entry there.
+
+CI took 1805 s on 8 cores. Of that, the receiver's spec check took 1643 s and its faults 76 s. The
+wake, link and start-up benches run at reltol 1e-3 (doc/design_review.rst, R11). In that run a wake
+run took about 140 s, a link run 530 to 580 s, and the stab bench 455 s at tt and 892 s at ss_cold,
+the longest run (its log shows that an operating point there needed source stepping).
 
 ## Use
 

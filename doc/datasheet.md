@@ -53,6 +53,24 @@ after en is the end of the fast window.
 ## High range (hi = 1)
 
 <!-- table high -->
+Figures of the clean-clone CI run of commit 0573a13 (`signoff run signoff/akela_rx.toml`, SIGNOFF PASS).
+
+| row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| gain_high | >= 66 | dBohm | TIA core extracted | 67.59 | 68.11 | 66.77 | 67.23 |
+| bw_high | >= 1.5 | GHz | TIA core extracted | 2.006 | 1.661 | 1.904 | 1.948 |
+| peak_high | <= 1.5 | dB | TIA core extracted | 4.455e-06 | 0.01278 | 0.003948 | 0.0 |
+| noise_high | <= 450 | nA | TIA core extracted | 332.5 | 350.6 | 378.2 | 326.8 |
+| func_tt_high | <= 0 | bits | TIA core extracted | 0.0 |  |  |  |
+| func_high | <= 0 | bits | TIA core extracted | 0.0 | 0.0 | 0.0 | 0.0 |
+| power_high | <= 14 | mW | TIA core extracted | 7.804 |  |  |  |
+| stab_tia_pm_high | >= 45 | deg | TIA core extracted | 74.4 | 74.57 | 77.01 | 75.31 |
+| stab_tia_gm_high | >= 6 | dB | TIA core extracted | 52.08 | 11.27 | 53.85 | 51.59 |
+| wakeup | <= 200 | ns | TIA core extracted | 126.165 | 126.535 | 51.988 | 125.984 |
+| wakeup_mismatch | <= 200 | ns | TIA core extracted | 126.2 (worst of 10) | 126.6 (worst of 10) | 126.4 (worst of 10) | 126 (worst of 10) |
+| model_bw | <= 10 | % | model | 0.445 | 4.308 | 0.06117 | 0.1551 |
+| bw_high_stretch | >= 2 (stretch) | GHz | TIA core extracted | 2.006 | 1.661 x | 1.904 x | 1.948 x |
+| eye_stretch | >= 60 (stretch) | % | model | 90.56 | 91.6 | 91.42 | 91.85 |
 <!-- /table high -->
 
 **Input range.** With light between 0 and the OMA (average OMA/2), the high range receives 2.5 to
@@ -67,6 +85,18 @@ or the offset loop runs out of range there was not probed.
 ## Low range (hi = 0)
 
 <!-- table low -->
+Figures of the clean-clone CI run of commit 0573a13 (`signoff run signoff/akela_rx.toml`, SIGNOFF PASS).
+
+| row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| gain_step | 8 to 12 | dB | TIA core extracted | 10.81 | 8.88 | 10.31 | 11.02 |
+| bw_low | >= 1.5 | GHz | TIA core extracted | 1.919 | 1.877 | 1.888 | 2.036 |
+| peak_low | <= 1.5 | dB | TIA core extracted | 3.248e-06 | 0.01449 | 0.009049 | 0.0 |
+| func_tt_low | <= 0 | bits | TIA core extracted | 0.0 |  |  |  |
+| func_low | <= 0 | bits | TIA core extracted | 0.0 | 0.0 | 0.0 | 0.0 |
+| power_low | <= 14 | mW | TIA core extracted | 7.798 |  |  |  |
+| stab_tia_pm_low | >= 45 | deg | TIA core extracted | 83.41 | 71.2 | 74.81 | 92.3 |
+| stab_tia_gm_low | >= 6 | dB | TIA core extracted | 49.45 | 54.06 | 52.01 | 47.95 |
 <!-- /table low -->
 
 **Input range.** The low range receives 10 to 1280 uA at both tt and ss_cold (doc/input_range.md). At
@@ -79,6 +109,24 @@ noise was not simulated, so its noise-limited low end is not given. Between them
 ## Both ranges
 
 <!-- table shared -->
+Figures of the clean-clone CI run of commit 0573a13 (`signoff run signoff/akela_rx.toml`, SIGNOFF PASS).
+
+| row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| pdown | <= 10 | uA | TIA core extracted | 2.336 | 1.37 | 1.37 | 5.663 |
+| startup | <= 300 | ns | TIA core extracted | 223.3 | 223.7 | 153.7 | 223.2 |
+| stab_replica_pm | >= 45 | deg | TIA core extracted | 78.57 | 86.92 | 81.93 | 79.47 |
+| stab_ocl_pm_fast | >= 45 | deg | TIA core extracted | 78.84 | 80.57 | 78.73 | 77.98 |
+| stab_ocl_pm_slow | >= 45 | deg | TIA core extracted | 89.81 | 89.84 | 90.36 | 89.8 |
+| stab_int_pm | >= 45 | deg | TIA core extracted | 78.62 | 83.77 | 79.75 | 74.86 |
+| seq_bench | <= 0 | checks | RTL, Icarus | 0.0 |  |  |  |
+| seq_reset | <= 0 | outputs | RTL and gates, Icarus | 0.0 |  |  |  |
+| seq_routed | <= 0 | violations | stock flow, OpenSTA | 0.0 |  |  |  |
+| seq_setup_slow | >= 0 | ns | stock flow, OpenSTA | 4.2871 |  |  |  |
+| seq_hold_slow | >= 0 | ns | stock flow, OpenSTA | 0.2785 |  |  |  |
+| seq_setup_fast | >= 0 | ns | stock flow, OpenSTA | 4.7012 |  |  |  |
+| seq_hold_fast | >= 0 | ns | stock flow, OpenSTA | 0.1174 |  |  |  |
+| seq_derate | >= 5 | % | stock flow, OpenSTA | 5.0 |  |  |  |
 <!-- /table shared -->
 
 Power-down is taken with en low and the clock running, at 100 C. The sequencer's rows are those of its
