@@ -137,9 +137,11 @@ On a machine with the tools below:
 
 Also: `make netlist` (xschem netlists into build/netlist/), `make seq` (Yosys, the sequencer's
 transistor-level netlist), `make layout` (the TIA core's GDS in build/layout/ and its picture),
-`make signoff` (the whole sign-off), and the record targets above. `bash .ci/run` is what CI runs: it
-installs what it uses, builds the netlists and the layout, calls `make test`, then `signoff run` on each
-configuration in signoff/.
+`make seq_reset` and `make seq_flow` (the sequencer's reset test and its stock flow), `make signoff`
+(the whole sign-off), `make results`, `make datasheet` and `make plots` (the README's table, the
+datasheet's tables and the committed plots, from the last whole run), and the record targets above.
+`bash .ci/run` is what CI runs: it installs what it uses, builds the netlists and the layout, calls
+`make test`, then `signoff run` on each configuration in signoff/.
 
 ## Tools the project needs
 
