@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before the first circuit (R1 to R12), read again after the first
 integration (S1 to S3), and revised after the first integration (R13 to R17). The change to the
 post-amplifier's reference shifter made while closing the corners was reviewed once more, by
-reading (F1 to F3). The model, the sequencer's flow and the last faults brought M1 to M3. Each finding is listed with its failing case, its severity, the fix or the
+reading (F1 to F3). The model, the sequencer's flow, the last faults and the input-range record brought M1 to M4. Each finding is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 
 "Whole run" means ``signoff run signoff/akela_rx.toml`` as ``.ci/run`` ran it on a clean clone;
@@ -182,3 +182,12 @@ the plan; *minor* costs neither.
      - A hold false path from the sync2 register to the clears of bits 1 to 3, with its reason in
        flow/akela_seq.sdc (doc/failures.md 51). The check at bit 0 stays.
      - seq_flow (slack rows); seq_tb and seq_reset on the RTL and the gates.
+   * - M4
+     - The input range ends where the residual offset meets the swing: the low range errs at 5 uA
+       OMA (about 2 mV of offset at the slicer against a 4 mV swing), and the high range errs at
+       640 uA and the low range at 2560 uA, every error a zero read as a one.
+     - minor
+     - None: no row sets an input range. The ranges overlap from 10 to 320 uA at tt and ss_cold, and
+       the high range's low end is set by noise (about 5 uA for Q = 7) before the offset
+       (doc/failures.md 56).
+     - make input-range (doc/input_range.md), stated per range in doc/datasheet.md.
