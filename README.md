@@ -123,7 +123,9 @@ earlier settings, reltol 1e-4 and 10 ps steps, and the record lists each run's s
 corners ran on the schematic core (their configuration lists no layout). One of them misses gain_high
 and stands in signoff/pending, which is the only entry there.
 
-CI took 1805 s on 8 cores. Of that, the receiver's spec check took 1643 s and its faults 76 s. The
+A second `.ci/run` on a clean clone of 4fb5d56, after the documents above were written, gave the
+same figures to the last digit and SIGNOFF PASS on both configurations in 1980 s. In the run of
+0573a13 CI took 1805 s on 8 cores. Of that, the receiver's spec check took 1643 s and its faults 76 s. The
 wake, link and start-up benches run at reltol 1e-3 (doc/design_review.rst, R11). In that run a wake
 run took about 140 s, a link run 530 to 580 s, and the stab bench 455 s at tt and 892 s at ss_cold,
 the longest run (its log shows that an operating point there needed source stepping).
