@@ -5,7 +5,7 @@
 #   make seq_reset the sequencer's reset test, RTL and gate netlist (prints unknown_outputs = N)
 #   make seq_flow  the sequencer through the stock OpenROAD flow, timed at slow and fast (build/seq_flow)
 #   make sim       the whole receiver at typical: every bench once, figures printed
-#   make test      the measurement code's tests and the sequencer's bench
+#   make test      the measurement code's tests and the sequencer's bench (fails unless failures = 0)
 #   make signoff   signoff run, whole (only SIGNOFF PASS is signed off)
 #   make lg-sweep  the L_G sweep over the four corners and both ranges (recorded in doc/)
 #   make layout    the TIA core's GDS (build/layout/) and its picture, doc/img/tia_core_layout.png,
@@ -43,9 +43,11 @@ include mk/records.mk
 sim: netlist seq layout
 	@for b in $(BENCHES); do signoff sim signoff/akela_rx.toml $$b --corner $(CORNER) || exit 1; done
 
+# the bench exits 0 whatever it counts, so its line is checked here
 test: seq
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -s seq_tb
+	@result="$$($(MAKE) -s --no-print-directory seq_tb)" || exit 1; echo "$$result"; \
+	[ "$$result" = "failures = 0" ] || { echo "test: the sequencer's bench did not print failures = 0" >&2; exit 1; }
 
 signoff: netlist seq layout
 	signoff run signoff/akela_rx.toml
