@@ -6,7 +6,8 @@
 set -u
 mode=${1:-rtl}
 KIT=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-out=build/seq_tb
+# under signoff every corner has its own folder, so parallel runs share no files
+out=${SIGNOFF_DIR:-build/seq_tb}
 mkdir -p "$out"
 case "$mode" in
     rtl) dut=rtl/akela_seq.sv ;;

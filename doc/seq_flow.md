@@ -5,6 +5,10 @@ test seq_reset looks for unknown outputs after reset, in Icarus. The flow seq_fl
 through the stock OpenROAD flow on ihp-sg13g2 and times the routed block at the slow and the fast
 corner with a 5 % derate. Both are command benches with no analog corner.
 
+The self-checking bench also runs on the Yosys gate netlist as the bench seq_tb_gl. No row judges it,
+so a whole `signoff run` leaves it out, and `signoff sim signoff/akela_rx.toml seq_tb_gl` runs it and
+prints its count (failures = 0 at each of the four corners, which do not bear on it).
+
 | figure | value | limit | run | from |
 |---|---|---|---|---|
 | seq_reset.unknown_outputs | 0 | at most 0 | `signoff sim signoff/akela_rx.toml seq_reset --out build/q/seqr` | RTL and gate netlist, Icarus |
