@@ -94,9 +94,8 @@ def cut_contacts(cell, columns, stubs):
         rect(cell, "M1", x - 0.08, low, x + 0.08, high)
 
 
-def pcell_device(name, kind, w, l, ng, slot=0.0):
-    """The kit's PCell in a cell of its own. A finger narrower than slot is lifted to the slot's top, so
-    that the cell is slot high; returns the cell, the lifted active, that height, columns and gates."""
+def pcell_device(name, kind, w, l, ng):
+    """The kit's PCell in a cell of its own; returns the cell, its active, finger width, columns and gates."""
     cell = layout.create_cell(name)
     pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
     active = max(shapes_of(pcell, "Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
@@ -104,10 +103,8 @@ def pcell_device(name, kind, w, l, ng, slot=0.0):
     columns = sorted({(b[0] + b[2]) / 2 for b in shapes_of(pcell, "M1") if b[3] - b[1] > 0.9 * wf})
     gates = [b for b in shapes_of(pcell, "GatPoly") if abs(b[2] - b[0] - l) < 1e-3]
     assert len(columns) == ng + 1 and len(gates) == ng, name
-    height = max(wf, slot)
-    lift = round(height - wf, 3)
-    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(0, lift)))
-    return cell, (active[0], active[1] + lift, active[2], active[3] + lift), height, columns, gates
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(0, 0)))
+    return cell, active, wf, columns, gates
 
 
 # MOS CELL
@@ -118,10 +115,8 @@ def pcell_device(name, kind, w, l, ng, slot=0.0):
 # With half set, even columns keep their contacts in the half next to the gate and odd ones in the far
 # half. Full-height Metal1 columns of alternate nets couple about 0.1 fF per um of width, which put
 # 16 to 21 fF from tia_o on each supply.
-# A finger narrower than slot sits at the top of a slot-high cell, next to the gate bar, and its Metal1
-# columns run down over the field to the straps, so that both rows keep one grid of straps.
-def mos_cell(name, kind, w, l, ng, dummy=False, half=False, slot=0.0):
-    cell, active, wf, columns, gates = pcell_device(name, kind, w, l, ng, slot)
+def mos_cell(name, kind, w, l, ng, dummy=False, half=False):
+    cell, active, wf, columns, gates = pcell_device(name, kind, w, l, ng)
     bottom = active[1]
     bands = {"even": (wf - 0.75, wf - 0.45), "odd": (0.25, 0.55), "gate": (wf + 0.18, wf + 0.48)}
     if half:
@@ -134,9 +129,6 @@ def mos_cell(name, kind, w, l, ng, dummy=False, half=False, slot=0.0):
         # and 42 drain columns share the output current.
         far = ([bottom + 0.15], min(bottom, bands["odd"][0]), bottom + 0.30)
         cut_contacts(cell, columns, [near if index % 2 == 0 else far for index in range(len(columns))])
-    elif bottom > 0:
-        for x in columns:
-            rect(cell, "M1", x - 0.08, 0.0, x + 0.08, bottom + 0.15)
 
     # poly bar and gate strap
     centres = [(g[0] + g[2]) / 2 for g in gates]
@@ -234,12 +226,13 @@ class Placed:
 PITCH = 2.7
 NMOS_Y, PMOS_Y = 0.0, 4.6
 halves = {}
-UNIT_SLOT = max(w / ng for w, l, ng in UNIT.values())  # both rows on the wider finger's grid
 for kind in ("nmos", "pmos"):
     w, l, ng = UNIT[kind]
     assert ng % 2 == 0, "a unit splits into two halves of equal fingers"
-    halves[kind] = mos_cell(f"{kind}_half", kind, w / 2, l, ng // 2, half=True, slot=UNIT_SLOT)
-    halves[kind + "_dummy"] = mos_cell(f"{kind}_dummy", kind, w / 2, l, ng // 2, dummy=True, slot=UNIT_SLOT)
+    halves[kind] = mos_cell(f"{kind}_half", kind, w / 2, l, ng // 2, half=True)
+    halves[kind + "_dummy"] = mos_cell(f"{kind}_dummy", kind, w / 2, l, ng // 2, dummy=True)
+# both rows are drawn on one grid of straps, which needs one finger width
+assert abs(halves["nmos"]["wf"] - halves["pmos"]["wf"]) < 1e-6, "the two rows' fingers differ in width"
 
 SLOTS = ["dummy"] + ["main"] * MAIN_UNITS + ["replica"] * 2 + ["main"] * MAIN_UNITS + ["dummy"]
 rows = {"nmos": [], "pmos": []}

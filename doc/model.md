@@ -182,9 +182,9 @@ model 5 s.
 
 tests/faults/finger_width.patch types the unit NMOS width of the TIA's inverters as 1u for 10u, in
 cells/tia_core.sch (the seven main units and the replica) and in layout/tia_core.py, so each finger is
-0.25 um wide. The layout script keeps both inverter rows on the wider finger's grid, with a narrow finger
-at the top of its slot next to the gate bar, so the patched core still passes LVS (its DRC fails: a
-0.25 um finger cannot hold a contact with its enclosure). Model figures at tt, on a scratch copy of this
+0.25 um wide. The patch also gives the layout script the drawing of a narrow finger, at the top of a slot
+as high as the PMOS finger and next to the gate bar, so that both inverter rows keep one grid and the
+patched core still passes LVS (its DRC fails: a 0.25 um finger cannot hold a contact with its enclosure). Model figures at tt, on a scratch copy of this
 tree with the patch applied (`make netlist seq layout`, then the model and ac benches at tt):
 
 | figure | unit | without | with the patch |
