@@ -56,7 +56,7 @@ signoff: netlist seq layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia_core.py
 
-lg-sweep: netlist
+lg-sweep: netlist layout
 	bash tools/lg_sweep.sh
 
 lg-tol: netlist seq layout

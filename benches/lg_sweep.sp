@@ -1,47 +1,53 @@
-* lg_sweep: TIA alone (tia_core with a lumped L_G), in -> tia_o, one corner, one range, one L_G.
-* Run by tools/lg_sweep.sh, which writes corner.spice (kit models, .temp, .param vdd) into the run
-* folder and sets the parameters below with -D style .param overrides (a small params.spice).
-* Photodiode bench model at in: current source || 100 fF, 50 Ohm in series, 50 fF of pad at in.
-* L_G here is the lg cell's lumped model with L as a parameter: L, the series R for Q = 8 at 2 GHz
-* (R = 2*pi*2e9*L/8), and the estimated spiral capacitance, 1.1 fF per nH at each end (the lg cell
-* holds the same model at the chosen L).
-.include corner.spice
-.include tia_core.spice
-.param lgv=18n hiv=1
-.include params.spice
+* lg_sweep: the TIA core alone with L_G and the photodiode model, in -> tia_o, both ranges
+* Two copies: xch (hi = 1) and xcl (hi = 0), each with its own supply filter. L_G is the lg cell,
+* scaled by lg_scale, which the run sets (--at lg_scale=...).
 
-.subckt lg_p a b vss
-L1 a m {lgv}
-RQ m b {2*3.14159265*2e9*lgv/8}
-XCA a vss cparasitic c={lgv*1.1e-6}
-XCB b vss cparasitic c={lgv*1.1e-6}
-.ends
-
-* supplies: vtia fed from vdd through 10 Ohm with a 20 pF decap (stand-in for the bias block's header)
+* supplies: vtia fed from vdd through 10 Ohm with 20 pF, a stand-in for the bias block's header
 Vdd vdd 0 {vdd}
-Rv vdd vtia 10
-Cv vtia 0 20p
-Vhi hi 0 {hiv*vdd}
-* photodiode model; light current flows into node in
-Iin 0 pd dc 0 ac 1
-Cpd pd 0 100f
-Rs pd in 50
-Cpad in 0 50f
-Xlg in g 0 lg_p
-Xc in g tia_o tia_o rep_o rep_o vtia vdd 0 hi tia_core
-* STAND-INS: 60 fF for the post-amplifier's input at tia_o, 30 fF for the replica's RC filter at rep_o
-Cl tia_o 0 60f
-Cr rep_o 0 30f
-.save tia_o
+Rvh vdd vtia_h 10
+Cvh vtia_h 0 20p
+Rvl vdd vtia_l 10
+Cvl vtia_l 0 20p
+Vhi1 hi1 0 {vdd}
+Vhi0 hi0 0 0
+
+* photodiode and pad, one a range; light current flows into node in
+Iinh 0 pd_h dc 0 ac 1
+Cpdh pd_h 0 100f
+Rpdh pd_h in_h 50
+Cpah in_h 0 50f
+Iinl 0 pd_l dc 0 ac 1
+Cpdl pd_l 0 100f
+Rpdl pd_l in_l 50
+Cpal in_l 0 50f
+
+xlgh in_h g_h 0 lg
+xch in_h g_h tia_o_h tia_o_h rep_o_h rep_o_h vtia_h vdd 0 hi1 tia_core
+xlgl in_l g_l 0 lg
+xcl in_l g_l tia_o_l tia_o_l rep_o_l rep_o_l vtia_l vdd 0 hi0 tia_core
+
+* the run's lg_scale as a voltage, to show which L_G the lg cells received
+Vlgs lgs 0 {lg_scale}
+
+* post-amplifier input and the reference filter
+Cpah2 tia_o_h 0 60f
+Crefh rep_o_h 0 30f
+Cpal2 tia_o_l 0 60f
+Crefl rep_o_l 0 30f
+
 .control
+set wr_singlescale
+set wr_vecnames
 op
-if v(tia_o) < 0.3
-  echo "lg_sweep: operating point failed"
-  quit 1
-end
+let tia_h = v(tia_o_h)
+let tia_l = v(tia_o_l)
+let lg_scale = v(lgs)
+let lg_nh_h = @l.xlgh.l1[inductance] * 1e9
+let lg_nh_l = @l.xlgl.l1[inductance] * 1e9
+wrdata op_lg.txt tia_h tia_l lg_scale lg_nh_h lg_nh_l
 ac dec 200 10e6 20e9
-let zdb = db(v(tia_o))
-wrdata zt.txt zdb
-quit 0
+let zh = db(v(tia_o_h))
+let zl = db(v(tia_o_l))
+wrdata zt_lg.txt zh zl
 .endc
 .end

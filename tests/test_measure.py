@@ -309,24 +309,6 @@ def test_sharp_resonance_needs_a_finer_sweep():
     assert -180 < pm < 180
 
 
-def test_zt_figures_tool(tmp_path):
-    """tools/zt_figures.py on a one-pole 60 dB response: 60.00 dBOhm, 1.500 GHz, 0 dB; garbled fails."""
-    import subprocess
-    tool = os.path.join(os.path.dirname(__file__), "..", "tools", "zt_figures.py")
-    f = np.logspace(7, np.log10(2e10), 600)
-    mag = 60 + 20 * np.log10(np.abs(1 / (1 + 1j * f / 1.5e9)))
-    good = tmp_path / "zt.txt"
-    np.savetxt(good, np.column_stack([f, mag]))
-    out = subprocess.run([sys.executable, tool, str(good)], capture_output=True, text=True)
-    assert out.returncode == 0
-    zm, bw, pk = (float(x) for x in out.stdout.split())
-    assert zm == pytest.approx(60.0, abs=0.01) and bw == pytest.approx(1.5, rel=0.01) and pk < 0.02
-    bad = tmp_path / "bad.txt"
-    bad.write_text("1e7 60\n2e7 sixty\n")
-    out = subprocess.run([sys.executable, tool, str(bad)], capture_output=True, text=True)
-    assert out.returncode == 1 and out.stdout.strip() == "ERR"
-
-
 def test_deep_notch_past_crossover_is_passed():
     """A zero pair near the jw axis at 3.5 GHz, 50 dB below unity, after the loop's crossover: a
     coarse sweep jumps across it, and the margin still equals the fine sweep's."""

@@ -121,44 +121,12 @@ at ss_cold, short of 1.5 GHz, so the plan's tolerance of -10 % on L_G is not met
 
 The equations say L_G must bring the L_G C_G pair down to where the first pole's droop sits at ss_cold, about
 2 GHz. A larger L_G raises the peaking at tt and ff_cold, which the always-on damping holds. The sweep
-(`make lg-sweep`: `tools/lg_sweep.sh`, deck `benches/lg_sweep.sp`, schematic, TIA alone with 60 fF at tia_o;
-the L_G model is L, R_Q for Q = 8 at 2 GHz, and 1.1 fF/nH of spiral capacitance at each end) gives, on the
-present core:
+(`make lg-sweep`: `signoff sim` of signoff/lg_sweep/lg_sweep.toml with `--at lg_scale=...`, deck
+benches/lg_sweep.sp, TIA core alone with 60 fF at tia_o, on the drawn core's extraction) scales the lg cell,
+so L, R_Q for Q = 8 at 2 GHz and the spiral's 1.1 fF/nH at each end move together. It gives:
 
-| corner | L_G nH | high dBOhm | high BW GHz | high pk dB | low dBOhm | low BW GHz | low pk dB | step dB |
-|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 58.38 | 1.850 | 0.00 | 47.51 | 3.195 | 0.00 | 10.87 |
-| tt | 8 | 58.38 | 3.047 | 0.09 | 47.51 | 3.119 | 0.00 | 10.87 |
-| tt | 10 | 58.38 | 2.937 | 0.45 | 47.51 | 3.043 | 0.00 | 10.87 |
-| tt | 12 | 58.38 | 2.793 | 0.78 | 47.51 | 2.979 | 0.03 | 10.87 |
-| tt | 14 | 58.38 | 2.661 | 1.05 | 47.51 | 2.926 | 0.06 | 10.87 |
-| tt | 16 | 58.38 | 2.547 | 1.27 | 47.51 | 2.882 | 0.08 | 10.87 |
-| tt | 18 | 58.38 | 2.448 | 1.45 | 47.51 | 2.844 | 0.10 | 10.87 |
-| tt | 20 | 58.38 | 2.363 | 1.59 | 47.51 | 2.813 | 0.11 | 10.87 |
-| ss_cold | 6 | 58.53 | 1.170 | 0.00 | 49.73 | 2.046 | 0.03 | 8.80 |
-| ss_cold | 8 | 58.53 | 1.234 | 0.00 | 49.73 | 2.334 | 0.09 | 8.80 |
-| ss_cold | 10 | 58.53 | 1.322 | 0.00 | 49.73 | 2.457 | 0.20 | 8.80 |
-| ss_cold | 12 | 58.53 | 1.455 | 0.00 | 49.73 | 2.453 | 0.39 | 8.80 |
-| ss_cold | 14 | 58.53 | 1.755 | 0.00 | 49.73 | 2.408 | 0.66 | 8.80 |
-| ss_cold | 16 | 58.53 | 2.216 | 0.00 | 49.73 | 2.353 | 0.96 | 8.80 |
-| ss_cold | 18 | 58.53 | 2.219 | 0.00 | 49.73 | 2.298 | 1.23 | 8.80 |
-| ss_cold | 20 | 58.53 | 2.170 | 0.19 | 49.73 | 2.245 | 1.46 | 8.80 |
-| ss_hot | 6 | 58.98 | 1.315 | 0.00 | 48.62 | 2.573 | 0.00 | 10.36 |
-| ss_hot | 8 | 58.98 | 1.443 | 0.00 | 48.62 | 2.658 | 0.00 | 10.36 |
-| ss_hot | 10 | 58.98 | 1.703 | 0.00 | 48.62 | 2.632 | 0.06 | 10.36 |
-| ss_hot | 12 | 58.98 | 2.360 | 0.00 | 48.62 | 2.578 | 0.18 | 10.36 |
-| ss_hot | 14 | 58.98 | 2.405 | 0.02 | 48.62 | 2.522 | 0.31 | 10.36 |
-| ss_hot | 16 | 58.98 | 2.347 | 0.32 | 48.63 | 2.469 | 0.42 | 10.35 |
-| ss_hot | 18 | 58.98 | 2.274 | 0.72 | 48.63 | 2.421 | 0.50 | 10.35 |
-| ss_hot | 20 | 58.98 | 2.202 | 1.12 | 48.63 | 2.379 | 0.57 | 10.35 |
-| ff_cold | 6 | 57.61 | 3.441 | 0.15 | 46.51 | 3.573 | 0.00 | 11.10 |
-| ff_cold | 8 | 57.61 | 3.250 | 0.33 | 46.51 | 3.476 | 0.00 | 11.10 |
-| ff_cold | 10 | 57.61 | 3.041 | 0.44 | 46.51 | 3.405 | 0.00 | 11.10 |
-| ff_cold | 12 | 57.61 | 2.868 | 0.52 | 46.51 | 3.351 | 0.00 | 11.10 |
-| ff_cold | 14 | 57.61 | 2.726 | 0.56 | 46.51 | 3.309 | 0.00 | 11.10 |
-| ff_cold | 16 | 57.61 | 2.609 | 0.59 | 46.51 | 3.276 | 0.00 | 11.10 |
-| ff_cold | 18 | 57.61 | 2.510 | 0.60 | 46.51 | 3.249 | 0.00 | 11.10 |
-| ff_cold | 20 | 57.61 | 2.426 | 0.61 | 46.51 | 3.226 | 0.01 | 11.10 |
+<!-- lg_sweep -->
+<!-- /lg_sweep -->
 
 doc/img/lg_sweep.png plots this table (`tools/plot_lg_sweep.py`).
 
