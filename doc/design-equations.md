@@ -126,14 +126,50 @@ benches/lg_sweep.sp, TIA core alone with 60 fF at tia_o, on the drawn core's ext
 so L, R_Q for Q = 8 at 2 GHz and the spiral's 1.1 fF/nH at each end move together. It gives:
 
 <!-- lg_sweep -->
+Made by `make lg-sweep` on commit 415eeae: `signoff sim signoff/lg_sweep/lg_sweep.toml lg_sweep --at lg_scale=0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0 -j 2 --out build/lg_sweep`, 32 runs in 53 s. TIA core: extracted. Midband is 50 MHz; 'at 1.5 GHz' is the response there against midband.
+
+| corner | L_G nH | high dBOhm | high BW GHz | high pk dB | high at 1.5 GHz dB | low dBOhm | low BW GHz | low pk dB | low at 1.5 GHz dB | step dB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.0 | 58.38 | 2.068 | 0.00 | -2.28 | 47.51 | 3.300 | 0.00 | -0.51 | 10.87 |
+| tt | 8.0 | 58.38 | 3.087 | 0.10 | -1.88 | 47.51 | 3.218 | 0.00 | -0.40 | 10.87 |
+| tt | 10.0 | 58.38 | 2.952 | 0.44 | -1.46 | 47.51 | 3.138 | 0.00 | -0.33 | 10.87 |
+| tt | 12.0 | 58.38 | 2.799 | 0.76 | -1.03 | 47.51 | 3.073 | 0.00 | -0.29 | 10.87 |
+| tt | 14.0 | 58.38 | 2.665 | 1.01 | -0.61 | 47.51 | 3.019 | 0.00 | -0.28 | 10.87 |
+| tt | 16.0 | 58.38 | 2.549 | 1.21 | -0.20 | 47.51 | 2.974 | 0.00 | -0.27 | 10.87 |
+| tt | 18.0 | 58.38 | 2.450 | 1.37 | 0.19 | 47.51 | 2.937 | 0.01 | -0.27 | 10.87 |
+| tt | 20.0 | 58.38 | 2.364 | 1.49 | 0.56 | 47.51 | 2.906 | 0.02 | -0.28 | 10.87 |
+| ss_cold | 6.0 | 58.53 | 1.246 | 0.00 | -4.35 | 49.73 | 2.279 | 0.01 | -1.01 | 8.80 |
+| ss_cold | 8.0 | 58.53 | 1.314 | 0.00 | -3.88 | 49.73 | 2.569 | 0.06 | -0.55 | 8.80 |
+| ss_cold | 10.0 | 58.53 | 1.408 | 0.00 | -3.37 | 49.73 | 2.629 | 0.16 | -0.11 | 8.80 |
+| ss_cold | 12.0 | 58.53 | 1.559 | 0.00 | -2.82 | 49.73 | 2.587 | 0.37 | 0.28 | 8.80 |
+| ss_cold | 14.0 | 58.53 | 1.947 | 0.00 | -2.24 | 49.73 | 2.521 | 0.66 | 0.63 | 8.80 |
+| ss_cold | 16.0 | 58.53 | 2.246 | 0.00 | -1.62 | 49.73 | 2.453 | 0.94 | 0.93 | 8.80 |
+| ss_cold | 18.0 | 58.53 | 2.223 | 0.00 | -0.96 | 49.73 | 2.389 | 1.19 | 1.17 | 8.80 |
+| ss_cold | 20.0 | 58.53 | 2.166 | 0.22 | -0.28 | 49.73 | 2.331 | 1.39 | 1.36 | 8.80 |
+| ss_hot | 6.0 | 58.98 | 1.399 | 0.00 | -3.34 | 48.62 | 2.776 | 0.00 | -0.75 | 10.36 |
+| ss_hot | 8.0 | 58.98 | 1.541 | 0.00 | -2.89 | 48.62 | 2.824 | 0.00 | -0.47 | 10.36 |
+| ss_hot | 10.0 | 58.98 | 1.851 | 0.00 | -2.41 | 48.62 | 2.774 | 0.00 | -0.24 | 10.36 |
+| ss_hot | 12.0 | 58.98 | 2.410 | 0.00 | -1.91 | 48.62 | 2.707 | 0.05 | -0.08 | 10.36 |
+| ss_hot | 14.0 | 58.98 | 2.415 | 0.02 | -1.38 | 48.62 | 2.642 | 0.14 | 0.05 | 10.36 |
+| ss_hot | 16.0 | 58.98 | 2.348 | 0.31 | -0.83 | 48.62 | 2.583 | 0.23 | 0.13 | 10.36 |
+| ss_hot | 18.0 | 58.98 | 2.271 | 0.69 | -0.27 | 48.62 | 2.531 | 0.29 | 0.18 | 10.36 |
+| ss_hot | 20.0 | 58.98 | 2.197 | 1.07 | 0.29 | 48.62 | 2.486 | 0.35 | 0.21 | 10.36 |
+| ff_cold | 6.0 | 57.61 | 3.522 | 0.16 | -1.96 | 46.51 | 3.608 | 0.00 | -0.47 | 11.10 |
+| ff_cold | 8.0 | 57.61 | 3.289 | 0.33 | -1.61 | 46.51 | 3.517 | 0.00 | -0.43 | 11.10 |
+| ff_cold | 10.0 | 57.61 | 3.071 | 0.44 | -1.26 | 46.51 | 3.449 | 0.00 | -0.42 | 11.10 |
+| ff_cold | 12.0 | 57.61 | 2.894 | 0.50 | -0.94 | 46.51 | 3.399 | 0.00 | -0.42 | 11.10 |
+| ff_cold | 14.0 | 57.61 | 2.751 | 0.54 | -0.65 | 46.51 | 3.360 | 0.00 | -0.42 | 11.10 |
+| ff_cold | 16.0 | 57.61 | 2.633 | 0.56 | -0.38 | 46.51 | 3.329 | 0.00 | -0.43 | 11.10 |
+| ff_cold | 18.0 | 57.61 | 2.534 | 0.57 | -0.16 | 46.51 | 3.304 | 0.00 | -0.44 | 11.10 |
+| ff_cold | 20.0 | 57.61 | 2.450 | 0.57 | 0.03 | 46.51 | 3.283 | 0.00 | -0.45 | 11.10 |
 <!-- /lg_sweep -->
 
 doc/img/lg_sweep.png plots this table (`tools/plot_lg_sweep.py`).
 
 **Chosen: L_G = 20 nH**, the top of the allowed range. The -3 dB figures of the sweep hide the shelf: at
-ss_cold the bandwidth is 2.2 GHz from 16 nH up, while the response at 1.5 GHz improves from -2.0 dB at 16 nH
-to -0.6 dB at 20 nH, and that is the margin the chain needs once the post-amplifier's poles are added. The
-cost is peaking on the TIA alone, 1.59 dB in the high range at tt and 1.46 dB in the low range at ss_cold;
+ss_cold the bandwidth is 2.2 GHz from 16 nH up, while the response at 1.5 GHz improves from -1.62 dB at
+16 nH to -0.28 dB at 20 nH, and that is the margin the chain needs once the post-amplifier's poles are added.
+The cost is peaking on the TIA alone, 1.49 dB in the high range at tt and 1.39 dB in the low range at ss_cold;
 on the whole chain the post-amplifier's poles take it down (the ac bench's peak_high and peak_low). With
 L_G at -10 % and +10 % the whole chain is run by `make lg-tol` (doc/lg_tolerance.md).
 
