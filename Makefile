@@ -67,11 +67,11 @@ clean:
 
 # the README's table of results from the last whole run (RUN names that run)
 results:
-	python3 tools/results_table.py build/signoff/akela_rx/spec/values.csv "$(RUN)" README.md
+	python3 tools/results_table.py build/signoff/akela_rx "$(RUN)" README.md
 
 # the datasheet's tables per range from the same run
 datasheet:
-	python3 tools/datasheet_tables.py build/signoff/akela_rx/spec/values.csv "$(RUN)" doc/datasheet.md
+	python3 tools/datasheet_tables.py build/signoff/akela_rx "$(RUN)" doc/datasheet.md
 
 # the committed plots, from the last whole run's folders (CI's own outputs)
 SPEC_RUN ?= build/signoff/akela_rx/spec

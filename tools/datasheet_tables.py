@@ -1,11 +1,13 @@
-"""Write the datasheet's tables per range from a signoff run's spec/values.csv.
+"""Write the datasheet's tables per range from one whole signoff run: the figures from its
+spec/values.csv and each row's status from its report.json.
 
-Usage: python3 tools/datasheet_tables.py VALUES_CSV "RUN" [doc/datasheet.md]
-With the datasheet, each block between <!-- table KEY --> and <!-- /table KEY --> (KEY: high, low,
-shared) is replaced (`make datasheet RUN="..."`); those blocks are generated: do not edit them by hand.
-Every row of signoff/akela_rx.limits.toml is placed in exactly one table; a row with no figure in the
-run is shown with an empty cell per corner."""
-import csv
+Usage: python3 tools/datasheet_tables.py RUN_DIR "RUN" [doc/datasheet.md]
+RUN_DIR is the run's folder (build/signoff/akela_rx). With the datasheet, each block between
+<!-- table KEY --> and <!-- /table KEY --> (KEY: high, low, shared) is replaced (`make datasheet
+RUN="..."`); those blocks are generated: do not edit them by hand. Every row of
+signoff/akela_rx.limits.toml is placed in exactly one table, and every one must have a status in the
+report; a row with no figure in the run is shown with an empty cell per corner. The status and the
+corner marked x are the report's, as in tools/results_table.py."""
 import os
 import sys
 
@@ -43,51 +45,34 @@ def source(spec, spec_dir):
     return "TIA core extracted" if view == "extracted" else (view or "not run")
 
 
-def rows_of(path):
-    """{row: {corner: [values]}} from values.csv."""
-    out = {}
-    with open(path, newline="") as fh:
-        reader = csv.DictReader(fh)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise SystemExit(f"{path}: not a signoff values.csv")
-        for r in reader:
-            corner = r["where"].split("/")[0].split(" ")[0]
-            if r["value"] not in ("", "nan"):
-                out.setdefault(r["row"], {}).setdefault(corner, []).append(r["value"])
-    return out
-
-
-def cell(spec, vals):
-    if not vals:
-        return ""
-    if len(vals) == 1:
-        return rt.mark(spec, vals[0])
-    return rt.mark(spec, f"{rt.worst(spec, vals):.4g}") + f" (worst of {len(vals)})"
-
-
 TABLES = {"high": HIGH, "low": LOW, "shared": SHARED}
 
 
-def tables(path, run):
+def tables(run_dir, run):
     """{key: markdown} for the three tables."""
     lim = rt.limits()
     placed = HIGH + LOW + SHARED
     missing = [name for name in lim if name not in placed]
     if missing:
-        raise SystemExit("datasheet_tables: rows in no table: " + ", ".join(missing))
-    spec_dir = os.path.dirname(os.path.abspath(path))
-    got = rows_of(path)
+        raise rt.ReportError("rows in no table: " + ", ".join(missing))
+    state = rt.statuses(run_dir)
+    got = rt.values(run_dir)
+    rt.ordered_rows(got, state)
+    lost = [name for name in placed if name not in state]
+    if lost:
+        raise rt.ReportError("rows with no status in the report: " + ", ".join(lost))
+    spec_dir = os.path.join(run_dir, "spec")
     out = {}
     for key, names in TABLES.items():
-        lines = [f"Figures of {run}.", "",
-                 "| row | limit | unit | from | " + " | ".join(rt.CORNERS) + " |",
-                 "|---|---|---|---|" + "---|" * len(rt.CORNERS)]
+        lines = [f"Figures of {run}; x marks the corner that signoff's report names for a row not met.", "",
+                 "| row | limit | unit | from | " + " | ".join(rt.CORNERS) + " | status |",
+                 "|---|---|---|---|" + "---|" * len(rt.CORNERS) + "---|"]
         for name in names:
             spec = lim[name]
-            values = got.get(name, {})
-            cells = [cell(spec, values.get(c)) for c in rt.CORNERS]
+            at = got.get(name, {}).get("at", {})
+            cells = rt.corner_cells(spec, state[name], at)
             lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | {source(spec, spec_dir)} | "
-                         + " | ".join(cells) + " |")
+                         + " | ".join(cells) + f" | {rt.status_word(state[name])} |")
         out[key] = "\n".join(lines) + "\n"
     return out
 
@@ -95,7 +80,10 @@ def tables(path, run):
 def main(argv):
     if len(argv) not in (3, 4):
         sys.exit(__doc__)
-    made = tables(argv[1], argv[2])
+    try:
+        made = tables(argv[1], argv[2])
+    except rt.ReportError as err:
+        sys.exit(f"datasheet_tables: {err}")
     if len(argv) == 3:
         for key, text in made.items():
             print(f"{key}:\n{text}")

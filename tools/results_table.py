@@ -1,13 +1,16 @@
-"""Write the README's table of results from a signoff run's spec/values.csv.
+"""Write the README's table of results from one whole signoff run: the figures from its spec/values.csv
+and each row's status from its report.json.
 
-Usage: python3 tools/results_table.py VALUES_CSV "RUN" [README.md]
-VALUES_CSV is a signoff run's spec/values.csv; RUN names the run that made the figures. With README.md
-the block between the markers <!-- results --> and <!-- /results --> is replaced by the table (`make
-results RUN="..."`); that block is generated: do not edit it by hand. Each figure is marked with the
-limit it misses (x) where it misses one; the limits come from signoff/akela_rx.limits.toml."""
+Usage: python3 tools/results_table.py RUN_DIR "RUN" [README.md]
+RUN_DIR is the run's folder (build/signoff/akela_rx, written by `signoff run`); RUN names the run. With
+README.md the block between the markers <!-- results --> and <!-- /results --> is replaced by the table
+(`make results RUN="..."`); that block is generated: do not edit it by hand. A row's status and the
+corner marked x are the report's; this script compares no figure with a limit."""
 import csv
 import io
+import json
 import os
+import re
 import sys
 import tomllib
 from contextlib import redirect_stdout
@@ -16,22 +19,106 @@ LIMITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "signoff
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
+WORDS = {"pass": "met", "fail": "missed"}
+
+
+class ReportError(Exception):
+    """The run's report or values cannot give the table."""
+
 
 def limits():
     with open(LIMITS, "rb") as fh:
         return {r["name"]: r for r in tomllib.load(fh)["spec"]}
 
 
-def mark(spec, value):
-    """The value, with ' x' where it misses its row's limit."""
-    v = float(value)
-    bad = ("min" in spec and v < spec["min"]) or ("max" in spec and v > spec["max"])
-    return f"{value} x" if bad else value
+def statuses(run_dir):
+    """{row: {"status": met, missed or open, "stretch": bool, "text": the report's words, "pending": reason}}
+    from the spec check of RUN_DIR/report.json. Stretch rows stand in the check's notes, the others in
+    its items."""
+    path = os.path.join(run_dir, "report.json")
+    try:
+        with open(path) as fh:
+            report = json.load(fh)
+    except OSError:
+        raise ReportError(f"{path}: no such file") from None
+    except ValueError as err:
+        raise ReportError(f"{path}: not JSON ({err})") from None
+    try:
+        spec = report["checks"]["spec"]
+        items, notes = spec["items"], spec["notes"]
+    except (KeyError, TypeError):
+        raise ReportError(f"{path}: no spec check with items and notes") from None
+    if spec.get("status") not in ("pass", "fail") or "spec" in report.get("not_run", []):
+        raise ReportError(f"{path}: the spec check did not run (status {spec.get('status')})")
+    out = {}
+    for item in items:
+        try:
+            name, status, text = item["name"], item["status"], item["text"]
+        except (KeyError, TypeError):
+            raise ReportError(f"{path}: a spec item without name, status and text: {item}") from None
+        if status not in WORDS:
+            raise ReportError(f"{path}: spec item {name} has the status {status!r}")
+        word = "open" if status == "fail" and item.get("pending") else WORDS[status]
+        out[name] = {"status": word, "stretch": False, "text": text, "pending": item.get("pending", "")}
+    for note in notes:
+        found = re.match(r"stretch row (\S+), (met|missed): (.*)$", note)
+        if found:
+            out[found[1]] = {"status": found[2], "stretch": True, "text": found[3], "pending": ""}
+    return out
+
+
+def named_corner(text):
+    """The corner that a row's text names as its worst ('... (at least 66) at ss_cold; ...'), or ''."""
+    found = re.search(r"\) at ([a-z0-9_]+)", text)
+    return found[1] if found else ""
+
+
+def status_word(state):
+    return ("stretch, " if state["stretch"] else "") + state["status"]
 
 
 def worst(spec, vals):
+    """The worst of a corner's mismatch samples, in the direction of the row's limit."""
     nums = [float(v) for v in vals]
     return min(nums) if "min" in spec else max(nums)
+
+
+def values(run_dir):
+    """{row: {"unit", "netlist": set, "at": {corner: [values]}}} in the order of values.csv."""
+    path = os.path.join(run_dir, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise ReportError(f"{path}: no such file")
+    rows = {}
+    with open(path, newline="") as fh:
+        reader = csv.DictReader(fh)
+        if not reader.fieldnames or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise ReportError(f"{path}: not a signoff values.csv")
+        for r in reader:
+            row = rows.setdefault(r["row"], {"unit": r["unit"], "netlist": set(), "at": {}})
+            corner = r["where"].split("/")[0].split(" ")[0]
+            row["netlist"].add(r["netlist"])
+            if r["value"] not in ("", "nan"):
+                row["at"].setdefault(corner, []).append(r["value"])
+    return rows
+
+
+def corner_cells(spec, state, at):
+    """A row's cells, one a corner: the value (the worst and the count where there are samples), with x
+    at the corner that the report names for a missed row."""
+    marked = named_corner(state["text"]) if state["status"] in ("missed", "open") else ""
+    cells = []
+    for corner in CORNERS:
+        vals = at.get(corner, [])
+        if not vals:
+            text = ""
+        elif len(vals) == 1:
+            text = vals[0]
+        else:
+            text = f"{worst(spec, vals):.4g} (worst of {len(vals)})"
+        if corner == marked:
+            text = (text + " x").strip()
+        cells.append(text)
+    return cells
 
 
 def core_view(spec_dir, bench):
@@ -54,22 +141,20 @@ def core_view(spec_dir, bench):
     return seen.pop() if len(seen) == 1 else "mixed"
 
 
-def table(path, run):
+def ordered_rows(got, state):
+    """Rows of values.csv in its order, then those that the report names and values.csv lacks. A row with
+    figures and no status in the report means the two files are not of one run."""
+    lost = [name for name in got if name not in state]
+    if lost:
+        raise ReportError("rows with figures and no status in the report: " + ", ".join(lost))
+    return list(got) + [name for name in state if name not in got and name != "corners"]
+
+
+def table(run_dir, run):
     lim = limits()
-    spec_dir = os.path.dirname(os.path.abspath(path))
-    rows = {}
-    order = []
-    with open(path, newline="") as fh:
-        for r in csv.DictReader(fh):
-            key = r["row"]
-            if key not in rows:
-                rows[key] = {"unit": r["unit"], "netlist": set(), "at": {}}
-                order.append(key)
-            where = r["where"]
-            corner = where.split("/")[0].split(" ")[0]
-            rows[key]["netlist"].add(r["netlist"])
-            cell = rows[key]["at"].setdefault(corner, [])
-            cell.append(r["value"])
+    state = statuses(run_dir)
+    got = values(run_dir)
+    spec_dir = os.path.join(run_dir, "spec")
     print(f"Figures of {run}. The column 'from' is signoff's word for what each row simulated"
           " ('configured': a command bench of the project's that simulates no receiver netlist, here"
           " the sequencer's Icarus benches and its stock flow; 'schematic': netlists, with the blocks"
@@ -77,35 +162,40 @@ def table(path, run):
           " entered that row's runs, read from each run's netlist: 'extracted' is its layout's"
           " extraction. 'model' marks the rows of the Python model (bench model, model_bw and eye_stretch),"
           " whose parameters its block decks measure at the same corner on the same netlists. Where a row has mismatch samples,"
-          " the cell shows the worst and the count; x marks a figure that misses its limit.")
+          " the cell shows the worst and the count. The status is signoff's, from the run's report.json"
+          " ('open': missed and on the pending list). For a row not met, x marks the corner that the report"
+          " names as its worst; the report does not name the other corners outside, and the list under the"
+          " table gives its words.")
     print()
-    print("| row | unit | from | TIA core | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|---|" + "---|" * len(CORNERS))
-    for key in order:
-        r = rows[key]
-        cells = []
-        for c in CORNERS:
-            vals = r["at"].get(c)
-            spec = lim.get(key, {})
-            vals = [v for v in (vals or []) if v not in ("", "nan")]
-            if not vals:
-                cells.append("")
-            elif len(vals) == 1:
-                cells.append(mark(spec, vals[0]))
-            else:
-                cells.append(mark(spec, f"{worst(spec, vals):.4g}") + f" (worst of {len(vals)})")
-        bench = lim.get(key, {}).get("figure", ".").split(".")[0]
+    print("| row | unit | from | TIA core | " + " | ".join(CORNERS) + " | status |")
+    print("|---|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    unmet = []
+    for key in ordered_rows(got, state):
+        spec = lim.get(key, {})
+        row = got.get(key, {"unit": spec.get("unit", ""), "netlist": set(), "at": {}})
+        cells = corner_cells(spec, state[key], row["at"])
+        bench = spec.get("figure", ".").split(".")[0]
         view = core_view(spec_dir, bench)
-        source = "model" if bench == "model" else ", ".join(sorted(r["netlist"]))
-        print(f"| {key} | {r['unit']} | {source} | {view} | " + " | ".join(cells) + " |")
+        source = "model" if bench == "model" else ", ".join(sorted(row["netlist"]))
+        print(f"| {key} | {row['unit']} | {source} | {view} | " + " | ".join(cells)
+              + f" | {status_word(state[key])} |")
+        if state[key]["status"] != "met":
+            pending = f" (pending: {state[key]['pending']})" if state[key]["pending"] else ""
+            unmet.append(f"- {key}, {status_word(state[key])}: {state[key]['text']}{pending}")
+    if unmet:
+        print()
+        print("\n".join(unmet))
 
 
 def main(argv):
     if len(argv) not in (3, 4):
         sys.exit(__doc__)
     buf = io.StringIO()
-    with redirect_stdout(buf):
-        table(argv[1], argv[2])
+    try:
+        with redirect_stdout(buf):
+            table(argv[1], argv[2])
+    except ReportError as err:
+        sys.exit(f"results_table: {err}")
     if len(argv) == 3:
         print(buf.getvalue(), end="")
         return
