@@ -173,5 +173,5 @@ it is not a sign-off.
 | tests/ | tests of the measurement code (known answers, both orders, bad input); tests/faults/ holds the planted faults |
 | tools/ | generators, record scripts and report readers: seq2spice.py, seq_flow_report.py, lg_sweep.sh, lg_sweep_table.py, lg_tolerance.sh, results_table.py, datasheet_tables.py, plot_ac.py, plot_wake.py, plot_lg_sweep.py, model_plots.py, crossed_table.py, mismatch_summary.py, input_range.py, inrange_deck.py |
 | mk/ | make rules of the sequencer and of the records |
-| signoff/ | the sign-off configurations, the locked limits' copy, the pending list; signoff/crossed/ holds the crossed corners' configuration, which CI does not run |
+| signoff/ | the sign-off configurations, the locked limits' copy, the pending list; signoff/crossed/ holds the crossed corners' configuration and signoff/lg_sweep/ the L_G sweep's, which CI does not run |
 | doc/ | design equations, datasheet, design review, design failures, records, plots |
