@@ -301,3 +301,12 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
       positive over the data. We did not probe whether the TIA clips or the offset loop runs out of
       range there.
     Fix: none in this step. The ranges overlap from 10 to 320 uA at both corners.
+
+## Records
+
+57. **ngspice's integrated noise of the low range came out nan at tt** (the noise bench's second
+    receiver, hi = 0). The density it wrote was finite, and our own integral of it reads 913 nA, but
+    ngspice's per-device integral of that receiver's reference shifter PMOS (xpa.xmsr) was nan, and
+    so was its total. ss_cold and the high range at both corners were finite. Cause: not traced inside
+    ngspice. Fix: benches/noise_post.py checks the low range against ngspice's integral only where that
+    is finite and says so in its log otherwise; the judged high range still needs both within 2 %.
