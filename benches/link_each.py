@@ -2,7 +2,7 @@
 """Bit errors of each receiver of the link bench on its own, for the input range record.
 
 Reads link.dat as benches/link.py does and takes the same decisions, but judges each receiver alone:
-its own ready, its own preamble phase, its own errors. A receiver that cannot be measured (ready not
+its own ready, its own preamble phase, its own errors and eye records. A receiver that cannot be measured (ready not
 risen before the data, no defined phase) gets no figure and its reason on stderr, while the other's
 figure is still printed. Fails (exit 1, no figure) on a missing, garbled or short file, or when
 neither receiver can be measured."""
@@ -19,7 +19,7 @@ COLUMNS = {"high": (1, 4), "low": (2, 5)}     # outp - outn, ready
 
 
 def errors_each(a):
-    """{range: error count or MeasureError} of both receivers."""
+    """{range: result of link.judged or MeasureError} of both receivers."""
     t, en = a[:, 0], a[:, 3]
     level = 0.5 * float(np.max(en))
     if level < 0.25:
@@ -31,8 +31,7 @@ def errors_each(a):
             rise = link.rise_time(t, a[:, ready], level)
             if rise is None or rise >= link.T_DATA:
                 raise MeasureError(f"ready of the {name}-range receiver had not risen before the data start")
-            decisions, _ = link.decide(t, a[:, column], bits)
-            out[name] = int(np.count_nonzero(decisions != bits))
+            out[name] = link.judged(link.decide(t, a[:, column], bits), bits)
         except MeasureError as error:
             out[name] = error
     return out
@@ -49,7 +48,7 @@ def main(argv):
         if isinstance(value, MeasureError):
             sys.stderr.write(f"link_each.py: {name} range: {value}\n")
         else:
-            print(f"errors_{name} = {value}")
+            link.print_result(name, value)
     return 0 if any(not isinstance(value, MeasureError) for value in found.values()) else 1
 
 

@@ -27,23 +27,33 @@ def prbs_reference():
     return out
 
 
-def receiver(t, delay, swing=40e-3, sign=1, offset=0.0, rise=60e-12):
-    """outp - outn of an ideal receiver: the light pattern delayed, edges smoothed over `rise`."""
+def delayed(t, delay):
     t0, bits = link.light_bits()
     j = np.floor((t - delay - t0) / T).astype(int)
-    level = np.where((j >= 0) & (j < len(bits)), bits[np.clip(j, 0, len(bits) - 1)], 0)
+    return np.where((j >= 0) & (j < len(bits)), bits[np.clip(j, 0, len(bits) - 1)], 0)
+
+
+def receiver(t, delay, swing=40e-3, sign=1, offset=0.0, rise=60e-12, fall_delay=None):
+    """outp - outn of an ideal receiver: the light pattern delayed (its falling edges by fall_delay
+    when given), edges smoothed over `rise`."""
+    level = delayed(t, delay)
+    if fall_delay is not None:
+        # a 1 lasts from its rising edge's delay to its falling edge's
+        late = delayed(t, fall_delay)
+        level = level | late if fall_delay > delay else level & late
     # smooth: a running mean over `rise`
     n = max(1, int(round(rise / DT)))
     y = np.convolve(level.astype(float), np.ones(n) / n, mode="same")
     return sign * swing * (y - 0.5) + offset
 
 
-def data(delay_hi, delay_lo, sign_hi=1, sign_lo=1, t_ready=131e-9, **kw):
+def data(delay_hi, delay_lo, sign_hi=1, sign_lo=1, t_ready=131e-9, high=None, low=None, **kw):
+    """The columns of link.dat; high and low add keyword arguments of one receiver alone."""
     t = np.arange(0, T_STOP, DT)
     en = np.where(t > 5e-9, VDD, 0.0)
     rdy = np.where(t > t_ready, VDD, 0.0)
-    return np.column_stack([t, receiver(t, delay_hi, sign=sign_hi, **kw),
-                            receiver(t, delay_lo, sign=sign_lo, **kw), en, rdy, rdy])
+    return np.column_stack([t, receiver(t, delay_hi, sign=sign_hi, **kw, **(high or {})),
+                            receiver(t, delay_lo, sign=sign_lo, **kw, **(low or {})), en, rdy, rdy])
 
 
 def write(path, a):
@@ -57,11 +67,17 @@ def run(path):
 
 
 def figures(out):
+    """The judged figures, `name = N`; record lines are left to records()."""
     f = {}
     for line in out.splitlines():
-        k, v = line.split(" = ")
-        f[k] = int(v)
+        if not line.startswith("record: "):
+            k, v = line.split(" = ")
+            f[k] = int(v)
     return f
+
+
+def records(out):
+    return {line.split()[1]: float(line.split()[2]) for line in out.splitlines() if line.startswith("record: ")}
 
 
 def test_prbs7_matches_independent_generator():
@@ -155,6 +171,99 @@ def test_offset_with_slow_edges_splits_crossings(tmp_path):
     rc, out, err = run(tmp_path / "link.dat")
     assert rc == 0, err
     assert figures(out) == {"errors_high": 0, "errors_low": 0}
+
+
+def zero_volt_phase(t, d):
+    """The former rule, kept here as a reference: circular mean of every 0 V crossing of the preamble."""
+    sel = (t >= link.T_DATA - 16 * T) & (t < link.T_DATA)
+    tt, dd = t[sel], d[sel]
+    k = np.nonzero((dd[:-1] > 0) != (dd[1:] > 0))[0]
+    tc = tt[k] - dd[k] * (tt[k + 1] - tt[k]) / (dd[k + 1] - dd[k])
+    z = np.mean(np.exp(2j * np.pi * ((tc - link.T_DATA) % T) / T))
+    return (np.angle(z) % (2 * np.pi)) / (2 * np.pi) * T
+
+
+def phase_error(phase, delay):
+    return (phase - delay + T / 2) % T - T / 2
+
+
+@pytest.mark.parametrize("centre", [40e-3, -40e-3])
+def test_eye_off_centre_known_answer(tmp_path, centre):
+    # a 100 mV eye centred 40 mV off 0 V, with 300 ps edges: its rising and falling edges cross 0 V
+    # 240 ps apart, so the mean of the 0 V crossings lands half a bit off and samples on the edges
+    delay = 150e-12
+    kw = {"swing": 100e-3, "offset": centre, "rise": 300e-12}
+    t = np.arange(0, T_STOP, DT)
+    d = receiver(t, delay, **kw)
+    assert abs(abs(phase_error(zero_volt_phase(t, d), delay)) - T / 2) < 10e-12
+    assert abs(phase_error(link.crossing_phase(t, d), delay)) < 4e-12
+
+    write(tmp_path / "link.dat", data(delay, delay, **kw))
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc == 0, err
+    assert figures(out) == {"errors_high": 0, "errors_low": 0}
+    found = records(out)
+    for name in ("high", "low"):
+        assert found[f"eye_height_{name}_mv"] == pytest.approx(100, abs=1)
+        assert found[f"eye_centre_{name}_mv"] == pytest.approx(centre * 1e3, abs=0.5)
+        assert found[f"phase_{name}_ps"] == pytest.approx(150, abs=4)
+
+
+@pytest.mark.parametrize("centre", [40e-3, -40e-3])
+@pytest.mark.parametrize("delay", [50e-12, 150e-12, 300e-12, 390e-12])
+def test_known_delay_off_centre(centre, delay):
+    t = np.arange(0, T_STOP, DT)
+    d = receiver(t, delay, swing=100e-3, offset=centre, rise=300e-12)
+    edges = link.edge_phases(t, d)
+    assert edges["mid"] == pytest.approx(centre, abs=0.5e-3)
+    for name in ("rising", "falling"):
+        assert abs(phase_error(edges[name], delay)) < 4e-12
+    assert abs(phase_error(link.crossing_phase(t, d), delay)) < 4e-12
+
+
+@pytest.mark.parametrize("rise_delay,fall_delay", [(100e-12, 200e-12), (200e-12, 100e-12)])
+def test_unequal_edges_give_their_mean(rise_delay, fall_delay):
+    # rising edges 100 ps later than falling ones, or earlier: the phase lies halfway between them,
+    # which neither edge alone gives
+    t = np.arange(0, T_STOP, DT)
+    d = receiver(t, rise_delay, fall_delay=fall_delay)
+    edges = link.edge_phases(t, d)
+    assert abs(phase_error(edges["rising"], rise_delay)) < 10e-12
+    assert abs(phase_error(edges["falling"], fall_delay)) < 10e-12
+    assert abs(phase_error(link.crossing_phase(t, d), 150e-12)) < 4e-12
+    result = link.judged(link.decide(t, d, link.prbs7()), link.prbs7())
+    assert result["errors"] == 0
+
+
+def test_edges_half_a_bit_apart_fail():
+    t = np.arange(0, T_STOP, DT)
+    d = receiver(t, 0.0, fall_delay=200e-12)
+    with pytest.raises(link.MeasureError, match="apart"):
+        link.crossing_phase(t, d)
+
+
+@pytest.mark.parametrize("sign,height", [(1, 40), (-1, -40)])
+def test_eye_records(tmp_path, sign, height):
+    # a centred 40 mV eye, upright or inverted (every bit wrong, so the eye is -40 mV high)
+    write(tmp_path / "link.dat", data(150e-12, 300e-12, sign_hi=sign, sign_lo=-sign))
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc == 0, err
+    found = records(out)
+    assert found["eye_height_high_mv"] == pytest.approx(height, abs=0.5)
+    assert found["eye_height_low_mv"] == pytest.approx(-height, abs=0.5)
+    assert found["eye_centre_high_mv"] == pytest.approx(0, abs=0.5)
+    assert found["phase_high_ps"] == pytest.approx(150, abs=4)
+    assert found["phase_low_ps"] == pytest.approx(300, abs=4)
+
+
+def test_eye_beyond_its_swing_counts_errors(tmp_path):
+    # centred 60 mV off with a 100 mV eye: every 0 is read as a 1 at the 0 V threshold, and the
+    # phase still comes from the mid-level, so the errors are counted and not lost
+    write(tmp_path / "link.dat", data(150e-12, 150e-12, swing=100e-3, offset=60e-3))
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc == 0, err
+    zeros = int(np.count_nonzero(link.prbs7() == 0))
+    assert figures(out) == {"errors_high": zeros, "errors_low": zeros}
 
 
 def test_crossings_with_no_phase_fail():

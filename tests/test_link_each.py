@@ -7,7 +7,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from test_link import data, figures, link, write  # noqa: E402
+from test_link import data, figures, link, records, write  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "benches", "link_each.py")
 
@@ -30,6 +30,32 @@ def test_unequal_errors_both_orders(tmp_path, sign_hi, sign_lo, exp_hi, exp_lo):
     rc, out, err = run(tmp_path / "link.dat")
     assert rc == 0, err
     assert figures(out) == {"errors_high": exp_hi, "errors_low": exp_lo}
+
+
+@pytest.mark.parametrize("centre_high,centre_low", [(40e-3, -40e-3), (-40e-3, 40e-3)])
+def test_eyes_off_centre_both_signs(tmp_path, centre_high, centre_low):
+    # 300 ps edges: the 0 V crossings of each preamble split by 240 ps, the mid-level ones do not
+    common = {"swing": 100e-3, "rise": 300e-12}
+    write(tmp_path / "link.dat", data(150e-12, 300e-12, high={"offset": centre_high}, low={"offset": centre_low},
+                                      **common))
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc == 0, err
+    assert figures(out) == {"errors_high": 0, "errors_low": 0}
+    found = records(out)
+    assert found["eye_centre_high_mv"] == pytest.approx(centre_high * 1e3, abs=0.5)
+    assert found["eye_centre_low_mv"] == pytest.approx(centre_low * 1e3, abs=0.5)
+    assert found["eye_height_high_mv"] == pytest.approx(100, abs=1)
+    assert found["phase_low_ps"] == pytest.approx(300, abs=4)
+
+
+@pytest.mark.parametrize("centre_high,centre_low,errors_high,errors_low", [(60e-3, 0.0, 63, 0), (0.0, -60e-3, 0, 64)])
+def test_eye_beyond_its_swing_both_orders(tmp_path, centre_high, centre_low, errors_high, errors_low):
+    # a 100 mV eye centred 60 mV off reads every bit as the one of that sign: 63 zeros or 64 ones wrong
+    write(tmp_path / "link.dat", data(150e-12, 150e-12, swing=100e-3,
+                                      high={"offset": centre_high}, low={"offset": centre_low}))
+    rc, out, err = run(tmp_path / "link.dat")
+    assert rc == 0, err
+    assert figures(out) == {"errors_high": errors_high, "errors_low": errors_low}
 
 
 @pytest.mark.parametrize("dead,alive", [(2, "high"), (1, "low")])
