@@ -46,42 +46,63 @@ mismatch: netlist seq
 	$(PYTHON) tools/mismatch_summary.py doc/mismatch.md $(MISMATCH_CORNERS:%=build/mismatch/%)
 
 # INPUT RANGE
-# The link bench with its light scaled by factors of two from 40 uA, down and up, at each corner. A
-# run waits for the one before it in its direction and is skipped once both ranges have failed there.
-# The floor and the ceiling are the ends of these lists. Each log is written aside and moved in place
-# when its sim ends, so an interrupted run is made again.
+# The link bench through signoff/inrange, one `signoff run --only spec` a light, both corners at once.
+# Each run is named OMAu_AVERAGEu. The OMA sweep scales the light by factors of two from 40 uA, down
+# and up, with its average at OMA/2. The steady-light sweep keeps the nominal 40 uA OMA and doubles
+# the average from 20 uA. Both start from the nominal run 40u_20u. A run waits for the one before it
+# in its direction and is skipped once no range received at any corner there, as read from that
+# run's report.json. The floor and the ceiling are the ends of these lists. Each log is written aside
+# and moved in place when its run ends, so an interrupted run is made again.
 INRANGE_CONFIG  := signoff/inrange/akela_rx_inrange.toml
 INRANGE_CORNERS ?= tt ss_cold
 INRANGE_DOWN    ?= 40 20 10 5 2.5 1.25 0.625
 INRANGE_UP      ?= 40 80 160 320 640 1280 2560
-INRANGE_JOBS    ?= 3
-INRANGE_OMAS     = $(sort $(INRANGE_DOWN) $(INRANGE_UP))
-INRANGE_RUNS     = $(foreach corner,$(INRANGE_CORNERS),$(INRANGE_OMAS:%=build/inrange/$(corner)/%.log))
-INRANGE_NOISE    = $(INRANGE_CORNERS:%=build/inrange/noise/%.log)
+LIGHT_OMA       := 40
+LIGHT_AVERAGES  ?= 20 40 80 160 320 640 1280 2560
+INRANGE_JOBS    ?= 1
+INRANGE_CORES   ?= 2
 INRANGE_BUILT   := $(NETLIST) build/netlist/seq.spice build/layout/tia_core.gds
 
-# "20:40 10:20 ...": each OMA of a list with the one before it
+# OMA -> the run of the OMA sweep, OMAu_(OMA/2)u
+oma_run = $(1)u_$(shell awk 'BEGIN { printf "%g", $(1) / 2 }')u
+INRANGE_DOWN_RUNS = $(foreach oma,$(INRANGE_DOWN),$(call oma_run,$(oma)))
+INRANGE_UP_RUNS   = $(foreach oma,$(INRANGE_UP),$(call oma_run,$(oma)))
+LIGHT_RUNS        = $(LIGHT_AVERAGES:%=$(LIGHT_OMA)u_%u)
+INRANGE_RUNS      = $(sort $(INRANGE_DOWN_RUNS) $(INRANGE_UP_RUNS) $(LIGHT_RUNS))
+INRANGE_LOGS      = $(INRANGE_RUNS:%=build/inrange/%.log)
+LIGHT_LOGS        = $(LIGHT_RUNS:%=build/inrange/%.log)
+INRANGE_NOISE     = $(INRANGE_CORNERS:%=build/inrange/noise/%.log)
+
+# "b:a c:b ...": each run of a list with the one before it
 inrange_pairs = $(filter-out :%,$(join $(wordlist 2,$(words $(1)),$(1)),$(addprefix :,$(1))))
 
-.PHONY: input-range input-range-runs
+.PHONY: input-range input-range-runs light-range light-range-runs
 
 input-range: netlist seq
 	@test -f build/layout/tia_core.gds || { echo "input-range: no build/layout/tia_core.gds, run make layout" >&2; exit 1; }
 	$(MAKE) --no-print-directory -j $(INRANGE_JOBS) input-range-runs
-	$(PYTHON) tools/input_range.py doc/input_range.md $(INRANGE_NOISE) -- $(INRANGE_RUNS)
+	$(PYTHON) tools/input_range.py doc/input_range.md $(INRANGE_NOISE) -- $(INRANGE_LOGS)
 
-input-range-runs: $(INRANGE_RUNS) $(INRANGE_NOISE)
+input-range-runs: $(INRANGE_LOGS) $(INRANGE_NOISE)
 
-$(foreach corner,$(INRANGE_CORNERS),\
-  $(foreach oma,$(INRANGE_OMAS),$(eval build/inrange/$(corner)/$(oma).log: build/inrange/decks/link_$(oma)u.sp))\
-  $(foreach pair,$(call inrange_pairs,$(INRANGE_DOWN)) $(call inrange_pairs,$(INRANGE_UP)),\
-    $(eval build/inrange/$(corner)/$(word 1,$(subst :, ,$(pair))).log: build/inrange/$(corner)/$(word 2,$(subst :, ,$(pair))).log)))
+# the steady-light sweep alone, its table printed; make input-range writes it into doc/input_range.md
+light-range: netlist seq
+	@test -f build/layout/tia_core.gds || { echo "light-range: no build/layout/tia_core.gds, run make layout" >&2; exit 1; }
+	$(MAKE) --no-print-directory -j $(INRANGE_JOBS) light-range-runs
+	$(PYTHON) tools/input_range.py --light $(LIGHT_LOGS)
 
-build/inrange/decks/link_%u.sp: tools/inrange_deck.py benches/link.sp benches/link.py
-	$(PYTHON) tools/inrange_deck.py $* $@
+light-range-runs: $(LIGHT_LOGS)
+
+$(foreach run,$(INRANGE_RUNS),$(eval build/inrange/$(run).log: build/inrange/decks/link_$(run).sp))
+$(foreach pair,$(call inrange_pairs,$(INRANGE_DOWN_RUNS)) $(call inrange_pairs,$(INRANGE_UP_RUNS)) $(call inrange_pairs,$(LIGHT_RUNS)),\
+  $(eval build/inrange/$(word 1,$(subst :, ,$(pair))).log: build/inrange/$(word 2,$(subst :, ,$(pair))).log))
+
+build/inrange/decks/link_%.sp: tools/inrange_deck.py benches/link.sp benches/link.py
+	$(PYTHON) tools/inrange_deck.py $(subst u_, ,$(patsubst %u,%,$*)) $@
 
 # The one prerequisite log, if any, is the run before this one in its direction. The check exits 3
-# to stop the direction and prints why, which becomes this run's log.
+# to stop the direction and prints why, which becomes this run's log. signoff run exits 1 when a
+# row misses, which is a result here and is read from report.json.
 build/inrange/%.log: $(INRANGE_CONFIG) benches/link_each.py benches/link.py $(INRANGE_BUILT)
 	@mkdir -p $(@D)
 	@previous="$(filter build/inrange/%.log,$^)"; \
@@ -90,7 +111,8 @@ build/inrange/%.log: $(INRANGE_CONFIG) benches/link_each.py benches/link.py $(IN
 	  if [ $$go = 3 ]; then mv $@.part $@; echo "input-range: $* $$(cat $@)"; exit 0; fi; \
 	  [ $$go = 0 ] || { rm -f $@.part; exit 1; }; \
 	fi; \
-	command="signoff sim $(INRANGE_CONFIG) link --corner $(*D) -D oma=$(*F) -j 1 --out build/inrange/$*"; \
+	light="$(subst u_, ,$(patsubst %u,%,$*))"; set -- $$light; \
+	command="signoff run $(INRANGE_CONFIG) --only spec -D oma=$$1 -D average=$$2 -j $(INRANGE_CORES) --out build/inrange/$*"; \
 	echo "command: $$command" > $@.part; start=$$(date +%s); \
 	$$command >> $@.part 2>&1; status=$$?; \
 	echo "seconds: $$(( $$(date +%s) - start ))" >> $@.part; echo "exit: $$status" >> $@.part; \

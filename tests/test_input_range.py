@@ -1,5 +1,5 @@
-"""Known answers of tools/input_range.py, on the logs in tests/cases/input_range."""
-import os
+"""Known answers of tools/input_range.py, on the runs in tests/cases/input_range."""
+import json
 import shutil
 import subprocess
 import sys
@@ -13,12 +13,12 @@ SCRIPT = ROOT / "tools" / "input_range.py"
 sys.path.insert(0, str(ROOT / "tools"))
 import input_range  # noqa: E402
 
-TT = ["40", "20", "10", "5", "2.5", "80", "160", "320", "640", "1280"]
-SS = ["40", "20", "10", "5", "2.5", "80", "160", "320", "640"]
+RUNS = ["40u_20u", "20u_10u", "10u_5u", "5u_2.5u", "2.5u_1.25u", "1.25u_0.625u", "80u_40u", "160u_80u",
+        "320u_160u", "40u_40u", "40u_80u", "40u_160u", "40u_320u", "40u_640u"]
 
 
 def logs(base=CASES):
-    return [base / "tt" / f"{oma}.log" for oma in TT] + [base / "ss_cold" / f"{oma}.log" for oma in SS]
+    return [base / f"{run}.log" for run in RUNS]
 
 
 def noise(base=CASES):
@@ -34,45 +34,97 @@ def copy(tmp_path):
     return tmp_path / "cases"
 
 
+def read_all(base=CASES):
+    return [input_range.read_run(path) for path in logs(base)]
+
+
+def test_config_rows():
+    corners, rows = input_range.config_rows()
+    assert corners == ["tt", "ss_cold"]
+    assert rows == {"func_high_tt": ("high", "tt"), "func_high_ss_cold": ("high", "ss_cold"),
+                    "func_low_tt": ("low", "tt"), "func_low_ss_cold": ("low", "ss_cold")}
+
+
 def test_reads_a_run():
-    run = input_range.read_run(CASES / "tt" / "5.log")
-    assert run["oma"] == 5.0 and run["corner"] == "tt" and run["seconds"] == 705 and run["core"] == "extracted"
-    assert run["high"] == {"errors": 2, "status": "errors", "text": ""}
-    assert run["low"]["status"] == "failed" and "only 0 zero crossings" in run["low"]["text"]
+    run = input_range.read_run(CASES / "5u_2.5u.log")
+    assert (run["oma"], run["average"], run["seconds"], run["exit"]) == (5.0, 2.5, 621, 1)
+    assert run["core"] == "extracted" and run["settings"] == "20p, reltol 1e-3"
+    assert run["results"][("high", "tt")] == {"status": "received", "errors": 0, "text": "",
+                                              "centre": 0.38, "height": 46.0}
+    assert run["results"][("low", "tt")]["status"] == "missed" and run["results"][("low", "tt")]["errors"] == 9
+    missed = run["results"][("high", "ss_cold")]
+    assert missed["status"] == "missed" and missed["errors"] is None
+    assert missed["text"] == "only 3 rising and 2 falling mid-level crossings in the preamble"
 
 
 def test_failed_sim_is_not_received():
-    run = input_range.read_run(CASES / "tt" / "640.log")
-    for name in ("high", "low"):
-        assert run[name]["status"] == "failed" and run[name]["errors"] is None
-        assert "Timestep too small" in run[name]["text"]
-    assert input_range.go_on(CASES / "tt" / "640.log") == (False, "neither range received at 640 uA")
+    run = input_range.read_run(CASES / "320u_160u.log")
+    for result in run["results"].values():
+        assert result["status"] == "missed" and result["errors"] is None
+        assert "Timestep too small" in result["text"]
+    assert input_range.go_on(CASES / "320u_160u.log") == (False, "no range received at any corner at 320 uA on 160 uA")
 
 
-def test_known_spans():
-    runs = [input_range.read_run(path) for path in logs()]
-    assert input_range.span(runs, "tt", "high") == ((10.0, 5.0, 160.0, 320.0), [])
-    assert input_range.span(runs, "tt", "low") == ((20.0, 10.0, 320.0, 640.0), [])
-    assert input_range.span(runs, "ss_cold", "high") == ((10.0, 5.0, 40.0, 80.0), [])
-    assert input_range.span(runs, "ss_cold", "low") == ((40.0, 20.0, 160.0, 320.0), [10.0])
+def test_status_comes_from_the_report_not_the_figure(tmp_path):
+    # the record reads signoff's status: a row that passed with a figure of 3 stays received
+    base = copy(tmp_path)
+    path = base / "40u_20u" / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["figures"]["spec.func_low_tt"]["value"] = 3.0
+    path.write_text(json.dumps(report))
+    run = input_range.read_run(base / "40u_20u.log")
+    assert run["results"][("low", "tt")]["status"] == "received" and run["results"][("low", "tt")]["errors"] == 3
 
 
-def test_spans_do_not_depend_on_the_order_of_the_logs():
-    forward = [input_range.read_run(path) for path in logs()]
+def test_known_oma_spans():
+    runs = read_all()
+    assert input_range.span(runs, "tt", "high") == ((5.0, 2.5, 80.0, 160.0), [])
+    assert input_range.span(runs, "ss_cold", "high") == ((10.0, 5.0, 80.0, 160.0), [])
+    assert input_range.span(runs, "tt", "low") == ((10.0, 5.0, 160.0, 320.0), [])
+    assert input_range.span(runs, "ss_cold", "low") == ((20.0, 10.0, 40.0, 80.0), [160.0])
+
+
+def test_known_steady_light():
+    runs = read_all()
+    assert input_range.steady_span(runs, "tt", "high") == ((80.0, 160.0), [])
+    assert input_range.steady_span(runs, "ss_cold", "high") == ((40.0, 80.0), [])
+    assert input_range.steady_span(runs, "tt", "low") == ((160.0, 320.0), [])
+    assert input_range.steady_span(runs, "ss_cold", "low") == ((160.0, 320.0), [])
+
+
+def test_spans_do_not_depend_on_the_order_of_the_runs():
+    forward = read_all()
     backward = forward[::-1]
     for corner in ("tt", "ss_cold"):
         for name in ("high", "low"):
             assert input_range.span(forward, corner, name) == input_range.span(backward, corner, name)
+            assert input_range.steady_span(forward, corner, name) == input_range.steady_span(backward, corner, name)
+
+
+def test_steady_light_ending_on_a_pass(tmp_path):
+    base = copy(tmp_path)
+    for run in ("40u_160u", "40u_320u"):
+        (base / f"{run}.log").unlink()
+    runs = [input_range.read_run(path) for path in logs(base) if path.exists() and "640" not in path.name]
+    assert input_range.steady_span(runs, "tt", "high") == ((80.0, None), [])
+    assert input_range.steady_span(runs, "ss_cold", "high") == ((40.0, 80.0), [])
 
 
 def test_go_on():
-    assert input_range.go_on(CASES / "tt" / "10.log") == (True, "")           # the high range still receives
-    assert input_range.go_on(CASES / "ss_cold" / "160.log") == (True, "")     # the low range still receives
-    assert input_range.go_on(CASES / "ss_cold" / "320.log") == (False, "neither range received at 320 uA")
-    assert input_range.go_on(CASES / "tt" / "2.5.log")[0] is False
-    done = script("--go", CASES / "tt" / "5.log")
-    assert done.returncode == 3 and done.stdout == "stopped: neither range received at 5 uA\n"
-    assert script("--go", CASES / "tt" / "20.log").returncode == 0
+    assert input_range.go_on(CASES / "5u_2.5u.log") == (True, "")            # the high range at tt receives
+    assert input_range.go_on(CASES / "40u_160u.log") == (True, "")           # the low range receives
+    assert input_range.go_on(CASES / "2.5u_1.25u.log") == (False, "no range received at any corner at 2.5 uA on 1.25 uA")
+    assert input_range.go_on(CASES / "1.25u_0.625u.log")[0] is False
+    done = script("--go", CASES / "40u_320u.log")
+    assert done.returncode == 3 and done.stdout == "stopped: no range received at any corner at 40 uA on 320 uA\n"
+    assert script("--go", CASES / "40u_20u.log").returncode == 0
+
+
+def test_light_table():
+    done = script("--light", *[path for path in logs() if path.stem.startswith("40u_")])
+    assert done.returncode == 0, done.stderr
+    assert "| high | tt | 80 | 160 |" in done.stdout and "| high | ss_cold | 40 | 80 |" in done.stdout
+    assert "| low | tt | 160 | 320 |" in done.stdout
 
 
 def test_report(tmp_path):
@@ -80,117 +132,86 @@ def test_report(tmp_path):
     done = script(out, *noise(), "--", *logs())
     assert done.returncode == 0, done.stderr
     text = out.read_text()
-    assert "| high | tt | 10 | 5 | 160 | 320 |" in text
-    assert "floor is 2.5 uA and its ceiling 1280 uA" in text
-    assert "| ss_cold | 80 | 40 | 1 error | 0 errors |" in text
-    assert "| low | tt | 20 | 10 | 320 | 640 |" in text
-    assert "| high | ss_cold | 10 | 5 | 40 | 80 |" in text
-    assert "| low | ss_cold | 40 | 20 | 160 | 320 |" in text
-    assert "The low range at ss_cold was also received at 10 uA, beyond a failure." in text
-    assert "| high | tt | 332.5 | 4.66 | 10 |" in text and "| high | ss_cold | 350.6 | 4.91 | 10 |" in text
-    assert "| tt | 5 | 2.5 | 2 errors | no figure (only 0 zero crossings in the preamble) | extracted |  | 705 |" in text
-    assert "| tt | 2.5 | 1.25 | not run | not run |  |  |  |" in text
-    assert "| tt | 640 | 320 | no figure (ngspice: Timestep too small" in text
-    assert "15 link runs and 2 noise runs took 11088 s in all" in text
+    assert "| high | tt | 80 | 160 |" in text and "| high | ss_cold | 40 | 80 |" in text
+    assert "| low | tt | 160 | 320 |" in text and "| low | ss_cold | 160 | 320 |" in text
+    assert "doubles the average from 20 uA to 640 uA" in text
+    assert "| high | tt | 5 | 2.5 | 80 | 160 |" in text
+    assert "| high | ss_cold | 10 | 5 | 80 | 160 |" in text
+    assert "| low | tt | 10 | 5 | 160 | 320 |" in text
+    assert "| low | ss_cold | 20 | 10 | 40 | 80 |" in text
+    assert "The low range at ss_cold was also received at 160 uA, beyond a failure." in text
+    assert "floor is 1.25 uA and its ceiling 320 uA" in text
+    assert "| high | tt | 332.5 | 4.66 | 5 |" in text and "| high | ss_cold | 350.6 | 4.91 | 10 |" in text
+    assert ("| 5 | 2.5 | pass, 0 errors, eye 46.0 mV at +0.4 mV | miss, no figure (only 3 rising and 2 falling"
+            " mid-level crossings in the preamble) | miss, 9 errors, eye 41.5 mV at +0.1 mV |") in text
+    assert "| 1.25 | 0.625 | not run | not run | not run | not run |  |  |  |" in text
+    assert "| 320 | 160 | miss, no figure (1 of 1 runs gave no value: at tt, ngspice: Timestep too small" in text
+    assert "- 40 uA on 640 uA: no range received at any corner at 40 uA on 320 uA" in text
+    assert "12 link runs of 2 corners each and 2 noise runs took" in text
     assert "generated by tools/input_range.py" in text
-
-
-def test_sweep_ending_on_a_pass(tmp_path):
-    base = copy(tmp_path)
-    (base / "tt" / "1280.log").unlink()
-    (base / "tt" / "640.log").unlink()
-    (base / "tt" / "320.log").write_text((CASES / "tt" / "160.log").read_text())
-    runs = [input_range.read_run(path) for path in logs(base) if path.exists()]
-    assert input_range.span(runs, "tt", "high") == ((10.0, 5.0, 320.0, None), [])
 
 
 def test_missing_log_fails(tmp_path):
     base = copy(tmp_path)
-    (base / "tt" / "20.log").unlink()
+    (base / "20u_10u.log").unlink()
     done = script(tmp_path / "out.md", *noise(base), "--", *logs(base))
     assert done.returncode == 1 and "no such file" in done.stderr
     assert not (tmp_path / "out.md").exists()
-    assert script("--go", base / "tt" / "20.log").returncode == 1
+    assert script("--go", base / "20u_10u.log").returncode == 1
+
+
+def test_missing_report_fails(tmp_path):
+    base = copy(tmp_path)
+    (base / "80u_40u" / "report.json").unlink()
+    done = script(tmp_path / "out.md", *noise(base), "--", *logs(base))
+    assert done.returncode == 1 and "report" in done.stderr
+    assert script("--go", base / "80u_40u.log").returncode == 1
 
 
 def test_unfinished_log_fails(tmp_path):
     base = copy(tmp_path)
-    path = base / "tt" / "20.log"
+    path = base / "20u_10u.log"
     path.write_text("".join(path.read_text().splitlines(keepends=True)[:-2]))
     done = script(tmp_path / "out.md", *noise(base), "--", *logs(base))
     assert done.returncode == 1 and "did not finish" in done.stderr
     assert script("--go", path).returncode == 1
 
 
-@pytest.mark.parametrize("old,new", [
-    ("errors_high=0, errors_low=0", "errors_high=3, errors_low=0"),        # a met row with errors
-    ("errors_high=0, errors_low=0", "errors_high=zero, errors_low=0"),
-    ("row func_low, met on the schematic: 0 bits (at most 0) at tt\n", ""),  # one row lost
-    ("errors_high=0, errors_low=0", "errors_low=0"),                       # a met row with no figure
+@pytest.mark.parametrize("change", [
+    lambda report: report["checks"].pop("spec"),                                           # no spec check
+    lambda report: report["checks"]["spec"]["items"].pop(2),                               # one row lost
+    lambda report: report["checks"]["spec"]["items"][0].update(status="pending"),          # neither pass nor fail
+    lambda report: report["checks"]["spec"]["figures"]["spec.func_high_tt"].update(value=-1.0),
+    lambda report: report["checks"]["spec"]["figures"]["spec.func_high_tt"].update(value=0.5),
 ])
-def test_garbled_log_fails(tmp_path, old, new):
+def test_garbled_report_fails(tmp_path, change):
     base = copy(tmp_path)
-    path = base / "tt" / "40.log"
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
+    path = base / "40u_40u" / "report.json"
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
     with pytest.raises(input_range.RangeError):
-        input_range.read_run(path)
-    assert script("--go", path).returncode == 1
+        input_range.read_run(base / "40u_40u.log")
+    assert script("--go", base / "40u_40u.log").returncode == 1
 
 
-def test_sim_that_printed_no_row_is_failed(tmp_path):
+def test_unparsed_report_fails(tmp_path):
     base = copy(tmp_path)
-    path = base / "tt" / "80.log"
-    path.write_text(f"command: signoff sim x link --corner tt\nSIGNOFF ERROR: something broke\nseconds: 3\nexit: 2\n")
-    run = input_range.read_run(path)
-    assert run["high"]["status"] == run["low"]["status"] == "failed"
-    assert "SIGNOFF ERROR" in run["high"]["text"]
-    runs = [input_range.read_run(p) for p in logs(base)]
-    assert input_range.span(runs, "tt", "high") == ((10.0, 5.0, 40.0, 80.0), [160.0])
-
-
-def test_nominal_not_received(tmp_path):
-    base = copy(tmp_path)
-    (base / "tt" / "40.log").write_text((CASES / "tt" / "640.log").read_text().replace("640", "40"))
-    runs = [input_range.read_run(p) for p in logs(base)]
-    assert input_range.span(runs, "tt", "high") == (None, [10.0, 20.0, 80.0, 160.0])
-
-
-def test_noise_without_figure_fails(tmp_path):
-    base = copy(tmp_path)
-    path = base / "noise" / "tt.log"
-    path.write_text(path.read_text().replace("irn_high_na=332.5", "irn_high_na=nan"))
-    done = script(tmp_path / "out.md", *noise(base), "--", *logs(base))
-    assert done.returncode == 1 and "irn_high_na" in done.stderr
-
-
-def test_bad_file_name_fails(tmp_path):
-    path = tmp_path / "tt" / "forty.log"
-    path.parent.mkdir()
-    path.write_text("stopped: x\n")
+    (base / "40u_40u" / "report.json").write_text('{"checks": {"spec": ')
     with pytest.raises(input_range.RangeError):
-        input_range.read_run(path)
+        input_range.read_run(base / "40u_40u.log")
 
 
-def _deck(tmp_path, text):
-    folder = tmp_path / "run" / "spec" / "link" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(text)
-    return tmp_path / "run"
+def test_badly_named_run_fails(tmp_path):
+    base = copy(tmp_path)
+    shutil.copy(base / "40u_40u.log", base / "40.log")
+    with pytest.raises(input_range.RangeError, match="OMAu_AVERAGEu"):
+        input_range.read_run(base / "40.log")
 
 
-def test_deck_settings_take_the_last_step_and_reltol(tmp_path):
-    run = _deck(tmp_path, ".option seed=1 method=gear reltol=1e-4\n.option reltol=1e-3\n.control\n"
-                          "tran 20p 202n 0 20p\n.endc\n")
-    assert input_range.deck_settings(run, "tt") == "20p, reltol 1e-3"
-
-
-def test_deck_settings_without_a_step_fail(tmp_path):
-    run = _deck(tmp_path, ".option reltol=1e-4\n.control\ntran 20p 202n\n.endc\n")
+def test_no_nominal_run_fails():
+    runs = [run for run in read_all() if (run["oma"], run["average"]) != (40.0, 20.0)]
     with pytest.raises(input_range.RangeError):
-        input_range.deck_settings(run, "tt")
-
-
-def test_deck_settings_of_a_run_with_no_deck_are_blank(tmp_path):
-    assert input_range.deck_settings(tmp_path / "none", "tt") == ""
+        input_range.steady_span(runs, "tt", "high")
+    with pytest.raises(input_range.RangeError):
+        input_range.span(runs, "tt", "high")

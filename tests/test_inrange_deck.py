@@ -24,8 +24,9 @@ def source_lines(lines, suffix):
     return lines[start:end + 1]
 
 
-def write(oma, path):
-    return subprocess.run([sys.executable, SCRIPT, str(oma), str(path)], capture_output=True, text=True)
+def write(oma, path, average=None):
+    average = float(oma) / 2 if average is None else average
+    return subprocess.run([sys.executable, SCRIPT, str(oma), str(average), str(path)], capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("oma", [10.0, 1280.0, 0.625])
@@ -57,7 +58,7 @@ def test_every_light_source_scales_and_nothing_else(tmp_path, oma):
         assert np.max(before) == pytest.approx(40e-6)
         assert np.allclose(after, before * oma / 40, rtol=1e-6, atol=1e-15)
 
-    # no other current source reaches the photodiode nodes
+    # no other current source reaches the photodiode nodes (no steady light at an average of OMA/2)
     currents = [line for line in scaled if line[:1] in ("I", "i") and line.split()[2] in ("lh", "ll")]
     assert sorted(line.split()[0] for line in currents) == sorted(SOURCES)
 
@@ -72,10 +73,51 @@ def test_known_levels_at_10ua(tmp_path):
     assert "Ipre_h 0 lh PULSE(0 10u 5.2n 40p 40p 360p 800p 181)" in lines
 
 
-@pytest.mark.parametrize("oma", ["0", "-5", "forty"])
-def test_bad_oma_fails(tmp_path, oma):
-    done = write(oma, tmp_path / "deck.sp")
+@pytest.mark.parametrize("oma,average", [("0", "0"), ("-5", "10"), ("forty", "20"), ("40", "19"), ("40", "twenty")])
+def test_bad_light_fails(tmp_path, oma, average):
+    done = subprocess.run([sys.executable, SCRIPT, oma, average, str(tmp_path / "deck.sp")], capture_output=True, text=True)
     assert done.returncode == 1 and not (tmp_path / "deck.sp").exists()
+
+
+def test_missing_argument_fails(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "40", str(tmp_path / "deck.sp")], capture_output=True, text=True)
+    assert done.returncode != 0 and not (tmp_path / "deck.sp").exists()
+
+
+def test_nominal_light_is_the_link_deck(tmp_path):
+    assert write(40, tmp_path / "deck.sp", 20).returncode == 0
+    lines = (tmp_path / "deck.sp").read_text().splitlines()
+    del lines[1]
+    assert lines == open(os.path.join(ROOT, "benches", "link.sp")).read().splitlines()
+
+
+@pytest.mark.parametrize("average", [80.0, 320.0])
+def test_steady_light_under_the_burst(tmp_path, average):
+    done = write(40, tmp_path / "deck.sp", average)
+    assert done.returncode == 0, done.stderr
+    lines = (tmp_path / "deck.sp").read_text().splitlines()
+    assert f"{average:g} uA on average" in lines[1]
+    original = open(os.path.join(ROOT, "benches", "link.sp")).read().splitlines()
+    t0, bits = link.light_bits()
+    centres = t0 + (np.arange(len(bits)) + 0.5) * link.T_BIT
+    for suffix, node in (("h", "lh"), ("l", "ll")):
+        steady = [line for line in lines if line.startswith(f"Isteady_{suffix} ")]
+        assert len(steady) == 1 and steady[0].split()[1:3] == ["0", node]
+        # the burst itself is the nominal one, and the steady part adds average - 20 uA from 5.2 ns on
+        assert source_lines(lines, suffix) == source_lines(original, suffix)
+        light = eval_stimulus(source_lines(lines, suffix), centres) + steady_current(steady[0], centres)
+        assert np.allclose(light, (average - 20) * 1e-6 + bits * 40e-6, atol=1e-12)
+        assert np.mean(light[-127:]) == pytest.approx((average - 20 + 40 * 64 / 127) * 1e-6)
+        before = np.array([0.0, 1e-9, link.T_LIGHT - 1e-12])
+        assert np.allclose(eval_stimulus(source_lines(lines, suffix), before) + steady_current(steady[0], before), 0)
+        assert steady_current(steady[0], np.array([T_STOP]))[0] == pytest.approx((average - 20) * 1e-6)
+
+
+def steady_current(line, t):
+    args = line[line.index("(") + 1:line.index(")")].split()
+    unit = {"u": 1e-6, "n": 1e-9}
+    values = [float(a[:-1]) * unit[a[-1]] if a[-1] in unit else float(a) for a in args]
+    return np.interp(t, values[0::2], values[1::2])
 
 
 def test_deck_without_the_printed_source_fails(tmp_path, monkeypatch):
