@@ -301,3 +301,11 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
       positive over the data. We did not probe whether the TIA clips or the offset loop runs out of
       range there.
     Fix: none in this step. The ranges overlap from 10 to 320 uA at both corners.
+57. **The link measurement lost its phase when the eye sat off 0 V**. The sampling phase was the circular
+    mean of the preamble's 0 V crossings. With the eye's centre tens of mV off 0 V, rising and falling edges
+    cross 0 V far apart, so the mean collapsed ("preamble crossings spread over the whole bit"), landed half
+    a bit off, or found no crossing at all, and several ends of doc/input_range.md were runs with no figure.
+    Fix: each edge is taken at the preamble's own mid-level (its time average), the rising and falling
+    edges' phases are averaged, and the errors are still counted at 0 V. The eye's height and centre are
+    recorded beside the errors. Tests hold eyes centred at +40 and -40 mV with 300 ps edges, where the
+    former rule samples on the edges.
