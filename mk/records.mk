@@ -59,8 +59,9 @@ INRANGE_DOWN    ?= 40 20 10 5 2.5 1.25 0.625
 INRANGE_UP      ?= 40 80 160 320 640 1280 2560
 LIGHT_OMA       := 40
 LIGHT_AVERAGES  ?= 20 40 80 160 320 640 1280 2560
-INRANGE_JOBS    ?= 1          # signoff runs at once, the three directions apart
-INRANGE_CORES   ?= 2          # sims at once in each run, one a corner
+# signoff runs at once (the three directions apart), and sims at once in each run (one a corner)
+INRANGE_JOBS    ?= 1
+INRANGE_CORES   ?= 2
 INRANGE_BUILT   := $(NETLIST) build/netlist/seq.spice build/layout/tia_core.gds
 
 # OMA -> the run of the OMA sweep, OMAu_(OMA/2)u
