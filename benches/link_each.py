@@ -2,9 +2,9 @@
 """Bit errors of each receiver of the link bench on its own, for the input range record.
 
 Reads link.dat as benches/link.py does and takes the same decisions, but judges each receiver alone:
-its own ready, its own preamble phase, its own errors and eye records. A receiver that cannot be measured (ready not
-risen before the data, no defined phase) gets no figure and its reason on stderr, while the other's
-figure is still printed. Fails (exit 1, no figure) on a missing, garbled or short file, or when
+its own ready, its own preamble phase, its own errors and eye records. A receiver that cannot be
+measured (ready not risen before the data, no defined phase) gets no figure and its reason on stderr,
+while the other's figure is still printed. Fails (exit 1, no figure) on a missing, garbled or short file, or when
 neither receiver can be measured."""
 import os
 import sys
