@@ -310,3 +310,12 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     so was its total. ss_cold and the high range at both corners were finite. Cause: not traced inside
     ngspice. Fix: benches/noise_post.py checks the low range against ngspice's integral only where that
     is finite and says so in its log otherwise; the judged high range still needs both within 2 %.
+
+58. **The link measurement lost its phase when the eye sat off 0 V**. The sampling phase was the circular
+    mean of the preamble's 0 V crossings. With the eye's centre tens of mV off 0 V, rising and falling edges
+    cross 0 V far apart, so the mean collapsed ("preamble crossings spread over the whole bit"), landed half
+    a bit off, or found no crossing at all, and several ends of doc/input_range.md were runs with no figure.
+    Fix: each edge is taken at the preamble's own mid-level (its time average), the rising and falling
+    edges' phases are averaged, and the errors are still counted at 0 V. The eye's height and centre are
+    recorded beside the errors. Tests hold eyes centred at +40 and -40 mV with 300 ps edges, where the
+    former rule samples on the edges.
