@@ -1,6 +1,7 @@
 * stab: loop gains by Middlebrook's double injection at each loop's break point
 * Receivers (akela_rx_open: the top level with its loop-break points brought out):
-*   xa  hi = 1, normal mode (fast = 0): TIA high range, replica, offset loop (normal), integrator
+*   xa  hi = 1, normal mode (fast = 0): TIA high range, replica, offset loop (normal), integrator,
+*       the post-amplifier's gain servo
 *   xb  hi = 0, normal mode:            TIA low range
 *   xc  hi = 1, fast-settle mode (fast = 1): offset loop (fast)
 * Tv = -v(return)/v(forward) with a voltage injected in series; Ti = i/(1 - i) with 1 A injected
@@ -33,11 +34,11 @@ Ilb 0 lb dc 20u
 Ilc 0 lc dc 20u
 * break nets: f_<loop> is the forward side, r_<loop> the return side of each loop's break
 xa vdd vbb 0 la op_a on_a en_s clk_s rst_s hi1_s f3 f2 f1 f0 rdy_a
-+ r_tiah f_tiah r_rep f_rep r_int f_int f_ocls rxb_open
++ r_tiah f_tiah r_rep f_rep r_int f_int f_ocls r_srv f_srv rxb_open
 xb vdd vbb 0 lb op_b on_b en_s clk_s rst_s hi0_s f3 f2 f1 f0 rdy_b
-+ r_tial f_tial ro_b ro_b co_b co_b co_b rxb_open
++ r_tial f_tial ro_b ro_b co_b co_b co_b so_b so_b rxb_open
 xc vdd vbb 0 lc op_c on_c en_s clk_s rst_s hi1_s f3 f2 f1 f0 rdy_c
-+ to_c to_c ro_c ro_c r_oclf r_oclf f_oclf rxb_open
++ to_c to_c ro_c ro_c r_oclf r_oclf f_oclf so_c so_c rxb_open
 * the offset loop (normal) returns from the integrator's output, the same net as r_int
 Vj_ocls r_ocls r_int dc 0
 Rhold_a5 xa.xrx.xseq.xff_done.net5 vdd 1k
@@ -61,6 +62,8 @@ Vocls f_ocls r_ocls dc 0 ac 0
 Iocls 0 f_ocls dc 0 ac 0
 Voclf f_oclf r_oclf dc 0 ac 0
 Ioclf 0 f_oclf dc 0 ac 0
+Vsrv  f_srv r_srv dc 0 ac 0
+Isrv  0 f_srv dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -74,7 +77,7 @@ let pwr_b = v(xb.xrx.pwr_on)
 let fast_c = v(xc.xrx.fast)
 let pwr_c = v(xc.xrx.pwr_on)
 wrdata op_stab.txt supply fast_a pwr_a fast_b pwr_b fast_c pwr_c
-foreach lp tiah tial rep int ocls oclf
+foreach lp tiah tial rep int ocls oclf srv
   alter @V{$lp}[acmag]=1
   ac dec 100 1e3 1e12
   let tv = -v(r_{$lp})/v(f_{$lp})

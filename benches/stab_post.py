@@ -19,6 +19,7 @@ LOOPS = {
     "oclf": ("ocl_pm_fast_deg", None),
     "ocls": ("ocl_pm_slow_deg", None),
     "int": ("int_pm_deg", None),
+    "srv": ("servo_pm_deg", None),
 }
 
 

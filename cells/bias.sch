@@ -27,19 +27,19 @@ C {lab_pin.sym} 500 -150 0 0 {name=l6 sig_type=std_logic lab=pwr_on}
 C {lab_pin.sym} 540 -120 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 -150 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -150 0 0 {name=MREF l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 -180 0 0 {name=l9 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 920 -150 0 0 {name=l10 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 960 -180 0 0 {name=l9 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 920 -150 0 0 {name=l10 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 960 -120 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 -150 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {MREF: reference diode, 50 uA} 880 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -150 0 0 {name=MCREF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 -180 0 0 {name=l13 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1380 -180 0 0 {name=l13 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1340 -150 0 0 {name=l14 sig_type=std_logic lab=pob}
 C {lab_pin.sym} 1380 -120 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 -150 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {MCREF: iref to vss while asleep} 1300 -100 0 0 0.12 0.12 {}
+T {MCREF: the reference line to vss while asleep} 1300 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 1780 -150 0 0 {name=RCOR w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1780 -180 0 0 {name=l17 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1780 -180 0 0 {name=l17 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1780 -120 0 0 {name=l18 sig_type=std_logic lab=nb_cor}
 T {RCOR: no DC current; isolates the 1.5 pF line} 1720 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -150 0 0 {name=MCCOR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 2180 -150 0 0 {name=l20 sig_type=std_logic lab=pob}
 C {lab_pin.sym} 2220 -120 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 -150 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=ROTA w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 120 0 0 {name=l23 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 100 120 0 0 {name=l23 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 100 180 0 0 {name=l24 sig_type=std_logic lab=nb_ota}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 150 0 0 {name=MCOTA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 120 0 0 {name=l25 sig_type=std_logic lab=nb_ota}
@@ -95,12 +95,12 @@ C {lab_pin.sym} 920 450 0 0 {name=l54 sig_type=std_logic lab=pwr_on}
 C {lab_pin.sym} 960 420 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 450 0 0 {name=l56 sig_type=std_logic lab=vdd}
 T {MVU2: PMOS sources off while asleep} 880 500 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 450 0 0 {name=MPAQ l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 450 0 0 {name=MPAQ l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 480 0 0 {name=l57 sig_type=std_logic lab=nb_pa}
 C {lab_pin.sym} 1340 450 0 0 {name=l58 sig_type=std_logic lab=pb_shift}
 C {lab_pin.sym} 1380 420 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 450 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {MPAQ: 50 uA into the nb_pa diode} 1300 500 0 0 0.12 0.12 {}
+T {MPAQ: 20 uA into the nb_pa diode, the floor; the post-amplifier's gain servo adds up to 100 uA} 1300 500 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 450 0 0 {name=MPAD l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 420 0 0 {name=l61 sig_type=std_logic lab=nb_pa}
 C {lab_pin.sym} 1760 450 0 0 {name=l62 sig_type=std_logic lab=nb_pa}
@@ -122,3 +122,15 @@ C {sg13g2_pr/cap_cmim.sym} 520 750 0 0 {name=CDEC model=cap_cmim w=100u l=100u m
 C {lab_pin.sym} 520 720 0 0 {name=l73 sig_type=std_logic lab=vtia}
 C {lab_pin.sym} 520 780 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {CDEC: vtia decap ~15 pF} 460 800 0 0 0.12 0.12 {}
+T {reference switch} 0 1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MSWN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l5001 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 1530 0 1 {name=l5002 sig_type=std_logic lab=nref}
+C {lab_pin.sym} -20 1500 0 0 {name=l5003 sig_type=std_logic lab=pwr_on}
+C {lab_pin.sym} 20 1500 0 1 {name=l5004 sig_type=std_logic lab=vss}
+T {MSWN, MSWP: the reference pin's path, open while asleep, so a sleeping lane draws no reference current. Both ends sit near the diode's 0.45 to 0.6 V, where neither device alone conducts well at ss_cold} -60 1550 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1500 0 0 {name=MSWP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1530 0 1 {name=l5005 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 440 1470 0 1 {name=l5006 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 400 1500 0 0 {name=l5007 sig_type=std_logic lab=pob}
+C {lab_pin.sym} 440 1500 0 1 {name=l5008 sig_type=std_logic lab=vdd}

@@ -86,10 +86,10 @@ C {lab_pin.sym} 540 420 0 0 {name=l41 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 500 450 0 0 {name=l42 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 540 480 0 0 {name=l43 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 540 450 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 940 450 0 0 {name=R1P w=2u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 940 450 0 0 {name=R1P w=2u l=3.05u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 420 0 0 {name=l45 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 940 480 0 0 {name=l46 sig_type=std_logic lab=ap}
-C {sg13g2_pr/rppd.sym} 1360 450 0 0 {name=R1N w=2u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 450 0 0 {name=R1N w=2u l=3.05u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 420 0 0 {name=l47 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 1360 480 0 0 {name=l48 sig_type=std_logic lab=an}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 450 0 0 {name=MT l=0.5u w=130u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1800 420 0 0 {name=l49 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 1760 450 0 0 {name=l50 sig_type=std_logic lab=nb_pa}
 C {lab_pin.sym} 1800 480 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1800 450 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {MT: first tail, 13x the nb_pa diode} 1720 500 0 0 0.12 0.12 {}
+T {MT: first tail, 13/60 of MT2, on the servoed line} 1720 500 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 450 0 0 {name=M5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 420 0 0 {name=l53 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2180 450 0 0 {name=l54 sig_type=std_logic lab=an}
@@ -109,12 +109,12 @@ C {lab_pin.sym} 120 720 0 0 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 80 750 0 0 {name=l58 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 120 780 0 0 {name=l59 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 120 750 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 750 0 0 {name=MT2 l=0.5u w=620u ng=124 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 750 0 0 {name=MT2 l=0.5u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 720 0 0 {name=l61 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 500 750 0 0 {name=l62 sig_type=std_logic lab=nb_pa}
 C {lab_pin.sym} 540 780 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 750 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {MT2: second tail, 62x; output CM >= 0.7 V at ss_cold} 460 800 0 0 0.12 0.12 {}
+T {MT2: second tail, 3x the servo's replica tail MTR} 460 800 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 940 750 0 0 {name=RLP w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 720 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 780 0 0 {name=l66 sig_type=std_logic lab=outp}
@@ -123,28 +123,30 @@ C {lab_pin.sym} 1360 720 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1360 780 0 0 {name=l68 sig_type=std_logic lab=outn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 750 0 0 {name=M3 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 720 0 0 {name=l69 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1760 750 0 0 {name=l70 sig_type=std_logic lab=cor}
+C {lab_pin.sym} 1760 750 0 0 {name=l70 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1800 780 0 0 {name=l71 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 1800 750 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {M3: correction pair} 1720 800 0 0 0.12 0.12 {}
+T {M3, M4: correction pair; cor drives M4, on outn, so a rising cor pulls outn down} 1720 800 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 750 0 0 {name=M4 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 720 0 0 {name=l73 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2180 750 0 0 {name=l74 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2180 750 0 0 {name=l74 sig_type=std_logic lab=cor}
 C {lab_pin.sym} 2220 780 0 0 {name=l75 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 2220 750 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1050 0 0 {name=MTC l=2u w=76u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1050 0 0 {name=MTC l=1u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1020 0 0 {name=l77 sig_type=std_logic lab=tc}
-C {lab_pin.sym} 80 1050 0 0 {name=l78 sig_type=std_logic lab=nb_cor}
+C {lab_pin.sym} 80 1050 0 0 {name=l78 sig_type=std_logic lab=nb_ct}
 C {lab_pin.sym} 120 1080 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1050 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {MTC: 9x iref} 40 1100 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1500 0 0 {name=MSK l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MTC: 0.75 mA, 15x MCD: steered whole, about 160 mV of correction at the output. 1 mA cost 50 mV of output common mode and 0.1 GHz of bw_high at ss_cold} 40 1100 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1500 0 0 {name=MSK l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1470 0 1 {name=l300 sig_type=std_logic lab=rep}
-C {lab_pin.sym} 2980 1500 0 0 {name=l301 sig_type=std_logic lab=nb_pa}
+C {lab_pin.sym} 2980 1500 0 0 {name=l301 sig_type=std_logic lab=nb_cor}
 C {lab_pin.sym} 3020 1530 0 1 {name=l302 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 1500 0 1 {name=l303 sig_type=std_logic lab=vss}
-T {MSK: sinks 6/7 of I_S (3x the nb_pa diode) from rep_o, so the one-unit replica takes I_S/7, as each main unit does, and both outputs shift alike} 3100 1480 0 0 0.12 0.12 {}
+T {MSK: sinks 6/7 of I_S (3x iref) from rep_o; nb_pa moves with the gain servo, so it takes the fixed line, so the one-unit replica takes I_S/7, as each main unit does, and both outputs shift alike} 3100 1480 0 0 0.12 0.12 {}
 C {ipin.sym} -300 420 0 0 {name=p20 lab=pwr_on}
+C {opin.sym} -300 460 0 0 {name=p21 lab=srv_o}
+C {ipin.sym} -300 500 0 0 {name=p22 lab=srv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2300 0 0 {name=MPWP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 2330 0 1 {name=l320 sig_type=std_logic lab=pwr_b}
 C {lab_pin.sym} 2980 2300 0 0 {name=l321 sig_type=std_logic lab=pwr_on}
@@ -173,5 +175,156 @@ C {lab_pin.sym} 2980 3100 0 0 {name=l351 sig_type=std_logic lab=pwr_b}
 C {lab_pin.sym} 3020 3130 0 1 {name=l352 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 3100 0 1 {name=l353 sig_type=std_logic lab=vss}
 T {MCLP, MCLN: clamps, asleep only} 3100 3080 0 0 0.12 0.12 {}
-T {R1P, R1N: first-stage loads, 2.8u x 2u: about 4 dB of gain at tt and ss_cold, and an output common mode high enough for the second pair's tail} 1000 420 0 0 0.12 0.12 {}
+T {R1P, R1N: first-stage loads, 3.05u x 2u: 4.4 to 5.6 dB with the servoed tail, and the second pair's tail keeps 125 mV or more} 1000 420 0 0 0.12 0.12 {}
 T {RLP, RLN: output loads, 1.45u x 2u: low enough that the output pole with 50 fF of slicer stays above 4.3 GHz at ss_cold} 1000 720 0 0 0.12 0.12 {}
+T {gain servo} 0 3400 0 0 0.3 0.3 {}
+T {Stage 2's gain is gm2 RL. A replica of stage 2 at 1/3 gets a gate step dV = I_x R_x and sinks I_y from its second drain; the OTA trims the nb_pa diode's current until gm_r dV = I_y, so gm2 RL = 3 I_y RL / (I_x R_x) = 2.3, a ratio of like resistors and of iref's mirrors. Stage 1's tail rides on the same line.} 0 3450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MRA l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 1 {name=l1001 sig_type=std_logic lab=dra}
+C {lab_pin.sym} 20 3630 0 1 {name=l1002 sig_type=std_logic lab=trr}
+C {lab_pin.sym} -20 3600 0 0 {name=l1003 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 20 3600 0 1 {name=l1004 sig_type=std_logic lab=vss}
+T {MRA, MRB: stage 2's pair at 1/3} -60 3650 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3600 0 0 {name=MRB l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3570 0 1 {name=l1005 sig_type=std_logic lab=drb}
+C {lab_pin.sym} 440 3630 0 1 {name=l1006 sig_type=std_logic lab=trr}
+C {lab_pin.sym} 400 3600 0 0 {name=l1007 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 440 3600 0 1 {name=l1008 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3600 0 0 {name=MTR l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 3570 0 1 {name=l1009 sig_type=std_logic lab=trr}
+C {lab_pin.sym} 860 3630 0 1 {name=l1010 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 3600 0 0 {name=l1011 sig_type=std_logic lab=nb_pa}
+C {lab_pin.sym} 860 3600 0 1 {name=l1012 sig_type=std_logic lab=vss}
+T {MTR: MT2 at 1/3} 780 3650 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 1260 3600 0 0 {name=RRA1 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 3570 0 1 {name=l1013 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 3630 0 1 {name=l1014 sig_type=std_logic lab=ra1}
+T {RRA1..3, RRB1..3: three of RL in series, RL x 3} 1200 3650 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 1680 3600 0 0 {name=RRA2 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 3570 0 1 {name=l1015 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 1680 3630 0 1 {name=l1016 sig_type=std_logic lab=ra2}
+C {sg13g2_pr/rppd.sym} 2100 3600 0 0 {name=RRA3 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 3570 0 1 {name=l1017 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 2100 3630 0 1 {name=l1018 sig_type=std_logic lab=dra}
+C {sg13g2_pr/rppd.sym} 2520 3600 0 0 {name=RRB1 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 3570 0 1 {name=l1019 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 3630 0 1 {name=l1020 sig_type=std_logic lab=rb1}
+C {sg13g2_pr/rppd.sym} 2940 3600 0 0 {name=RRB2 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2940 3570 0 1 {name=l1021 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 2940 3630 0 1 {name=l1022 sig_type=std_logic lab=rb2}
+C {sg13g2_pr/rppd.sym} 3360 3600 0 0 {name=RRB3 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3360 3570 0 1 {name=l1023 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 3360 3630 0 1 {name=l1024 sig_type=std_logic lab=drb}
+C {sg13g2_pr/rppd.sym} 0 4000 0 0 {name=RC w=2u l=3.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3970 0 1 {name=l1025 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 4030 0 1 {name=l1026 sig_type=std_logic lab=ga}
+T {RC: R1 again; with I_x it sets the replica's gates about 40 mV below vdd, so its tail keeps its headroom when the main tails run low} -60 4050 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 0 4400 0 0 {name=RX1 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4370 0 1 {name=l1027 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 0 4430 0 1 {name=l1028 sig_type=std_logic lab=rx1}
+T {RX1..3: R_x, three of RL} -60 4450 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 420 4400 0 0 {name=RX2 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 4370 0 1 {name=l1029 sig_type=std_logic lab=rx1}
+C {lab_pin.sym} 420 4430 0 1 {name=l1030 sig_type=std_logic lab=rx2}
+C {sg13g2_pr/rppd.sym} 840 4400 0 0 {name=RX3 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 4370 0 1 {name=l1031 sig_type=std_logic lab=rx2}
+C {lab_pin.sym} 840 4430 0 1 {name=l1032 sig_type=std_logic lab=gb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4400 0 0 {name=MIX l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 4370 0 1 {name=l1033 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1280 4430 0 1 {name=l1034 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 4400 0 0 {name=l1035 sig_type=std_logic lab=nb_cor}
+C {lab_pin.sym} 1280 4400 0 1 {name=l1036 sig_type=std_logic lab=vss}
+T {MIX: I_x 100 uA, 2x iref, through RC and R_x: dV about 75 mV} 1200 4450 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4400 0 0 {name=MIY l=2u w=36.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 4370 0 1 {name=l1037 sig_type=std_logic lab=drb}
+C {lab_pin.sym} 1700 4430 0 1 {name=l1038 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 4400 0 0 {name=l1039 sig_type=std_logic lab=nb_cor}
+C {lab_pin.sym} 1700 4400 0 1 {name=l1040 sig_type=std_logic lab=vss}
+T {MIY: I_y 230 uA, 4.6x iref} 1620 4450 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4800 0 0 {name=MSI1 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4770 0 1 {name=l1041 sig_type=std_logic lab=sd1}
+C {lab_pin.sym} 20 4830 0 1 {name=l1042 sig_type=std_logic lab=stn}
+C {lab_pin.sym} -20 4800 0 0 {name=l1043 sig_type=std_logic lab=dra}
+C {lab_pin.sym} 20 4800 0 1 {name=l1044 sig_type=std_logic lab=vss}
+T {MSI1, MSI2: OTA input, as the offset loop's} -60 4850 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4800 0 0 {name=MSI2 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 4770 0 1 {name=l1045 sig_type=std_logic lab=so1}
+C {lab_pin.sym} 440 4830 0 1 {name=l1046 sig_type=std_logic lab=stn}
+C {lab_pin.sym} 400 4800 0 0 {name=l1047 sig_type=std_logic lab=drb}
+C {lab_pin.sym} 440 4800 0 1 {name=l1048 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 4800 0 0 {name=MSL1 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 4830 0 1 {name=l1049 sig_type=std_logic lab=sd1}
+C {lab_pin.sym} 860 4770 0 1 {name=l1050 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 4800 0 0 {name=l1051 sig_type=std_logic lab=sd1}
+C {lab_pin.sym} 860 4800 0 1 {name=l1052 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4800 0 0 {name=MSL2 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 4830 0 1 {name=l1053 sig_type=std_logic lab=so1}
+C {lab_pin.sym} 1280 4770 0 1 {name=l1054 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 4800 0 0 {name=l1055 sig_type=std_logic lab=sd1}
+C {lab_pin.sym} 1280 4800 0 1 {name=l1056 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4800 0 0 {name=MSTO l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 4770 0 1 {name=l1057 sig_type=std_logic lab=stn}
+C {lab_pin.sym} 1700 4830 0 1 {name=l1058 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 4800 0 0 {name=l1059 sig_type=std_logic lab=nb_cor}
+C {lab_pin.sym} 1700 4800 0 1 {name=l1060 sig_type=std_logic lab=vss}
+T {MSTO: OTA tail, 1x iref} 1620 4850 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4800 0 0 {name=MS7 l=1u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 4830 0 1 {name=l1061 sig_type=std_logic lab=srv_o}
+C {lab_pin.sym} 2120 4770 0 1 {name=l1062 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 4800 0 0 {name=l1063 sig_type=std_logic lab=so1}
+C {lab_pin.sym} 2120 4800 0 1 {name=l1064 sig_type=std_logic lab=vdd}
+T {MS7, MS8: second stage; srv_o drives one gate only} 2040 4850 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 4800 0 0 {name=MS8 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 4770 0 1 {name=l1065 sig_type=std_logic lab=srv_o}
+C {lab_pin.sym} 2540 4830 0 1 {name=l1066 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2500 4800 0 0 {name=l1067 sig_type=std_logic lab=nb_cor}
+C {lab_pin.sym} 2540 4800 0 1 {name=l1068 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2940 4800 0 0 {name=RSZ w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2940 4770 0 1 {name=l1069 sig_type=std_logic lab=srv_o}
+C {lab_pin.sym} 2940 4830 0 1 {name=l1070 sig_type=std_logic lab=scz}
+T {RSZ, CSM: Miller compensation, about 1.4 pF} 2880 4850 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 3360 4800 0 0 {name=CSM model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 3360 4770 0 1 {name=l1071 sig_type=std_logic lab=so1}
+C {lab_pin.sym} 3360 4830 0 1 {name=l1072 sig_type=std_logic lab=scz}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=MTL l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5230 0 1 {name=l1073 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 20 5170 0 1 {name=l1074 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 5200 0 0 {name=l1075 sig_type=std_logic lab=pb_shift}
+C {lab_pin.sym} 20 5200 0 1 {name=l1076 sig_type=std_logic lab=vdd}
+T {MTL: trim limit, 100 uA: nb_pa's diode gets 20 to 120 uA, so the servo cannot run the replica out of saturation} -60 5250 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 5200 0 0 {name=MTRIM l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 5230 0 1 {name=l1077 sig_type=std_logic lab=nb_pa}
+C {lab_pin.sym} 440 5170 0 1 {name=l1078 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 400 5200 0 0 {name=l1079 sig_type=std_logic lab=srv}
+C {lab_pin.sym} 440 5200 0 1 {name=l1080 sig_type=std_logic lab=vdd}
+T {MTRIM: trim into the nb_pa diode} 360 5250 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 5200 0 0 {name=MSOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 5230 0 1 {name=l1081 sig_type=std_logic lab=so1}
+C {lab_pin.sym} 860 5170 0 1 {name=l1082 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 5200 0 0 {name=l1083 sig_type=std_logic lab=pwr_on}
+C {lab_pin.sym} 860 5200 0 1 {name=l1084 sig_type=std_logic lab=vdd}
+T {MSOFF, MSRV: asleep, the second stage and the trim off} 780 5250 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 5200 0 0 {name=MSRV l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 5230 0 1 {name=l1085 sig_type=std_logic lab=srv_o}
+C {lab_pin.sym} 1280 5170 0 1 {name=l1086 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 5200 0 0 {name=l1087 sig_type=std_logic lab=pwr_on}
+C {lab_pin.sym} 1280 5200 0 1 {name=l1088 sig_type=std_logic lab=vdd}
+T {correction tail bias} 0 5500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5700 0 0 {name=MCDQ l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5730 0 1 {name=l6001 sig_type=std_logic lab=nb_ct}
+C {lab_pin.sym} 20 5670 0 1 {name=l6002 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 5700 0 0 {name=l6003 sig_type=std_logic lab=pb_shift}
+C {lab_pin.sym} 20 5700 0 1 {name=l6004 sig_type=std_logic lab=vdd}
+T {MCDQ: 50 uA into MCD} -60 5750 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 5700 0 0 {name=MCD l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 5670 0 1 {name=l6005 sig_type=std_logic lab=nb_ct}
+C {lab_pin.sym} 440 5730 0 1 {name=l6006 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 5700 0 0 {name=l6007 sig_type=std_logic lab=nb_ct}
+C {lab_pin.sym} 440 5700 0 1 {name=l6008 sig_type=std_logic lab=vss}
+T {MCD: MTC's own diode, L 1u as MTC, wide for a low Vdsat: MTC stays saturated with its source near 0.2 V at ss_cold} 360 5750 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 5700 0 0 {name=MCCL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 5670 0 1 {name=l6009 sig_type=std_logic lab=nb_ct}
+C {lab_pin.sym} 860 5730 0 1 {name=l6010 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 5700 0 0 {name=l6011 sig_type=std_logic lab=pwr_b}
+C {lab_pin.sym} 860 5700 0 1 {name=l6012 sig_type=std_logic lab=vss}
+T {MCCL: nb_ct to vss while asleep} 780 5750 0 0 0.12 0.12 {}

@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -120 80 160 {}
+B 4 -80 -120 80 200 {}
 T {@symname} -40 -145 0 0 0.3 0.3 {}
-T {@name} -40 165 0 0 0.2 0.2 {}
+T {@name} -40 205 0 0 0.2 0.2 {}
 B 5 -122.5 -102.5 -117.5 -97.5 {name=vdd dir=inout}
 L 7 -120 -100 -80 -100 {}
 T {vdd} -75 -106 0 0 0.2 0.2 {}
@@ -49,3 +49,9 @@ T {pb_shift} -75 114 0 0 0.2 0.2 {}
 B 5 -122.5 137.5 -117.5 142.5 {name=pwr_on dir=in}
 L 7 -120 140 -80 140 {}
 T {pwr_on} -75 134 0 0 0.2 0.2 {}
+B 5 117.5 157.5 122.5 162.5 {name=srv_o dir=out}
+L 7 80 160 120 160 {}
+T {srv_o} 75 154 0 1 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=srv dir=in}
+L 7 -120 180 -80 180 {}
+T {srv} -75 174 0 0 0.2 0.2 {}

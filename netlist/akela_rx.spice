@@ -6,18 +6,19 @@
 *   fc3..fc0 fast_cycles[3:0]: the fast-settle window, in gated bench-clock cycles
 *   ready    the offset loop has left fast mode; data may start
 *
-* akela_rx is akela_rx_open with its three loop-break points joined by a wire. The break points are
-* the feedback ends of the TIA (fb), of the replica (rep_fb) and of the integrator (cor_fb), and the
-* integrator's output (cor_ocl) apart from the correction pair's gate (cor_pa). Only benches/stab.sp
-* opens them, to measure each loop gain by double injection.
+* akela_rx is akela_rx_open with its four loop-break points joined by a wire. The break points are
+* the feedback ends of the TIA (fb), of the replica (rep_fb) and of the integrator (cor_fb), the
+* integrator's output (cor_ocl) apart from the correction pair's gate (cor_pa), and the post-amplifier's
+* gain servo output (srv_o) apart from its trim gate (srv). Only benches/stab.sp opens them, to measure
+* each loop gain by double injection.
 
 .subckt akela_rx vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready
 xcore vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready
-+ tia_o tia_o rep_o rep_o cor cor cor akela_rx_open
++ tia_o tia_o rep_o rep_o cor cor cor srv srv akela_rx_open
 .ends akela_rx
 
 .subckt akela_rx_open vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready
-+ tia_o fb rep_o rep_fb cor_ocl cor_fb cor_pa
++ tia_o fb rep_o rep_fb cor_ocl cor_fb cor_pa srv_o srv
 * L_G between the input node and the inverter gates (lumped; off the drawn core)
 xlg in g vss lg
 * TIA core: main inverter, replica, range and damping switches
@@ -25,7 +26,7 @@ xtia in g tia_o fb rep_o rep_fb vtia vdd vss hi tia_core
 * bias: iref mirror, vtia header and decap, power-down clamps
 xbias vdd vss iref pwr_on vtia nb_pa nb_cor nb_ota vref pb_shift bias
 * post-amplifier into the slicer load (the load itself belongs to the bench)
-xpa vdd vss tia_o rep_o outp outn cor_pa vref fast nb_pa nb_cor pb_shift pwr_on postamp
+xpa vdd vss tia_o rep_o outp outn cor_pa vref fast nb_pa nb_cor pb_shift pwr_on srv_o srv postamp
 * offset loop: Miller integrator sensing outp - outn, correcting through the post-amplifier
 xocl vdd vss outp outn fast pwr_on nb_ota vref cor_ocl cor_fb ocl
 * wake-up sequencer, synthesised to kit cells
