@@ -28,19 +28,19 @@ C {lab_pin.sym} 540 -120 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 -150 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {MIFAN: fast_b for the fast-mode TGs} 460 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 1780 -150 0 0 {name=RIN w=0.5u l=229u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1780 -180 0 0 {name=l17 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1780 -180 0 0 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1780 -120 0 0 {name=l18 sig_type=std_logic lab=vm}
-T {RIN: integrator input R (normal mode): sets the <= 1 MHz high-pass with CI} 1720 -100 0 0 0.12 0.12 {}
+T {RIN: integrator input R (normal mode), from outp: sets the <= 1 MHz high-pass with CI. The loop integrates outn - outp, so the light's offset drives cor down, where the OTA has 0.5 V of room, not up, where it has 70 mV at ss_hot} 1720 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 2200 -150 0 0 {name=RIP w=0.5u l=229u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 -180 0 0 {name=l19 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2200 -180 0 0 {name=l19 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2200 -120 0 0 {name=l20 sig_type=std_logic lab=vp}
 T {RIP: matched input R on the non-inverting side} 2140 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=RFN w=0.5u l=2.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 120 0 0 {name=l21 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 100 120 0 0 {name=l21 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 100 180 0 0 {name=l22 sig_type=std_logic lab=xn}
 T {RFN: fast-mode R, switched in parallel with RIN while fast: 2.2 vs 229 squares, the integrator about 100x faster} 40 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 520 150 0 0 {name=RFP w=0.5u l=2.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 120 0 0 {name=l23 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 520 120 0 0 {name=l23 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 520 180 0 0 {name=l24 sig_type=std_logic lab=xp}
 T {RFP: fast-mode R, non-inverting side} 460 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 150 0 0 {name=MFNN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
