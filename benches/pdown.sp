@@ -1,7 +1,8 @@
 * pdown: power-down supply current, en low, dark input, bench clock running at 100 MHz
 * The row runs this at 100 C at every corner. pdown_post.py averages the IP's supply current
 * (vdd alone: the bench's buffers and reference current have their own supplies) from 20 to 100 ns,
-* eight clock periods, and fails unless pwr_on stayed low.
+* eight clock periods, and fails unless pwr_on stayed low. It also records the reference pin's current,
+* which the row excludes.
 .include $ROOT/netlist/akela_rx.spice
 .include $ROOT/benches/rx_bench.spice
 
@@ -21,11 +22,12 @@ xh vdd vbb 0 lh outp_h outn_h en_s clk_s rst_s hi1_s f3 f2 f1 f0 rdy_h rxb
 .control
 set wr_singlescale
 set wr_vecnames
-save time vdd vdd#branch xh.xrx.xcore.pwr_on
+save time vdd vdd#branch xh.xrx.xcore.pwr_on v.xh.xenv.vrefpin#branch
 tran 20p 100n 0 20p
 let supply = v(vdd)
 let idd = -i(vdd)
 let pwr = v(xh.xrx.xcore.pwr_on)
-wrdata pdown.txt supply idd pwr
+let iref_pin = i(v.xh.xenv.vrefpin)
+wrdata pdown.txt supply idd pwr iref_pin
 .endc
 .end

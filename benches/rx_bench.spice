@@ -16,9 +16,13 @@ Cpad  in    vss 50f
 * slicer load, 50 fF per side
 Cslp  outp vss 50f
 Csln  outn vss 50f
-* reference current: 50 uA into the pin from its own supply
+* reference current: 50 uA into the pin from its own supply, through a PMOS mirror, so that the pin
+* rises toward that supply and carries no current when the receiver opens its path asleep
 Vrs   vrs vss {vdd}
-Iref  vrs iref 50u
+Iref  rd vss 50u
+XMrd  rd rd vrs vrs sg13_lv_pmos w=20u l=2u ng=4 m=1
+XMro  iref_m rd vrs vrs sg13_lv_pmos w=20u l=2u ng=4 m=1
+Vrefpin iref_m iref 0
 * logic inputs through kit buffers on the bench supply
 xben  en    en_s  vbb vss sg13g2_buf_4
 xbclk clk   clk_s vbb vss sg13g2_buf_4
@@ -37,9 +41,9 @@ xrx vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready akela_rx
 .ends rxb
 
 .subckt rxb_open vdd vbb vss light outp outn en_s clk_s rst_s hi_s fc3_s fc2_s fc1_s fc0_s ready
-+ tia_o fb rep_o rep_fb cor_ocl cor_fb cor_pa
++ tia_o fb rep_o rep_fb cor_ocl cor_fb cor_pa srv_o srv
 xenv vdd vbb vss light in outp outn iref en_s en clk_s clk rst_s rst_n hi_s hi
 + fc3_s fc2_s fc1_s fc0_s fc3 fc2 fc1 fc0 rxenv
 xrx vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready
-+ tia_o fb rep_o rep_fb cor_ocl cor_fb cor_pa akela_rx_open
++ tia_o fb rep_o rep_fb cor_ocl cor_fb cor_pa srv_o srv akela_rx_open
 .ends rxb_open
