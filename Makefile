@@ -10,8 +10,8 @@
 #   make lg-sweep  the L_G sweep over the four corners and both ranges (recorded in doc/)
 #   make layout    the TIA core's GDS (build/layout/) and its picture, doc/img/tia_core_layout.png,
 #                  which is generated from that GDS and committed
-#   make lg-tol    the whole receiver's ac bench at ss_cold and ss_hot with L_G at -10 % and +10 %
-#   make crossed   each block's shortest bench at the crossed corners (doc/crossed_corners.md)
+#   make margins   doc/margins.md from the last run of signoff/akela_rx_margin.toml (crossed corners,
+#                  L_G at -10 % and +10 %; RUN names that run)
 #   make mismatch  wake-up with 100 fixed-seed samples at tt and ss_cold (doc/mismatch.md)
 #   make input-range  the link bench with its light swept by factors of two, tt and ss_cold
 #                  (doc/input_range.md)
@@ -26,7 +26,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := ac noise stab wake link power pdown startup model
 CORNER  ?= tt
 
-.PHONY: all netlist sim test signoff lg-sweep lg-tol results datasheet plots clean layout
+.PHONY: all netlist sim test signoff lg-sweep results datasheet plots clean layout
 all: netlist seq
 
 netlist: $(NETLIST)
@@ -58,9 +58,6 @@ layout:
 
 lg-sweep: netlist layout
 	bash tools/lg_sweep.sh
-
-lg-tol: netlist seq layout
-	bash tools/lg_tolerance.sh
 
 clean:
 	rm -rf build

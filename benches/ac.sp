@@ -54,7 +54,12 @@ let gate_ref_h = v(xh.xrx.xcore.xpa.inn)
 let shift_h = v(xh.xrx.xcore.xpa.sig_shift) - v(xh.xrx.tia_o)
 let source_vds_h = v(vdd) - v(xh.xrx.xcore.xpa.sig_shift)
 let source_ref_vds_h = v(vdd) - v(xh.xrx.xcore.xpa.rep_shift)
-wrdata op_ac.txt supply fast_h pwr_h fast_l pwr_l cm_h cm_l tia_h tia_l vtia_h tail_h tail_l tail2_h tail2_l gate_sig_h gate_ref_h shift_h source_vds_h source_ref_vds_h
+* every tail's current, high range: both stages, the correction pair and the gain servo's replica
+let itail1_h = @n.xh.xrx.xcore.xpa.xmt.nsg13_lv_nmos[ids]
+let itail2_h = @n.xh.xrx.xcore.xpa.xmt2.nsg13_lv_nmos[ids]
+let itailc_h = @n.xh.xrx.xcore.xpa.xmtc.nsg13_lv_nmos[ids]
+let itailr_h = @n.xh.xrx.xcore.xpa.xmtr.nsg13_lv_nmos[ids]
+wrdata op_ac.txt supply fast_h pwr_h fast_l pwr_l cm_h cm_l tia_h tia_l vtia_h tail_h tail_l tail2_h tail2_l gate_sig_h gate_ref_h shift_h source_vds_h source_ref_vds_h itail1_h itail2_h itailc_h itailr_h
 ac dec 40 1e5 3e10
 let zh = db(v(outp_h) - v(outn_h))
 let zl = db(v(outp_l) - v(outn_l))

@@ -3,7 +3,7 @@
 Reads op_ac.txt and ac_zt.txt from $SIGNOFF_DIR. Fails, printing no figure, unless the operating point
 has pwr_on high and fast low in both receivers (each within 5 % of its rail): the normal-mode loop is
 what this bench measures. Also prints, as records of the high range: the output common mode, |ZT| at
-10 MHz, the post-amplifier's operating point (both tails' Vds, the pair's two gate voltages, the level
+10 MHz, the post-amplifier's operating point (every tail's current, both tails' Vds, the pair's two gate voltages, the level
 shift and its PMOS sources' Vds), each stage's midband gain from node voltages, the post-amplifier's
 own response at 1.5 GHz against midband, and the output offset that the loop has to remove (the pair's
 input difference at the operating point times the post-amplifier's midband gain)."""
@@ -19,7 +19,8 @@ def main():
     try:
         op = m.read_table(os.path.join(run, "op_ac.txt"),
                           ["supply", "fast_h", "pwr_h", "fast_l", "pwr_l", "cm_h", "cm_l", "tail_h", "tail2_h",
-                           "gate_sig_h", "gate_ref_h", "shift_h", "source_vds_h", "source_ref_vds_h"], min_rows=1)
+                           "gate_sig_h", "gate_ref_h", "shift_h", "source_vds_h", "source_ref_vds_h",
+                           "itail1_h", "itail2_h", "itailc_h", "itailr_h"], min_rows=1)
         m.check_state(op, ["h", "l"], "low")
         ac = m.read_table(os.path.join(run, "ac_zt.txt"),
                           ["frequency", "zh", "zl", "pa_h", "shifter_h", "stage1_h", "stage2_h"])
@@ -39,6 +40,10 @@ def main():
             "out_cm_high_v": float(op["cm_h"][0]),
             "tail1_vds_high_mv": 1e3 * float(op["tail_h"][0]),
             "tail2_vds_high_mv": 1e3 * float(op["tail2_h"][0]),
+            "tail1_high_ma": 1e3 * float(op["itail1_h"][0]),
+            "tail2_high_ma": 1e3 * float(op["itail2_h"][0]),
+            "tail_correction_high_ma": 1e3 * float(op["itailc_h"][0]),
+            "tail_servo_replica_high_ma": 1e3 * float(op["itailr_h"][0]),
             "gate_sig_high_v": float(op["gate_sig_h"][0]),
             "gate_ref_high_v": float(op["gate_ref_h"][0]),
             "shift_high_mv": 1e3 * float(op["shift_h"][0]),
