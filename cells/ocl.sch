@@ -16,17 +16,49 @@ C {ipin.sym} -300 80 0 0 {name=p8 lab=vref}
 C {opin.sym} -300 120 0 0 {name=p9 lab=cor}
 C {iopin.sym} -300 160 0 0 {name=p10 lab=cor_fb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -150 0 0 {name=MIFAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -120 0 0 {name=l1 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 120 -120 0 0 {name=l1 sig_type=std_logic lab=fx}
 C {lab_pin.sym} 80 -150 0 0 {name=l2 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 120 -180 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -150 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {MIFAP: fast_b for the fast-mode TGs} 40 -100 0 0 0.12 0.12 {}
+T {MIFAP, MIFAN: fast-mode drive, first inverter} 40 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -150 0 0 {name=MIFAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -180 0 0 {name=l5 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 540 -180 0 0 {name=l5 sig_type=std_logic lab=fx}
 C {lab_pin.sym} 500 -150 0 0 {name=l6 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 540 -120 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 -150 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {MIFAN: fast_b for the fast-mode TGs} 460 -100 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -600 0 0 {name=MGNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -570 0 0 {name=l400 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 80 -600 0 0 {name=l401 sig_type=std_logic lab=fx}
+C {lab_pin.sym} 120 -630 0 0 {name=l402 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 -600 0 0 {name=l403 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -600 0 0 {name=MGNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -630 0 0 {name=l404 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 500 -600 0 0 {name=l405 sig_type=std_logic lab=fx}
+C {lab_pin.sym} 540 -570 0 0 {name=l406 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 -600 0 0 {name=l407 sig_type=std_logic lab=vss}
+T {MGNP, MGNN: gn, fast again, for MFNN and MFPN} 460 -550 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -600 0 0 {name=MTDN l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 -630 0 0 {name=l408 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 920 -600 0 0 {name=l409 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 -570 0 0 {name=l410 sig_type=std_logic lab=fy}
+C {lab_pin.sym} 960 -600 0 0 {name=l411 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -600 0 0 {name=MTDP l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -570 0 0 {name=l412 sig_type=std_logic lab=fy}
+C {lab_pin.sym} 1340 -600 0 0 {name=l413 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 -630 0 0 {name=l414 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1380 -600 0 0 {name=l415 sig_type=std_logic lab=vdd}
+T {MTDN, MTDP: always on. They delay fast by about one inverter, so that gp crosses mid-rail within 2 ps of gn at tt, ss_cold and ff_cold and both halves of each TG open together} 1300 -550 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -600 0 0 {name=MGPP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 -570 0 0 {name=l416 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1760 -600 0 0 {name=l417 sig_type=std_logic lab=fy}
+C {lab_pin.sym} 1800 -630 0 0 {name=l418 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 -600 0 0 {name=l419 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -600 0 0 {name=MGPN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -630 0 0 {name=l420 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 2180 -600 0 0 {name=l421 sig_type=std_logic lab=fy}
+C {lab_pin.sym} 2220 -570 0 0 {name=l422 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 -600 0 0 {name=l423 sig_type=std_logic lab=vss}
+T {MGPP, MGPN: gp, fast_b, for MFNP and MFPP (twice the gate width of gn's load)} 2140 -550 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 1780 -150 0 0 {name=RIN w=0.5u l=229u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1780 -180 0 0 {name=l17 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1780 -120 0 0 {name=l18 sig_type=std_logic lab=vm}
@@ -45,25 +77,25 @@ C {lab_pin.sym} 520 180 0 0 {name=l24 sig_type=std_logic lab=xp}
 T {RFP: fast-mode R, non-inverting side} 460 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 150 0 0 {name=MFNN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 120 0 0 {name=l25 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 920 150 0 0 {name=l26 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 920 150 0 0 {name=l26 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 960 180 0 0 {name=l27 sig_type=std_logic lab=vm}
 C {lab_pin.sym} 960 150 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {MFNN: fast TG NMOS 4u: small against RFN at ss_cold, where its ends sit near mid-rail} 880 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 150 0 0 {name=MFNP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 180 0 0 {name=l29 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1340 150 0 0 {name=l30 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1340 150 0 0 {name=l30 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1380 120 0 0 {name=l31 sig_type=std_logic lab=vm}
 C {lab_pin.sym} 1380 150 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {MFNP: fast TG PMOS: carries it near vdd (ss_cold)} 1300 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 150 0 0 {name=MFPN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 120 0 0 {name=l33 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1760 150 0 0 {name=l34 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1760 150 0 0 {name=l34 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1800 180 0 0 {name=l35 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1800 150 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {MFPN: fast TG NMOS, as MFNN} 1720 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 150 0 0 {name=MFPP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 180 0 0 {name=l37 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 2180 150 0 0 {name=l38 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 2180 150 0 0 {name=l38 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2220 120 0 0 {name=l39 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 2220 150 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {MFPP: fast TG PMOS: carries it near vdd (ss_cold)} 2140 200 0 0 0.12 0.12 {}

@@ -18,16 +18,55 @@ C {ipin.sym} -300 160 0 0 {name=p10 lab=nb_pa}
 C {ipin.sym} -300 200 0 0 {name=p11 lab=nb_cor}
 C {ipin.sym} -300 240 0 0 {name=p12 lab=pb_shift}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -150 0 0 {name=MIFAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -120 0 0 {name=l1 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 120 -120 0 0 {name=l1 sig_type=std_logic lab=fx}
 C {lab_pin.sym} 80 -150 0 0 {name=l2 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 120 -180 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -150 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {MIFAP: fast_b for the bypass TG} 40 -100 0 0 0.12 0.12 {}
+T {MIFAP, MIFAN: bypass drive, first inverter} 40 -100 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -150 0 0 {name=MIFAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -180 0 0 {name=l5 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 540 -180 0 0 {name=l5 sig_type=std_logic lab=fx}
 C {lab_pin.sym} 500 -150 0 0 {name=l6 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 540 -120 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 -150 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -600 0 0 {name=MGNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -570 0 0 {name=l400 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 80 -600 0 0 {name=l401 sig_type=std_logic lab=fx}
+C {lab_pin.sym} 120 -630 0 0 {name=l402 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 -600 0 0 {name=l403 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -600 0 0 {name=MGNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -630 0 0 {name=l404 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 500 -600 0 0 {name=l405 sig_type=std_logic lab=fx}
+C {lab_pin.sym} 540 -570 0 0 {name=l406 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 -600 0 0 {name=l407 sig_type=std_logic lab=vss}
+T {MGNP, MGNN: gn, fast again, for MBN and MBD} 460 -550 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -600 0 0 {name=MTDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 -630 0 0 {name=l408 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 920 -600 0 0 {name=l409 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 -570 0 0 {name=l410 sig_type=std_logic lab=fy}
+C {lab_pin.sym} 960 -600 0 0 {name=l411 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -600 0 0 {name=MTDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -570 0 0 {name=l412 sig_type=std_logic lab=fy}
+C {lab_pin.sym} 1340 -600 0 0 {name=l413 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 -630 0 0 {name=l414 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1380 -600 0 0 {name=l415 sig_type=std_logic lab=vdd}
+T {MTDN, MTDP: always on. They delay fast by about one inverter, so that gp crosses mid-rail within 5 ps of gn at tt, ss_cold and ff_cold and the two halves of the bypass open together} 1300 -550 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -600 0 0 {name=MGPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 -570 0 0 {name=l416 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1760 -600 0 0 {name=l417 sig_type=std_logic lab=fy}
+C {lab_pin.sym} 1800 -630 0 0 {name=l418 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 -600 0 0 {name=l419 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -600 0 0 {name=MGPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -630 0 0 {name=l420 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 2180 -600 0 0 {name=l421 sig_type=std_logic lab=fy}
+C {lab_pin.sym} 2220 -570 0 0 {name=l422 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 -600 0 0 {name=l423 sig_type=std_logic lab=vss}
+T {MGPP, MGPN: gp, fast_b, for MBP} 2140 -550 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2620 -600 0 0 {name=MBD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2640 -570 0 0 {name=l424 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 2600 -600 0 0 {name=l425 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 2640 -630 0 0 {name=l426 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 2640 -600 0 0 {name=l427 sig_type=std_logic lab=vdd}
+T {MBD: dummy on inn. It takes back the charge that MBP leaves on CREF as it opens. 1u, not half of MBP, because MBN hardly conducts with inn near 0.78 V} 2560 -550 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 -150 0 0 {name=MSS l=0.5u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -120 0 0 {name=l9 sig_type=std_logic lab=sig_shift}
 C {lab_pin.sym} 920 -150 0 0 {name=l10 sig_type=std_logic lab=pb_shift}
@@ -66,13 +105,13 @@ C {lab_pin.sym} 1360 180 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {CREF: 1.0 pF: with RREF, a corner near 13 MHz on the replica's noise; settles through R_S while fast} 1300 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 150 0 0 {name=MBN l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 120 0 0 {name=l29 sig_type=std_logic lab=rep_shift}
-C {lab_pin.sym} 1760 150 0 0 {name=l30 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1760 150 0 0 {name=l30 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1800 180 0 0 {name=l31 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1800 150 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {MBN: RREF bypass while fast} 1720 200 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 150 0 0 {name=MBP l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 180 0 0 {name=l33 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 2180 150 0 0 {name=l34 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 2180 150 0 0 {name=l34 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2220 120 0 0 {name=l35 sig_type=std_logic lab=rep_shift}
 C {lab_pin.sym} 2220 150 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=M1 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}

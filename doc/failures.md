@@ -301,3 +301,25 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
       positive over the data. We did not probe whether the TIA clips or the offset loop runs out of
       range there.
     Fix: none in this step. The ranges overlap from 10 to 320 uA at both corners.
+
+## The fast-to-normal change
+
+57. **Wake-up read the kick of the fast-to-normal change, not settling** (wake bench: 126.2 ns at tt,
+    while outp - outn was inside 10 mV from 75 ns). Cause: each block's TGs opened in two steps. The
+    reference-filter bypass (MBN, MBP in the post-amplifier) had fast itself on MBN's gate, with the
+    100 ps edge of the sequencer's nor2b_1, and on MBP's gate a 1u/0.5u inverter of fast, which crossed
+    mid-rail 116 ps later at tt (190 ps at ss_cold). With inn near 0.79 V, MBN hardly conducts, so its
+    falling gate pulled CREF down by about 6 mV while MBP still joined inn to rep_shift, and 1.5 mV stayed
+    on CREF once MBP opened. Read with 20 ps steps at tt, outp - outn went to -15.9 mV 0.1 ns after fast
+    fell and still read -3.5 mV 2 ns later. The offset loop's fast TGs (MFNN to MFPP) were driven the same
+    way. That swung cor by -14 and then +16 mV, worth 2 to 3 mV at the output.
+    Fix: both blocks drive their TGs from two local phases. gn is fast through two inverters, and gp is fast
+    through an always-on TG and one inverter, so the two cross mid-rail within 5 ps of each other at tt,
+    ss_cold and ff_cold. In the post-amplifier a 1u PMOS dummy on inn, gated by gn, takes back the charge
+    that MBP leaves on CREF. In a bench of the bypass alone, inn kept +0.8 mV without the dummy and -0.1
+    to -0.2 mV with it. Half-size dummies of both devices left +1.0 mV, because MBN carries no channel
+    charge at that voltage. A matched switch on the signal side was not used. sig_shift sits on C_S
+    (5 pF) and R_S (1.07 kOhm), while inn sits on CREF (1 pF) behind RREF (12 kOhm), so the same charge
+    would not give the same voltage. No device was made slower or smaller. With the fix, the offset loop's
+    change still moves vm, vp and vref together by about +14 mV, but cor - vref stays within 1.5 mV, which
+    is worth about 0.3 mV at the output.
