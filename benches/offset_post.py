@@ -5,11 +5,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wakeup import END_WINDOW, MeasureError, load  # noqa: E402
+from wakeup import END_WINDOW, NCOLS, MeasureError, load  # noqa: E402
 
 
 def residual_offset_mv(a):
-    """Mean of outp - outn over the last END_WINDOW of columns time, en, outp, outn, vdd, in mV."""
+    """Mean of outp - outn over the wake bench's last END_WINDOW, in mV."""
     t, outp, outn = a[:, 0], a[:, 2], a[:, 3]
     end = t >= t[-1] - END_WINDOW
     if np.count_nonzero(end) < 3:
@@ -20,7 +20,7 @@ def residual_offset_mv(a):
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.dat")
     try:
-        offset = residual_offset_mv(load(path, 5))
+        offset = residual_offset_mv(load(path, NCOLS))
     except MeasureError as error:
         sys.stderr.write(f"offset_post.py: {error}\n")
         return 1

@@ -2,8 +2,10 @@
 """Wake-up time of the receiver, from the wake bench's waveforms.
 
 Reads $SIGNOFF_DIR/wake.dat (or the file given as the first argument), written by benches/wake.sp with
-ngspice `wrdata` (set wr_singlescale): columns time, en (at the pin), outp, outn, vdd; an optional
-header line of names. Prints `wakeup_ns = X`.
+ngspice `wrdata` (set wr_singlescale): columns time, en (at the pin), outp, outn, vdd, fast, ready and
+inn (the post-amplifier's reference input); an optional header line of names. Prints `wakeup_ns = X`
+and, as records, the instant ready rises, the offset then, the largest offset after the fast-to-normal
+change and the step of inn across it.
 
 Definition (architecture, "Definitions"): with dark input, en rises at t_en (en crossing vdd/2, read from
 the data). Wake-up is the last instant at which |outp - outn| > 10 mV, or the output common mode
@@ -11,9 +13,15 @@ the data). Wake-up is the last instant at which |outp - outn| > 10 mV, or the ou
 is above vdd - 0.15 V; measured from t_en. Each condition's last exit is interpolated between the
 samples around it; the latest of the three is the wake-up instant.
 
+The change is fast falling through vdd/2 after en; ready is its first rise through vdd/2 after en. The
+offset at ready is outp - outn interpolated there. The largest excursion after the change is the
+signed outp - outn of largest magnitude from the change to the end. The step of inn is its value
+INN_AFTER after the change less its value INN_BEFORE before it.
+
 Fails (reason on stderr, exit 1, no figure) on: a missing, garbled, short or non-finite file; en that
 never rises; a common mode that never leaves vdd (a dead receiver: asleep, outp = outn = vdd, so the
-difference alone would pass); a condition still violated at the end of the run (never settled).
+difference alone would pass); a condition still violated at the end of the run (never settled); fast
+that never ends or ready that never rises after en.
 """
 import os
 import sys
@@ -24,7 +32,10 @@ DIFF_MAX = 10e-3      # V, |outp - outn|
 CM_TOL = 20e-3        # V, common mode from its end value
 CM_HEADROOM = 0.15    # V, common mode must be below vdd - this
 END_WINDOW = 10e-9    # s, the end value is the mean over this last window
+INN_BEFORE = 0.5e-9   # s, inn read this long before the change
+INN_AFTER = 2e-9      # s, and this long after it
 MIN_ROWS = 50
+NCOLS = 8             # time, en, outp, outn, vdd, fast, ready, inn
 
 
 class MeasureError(Exception):
@@ -80,6 +91,11 @@ def rising_cross(t, x, level):
     return t[i] + (t[i + 1] - t[i]) * (level - x[i]) / (x[i + 1] - x[i])
 
 
+def falling_cross(t, x, level):
+    """First time x crosses level downwards (interpolated), or None."""
+    return rising_cross(t, -x, -level)
+
+
 def last_exit(t, excess):
     """Last instant at which excess > 0, interpolated to where it returns to <= 0.
     None if it is never positive; raises if it is still positive at the end."""
@@ -93,9 +109,9 @@ def last_exit(t, excess):
     return t[i] + (t[i + 1] - t[i]) * e0 / (e0 - e1)
 
 
-def wakeup(a):
-    """Wake-up time in seconds from columns time, en, outp, outn, vdd."""
-    t, en, outp, outn, vdd = a.T
+def enable_time(a):
+    """en's rise through vdd/2, in seconds, from columns time, en, outp, outn, vdd, ..."""
+    t, en, vdd = a[:, 0], a[:, 1], a[:, 4]
     vdd_level = float(np.median(vdd))
     if vdd_level <= 0.5:
         raise MeasureError("vdd column reads %.3g V" % vdd_level)
@@ -104,6 +120,44 @@ def wakeup(a):
     t_en = rising_cross(t, en, vdd_level / 2)
     if t_en is None:
         raise MeasureError("en never rises")
+    return t_en
+
+
+def change_records(a):
+    """Records of the fast-to-normal change from the eight columns of NCOLS: ready_ns (from en),
+    offset_at_ready_mv, excursion_after_change_mv, change_ns (fast's fall, from en) and inn_step_mv."""
+    t, outp, outn, vdd, fast, ready, inn = a[:, 0], a[:, 2], a[:, 3], a[:, 4], a[:, 5], a[:, 6], a[:, 7]
+    level = float(np.median(vdd)) / 2
+    t_en = enable_time(a)
+    after = t >= t_en
+    t_rise = rising_cross(t[after], fast[after], level)
+    if t_rise is None:
+        raise MeasureError("fast never rises after en")
+    later = t >= t_rise
+    t_change = falling_cross(t[later], fast[later], level)
+    if t_change is None:
+        raise MeasureError("fast never ends")
+    t_ready = rising_cross(t[after], ready[after], level)
+    if t_ready is None:
+        raise MeasureError("ready never rises after en")
+    if t_change - INN_BEFORE < t[0] or t_change + INN_AFTER > t[-1]:
+        raise MeasureError("the run does not hold the change with its margins")
+    diff = outp - outn
+    tail = t >= t_change
+    worst = diff[tail][np.argmax(np.abs(diff[tail]))]
+    return {
+        "ready_ns": 1e9 * (t_ready - t_en),
+        "offset_at_ready_mv": 1e3 * float(np.interp(t_ready, t, diff)),
+        "change_ns": 1e9 * (t_change - t_en),
+        "excursion_after_change_mv": 1e3 * float(worst),
+        "inn_step_mv": 1e3 * float(np.interp(t_change + INN_AFTER, t, inn) - np.interp(t_change - INN_BEFORE, t, inn)),
+    }
+
+
+def wakeup(a):
+    """Wake-up time in seconds from columns time, en, outp, outn, vdd (more columns are ignored)."""
+    t, en, outp, outn, vdd = a[:, :5].T
+    t_en = enable_time(a)
     if t[-1] - t_en < 2 * END_WINDOW:
         raise MeasureError("the run ends too soon after en")
 
@@ -129,11 +183,15 @@ def wakeup(a):
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.dat")
     try:
-        w = wakeup(load(path, 5))
+        a = load(path, NCOLS)
+        w = wakeup(a)
+        records = change_records(a)
     except MeasureError as e:
         sys.stderr.write("wakeup.py: %s\n" % e)
         return 1
     print("wakeup_ns = %.3f" % (w * 1e9))
+    for name, value in records.items():
+        print("record: %s %.3f" % (name, value))
     return 0
 
 

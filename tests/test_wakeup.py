@@ -12,16 +12,28 @@ import wakeup  # noqa: E402
 
 VDD = 1.2
 T_EN = 5e-9
+T_FAST = 15e-9      # fast rises
+T_CHANGE = 131e-9   # fast falls and ready rises
 DT = 20e-12
 T_END = 300e-9
+INN = 0.78
 
 
-def trace(diff_fn, cm_fn, vdd=VDD, t_en=T_EN):
-    """Columns time, en, outp, outn, vdd; en rises at t_en with a 50 ps edge."""
+def edge(t, at, vdd=VDD):
+    """0 before at, vdd after, with a 50 ps edge centred on at."""
+    return np.clip((t - at) / 50e-12 + 0.5, 0, 1) * vdd
+
+
+def trace(diff_fn, cm_fn, vdd=VDD, t_en=T_EN, t_change=T_CHANGE, inn_fn=None):
+    """Columns time, en, outp, outn, vdd, fast, ready, inn; en rises at t_en, fast is high from
+    T_FAST after en's rise to t_change, and ready rises at t_change."""
     t = np.arange(0, T_END + DT / 2, DT)
-    en = np.clip((t - t_en) / 50e-12 + 0.5, 0, 1) * vdd
+    en = edge(t, t_en, vdd)
+    fast = edge(t, t_en + T_FAST, vdd) - edge(t, t_change, vdd)
+    ready = edge(t, t_change, vdd)
+    inn = inn_fn(t) if inn_fn else np.full_like(t, INN)
     d, cm = diff_fn(t), cm_fn(t)
-    return np.column_stack([t, en, cm + d / 2, cm - d / 2, np.full_like(t, vdd)])
+    return np.column_stack([t, en, cm + d / 2, cm - d / 2, np.full_like(t, vdd), fast, ready, inn])
 
 
 def asleep_then(cm_awake, tau, t_en=T_EN):
@@ -50,6 +62,16 @@ def figure(out):
     lines = [l for l in out.splitlines() if l.startswith("wakeup_ns = ")]
     assert len(lines) == 1, out
     return float(lines[0].split("=")[1])
+
+
+def records(out):
+    found = {}
+    for line in out.splitlines():
+        if line.startswith("record: "):
+            _, name, value = line.split()
+            assert name not in found, out
+            found[name] = float(value)
+    return found
 
 
 def test_dead_trace_fails(tmp_path):
@@ -168,7 +190,7 @@ def test_interleaved_columns_accepted(tmp_path):
     # wrdata without wr_singlescale writes time before each vector
     a = trace(step_diff(50e-9), step_cm(30e-9))
     t = a[:, [0]]
-    inter = np.hstack([t, a[:, [1]], t, a[:, [2]], t, a[:, [3]], t, a[:, [4]]])
+    inter = np.hstack([np.hstack([t, a[:, [k]]]) for k in range(1, a.shape[1])])
     write(tmp_path / "wake.dat", inter, header=False)
     rc, out, err = run(tmp_path / "wake.dat")
     assert rc == 0, err
@@ -206,7 +228,7 @@ def test_short_file_fails(tmp_path):
 
 
 def test_wrong_column_count_fails(tmp_path):
-    a = trace(step_diff(50e-9), step_cm(30e-9))[:, :4]
+    a = trace(step_diff(50e-9), step_cm(30e-9))[:, :5]
     write(tmp_path / "wake.dat", a, header=False)
     rc, out, _ = run(tmp_path / "wake.dat")
     assert rc != 0 and out == ""
@@ -219,3 +241,79 @@ def test_signoff_dir_default(tmp_path):
     p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "wakeup.py")],
                        capture_output=True, text=True, env=env)
     assert p.returncode == 0 and figure(p.stdout) == pytest.approx(50.0, abs=0.05)
+
+
+# THE FAST-TO-NORMAL CHANGE
+
+def spikes(before, after):
+    """1 mV of offset, with a pulse of `before` 20 ns before the change and `after` 1 ns after it."""
+    def diff(t):
+        x = t - T_CHANGE
+        return (1e-3 + np.where((x > -20e-9) & (x < -19e-9), before, 0.0)
+                + np.where((x > 1e-9) & (x < 1.5e-9), after, 0.0))
+    return diff
+
+
+def test_change_records_known_answers(tmp_path):
+    # offset 1 mV at ready; -8 mV pulse after the change; inn steps by -0.4 mV at the change
+    def inn(t):
+        return INN + np.where(t > T_CHANGE + 0.1e-9, -0.4e-3, 0.0)
+    a = trace(spikes(0.0, -9e-3), step_cm(30e-9), inn_fn=inn)
+    write(tmp_path / "wake.dat", a)
+    rc, out, err = run(tmp_path / "wake.dat")
+    assert rc == 0, err
+    found = records(out)
+    assert found["ready_ns"] == pytest.approx((T_CHANGE - T_EN) * 1e9, abs=0.01)
+    assert found["change_ns"] == pytest.approx((T_CHANGE - T_EN) * 1e9, abs=0.01)
+    assert found["offset_at_ready_mv"] == pytest.approx(1.0, abs=0.01)
+    assert found["excursion_after_change_mv"] == pytest.approx(-8.0, abs=0.01)
+    assert found["inn_step_mv"] == pytest.approx(-0.4, abs=0.001)
+
+
+@pytest.mark.parametrize("first,second,worst", [(6e-3, -9e-3, -8.0), (-6e-3, 9e-3, 10.0)])
+def test_excursion_is_signed_largest_in_both_orders(tmp_path, first, second, worst):
+    # two pulses after the change, of either sign and order; 1 mV offset underneath
+    def diff(t):
+        x = t - T_CHANGE
+        return (1e-3 + np.where((x > 1e-9) & (x < 1.5e-9), first, 0.0)
+                + np.where((x > 3e-9) & (x < 3.5e-9), second, 0.0))
+    a = trace(diff, step_cm(30e-9))
+    write(tmp_path / "wake.dat", a)
+    rc, out, err = run(tmp_path / "wake.dat")
+    assert rc == 0, err
+    assert records(out)["excursion_after_change_mv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_excursion_before_change_is_not_counted(tmp_path):
+    # a 30 mV pulse in the fast window counts for wake-up but not as an excursion after the change
+    a = trace(spikes(29e-3, 2e-3), step_cm(30e-9))
+    write(tmp_path / "wake.dat", a)
+    rc, out, err = run(tmp_path / "wake.dat")
+    assert rc == 0, err
+    assert records(out)["excursion_after_change_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figure(out) == pytest.approx((T_CHANGE - 19e-9 - T_EN) * 1e9, abs=0.05)
+
+
+def test_ready_read_from_data(tmp_path):
+    # the change at 71 ns instead of 131 ns
+    a = trace(spikes(0.0, 0.0), step_cm(30e-9), t_change=71e-9)
+    write(tmp_path / "wake.dat", a)
+    rc, out, err = run(tmp_path / "wake.dat")
+    assert rc == 0, err
+    assert records(out)["ready_ns"] == pytest.approx(66.0, abs=0.01)
+
+
+def test_fast_that_never_ends_fails(tmp_path):
+    a = trace(step_diff(50e-9), step_cm(30e-9))
+    a[:, 5] = np.where(a[:, 0] > T_EN + T_FAST, VDD, 0.0)
+    write(tmp_path / "wake.dat", a)
+    rc, out, err = run(tmp_path / "wake.dat")
+    assert rc != 0 and out == "" and "fast never ends" in err
+
+
+def test_ready_that_never_rises_fails(tmp_path):
+    a = trace(step_diff(50e-9), step_cm(30e-9))
+    a[:, 6] = 0.0
+    write(tmp_path / "wake.dat", a)
+    rc, out, err = run(tmp_path / "wake.dat")
+    assert rc != 0 and out == "" and "ready never rises" in err

@@ -1,7 +1,7 @@
 """Plot a wake-up trace from a wake run's folder (generated plot, committed as doc/img/wake_tt.png).
 
 Usage: python3 tools/plot_wake.py build/signoff/akela_rx/spec/wake/tt doc/img/wake_tt.png
-Reads wake.dat (time, en at the pin, outp, outn, vdd) and marks the wake-up instant that
+Reads wake.dat (time, en at the pin, outp, outn, vdd, fast, ready, inn) and marks the wake-up instant that
 benches/wakeup.py measures from the same file."""
 import os
 import sys
@@ -15,7 +15,7 @@ import wakeup as w  # noqa: E402
 
 
 def main(folder, out):
-    a = w.load(os.path.join(folder, "wake.dat"), 5)
+    a = w.load(os.path.join(folder, "wake.dat"), w.NCOLS)
     t, en, outp, outn, vdd = (a[:, i] for i in range(5))
     t_en = w.rising_cross(t, en, 0.5 * vdd[0])
     wake = w.wakeup(a)
