@@ -30,8 +30,8 @@ xh vdd vbb 0 lh outp outn en_s clk_s rst_s hi1_s f3 f2 f1 f0 rdy rxb
 * STEPS AROUND THE CHANGE
 * Breakpoints every 20 ps for 3 ns from the clock edge that ends the fast window; they hold the step
 * there to about 10 ps, where 100 ps would blur the kick of the change. The source drives only its own
-* resistor. At tt the wake-up time read with 20 ps steps over the whole run differs from this deck's by
-* NOTE_STEP ns, and a run costs NOTE_COST core-minutes instead of NOTE_BASE at 100 ps.
+* resistor. At tt, 20 ps steps over the whole run read 75.399 ns against this deck's 75.401 (2.59
+* against 2.96 mV after the change) and took 15429 steps against 4535; 100 ps throughout took 3903.
 .param t_change = {0.5e-9 + 10e-9 * (fast_cycles + 3)}
 Vstep step 0 PULSE(0 1m {t_change} 20p 20p 20p 80p 38)
 Rstep step 0 1k

@@ -16,12 +16,13 @@ samples around it; the latest of the three is the wake-up instant.
 The change is fast falling through vdd/2 after en; ready is its first rise through vdd/2 after en. The
 offset at ready is outp - outn interpolated there. The largest excursion after the change is the
 signed outp - outn of largest magnitude from the change to the end. The step of inn is its value
-INN_AFTER after the change less its value INN_BEFORE before it.
+INN_AFTER after the change less its value INN_BEFORE before it. The samples must lie at most
+CHANGE_STEP apart for CHANGE_SPAN after the change, or its kick is not resolved.
 
 Fails (reason on stderr, exit 1, no figure) on: a missing, garbled, short or non-finite file; en that
 never rises; a common mode that never leaves vdd (a dead receiver: asleep, outp = outn = vdd, so the
 difference alone would pass); a condition still violated at the end of the run (never settled); fast
-that never ends or ready that never rises after en.
+that never ends or ready that never rises after en; coarse steps after the change.
 """
 import os
 import sys
@@ -34,6 +35,8 @@ CM_HEADROOM = 0.15    # V, common mode must be below vdd - this
 END_WINDOW = 10e-9    # s, the end value is the mean over this last window
 INN_BEFORE = 0.5e-9   # s, inn read this long before the change
 INN_AFTER = 2e-9      # s, and this long after it
+CHANGE_SPAN = 1e-9    # s, after the change the samples must be at most
+CHANGE_STEP = 25e-12  # s, this far apart
 MIN_ROWS = 50
 NCOLS = 8             # time, en, outp, outn, vdd, fast, ready, inn
 
@@ -142,6 +145,10 @@ def change_records(a):
         raise MeasureError("ready never rises after en")
     if t_change - INN_BEFORE < t[0] or t_change + INN_AFTER > t[-1]:
         raise MeasureError("the run does not hold the change with its margins")
+    span = t[(t >= t_change) & (t <= t_change + CHANGE_SPAN)]
+    if len(span) < 2 or np.max(np.diff(span)) > CHANGE_STEP:
+        raise MeasureError("steps of more than %.0f ps in the %.0f ns after the change"
+                           % (CHANGE_STEP * 1e12, CHANGE_SPAN * 1e9))
     diff = outp - outn
     tail = t >= t_change
     worst = diff[tail][np.argmax(np.abs(diff[tail]))]

@@ -317,3 +317,12 @@ def test_ready_that_never_rises_fails(tmp_path):
     write(tmp_path / "wake.dat", a)
     rc, out, err = run(tmp_path / "wake.dat")
     assert rc != 0 and out == "" and "ready never rises" in err
+
+
+def test_coarse_steps_at_the_change_fail(tmp_path):
+    # 100 ps between samples around the change: its kick is not resolved
+    a = trace(step_diff(50e-9), step_cm(30e-9))
+    keep = (np.abs(a[:, 0] - T_CHANGE) > 2e-9) | (np.arange(len(a)) % 5 == 0)
+    write(tmp_path / "wake.dat", a[keep])
+    rc, out, err = run(tmp_path / "wake.dat")
+    assert rc != 0 and out == "" and "after the change" in err
