@@ -191,14 +191,19 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.dat")
     try:
         a = load(path, NCOLS)
-        w = wakeup(a)
         records = change_records(a)
     except MeasureError as e:
         sys.stderr.write("wakeup.py: %s\n" % e)
         return 1
-    print("wakeup_ns = %.3f" % (w * 1e9))
     for name, value in records.items():
         print("record: %s %.3f" % (name, value))
+    # the records stand even when the receiver never settles, to show how far it was
+    try:
+        w = wakeup(a)
+    except MeasureError as e:
+        sys.stderr.write("wakeup.py: %s\n" % e)
+        return 1
+    print("wakeup_ns = %.3f" % (w * 1e9))
     return 0
 
 

@@ -166,10 +166,12 @@ def test_vdd_headroom_alone(tmp_path):
 
 
 def test_never_settles_fails(tmp_path):
+    # the records still show how far it was
     a = trace(lambda t: np.full_like(t, 15e-3), asleep_then(0.8, 2e-9))
     write(tmp_path / "wake.dat", a)
     rc, out, _ = run(tmp_path / "wake.dat")
     assert rc != 0 and "wakeup_ns" not in out
+    assert records(out)["offset_at_ready_mv"] == pytest.approx(15.0, abs=0.01)
 
 
 def test_t_en_read_from_data(tmp_path):
