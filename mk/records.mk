@@ -7,12 +7,13 @@ CROSSED_BENCHES ?= ac stab startup pdown wake
 CROSSED_JOBS    ?= 4
 CROSSED_RUNS     = $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log))
 
-MISMATCH_CORNER  ?= ss_cold
-MISMATCH_CORNERS ?= tt $(MISMATCH_CORNER)
-MISMATCH_SAMPLES ?= 100
-MISMATCH_JOBS    ?= 4
+MISMATCH_CONFIG ?= signoff/mismatch/akela_rx_mismatch.toml
+MISMATCH_JOBS   ?= 2
 
-.PHONY: crossed crossed-runs mismatch FORCE
+WAKE_WINDOW_CONFIG ?= signoff/wake_window/akela_rx_wake_window.toml
+WAKE_WINDOW_JOBS   ?= 2
+
+.PHONY: crossed crossed-runs mismatch wake-window FORCE
 
 # CROSSED CORNERS
 # Every sim gets its own --out. By default a sim of one bench empties and locks one folder whatever
@@ -33,17 +34,22 @@ build/crossed/%.log: FORCE
 
 FORCE:
 
-# MISMATCH
-# One corner at a time, its samples MISMATCH_JOBS at once.
-mismatch: netlist seq
-	@mkdir -p build/mismatch
-	@for corner in $(MISMATCH_CORNERS); do \
-	  command="signoff sim signoff/akela_rx.toml wake --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/$$corner"; \
-	  echo "$$command"; \
-	  echo "command: $$command" > build/mismatch/$$corner.log; \
-	  $$command >> build/mismatch/$$corner.log 2>&1; echo "exit: $$?" >> build/mismatch/$$corner.log; \
-	done
-	$(PYTHON) tools/mismatch_summary.py doc/mismatch.md $(MISMATCH_CORNERS:%=build/mismatch/%)
+# MISMATCH AND THE FAST WINDOW
+# signoff judges the rows; a missed row ends signoff run with exit 1 and is still recorded, so the
+# document is written from report.json whatever the exit. A run that leaves no report fails there.
+mismatch: netlist seq layout
+	@mkdir -p build
+	command="signoff run $(MISMATCH_CONFIG) --only spec -j $(MISMATCH_JOBS) --out build/mismatch"; \
+	echo "command: $$command" > build/mismatch.log; \
+	$$command >> build/mismatch.log 2>&1; echo "exit: $$?" >> build/mismatch.log
+	$(PYTHON) tools/mismatch_summary.py doc/mismatch.md build/mismatch/report.json build/mismatch.log
+
+wake-window: netlist seq layout
+	@mkdir -p build
+	command="signoff run $(WAKE_WINDOW_CONFIG) --only spec -j $(WAKE_WINDOW_JOBS) --out build/wake_window"; \
+	echo "command: $$command" > build/wake_window.log; \
+	$$command >> build/wake_window.log 2>&1; echo "exit: $$?" >> build/wake_window.log
+	$(PYTHON) tools/wake_window.py doc/wake_window.md build/wake_window/report.json build/wake_window.log
 
 # INPUT RANGE
 # The link bench with its light scaled by factors of two from 40 uA, down and up, at each corner. A
