@@ -13,6 +13,7 @@
 #   make lg-tol    the whole receiver's ac bench at ss_cold and ss_hot with L_G at -10 % and +10 %
 #   make crossed   each block's shortest bench at the crossed corners (doc/crossed_corners.md)
 #   make mismatch  wake-up with 100 fixed-seed samples at tt and ss_cold (doc/mismatch.md)
+#   make wake-window  wake-up against fast_cycles at tt and ss_cold (doc/wake_window.md)
 #   make input-range  the link bench with its light swept by factors of two, tt and ss_cold
 #                  (doc/input_range.md)
 #   make results, make datasheet, make plots

@@ -1,9 +1,10 @@
-"""Known answers of tools/mismatch_summary.py, on run folders made here."""
+"""Known answers of tools/mismatch_summary.py, on the report and run folders in tests/cases/mismatch."""
+import json
 import os
+import shutil
 import subprocess
 import sys
 
-import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -11,34 +12,28 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import mismatch_summary as summary  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "tools", "mismatch_summary.py")
+CASE = os.path.join(ROOT, "tests", "cases", "mismatch")
 
 
-def wake_dat(path, offset_v):
-    """300 ns of columns time, en, outp, outn, vdd with outp - outn = offset_v throughout."""
-    t = np.arange(0, 300e-9 + 1e-12, 20e-12)
-    en = np.where(t > 5e-9, 1.2, 0.0)
-    cm = np.full_like(t, 0.7)
-    a = np.column_stack([t, en, cm + offset_v / 2, cm - offset_v / 2, np.full_like(t, 1.2)])
-    with open(path, "w") as fh:
-        fh.write("time en_pin outp outn supply\n")
-        for row in a:
-            fh.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-
-
-def run_folder(base, corner, samples):
-    """A `signoff sim --out` folder: samples is a list of (wakeup_ns, offset_mv), None for a failed run."""
-    folder = base / corner
-    for seed, figures in enumerate(samples, start=1):
-        sample = folder / "spec" / "wake" / f"{corner}_sample_{seed}"
-        sample.mkdir(parents=True)
-        if figures is None:
-            continue
-        (sample / "post.log").write_text(f"wakeup_ns = {figures[0]:.3f}\n")
-        wake_dat(sample / "wake.dat", figures[1] * 1e-3)
-    (folder / "spec" / "wake" / corner).mkdir()
-    (base / f"{corner}.log").write_text(f"command: signoff sim signoff/akela_rx.toml wake --corner {corner}"
-                                        f" --samples {len(samples)} --out {folder}\n")
+@pytest.fixture
+def case(tmp_path):
+    folder = tmp_path / "mismatch"
+    shutil.copytree(CASE, folder)
     return folder
+
+
+def script(case):
+    out = case.parent / "mismatch.md"
+    done = subprocess.run([sys.executable, SCRIPT, str(out), str(case / "report.json"), str(case / "run.log")],
+                          capture_output=True, text=True)
+    return done, out
+
+
+def edit_report(case, change):
+    path = case / "report.json"
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
 
 
 def test_spread_known_answer():
@@ -63,61 +58,67 @@ def test_largest_magnitude_in_both_orders(values):
     assert summary.largest_magnitude(values) == -5.0
 
 
-def test_report_from_run_folder(tmp_path):
-    folder = run_folder(tmp_path, "tt", [(100.0, 2.0), (120.0, -4.0), (110.0, 1.0)])
-    out = tmp_path / "mismatch.md"
-    assert summary.main(["x", str(out), str(folder)]) == 0
-    row = [line for line in out.read_text().splitlines() if line.startswith("| tt |")]
-    assert row == ["| tt | 3 | 0 | 110.0 | 10.0 | 120.0 (sample 2) | 0 | -0.33 | 3.21 | -4.00 |"]
-    assert "--samples 3" in out.read_text()
-
-
-def test_failed_sample_is_listed(tmp_path):
-    folder = run_folder(tmp_path, "ff_cold", [(100.0, 2.0), None, (210.0, 1.0)])
-    out = tmp_path / "mismatch.md"
-    assert summary.main(["x", str(out), str(folder)]) == 0
+def test_known_table(case):
+    # the nominal runs (spec/wake/tt, spec/wake/ss_cold) are no samples and are left out
+    done, out = script(case)
+    assert done.returncode == 0, done.stderr
     text = out.read_text()
-    assert "| ff_cold | 3 | 1 | 155.0 |" in text
-    assert "| 210.0 (sample 3) | 1 |" in text
-    assert "- ff_cold sample 2" in text
+    rows = [line for line in text.splitlines() if line.startswith("| tt ") or line.startswith("| ss_cold ")]
+    assert rows == [
+        "| tt | 3 | 0 | 110.0 | 10.0 | 120.0 | -5.00 | -0.33 | 3.21 | -4.00 | met |",
+        "| ss_cold | 3 | 1 | 155.0 | 77.8 | 210.0 | -2.50 | 1.50 | 0.71 | 2.00 | missed |",
+    ]
+    assert "- ss_cold sample 2" in text
+    assert "verdict was FAIL (exit 1)" in text
 
 
-def script(*args):
-    return subprocess.run([sys.executable, SCRIPT, *map(str, args)], capture_output=True, text=True)
+def test_verdict_is_the_report_s(case):
+    # a verdict is copied, never worked out here
+    edit_report(case, lambda report: report["checks"]["spec"]["items"][1].update(status="pass"))
+    done, out = script(case)
+    assert done.returncode == 0, done.stderr
+    assert "| 210.0 | -2.50 | 1.50 | 0.71 | 2.00 | met |" in out.read_text()
 
 
-def test_missing_run_folder_fails(tmp_path):
-    done = script(tmp_path / "mismatch.md", tmp_path / "tt")
+def test_missing_report_fails(case):
+    (case / "report.json").unlink()
+    done, out = script(case)
+    assert done.returncode == 1 and "no such file" in done.stderr and not out.exists()
+
+
+def test_garbled_report_fails(case):
+    (case / "report.json").write_text("{not json")
+    done, out = script(case)
+    assert done.returncode == 1 and "not a report" in done.stderr and not out.exists()
+
+
+def test_errored_row_fails(case):
+    edit_report(case, lambda report: report["checks"]["spec"]["items"][0].update(status="error"))
+    done, _ = script(case)
+    assert done.returncode == 1 and "has status 'error'" in done.stderr
+
+
+def test_garbled_figure_fails(case):
+    log = case / "spec" / "wake" / "tt_sample_2" / "post.log"
+    log.write_text(log.read_text().replace("wakeup_ns = 120.000", "wakeup_ns = 1.2.3"))
+    done, out = script(case)
+    assert done.returncode == 1 and "not a number" in done.stderr and not out.exists()
+
+
+def test_missing_record_fails(case):
+    log = case / "spec" / "wake" / "tt_sample_1" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if "residual_offset_mv" not in line))
+    done, _ = script(case)
+    assert done.returncode == 1 and "no record residual_offset_mv" in done.stderr
+
+
+def test_missing_samples_fail(case):
+    shutil.rmtree(case / "spec" / "wake")
+    done, _ = script(case)
     assert done.returncode == 1 and "no wake runs" in done.stderr
-    assert not (tmp_path / "mismatch.md").exists()
 
 
-def test_garbled_figure_fails(tmp_path):
-    folder = run_folder(tmp_path, "tt", [(100.0, 2.0), (120.0, -4.0)])
-    (folder / "spec" / "wake" / "tt_sample_2" / "post.log").write_text("wakeup_ns = 1.2.3\n")
-    done = script(tmp_path / "mismatch.md", folder)
-    assert done.returncode == 1 and "not a number" in done.stderr
-
-
-def test_garbled_waveform_fails(tmp_path):
-    folder = run_folder(tmp_path, "tt", [(100.0, 2.0), (120.0, -4.0)])
-    data = folder / "spec" / "wake" / "tt_sample_1" / "wake.dat"
-    lines = data.read_text().splitlines()
-    lines[300] = "1e-9 0 garbage 0.7 1.2"
-    data.write_text("\n".join(lines) + "\n")
-    done = script(tmp_path / "mismatch.md", folder)
-    assert done.returncode == 1 and "garbled" in done.stderr
-
-
-def test_missing_waveform_fails(tmp_path):
-    folder = run_folder(tmp_path, "tt", [(100.0, 2.0), (120.0, -4.0)])
-    (folder / "spec" / "wake" / "tt_sample_1" / "wake.dat").unlink()
-    done = script(tmp_path / "mismatch.md", folder)
-    assert done.returncode == 1 and "missing" in done.stderr
-
-
-def test_missing_command_log_fails(tmp_path):
-    folder = run_folder(tmp_path, "tt", [(100.0, 2.0), (120.0, -4.0)])
-    (tmp_path / "tt.log").unlink()
-    done = script(tmp_path / "mismatch.md", folder)
-    assert done.returncode == 1 and "tt.log" in done.stderr
+def test_missing_log_fails(case):
+    (case / "run.log").unlink()
+    done, _ = script(case)
+    assert done.returncode == 1 and "run.log" in done.stderr

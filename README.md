@@ -114,6 +114,7 @@ Records made outside CI, by make targets (each document names its run):
 | the whole chain with L_G at -10 % and +10 %, ss_cold and ss_hot | make lg-tol | doc/lg_tolerance.md |
 | each block's shortest bench at the crossed corners | make crossed | doc/crossed_corners.md |
 | wake-up and residual offset over 100 fixed-seed mismatch samples, tt and ss_cold | make mismatch | doc/mismatch.md |
+| wake-up and the kick of the fast-to-normal change against fast_cycles, tt and ss_cold | make wake-window | doc/wake_window.md |
 | the light each range receives with no error, tt and ss_cold | make input-range | doc/input_range.md |
 
 The mismatch record has 100 fixed-seed samples at tt and at ss_cold, whose 10 samples in CI are the
