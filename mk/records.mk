@@ -8,6 +8,7 @@ CROSSED_JOBS    ?= 4
 CROSSED_RUNS     = $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log))
 
 MISMATCH_CONFIG ?= signoff/mismatch/akela_rx_mismatch.toml
+MISMATCH_DOC    ?= doc/mismatch.md
 MISMATCH_JOBS   ?= 2
 
 WAKE_WINDOW_CONFIG ?= signoff/wake_window/akela_rx_wake_window.toml
@@ -42,7 +43,7 @@ mismatch: netlist seq layout
 	command="signoff run $(MISMATCH_CONFIG) --only spec -j $(MISMATCH_JOBS) --out build/mismatch"; \
 	echo "command: $$command" > build/mismatch.log; \
 	$$command >> build/mismatch.log 2>&1; echo "exit: $$?" >> build/mismatch.log
-	$(PYTHON) tools/mismatch_summary.py doc/mismatch.md build/mismatch/report.json build/mismatch.log
+	$(PYTHON) tools/mismatch_summary.py $(MISMATCH_DOC) build/mismatch/report.json build/mismatch.log
 
 wake-window: netlist seq layout
 	@mkdir -p build
