@@ -323,3 +323,13 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     would not give the same voltage. No device was made slower or smaller. With the fix, the offset loop's
     change still moves vm, vp and vref together by about +14 mV, but cor - vref stays within 1.5 mV, which
     is worth about 0.3 mV at the output.
+    Wake-up is now set by settling at every corner (wake bench, fast_cycles = 10, nominal devices):
+
+    | corner | wake-up (ns) | offset at ready (mV) | largest after the change (mV) | inn step (mV) |
+    |---|---|---|---|---|
+    | tt | 75.4 | -0.60 | 2.96 | -0.15 |
+    | ss_cold | 82.7 | -0.93 | -2.41 | -0.50 |
+    | ss_hot | 51.9 | 1.41 | 3.67 | -0.32 |
+    | ff_cold | 81.5 | -0.88 | 4.07 | 0.13 |
+
+    Before the fix the same bench read 126.2, 126.5, 52.0 and 126.0 ns.
