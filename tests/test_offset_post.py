@@ -11,9 +11,13 @@ SCRIPT = os.path.join(ROOT, "benches", "offset_post.py")
 
 
 def write(path, t, outp, outn):
+    """The wake bench's eight columns; fast, ready and inn play no part here."""
+    en = np.where(t > 5e-9, 1.2, 0.0)
+    fast = np.where((t > 20e-9) & (t < 131e-9), 1.2, 0.0)
+    ready = np.where(t > 131e-9, 1.2, 0.0)
     with open(path, "w") as fh:
-        fh.write("time en_pin outp outn supply\n")
-        for row in zip(t, np.where(t > 5e-9, 1.2, 0.0), outp, outn, np.full_like(t, 1.2)):
+        fh.write("time en_pin outp outn supply fast ready inn\n")
+        for row in zip(t, en, outp, outn, np.full_like(t, 1.2), fast, ready, np.full_like(t, 0.78)):
             fh.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
@@ -44,3 +48,13 @@ def test_sign_kept(tmp_path):
 def test_missing_file_fails(tmp_path):
     done = run(tmp_path / "wake.dat")
     assert done.returncode == 1 and done.stdout == ""
+
+
+def test_five_columns_fail(tmp_path):
+    # the wake bench's earlier layout, without fast, ready and inn
+    t = np.arange(0, 300e-9 + 1e-12, 20e-12)
+    with open(tmp_path / "wake.dat", "w") as fh:
+        for value in t:
+            fh.write(f"{value:.9e} 1.2 0.7 0.7 1.2\n")
+    done = run(tmp_path / "wake.dat")
+    assert done.returncode == 1 and done.stdout == "" and "columns" in done.stderr
