@@ -66,18 +66,18 @@ def test_known_table(case):
     rows = [line for line in text.splitlines() if line.startswith("| tt ") or line.startswith("| ss_cold ")]
     assert rows == [
         "| tt | 3 | 0 | 110.0 | 10.0 | 120.0 | -5.00 | -0.33 | 3.21 | -4.00 | met |",
-        "| ss_cold | 3 | 1 | 155.0 | 77.8 | 210.0 | -2.50 | 1.50 | 0.71 | 2.00 | missed |",
+        "| ss_cold | 3 | 1 | 155.0 | 77.8 | 210.0 | -2.50 | 1.50 | 0.71 | 2.00 | error |",
     ]
     assert "- ss_cold sample 2" in text
     assert "verdict was FAIL (exit 1)" in text
 
 
 def test_verdict_is_the_report_s(case):
-    # a verdict is copied, never worked out here
-    edit_report(case, lambda report: report["checks"]["spec"]["items"][1].update(status="pass"))
+    # a verdict is copied, never worked out here: a missed row under 200 ns stays missed
+    edit_report(case, lambda report: report["checks"]["spec"]["items"][0].update(status="fail"))
     done, out = script(case)
     assert done.returncode == 0, done.stderr
-    assert "| 210.0 | -2.50 | 1.50 | 0.71 | 2.00 | met |" in out.read_text()
+    assert "| 120.0 | -5.00 | -0.33 | 3.21 | -4.00 | missed |" in out.read_text()
 
 
 def test_missing_report_fails(case):
@@ -92,10 +92,10 @@ def test_garbled_report_fails(case):
     assert done.returncode == 1 and "not a report" in done.stderr and not out.exists()
 
 
-def test_errored_row_fails(case):
-    edit_report(case, lambda report: report["checks"]["spec"]["items"][0].update(status="error"))
+def test_unknown_status_fails(case):
+    edit_report(case, lambda report: report["checks"]["spec"]["items"][0].update(status="skipped"))
     done, _ = script(case)
-    assert done.returncode == 1 and "has status 'error'" in done.stderr
+    assert done.returncode == 1 and "has status 'skipped'" in done.stderr
 
 
 def test_garbled_figure_fails(case):

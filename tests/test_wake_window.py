@@ -42,12 +42,13 @@ def test_known_table(case):
     rows = [line for line in out.read_text().splitlines() if line.startswith("| 4 ") or line.startswith("| 6 ")]
     assert rows == [
         "| 4 | ss_cold | 66.2 | -12.50 | -13.25 | 231.5 | missed |",
-        "| 4 | tt | 65.9 | -17.72 | -17.88 | none | missed |",
+        "| 4 | tt | 65.9 | -17.72 | -17.88 | none | error |",
         "| 6 | ss_cold | 86.2 | 4.93 | 6.41 | 82.7 | met |",
         "| 6 | tt | 85.9 | -5.40 | -5.65 | 75.4 | met |",
     ]
     text = out.read_text()
     assert "fast_cycles = 6." in text
+    assert "- wakeup_fc4_tt: 1 of 1 runs gave no value: at tt fast_cycles=4" in text
     assert "verdict was FAIL (exit 1)" in text
     assert "--out build/wake_window" in text
 
@@ -56,7 +57,7 @@ def test_missed_row_without_records(case):
     (case / "spec" / "wake" / "tt_fast_cycles_4" / "post.log").unlink()
     done, out = script(case)
     assert done.returncode == 0, done.stderr
-    assert "| 4 | tt |  |  |  | none | missed |" in out.read_text()
+    assert "| 4 | tt |  |  |  | none | error |" in out.read_text()
 
 
 def points(verdicts):
@@ -105,10 +106,18 @@ def test_report_without_spec_fails(case):
     assert done.returncode == 1 and "spec section" in done.stderr
 
 
-def test_errored_row_fails(case):
-    edit_report(case, lambda report: report["checks"]["spec"]["items"][2].update(status="error"))
+def test_unknown_status_fails(case):
+    edit_report(case, lambda report: report["checks"]["spec"]["items"][2].update(status="skipped"))
     done, _ = script(case)
-    assert done.returncode == 1 and "wakeup_fc6_tt has status 'error'" in done.stderr
+    assert done.returncode == 1 and "wakeup_fc6_tt has status 'skipped'" in done.stderr
+
+
+def test_verdict_is_the_report_s(case):
+    # a verdict is copied, never worked out here: a met row over 200 ns stays met
+    edit_report(case, lambda report: report["checks"]["spec"]["items"][1].update(status="pass"))
+    done, out = script(case)
+    assert done.returncode == 0, done.stderr
+    assert "| 4 | ss_cold | 66.2 | -12.50 | -13.25 | 231.5 | met |" in out.read_text()
 
 
 def test_passed_row_without_figure_fails(case):

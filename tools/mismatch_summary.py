@@ -17,7 +17,7 @@ SAMPLE = re.compile(r"(?P<corner>.+)_sample_(?P<seed>\d+)")
 WAKEUP = re.compile(r"^wakeup_ns\s*=\s*(\S+)\s*$", re.MULTILINE)
 RECORD = re.compile(r"^record: (\S+) (\S+)$", re.MULTILINE)
 RECORDS = ("residual_offset_mv", "excursion_after_change_mv")
-VERDICTS = {"pass": "met", "fail": "missed"}
+VERDICTS = {"pass": "met", "fail": "missed", "error": "error"}  # signoff's item status
 
 
 class SummaryError(Exception):
@@ -50,7 +50,8 @@ def largest_magnitude(values):
 
 
 def read_report(path):
-    """{corner: (verdict, worst figure or None)} and signoff's verdict."""
+    """{corner: (verdict, worst figure or None)} and signoff's verdict. A row with a failed run (a
+    sample whose post prints no figure) has status error."""
     path = Path(path)
     if not path.is_file():
         raise SummaryError(f"{path}: no such file")
