@@ -1,29 +1,36 @@
 # RECORDS OUTSIDE CI
 # No target here gates anything. Each writes its document in doc/ from the runs that it made.
 
-MISMATCH_CORNER  ?= ss_cold
-MISMATCH_CORNERS ?= tt $(MISMATCH_CORNER)
-MISMATCH_SAMPLES ?= 100
-MISMATCH_JOBS    ?= 4
+MISMATCH_CONFIG ?= signoff/mismatch/akela_rx_mismatch.toml
+MISMATCH_DOC    ?= doc/mismatch.md
+MISMATCH_JOBS   ?= 2
 
-.PHONY: margins mismatch
+WAKE_WINDOW_CONFIG ?= signoff/wake_window/akela_rx_wake_window.toml
+WAKE_WINDOW_JOBS   ?= 2
+
+.PHONY: margins mismatch wake-window
 
 # MARGINS
 # The margin configuration runs in CI; this writes its document from the last such run (RUN names it).
 margins:
 	$(PYTHON) tools/margin_table.py build/signoff/akela_rx_margin "$(RUN)" doc/margins.md
 
-# MISMATCH
-# One corner at a time, its samples MISMATCH_JOBS at once.
-mismatch: netlist seq
-	@mkdir -p build/mismatch
-	@for corner in $(MISMATCH_CORNERS); do \
-	  command="signoff sim signoff/akela_rx.toml wake --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/$$corner"; \
-	  echo "$$command"; \
-	  echo "command: $$command" > build/mismatch/$$corner.log; \
-	  $$command >> build/mismatch/$$corner.log 2>&1; echo "exit: $$?" >> build/mismatch/$$corner.log; \
-	done
-	$(PYTHON) tools/mismatch_summary.py doc/mismatch.md $(MISMATCH_CORNERS:%=build/mismatch/%)
+# MISMATCH AND THE FAST WINDOW
+# signoff judges the rows; a missed row ends signoff run with exit 1 and is still recorded, so the
+# document is written from report.json whatever the exit. A run that leaves no report fails there.
+mismatch: netlist seq layout
+	@mkdir -p build
+	command="signoff run $(MISMATCH_CONFIG) --only spec -j $(MISMATCH_JOBS) --out build/mismatch"; \
+	echo "command: $$command" > build/mismatch.log; \
+	$$command >> build/mismatch.log 2>&1; echo "exit: $$?" >> build/mismatch.log
+	$(PYTHON) tools/mismatch_summary.py $(MISMATCH_DOC) build/mismatch/report.json build/mismatch.log
+
+wake-window: netlist seq layout
+	@mkdir -p build
+	command="signoff run $(WAKE_WINDOW_CONFIG) --only spec -j $(WAKE_WINDOW_JOBS) --out build/wake_window"; \
+	echo "command: $$command" > build/wake_window.log; \
+	$$command >> build/wake_window.log 2>&1; echo "exit: $$?" >> build/wake_window.log
+	$(PYTHON) tools/wake_window.py doc/wake_window.md build/wake_window/report.json build/wake_window.log
 
 # INPUT RANGE
 # The link bench through signoff/inrange, one `signoff run --only spec` a light, both corners at once.
