@@ -217,7 +217,7 @@ T {MCLP, MCLN: clamps, asleep only} 3100 3080 0 0 0.12 0.12 {}
 T {R1P, R1N: first-stage loads, 3.05u x 2u: 4.4 to 5.6 dB with the servoed tail, and the second pair's tail keeps 125 mV or more} 1000 420 0 0 0.12 0.12 {}
 T {RLP, RLN: output loads, 1.45u x 2u: low enough that the output pole with 50 fF of slicer stays above 4.3 GHz at ss_cold} 1000 720 0 0 0.12 0.12 {}
 T {gain servo} 0 3400 0 0 0.3 0.3 {}
-T {Stage 2's gain is gm2 RL. A replica of stage 2 at 1/3 gets a gate step dV = I_x R_x and sinks I_y from its second drain; the OTA trims the nb_pa diode's current until gm_r dV = I_y, so gm2 RL = 3 I_y RL / (I_x R_x) = 2.3, a ratio of like resistors and of iref's mirrors. Stage 1's tail rides on the same line.} 0 3450 0 0 0.15 0.15 {}
+T {Stage 2's gain is gm2 RL. A replica of stage 2 at 1/3 gets a gate step dV = I_x R_x and sinks I_y from its second drain; the OTA trims the nb_pa diode's current until gm_r dV = I_y, so gm2 RL = 3 I_y RL / (I_x R_x) = 2.2, a ratio of like resistors and of iref's mirrors. Stage 1's tail rides on the same line.} 0 3450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MRA l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=l1001 sig_type=std_logic lab=dra}
 C {lab_pin.sym} 20 3630 0 1 {name=l1002 sig_type=std_logic lab=trr}
@@ -261,25 +261,25 @@ T {RC: R1 again; with I_x it sets the replica's gates about 40 mV below vdd, so 
 C {sg13g2_pr/rppd.sym} 0 4400 0 0 {name=RX1 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4370 0 1 {name=l1027 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 0 4430 0 1 {name=l1028 sig_type=std_logic lab=rx1}
-T {RX1..3: R_x, three of RL} -60 4450 0 0 0.12 0.12 {}
+T {RX1..6: R_x, six of RL: dV about 150 mV. The replica pair's offset (sigma about 7 mV at 8u x 0.13u) reads as a gm error of V_os / dV, so dV is as large as the pair's linear range allows (about 7 % compression)} -60 4450 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 420 4400 0 0 {name=RX2 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 4370 0 1 {name=l1029 sig_type=std_logic lab=rx1}
 C {lab_pin.sym} 420 4430 0 1 {name=l1030 sig_type=std_logic lab=rx2}
 C {sg13g2_pr/rppd.sym} 840 4400 0 0 {name=RX3 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 4370 0 1 {name=l1031 sig_type=std_logic lab=rx2}
-C {lab_pin.sym} 840 4430 0 1 {name=l1032 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 840 4430 0 1 {name=l1032 sig_type=std_logic lab=rx3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4400 0 0 {name=MIX l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 4370 0 1 {name=l1033 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1280 4430 0 1 {name=l1034 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 4400 0 0 {name=l1035 sig_type=std_logic lab=nb_cor}
 C {lab_pin.sym} 1280 4400 0 1 {name=l1036 sig_type=std_logic lab=vss}
-T {MIX: I_x 100 uA, 2x iref, through RC and R_x: dV about 75 mV} 1200 4450 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4400 0 0 {name=MIY l=2u w=36.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MIX: I_x 100 uA, 2x iref, through RC and R_x} 1200 4450 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4400 0 0 {name=MIY l=2u w=70.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 4370 0 1 {name=l1037 sig_type=std_logic lab=drb}
 C {lab_pin.sym} 1700 4430 0 1 {name=l1038 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 4400 0 0 {name=l1039 sig_type=std_logic lab=nb_cor}
 C {lab_pin.sym} 1700 4400 0 1 {name=l1040 sig_type=std_logic lab=vss}
-T {MIY: I_y 230 uA, 4.6x iref} 1620 4450 0 0 0.12 0.12 {}
+T {MIY: I_y 440 uA, 8.8x iref} 1620 4450 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4800 0 0 {name=MSI1 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4770 0 1 {name=l1041 sig_type=std_logic lab=sd1}
 C {lab_pin.sym} 20 4830 0 1 {name=l1042 sig_type=std_logic lab=stn}
@@ -367,3 +367,12 @@ C {lab_pin.sym} 860 5730 0 1 {name=l6010 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 5700 0 0 {name=l6011 sig_type=std_logic lab=pwr_b}
 C {lab_pin.sym} 860 5700 0 1 {name=l6012 sig_type=std_logic lab=vss}
 T {MCCL: nb_ct to vss while asleep} 780 5750 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 3000 4400 0 0 {name=RX4 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 4370 0 1 {name=l8001 sig_type=std_logic lab=rx3}
+C {lab_pin.sym} 3000 4430 0 1 {name=l8002 sig_type=std_logic lab=rx4}
+C {sg13g2_pr/rppd.sym} 3420 4400 0 0 {name=RX5 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3420 4370 0 1 {name=l8003 sig_type=std_logic lab=rx4}
+C {lab_pin.sym} 3420 4430 0 1 {name=l8004 sig_type=std_logic lab=rx5}
+C {sg13g2_pr/rppd.sym} 3840 4400 0 0 {name=RX6 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3840 4370 0 1 {name=l8005 sig_type=std_logic lab=rx5}
+C {lab_pin.sym} 3840 4430 0 1 {name=l8006 sig_type=std_logic lab=gb}
