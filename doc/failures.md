@@ -351,3 +351,41 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     | ff_cold | 81.5 | -0.88 | 4.07 | 0.13 |
 
     Before the fix the same bench read 126.2, 126.5, 52.0 and 126.0 ns.
+
+## The post-amplifier's gain servo
+
+60. **The first gain servo ran out of trim at the slow and the fast corners** (a replica of stage 2 at
+    1/3, its OTA trimming the nb_pa diode's current between 0.6 and 1.4 times 50 uA). At ss_cold the
+    trim sat at its top and at ff_cold with wcs passives at its bottom, so the post-amplifier read 7.6
+    to 10.4 dB over six corners. Cause: the current that gives one gm moves by about 2:1 between ss and
+    ff (mobility, temperature and the resistor corner together), far more than the 20 % tail error that
+    the range was sized for. Fix: a 20 uA floor in the bias cell and up to 100 uA of trim (0.4 to 2.4
+    times the old diode current), which the servo did not reach at any of the thirteen corners.
+61. **Setting the replica's gates from a copy of stage 1 made the servo run away** (13 of stage 1's
+    load resistors from vdd and a 1/26 copy of its tail, so that the replica's gates would follow stage
+    1's output common mode). The second tail then sat at 40 to 90 mV at every corner and the
+    post-amplifier read 10.3 to 16 dB. Cause: the copy's drain sat at 0.9 V against the real tail's
+    0.2 V, so it carried more current than 1/26; its drop lowered the replica's gates as the servo raised
+    the current, the replica's tail lost headroom and its gm fell, and the servo raised the current
+    again. Fix: the gates hang one load resistor below vdd on I_x alone (RC), so the replica's tail keeps
+    more Vds than the main tails; the main second tail keeps 112 mV or more at every corner.
+62. **The servo turned the replica pair's offset into a gain spread of 1.8 dB sigma** (ac at tt, 12
+    fixed-seed samples: 66.65 to 72.53 dBOhm; the same bench on the post-amplifier without a servo, at
+    commit 1c629be, gave 67.14 to 67.83 dBOhm, 0.22 dB sigma over 8 samples). Cause: the servo sets
+    gm_r (dV + V_os) = I_y, so the 8/0.13 um pair's offset (about 7 mV sigma) against dV = 75 mV is a
+    9 % gm error in stage 2 and more in stage 1, whose tail rides on the same line. Tried: a replica
+    pair at L = 0.52 um (8 times the area) halved the spread but lost the tracking over corners (65.5
+    to 71.3 dBOhm), because its gm no longer follows a 0.13 um pair's; a pair at 16/0.26 um either ran
+    the trim to its end or gave 1.1 dB sigma at ss_hot. Fix: dV doubled to about 150 mV (six load
+    resistors for R_x), at about 7 % compression of the pair, with I_y raised to keep the gain. The
+    spread is still about three times the old one; the figures are in doc/design_review.rst (G1).
+63. **A 1 mA correction tail cost 0.1 GHz of bandwidth at ss_cold** (bw_high 1.59 to 1.49 GHz, below
+    its row). Cause: each output load carries half the correction current, so the output common mode
+    fell 40 mV, and the post-amplifier's response at 1.5 GHz fell from -1.01 to -1.17 dB. Fix: 0.75 mA
+    (bw_high 1.54 GHz), which still gives about 160 mV of correction when steered whole.
+64. **The nominal light drove the integrator into its upper rail at ss_hot**. With 20 uA of average
+    light, cor sat at vref + 61 mV against about 70 mV of room below vdd - 0.15 V, while the OTA could
+    swing 0.5 V the other way. Cause: the light always offsets the output one way, and the loop answered
+    it by raising cor. Fix: the integrator integrates outn - outp and cor drives the correction device on
+    outn, so the light's correction lowers cor. At ss_hot cor now reads vref - 64 mV at 20 uA; at 60 uA
+    it reaches its lower rail with 36 mV left at the output.
