@@ -17,11 +17,12 @@ Cpad  in    vss 50f
 Cslp  outp vss 50f
 Csln  outn vss 50f
 * reference current: 50 uA into the pin from its own supply, through a PMOS mirror, so that the pin
-* rises toward that supply and carries no current when the receiver opens its path asleep
+* rises toward that supply and carries no current when the receiver opens its path asleep. L 8u and a
+* low overdrive keep it within 1 % of 50 uA from ss_cold (0.5 V across it) to ff_cold (0.9 V)
 Vrs   vrs vss {vdd}
 Iref  rd vss 50u
-XMrd  rd rd vrs vrs sg13_lv_pmos w=20u l=2u ng=4 m=1
-XMro  iref_m rd vrs vrs sg13_lv_pmos w=20u l=2u ng=4 m=1
+XMrd  rd rd vrs vrs sg13_lv_pmos w=80u l=8u ng=8 m=1
+XMro  iref_m rd vrs vrs sg13_lv_pmos w=80u l=8u ng=8 m=1
 Vrefpin iref_m iref 0
 * logic inputs through kit buffers on the bench supply
 xben  en    en_s  vbb vss sg13g2_buf_4

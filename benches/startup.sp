@@ -2,7 +2,7 @@
 * vdd (the IP) and vbb (the bench's buffers) ramp together; en follows vbb (en high); rst_n is
 * released at 100 ns; the bench clock runs at 100 MHz; dark input. startup_post.py reads the bias
 * currents that the mirrors set from iref (the integrator's tail, 1:1; the correction pair's tail,
-* 9:1; the vref branch, 2:1) against their absolute targets and the output offset, from the ramp's
+* 12:1; the vref branch, 2:1) against their absolute targets and the output offset, from the ramp's
 * start.
 .include $ROOT/netlist/akela_rx.spice
 .include $ROOT/benches/rx_bench.spice

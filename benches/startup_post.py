@@ -2,7 +2,7 @@
 
 settle_ns is the last instant, from t = 0 (the ramp's start), at which any of these holds:
 - a mirrored bias current is more than 5 % from its absolute target (iref = 50 uA times the
-  mirror's width ratio at typical: the integrator's tail 1:1, the correction pair's tail 9:1 and the
+  mirror's width ratio at typical: the integrator's tail 1:1, the correction pair's tail 12:1 and the
   vref branch 2:1, bias.sch, ocl.sch, postamp.sch), never from the run's own end value;
 - |outp - outn| > 10 mV;
 - the output common mode is above vdd - 0.15 V (asleep or not started).
@@ -18,7 +18,7 @@ import measure as m  # noqa: E402
 from wakeup import MeasureError as WakeError, last_exit  # noqa: E402
 
 IREF = 50e-6
-TARGETS = {"i_ota": 1 * IREF, "i_cor": 9 * IREF, "i_vref": 2 * IREF}
+TARGETS = {"i_ota": 1 * IREF, "i_cor": 12 * IREF, "i_vref": 2 * IREF}
 CURRENT_TOL = 0.05
 DIFF_MAX = 10e-3
 CM_HEADROOM = 0.15

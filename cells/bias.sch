@@ -123,13 +123,13 @@ C {lab_pin.sym} 520 720 0 0 {name=l73 sig_type=std_logic lab=vtia}
 C {lab_pin.sym} 520 780 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {CDEC: vtia decap ~15 pF} 460 800 0 0 0.12 0.12 {}
 T {reference switch} 0 1300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MSWN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MSWN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l5001 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 1530 0 1 {name=l5002 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -20 1500 0 0 {name=l5003 sig_type=std_logic lab=pwr_on}
 C {lab_pin.sym} 20 1500 0 1 {name=l5004 sig_type=std_logic lab=vss}
-T {MSWN, MSWP: the reference pin's path, open while asleep, so a sleeping lane draws no reference current. Both ends sit near the diode's 0.45 to 0.6 V, where neither device alone conducts well at ss_cold} -60 1550 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1500 0 0 {name=MSWP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MSWN, MSWP: the reference pin's path, open while asleep, so a sleeping lane draws no reference current. Both ends sit near the diode's 0.45 to 0.6 V, where neither device alone conducts well at ss_cold. Wide, so the pin sits within about 40 mV of the diode and the reference source keeps its headroom} -60 1550 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1500 0 0 {name=MSWP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1530 0 1 {name=l5005 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 440 1470 0 1 {name=l5006 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 400 1500 0 0 {name=l5007 sig_type=std_logic lab=pob}

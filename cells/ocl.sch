@@ -143,12 +143,12 @@ C {lab_pin.sym} 500 750 0 0 {name=l66 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 540 720 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 750 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {ML2: first-stage mirror output} 460 800 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 750 0 0 {name=MTO l=2u w=8.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 750 0 0 {name=MTO l=2u w=8.11u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 720 0 0 {name=l69 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 920 750 0 0 {name=l70 sig_type=std_logic lab=nb_ota}
 C {lab_pin.sym} 960 780 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 750 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {MTO: OTA tail, 1x iref at L 2u as the reference diode; 7.9u (not 8u) centres its ratio between ss_cold (tn 0.42 V) and ff_cold (tn 0.71 V)} 880 800 0 0 0.12 0.12 {}
+T {MTO: OTA tail, 1x iref at L 2u as the reference diode; 8.11u centres its ratio between ss_cold (tn 0.29 V, -4.6 %) and ff_cold (tn 0.55 V, +4.6 %)} 880 800 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 750 0 0 {name=M7 l=1u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 780 0 0 {name=l73 sig_type=std_logic lab=cor}
 C {lab_pin.sym} 1340 750 0 0 {name=l74 sig_type=std_logic lab=o1}

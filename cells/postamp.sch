@@ -171,12 +171,12 @@ C {lab_pin.sym} 2220 720 0 0 {name=l73 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2180 750 0 0 {name=l74 sig_type=std_logic lab=cor}
 C {lab_pin.sym} 2220 780 0 0 {name=l75 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 2220 750 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1050 0 0 {name=MTC l=1u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1020 0 0 {name=l77 sig_type=std_logic lab=tc}
-C {lab_pin.sym} 80 1050 0 0 {name=l78 sig_type=std_logic lab=nb_ct}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1050 0 0 {name=MTC l=2u w=105.6u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1020 0 0 {name=l77 sig_type=std_logic lab=tcl}
+C {lab_pin.sym} 80 1050 0 0 {name=l78 sig_type=std_logic lab=nb_cor}
 C {lab_pin.sym} 120 1080 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1050 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {MTC: 0.75 mA, 15x MCD: steered whole, about 160 mV of correction at the output. 1 mA cost 50 mV of output common mode and 0.1 GHz of bw_high at ss_cold} 40 1100 0 0 0.12 0.12 {}
+T {MTC: 0.6 mA, 12x iref at the reference diode's L; 13.2x in width, because its drain sits near 0.2 V against the diode's 0.5 V: steered whole, about 125 mV of correction at the output. Each load carries half of it, so more current lowers the output common mode and bw_high at ss_cold (1 mA cost 0.1 GHz)} 40 1100 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1500 0 0 {name=MSK l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1470 0 1 {name=l300 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2980 1500 0 0 {name=l301 sig_type=std_logic lab=nb_cor}
@@ -255,9 +255,9 @@ C {sg13g2_pr/rppd.sym} 3360 3600 0 0 {name=RRB3 w=2u l=1.45u model=rppd body=vss
 C {lab_pin.sym} 3360 3570 0 1 {name=l1023 sig_type=std_logic lab=rb2}
 C {lab_pin.sym} 3360 3630 0 1 {name=l1024 sig_type=std_logic lab=drb}
 C {sg13g2_pr/rppd.sym} 0 4000 0 0 {name=RC w=2u l=3.05u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3970 0 1 {name=l1025 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 3970 0 1 {name=l1025 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 0 4030 0 1 {name=l1026 sig_type=std_logic lab=ga}
-T {RC: R1 again; with I_x it sets the replica's gates about 40 mV below vdd, so its tail keeps its headroom when the main tails run low} -60 4050 0 0 0.12 0.12 {}
+T {RC: R1 again, from vload; with I_x it sets the replica's gates about 40 mV below vdd, so its tail keeps its headroom when the main tails run low. Asleep MHL opens vload and MGCL pulls the gates low, so the replica's 200 um tail does not leak} -60 4050 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 0 4400 0 0 {name=RX1 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4370 0 1 {name=l1027 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 0 4430 0 1 {name=l1028 sig_type=std_logic lab=rx1}
@@ -321,8 +321,8 @@ C {lab_pin.sym} 2540 4800 0 1 {name=l1068 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 2940 4800 0 0 {name=RSZ w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 4770 0 1 {name=l1069 sig_type=std_logic lab=srv_o}
 C {lab_pin.sym} 2940 4830 0 1 {name=l1070 sig_type=std_logic lab=scz}
-T {RSZ, CSM: Miller compensation, about 1.4 pF} 2880 4850 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 3360 4800 0 0 {name=CSM model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {RSZ, CSM: Miller compensation, about 2.4 pF: the servo loop's unity gain near 10 MHz, 60 deg or more} 2880 4850 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 3360 4800 0 0 {name=CSM model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 3360 4770 0 1 {name=l1071 sig_type=std_logic lab=so1}
 C {lab_pin.sym} 3360 4830 0 1 {name=l1072 sig_type=std_logic lab=scz}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=MTL l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -348,25 +348,6 @@ C {lab_pin.sym} 1280 5230 0 1 {name=l1085 sig_type=std_logic lab=srv_o}
 C {lab_pin.sym} 1280 5170 0 1 {name=l1086 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 5200 0 0 {name=l1087 sig_type=std_logic lab=pwr_on}
 C {lab_pin.sym} 1280 5200 0 1 {name=l1088 sig_type=std_logic lab=vdd}
-T {correction tail bias} 0 5500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5700 0 0 {name=MCDQ l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5730 0 1 {name=l6001 sig_type=std_logic lab=nb_ct}
-C {lab_pin.sym} 20 5670 0 1 {name=l6002 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 5700 0 0 {name=l6003 sig_type=std_logic lab=pb_shift}
-C {lab_pin.sym} 20 5700 0 1 {name=l6004 sig_type=std_logic lab=vdd}
-T {MCDQ: 50 uA into MCD} -60 5750 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 5700 0 0 {name=MCD l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 5670 0 1 {name=l6005 sig_type=std_logic lab=nb_ct}
-C {lab_pin.sym} 440 5730 0 1 {name=l6006 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 5700 0 0 {name=l6007 sig_type=std_logic lab=nb_ct}
-C {lab_pin.sym} 440 5700 0 1 {name=l6008 sig_type=std_logic lab=vss}
-T {MCD: MTC's own diode, L 1u as MTC, wide for a low Vdsat: MTC stays saturated with its source near 0.2 V at ss_cold} 360 5750 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 5700 0 0 {name=MCCL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 5670 0 1 {name=l6009 sig_type=std_logic lab=nb_ct}
-C {lab_pin.sym} 860 5730 0 1 {name=l6010 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 5700 0 0 {name=l6011 sig_type=std_logic lab=pwr_b}
-C {lab_pin.sym} 860 5700 0 1 {name=l6012 sig_type=std_logic lab=vss}
-T {MCCL: nb_ct to vss while asleep} 780 5750 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 3000 4400 0 0 {name=RX4 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 4370 0 1 {name=l8001 sig_type=std_logic lab=rx3}
 C {lab_pin.sym} 3000 4430 0 1 {name=l8002 sig_type=std_logic lab=rx4}
@@ -376,3 +357,15 @@ C {lab_pin.sym} 3420 4430 0 1 {name=l8004 sig_type=std_logic lab=rx5}
 C {sg13g2_pr/rppd.sym} 3840 4400 0 0 {name=RX6 w=2u l=1.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3840 4370 0 1 {name=l8005 sig_type=std_logic lab=rx5}
 C {lab_pin.sym} 3840 4430 0 1 {name=l8006 sig_type=std_logic lab=gb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5700 0 0 {name=MTCF l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 5670 0 1 {name=l9105 sig_type=std_logic lab=tc}
+C {lab_pin.sym} 1700 5730 0 1 {name=l9106 sig_type=std_logic lab=tcl}
+C {lab_pin.sym} 1660 5700 0 0 {name=l9107 sig_type=std_logic lab=pwr_on}
+C {lab_pin.sym} 1700 5700 0 1 {name=l9108 sig_type=std_logic lab=vss}
+T {MTCF: MTC's footer, off asleep: with the correction pair's gates high, MTC alone leaked several uA at ff, 100 C} 1620 5750 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 5700 0 0 {name=MGCL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 5670 0 1 {name=l9109 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 2120 5730 0 1 {name=l9110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 5700 0 0 {name=l9111 sig_type=std_logic lab=pwr_b}
+C {lab_pin.sym} 2120 5700 0 1 {name=l9112 sig_type=std_logic lab=vss}
+T {MGCL: the replica's gates low while asleep} 2040 5750 0 0 0.12 0.12 {}

@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before the first circuit (R1 to R12), read again after the first
 integration (S1 to S3), and revised after the first integration (R13 to R17). The change to the
 post-amplifier's reference shifter made while closing the corners was reviewed once more, by
-reading (F1 to F3). The model, the sequencer's flow, the last faults and the input-range record brought M1 to M4. Each finding is listed with its failing case, its severity, the fix or the
-reason for none, and the test or run that covers it.
+reading (F1 to F3). The model, the sequencer's flow, the last faults and the input-range record brought M1 to M4. A review of
+the finished specification brought R18 to R27. Its answer to R18 changed the post-amplifier's plan (a gain
+servo), and that change was read once more, by hand calculation, before any circuit (G1 to G8). Each
+finding is listed with its failing case, its severity, the fix or the reason for none, and the test or
+run that covers it.
 
 "Whole run" means ``signoff run signoff/akela_rx.toml`` as ``.ci/run`` ran it on a clean clone;
 the README names the commit and gives every figure per corner. Unless a row says otherwise, the
@@ -191,3 +194,137 @@ the plan; *minor* costs neither.
        the high range's low end is set by noise (about 5 uA for Q = 7) before the offset
        (doc/failures.md 56).
      - make input-range (doc/input_range.md), stated per range in doc/datasheet.md.
+   * - R18
+     - The post-amplifier's gain is not held by its bias: 7.81 to 12.01 dB over the locked and crossed
+       corners, and gain_high 63.54 dBohm at ss, 1.08 V, 0 C with bcs passives. Its second tail read
+       2.45 to 3.51 mA against 3.1 planned, and the correction tail was in triode at ss_cold.
+     - row
+     - A gain servo: a 1/3 replica of stage 2 with a gate step dV = I_x R_x and I_y sunk from one drain;
+       an OTA trims the nb_pa diode's current until gm_r dV = I_y, so stage 2's gain is a ratio of like
+       resistors and of iref's mirrors. The replica's tail sits at the same gate line, so the diode's
+       Vds no longer sets the tails. The correction tail is sized for its own drain voltage (doc/failures.md
+       65). The post-amplifier
+       now reads 9.7 to 10.8 dB over the thirteen corners, and gain_high is 67.2 dBohm or more at every
+       one (doc/failures.md 60, 61).
+     - ac at the four locked corners (whole run) and at the five crossed ones (signoff/akela_rx_margin.toml,
+       doc/margins.md); ac records every tail's current and the post-amplifier's gain; stab row
+       stab_servo_pm (the servo loop, 45 deg or more).
+   * - R19
+     - bw_high at ss_cold lands on a flat -3 dB shelf; L_G at -10 % gives 1.36 GHz.
+     - margin
+     - Open: the TIA core is reworked in the next step. The shelf is still there (1.55 GHz at ss_cold
+       with the servo's higher gain) and L_G at -10 % reads 1.31 GHz, pending in signoff/pending.
+     - signoff/akela_rx_margin.toml, rows bw_high at ss_cold and ss_hot with L_G at -10 % and +10 %.
+   * - R20
+     - Wake-up read the kick of the fast-to-normal change (about -14 mV for under 1 ns at 126 ns), so the
+       row measured fast_cycles.
+     - margin
+     - The bypass and the offset loop's fast switches are driven from two local phases that cross
+       within 5 ps, and a dummy on inn takes back the bypass PMOS's charge. Wake-up is set by settling:
+       73 ns at tt and 83 ns at ss_cold on nominal devices, with 4.4 mV or less after the change
+       (doc/failures.md 59). The wake bench takes 20 ps steps for 3 ns after the change and fails a run
+       that does not; 20 ps steps throughout moved the figure by 0.002 ns at tt. fast_cycles stays 10:
+       6 and 8 also meet the row on nominal devices, but at 6 the change lands at ss_cold while the output
+       is still settling (-9.6 mV after the change), and the 100-sample record was not run at 8.
+     - wake and wakeup_mismatch at every corner (whole run); make wake-window (doc/wake_window.md).
+   * - R21
+     - The range pin is a signal input (1.9 V/V from ``hi`` to the output at 1 GHz, high range).
+     - margin
+     - Open: local inverters for the switches' gates belong to the TIA core's rework in the next step.
+     - none yet.
+   * - R22
+     - The TIA loop's gain margin is read at 174 GHz, where no model holds.
+     - margin
+     - Open: the sweep's end and its report belong to the next step. The servo's loop was added to the
+       same bench.
+     - stab at every corner.
+   * - R23
+     - The offset loop's correction range is about +/-85 to 100 mV, and the nominal light uses 28 to 46 %
+       of it.
+     - margin
+     - The correction tail is 0.6 mA (about 125 mV when steered whole; 1 mA cost 0.1 GHz of bw_high at
+       ss_cold, doc/failures.md 63, 65), and the loop answers the light by lowering cor, where
+       the integrator has 0.5 V of room, not by raising it, where it had 70 mV at ss_hot (doc/failures.md
+       64). The link measurement now keeps its phase off centre (R27), so the steady-light record ends
+       where bits are lost.
+     - make light-range and make input-range (doc/input_range.md), tt and ss_cold.
+   * - R24
+     - Asleep, the bias still sinks the 50 uA reference current.
+     - margin
+     - A transmission gate between the iref pin and the reference diode opens while pwr_on is low, and the
+       diode's line is clamped to vss. The benches' reference source is a PMOS mirror on its own supply,
+       so the pin rises and its current stops: 0.0011 uA at ss_hot, 100 C.
+     - pdown at every corner records the pin's current (iref_pin_ua).
+   * - R25
+     - Records that no longer held: the L_G sweep did not reproduce, an extracted run was called
+       schematic, make test passed with 48 sequencer failures, scripts judged figures themselves, dead
+       files.
+     - minor
+     - make test fails unless the sequencer bench prints failures = 0. Every record script reads pass or
+       miss from signoff's report.json (results_table.py, datasheet_tables.py, margin_table.py,
+       input_range.py, mismatch_summary.py, wake_window.py). The L_G sweep runs through signoff with
+       lg_scale as a parameter (signoff/lg_sweep/). The crossed corners and the L_G tolerance are rows of
+       signoff/akela_rx_margin.toml, which CI runs; their scripts and documents are gone. seq_tr.sp and
+       the layout script's narrow-finger branch are gone (the finger-width patch carries that drawing).
+       The gate-level sequencer bench is a bench with its own row (seq_bench_gl). The noise bench records
+       the low range.
+     - make test; whole run; the records' own documents name their runs.
+   * - R26
+     - The model is the measured network, not its equations.
+     - margin
+     - Open: not answered in this step.
+     - model at every corner (model_bw).
+   * - R27
+     - The link measurement loses its phase when the eye sits off 0 V.
+     - margin
+     - Each edge is taken at the preamble's own mid-level, the rising and falling phases are averaged,
+       and errors are still counted at 0 V. The eye's height and centre are recorded (doc/failures.md 58).
+     - tests/test_link.py (eyes centred at +40 and -40 mV); link at every corner.
+   * - G1
+     - The servo reads the replica pair's offset as a gm error: about 6 mV sigma against a 40 mV step.
+     - margin
+     - Not met as hoped. With a 75 mV step the gain spread was 1.8 dB sigma at tt over 12 samples (0.22 dB
+       without a servo). A longer replica lost the tracking over corners. The step is now about 150 mV,
+       at about 7 % compression, and the spread is about 0.6 dB sigma (doc/failures.md 62). Chopping the
+       replica would remove it but needs a clock in the analog path; not done.
+     - ac with fixed-seed samples at tt, run through a scratch configuration with a sampled gain row
+       (doc/failures.md 62). No row of the specification samples the gain.
+   * - G2
+     - A copy of the offset loop's OTA cannot drive nb_pa's 3 pF.
+     - row
+     - The OTA drives only the trim PMOS's gate; the nb_pa diode still drives the tails.
+     - stab row stab_servo_pm at every corner.
+   * - G3
+     - Wake-up becomes a chain of slews and settling.
+     - margin
+     - The diode keeps a 20 uA floor and the servo only trims it, so the tails start from the diode.
+     - wake and wakeup_mismatch at every corner.
+   * - G4
+     - The loop can run away once the replica pair leaves saturation.
+     - margin
+     - The trim is bounded at 100 uA, and the replica's gates sit near vdd, so its tail keeps more Vds than
+       the main tails (doc/failures.md 61). No bench forces an overshoot.
+     - startup at every corner.
+   * - G5
+     - Headroom of the tails at ss, 1.08 V, 0 C, bcs.
+     - margin
+     - The main second tail keeps 112 mV or more at every corner; gain_high is 67.2 dBohm there.
+     - ac records at the margin corners (doc/margins.md).
+   * - G6
+     - The correction tail's diode sets its Vdsat, whatever its width; cor cannot swing far above vref.
+     - margin
+     - A diode of its own gave the tail no better current over corners (doc/failures.md 65): it stays on
+       the reference line at L = 2 um, sized for its 0.2 V drain. The light's correction now lowers cor,
+       where the integrator has room (R23).
+     - ac records at every corner; make light-range.
+   * - G7
+     - An NMOS switch alone cannot pass the reference current at ss_cold, and an open pin may drive
+       current into vdd.
+     - row
+     - A transmission gate, and a bench source whose compliance ends at its own supply, equal to vdd.
+     - pdown records the pin's current; every bench runs through the gate.
+   * - G8
+     - The replica's drains sit above the main pair's.
+     - minor
+     - None: the main tail's Vds is recorded at every corner, and the servo's figures hold.
+     - ac records.

@@ -40,7 +40,7 @@ def test_currents_last():
 
 def test_one_current_short_of_its_target_fails():
     d = healthy()
-    d["i_cor"] = d["i_cor"] * 0.9            # settles 10 % low: never within 5 % of 450 uA
+    d["i_cor"] = d["i_cor"] * 0.9            # settles 10 % low: never within 5 % of 600 uA
     with pytest.raises(m.MeasureError):
         sp.settle_time(d)
 

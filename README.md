@@ -18,9 +18,10 @@ inside the feedback loop (doc/design-equations.md).
        │   ┌ damping TG, PMOS┐│  tia_core (drawn)        (I_S, R_S ‖ C_S)     ├─ 2 stages, rppd loads ─┤
        └───┤ RF_H ‖ RF_L+TG  ├┘  7-unit inverter ── tia_o                      │  + correction pair     │
   PD model └ CFL across RF_L ┘   replica inverter ── rep_o ─► level shift ─► reference RC ─► inn┘  outn ─► 50 fF
-                                 ▲ vtia                  (I_S, R_S, sink 6/7 I_S)      ▲ cor       │
-  iref ──► bias ── header + decap┘, mirrors ─► shifters, tails, correction tail, OTA   │           │
-            ▲ pwr_on                                                 ocl: Miller integrator ◄──────┘ (senses outp−outn)
+                                 ▲ vtia                  (I_S, R_S, sink 6/7 I_S)   ▲ nb_pa  ▲ cor     │
+  iref ─┤TG├► bias ── header + decap┘, mirrors ─► shifters, tails, OTA     gain servo┘        │         │
+            ▲ pwr_on                 (stage 2's replica at 1/3, its OTA trims the tails' diode)│         │
+                                                                     ocl: Miller integrator ◄┘ (senses outn−outp)
   en, clk, rst_n, fast_cycles ──► seq ── pwr_on, fast ──────────────────────► ocl, reference RC bypass
   hi ──► tia_core range switches                                  seq ── ready
 ```
@@ -28,7 +29,11 @@ inside the feedback loop (doc/design-equations.md).
 Leaf cells, one a file: cells/tia_core.sch, cells/lg.sch, cells/bias.sch, cells/postamp.sch,
 cells/ocl.sch (xschem), and rtl/akela_seq.sv (SystemVerilog, synthesised with Yosys to the kit's
 cells, simulated at transistor level from the kit's cell netlists). The top level is written by hand:
-netlist/akela_rx.spice, with estimated wire loads between blocks. The TIA core (both inverters
+netlist/akela_rx.spice, with estimated wire loads between blocks. The post-amplifier holds its own
+gain: a replica of its second stage at one third gets a fixed gate step, and an OTA trims the tails' bias
+until the replica's transconductance times the step equals a current from the reference. The second
+stage's gain is then a ratio of like resistors and mirrored currents, and the first stage's tail rides on
+the same line. The TIA core (both inverters
 common-centroid, the feedback resistors, the range and damping switches, CFL) is drawn by
 layout/tia_core.py on the kit's PCells, and every row of the receiver runs on its extraction.
 
@@ -111,11 +116,10 @@ Records made outside CI, by make targets (each document names its run):
 | record | target | document |
 |---|---|---|
 | L_G sweep, TIA alone, four corners, both ranges | make lg-sweep | doc/design-equations.md |
-| the whole chain with L_G at -10 % and +10 %, ss_cold and ss_hot | make lg-tol | doc/lg_tolerance.md |
-| each block's shortest bench at the crossed corners | make crossed | doc/crossed_corners.md |
+| the ac rows at the five crossed corners and with L_G at -10 % and +10 % (run in CI) | make margins | doc/margins.md |
 | wake-up and residual offset over 100 fixed-seed mismatch samples, tt and ss_cold | make mismatch | doc/mismatch.md |
 | wake-up and the kick of the fast-to-normal change against fast_cycles, tt and ss_cold | make wake-window | doc/wake_window.md |
-| the light each range receives with no error, tt and ss_cold | make input-range | doc/input_range.md |
+| the light each range receives with no error (OMA, and steady light at the nominal OMA), tt and ss_cold | make input-range, make light-range | doc/input_range.md |
 
 The mismatch record has 100 fixed-seed samples at tt and at ss_cold, whose 10 samples in CI are the
 slowest to wake. The worst wake-up is 127.3 ns and the worst residual offset -4.4 mV, both at ss_cold.
@@ -156,7 +160,8 @@ writes no check of its own in its place). `signoff run signoff/akela_rx.toml` ru
 locked corners (tt; ss at 1.08 V, 0 C and 100 C; ff at 1.32 V, 0 C) and a fixed-seed mismatch run, and
 holds each figure to the specification's limits (signoff/akela_rx.limits.toml, an equal copy of the locked
 file). `signoff run signoff/tia_core.toml` checks the drawn core alone: DRC, LVS, its extraction and one
-row, the TIA's share of the chain's bandwidth. The last line of each is the verdict: only
+row, the TIA's share of the chain's bandwidth. `signoff run signoff/akela_rx_margin.toml` holds the ac
+rows at the crossed corners and with L_G at -10 % and +10 %. The last line of each is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending;
 it is not a sign-off.
 
@@ -172,7 +177,7 @@ it is not a sign-off.
 | model/ | the Python model of the receiver and its command bench, with its block decks in model/decks/ |
 | benches/ | plain ngspice decks, one a locked bench, and the measurement code they call (`post`) |
 | tests/ | tests of the measurement code (known answers, both orders, bad input); tests/faults/ holds the planted faults |
-| tools/ | generators, record scripts and report readers: seq2spice.py, seq_flow_report.py, lg_sweep.sh, lg_sweep_table.py, lg_tolerance.sh, results_table.py, datasheet_tables.py, plot_ac.py, plot_wake.py, plot_lg_sweep.py, model_plots.py, crossed_table.py, mismatch_summary.py, input_range.py, inrange_deck.py |
+| tools/ | generators, record scripts and report readers: seq2spice.py, seq_flow_report.py, lg_sweep.sh, lg_sweep_table.py, results_table.py, datasheet_tables.py, margin_table.py, plot_ac.py, plot_wake.py, plot_lg_sweep.py, model_plots.py, mismatch_summary.py, wake_window.py, input_range.py, inrange_deck.py |
 | mk/ | make rules of the sequencer and of the records |
-| signoff/ | the sign-off configurations, the locked limits' copy, the pending list; signoff/crossed/ holds the crossed corners' configuration and signoff/lg_sweep/ the L_G sweep's, which CI does not run |
+| signoff/ | the sign-off configurations (the receiver, its margins, the drawn core), the locked limits' copy, the pending list; the folders below it hold the records' configurations (L_G sweep, input range, mismatch, wake window), which CI does not run |
 | doc/ | design equations, datasheet, design review, design failures, records, plots |

@@ -19,7 +19,7 @@ run that made it.
 |---|---|---|
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V), 0 to 100 C |
 | in | in | photodiode anode: light current flows into the pin. Budgeted source: 100 fF, 50 ohm, 50 fF of pad |
-| iref | in | 50 uA into the pin from a reference current source (not counted in the supply current) |
+| iref | in | 50 uA into the pin from a reference current source (not counted in the supply current); the path opens while asleep, so the source must tolerate an open pin up to its own supply, at most vdd |
 | outp, outn | out | differential output to the slicer, 50 fF per side; light (a 1) gives outp - outn > 0 |
 | en | in | asynchronous enable: the analog blocks power up at once (pwr_on = en and rst_n) |
 | clk | in | bench clock, 100 MHz; it may run while asleep (gated inside) |
@@ -47,8 +47,9 @@ input.
 
 ![wake-up at tt](img/wake_tt.png)
 
-The trace is the wake bench at tt in the run named below (tools/plot_wake.py). The short dip 125.5 ns
-after en is the end of the fast window.
+The trace is the wake bench at tt in the run named below (tools/plot_wake.py). The output settles inside
+10 mV about 70 to 80 ns after en, before the fast window ends; the end of the window, 125.5 ns after en,
+moves it by less than 5 mV.
 
 ## High range (hi = 1)
 
@@ -129,7 +130,9 @@ Figures of the clean-clone CI run of commit 0573a13 (`signoff run signoff/akela_
 | seq_derate | >= 5 | % | stock flow, OpenSTA | 5.0 |  |  |  |
 <!-- /table shared -->
 
-Power-down is taken with en low and the clock running, at 100 C. The sequencer's rows are those of its
+Power-down is taken with en low and the clock running, at 100 C. Asleep, the reference pin's path is
+open: the pdown bench records about 1 nA into the pin at 100 C (iref_pin_ua), so a hundred sleeping lanes
+draw no reference current. The sequencer's rows are those of its
 RTL and gate netlist in Icarus and of the stock OpenROAD flow on the kit's cells (doc/seq_flow.md). They
 stand in the tt column because no analog corner bears on them; the flow times the kit's slow and fast
 corners itself.

@@ -379,13 +379,26 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     the trim to its end or gave 1.1 dB sigma at ss_hot. Fix: dV doubled to about 150 mV (six load
     resistors for R_x), at about 7 % compression of the pair, with I_y raised to keep the gain. The
     spread is still about three times the old one; the figures are in doc/design_review.rst (G1).
-63. **A 1 mA correction tail cost 0.1 GHz of bandwidth at ss_cold** (bw_high 1.59 to 1.49 GHz, below
-    its row). Cause: each output load carries half the correction current, so the output common mode
-    fell 40 mV, and the post-amplifier's response at 1.5 GHz fell from -1.01 to -1.17 dB. Fix: 0.75 mA
-    (bw_high 1.54 GHz), which still gives about 160 mV of correction when steered whole.
+63. **A larger correction tail cost bandwidth at ss_cold** (bw_high 1.59 GHz with the old 475 uA
+    tail, 1.49 GHz with 1 mA, 1.52 GHz with 0.75 mA once its bias was accurate). Cause: each output load
+    carries half the correction current, so the output common mode fell 40 mV at 1 mA, and the
+    post-amplifier's response at 1.5 GHz fell from -1.01 to -1.17 dB. Fix: 0.6 mA, about 125 mV of
+    correction when steered whole, where the old tail gave 85 to 100 mV.
 64. **The nominal light drove the integrator into its upper rail at ss_hot**. With 20 uA of average
     light, cor sat at vref + 61 mV against about 70 mV of room below vdd - 0.15 V, while the OTA could
     swing 0.5 V the other way. Cause: the light always offsets the output one way, and the loop answered
     it by raising cor. Fix: the integrator integrates outn - outp and cor drives the correction device on
     outn, so the light's correction lowers cor. At ss_hot cor now reads vref - 64 mV at 20 uA; at 60 uA
     it reaches its lower rail with 36 mV left at the output.
+65. **The correction tail on a diode of its own gave the wrong current, and the new tails leaked
+    asleep** (startup: i_cor 643 against 750 uA at ss_cold with an L = 1 um diode at its Vgs, 0.45 V,
+    while the tail's drain sat near 0.2 V; once that diode's drain was held where the tail's is, the
+    PMOS that fed it read 8.7 % high at ff_cold, 0.95 V across it against its diode's 0.55 V. pdown
+    15.9 uA at ff_cold, 100 C, against 5.7 before). Asleep, the correction pair's gates (vref and cor)
+    are pulled high, so the tail with its gate at 0 V leaked, and the replica's gates sat at vdd above
+    its 200 um tail. Fix: the tail is back on the reference diode's line at its L of 2 um, sized 13.2
+    times in width for 12 times in current, because its drain sits near 0.2 V against the diode's
+    0.5 V (within 5 % at the four corners). It has a footer (MTCF) that opens asleep, and the replica's
+    gates hang from vload, which opens asleep, with a clamp to vss. pdown at ff_cold, 100 C reads
+    6.0 uA. The integrator's tail (MTO) was re-centred to 8.11 um, because the lower output common mode
+    moved its drain.
