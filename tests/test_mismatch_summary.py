@@ -1,39 +1,19 @@
 """Known answers of tools/mismatch_summary.py, on the report and run folders in tests/cases/mismatch."""
-import json
-import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "tools"))
-import mismatch_summary as summary  # noqa: E402
-
-SCRIPT = os.path.join(ROOT, "tools", "mismatch_summary.py")
-CASE = os.path.join(ROOT, "tests", "cases", "mismatch")
+from case_helpers import copy_case, edit_report, run_record
+import mismatch_summary as summary  # tools/ is on the path from case_helpers
 
 
 @pytest.fixture
 def case(tmp_path):
-    folder = tmp_path / "mismatch"
-    shutil.copytree(CASE, folder)
-    return folder
+    return copy_case("mismatch", tmp_path)
 
 
 def script(case):
-    out = case.parent / "mismatch.md"
-    done = subprocess.run([sys.executable, SCRIPT, str(out), str(case / "report.json"), str(case / "run.log")],
-                          capture_output=True, text=True)
-    return done, out
-
-
-def edit_report(case, change):
-    path = case / "report.json"
-    report = json.loads(path.read_text())
-    change(report)
-    path.write_text(json.dumps(report))
+    return run_record("mismatch_summary.py", case, case.parent / "mismatch.md")
 
 
 def test_spread_known_answer():
@@ -44,7 +24,7 @@ def test_spread_known_answer():
 
 
 def test_spread_needs_two():
-    with pytest.raises(summary.SummaryError):
+    with pytest.raises(summary.RecordError):
         summary.spread([3.0], summary.latest)
 
 
@@ -72,53 +52,23 @@ def test_known_table(case):
     assert "verdict was FAIL (exit 1)" in text
 
 
-def test_verdict_is_the_report_s(case):
-    # a verdict is copied, never worked out here: a missed row under 200 ns stays missed
-    edit_report(case, lambda report: report["checks"]["spec"]["items"][0].update(status="fail"))
-    done, out = script(case)
-    assert done.returncode == 0, done.stderr
-    assert "| 120.0 | -5.00 | -0.33 | 3.21 | -4.00 | missed |" in out.read_text()
-
-
-def test_missing_report_fails(case):
-    (case / "report.json").unlink()
-    done, out = script(case)
-    assert done.returncode == 1 and "no such file" in done.stderr and not out.exists()
-
-
-def test_garbled_report_fails(case):
-    (case / "report.json").write_text("{not json")
-    done, out = script(case)
-    assert done.returncode == 1 and "not a report" in done.stderr and not out.exists()
-
-
-def test_unknown_status_fails(case):
-    edit_report(case, lambda report: report["checks"]["spec"]["items"][0].update(status="skipped"))
-    done, _ = script(case)
-    assert done.returncode == 1 and "has status 'skipped'" in done.stderr
-
-
-def test_garbled_figure_fails(case):
+def garble_figure(case):
     log = case / "spec" / "wake" / "tt_sample_2" / "post.log"
     log.write_text(log.read_text().replace("wakeup_ns = 120.000", "wakeup_ns = 1.2.3"))
-    done, out = script(case)
-    assert done.returncode == 1 and "not a number" in done.stderr and not out.exists()
 
 
-def test_missing_record_fails(case):
+def drop_record(case):
     log = case / "spec" / "wake" / "tt_sample_1" / "post.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines() if "residual_offset_mv" not in line))
-    done, _ = script(case)
-    assert done.returncode == 1 and "no record residual_offset_mv" in done.stderr
 
 
-def test_missing_samples_fail(case):
+def drop_samples(case):
     shutil.rmtree(case / "spec" / "wake")
-    done, _ = script(case)
-    assert done.returncode == 1 and "no wake runs" in done.stderr
 
 
-def test_missing_log_fails(case):
-    (case / "run.log").unlink()
-    done, _ = script(case)
-    assert done.returncode == 1 and "run.log" in done.stderr
+@pytest.mark.parametrize("spoil, words", [(garble_figure, "not a number"), (drop_samples, "no wake runs"),
+                                          (drop_record, "no record residual_offset_mv")])
+def test_spoiled_run_fails(case, spoil, words):
+    spoil(case)
+    done, out = script(case)
+    assert done.returncode == 1 and words in done.stderr and not out.exists()

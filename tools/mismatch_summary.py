@@ -5,39 +5,25 @@ REPORT.json is the report of `signoff run signoff/mismatch/akela_rx_mismatch.tom
 rows wakeup_mismatch_CORNER each hold one corner's samples. Each row's worst figure and verdict are taken
 from it. Each sample's wakeup_ns and records are read from its run's post.log beside it (spec/wake/...).
 LOG holds the command on its first line and its exit status on its last."""
-import json
-import math
 import re
 import statistics
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spec_report import RecordError, commands, main, number, read_run  # noqa: E402
 
 ROW = re.compile(r"wakeup_mismatch_(?P<corner>\w+)")
 SAMPLE = re.compile(r"(?P<corner>.+)_sample_(?P<seed>\d+)")
 WAKEUP = re.compile(r"^wakeup_ns\s*=\s*(\S+)\s*$", re.MULTILINE)
 RECORD = re.compile(r"^record: (\S+) (\S+)$", re.MULTILINE)
 RECORDS = ("residual_offset_mv", "excursion_after_change_mv")
-VERDICTS = {"pass": "met", "fail": "missed", "error": "error"}  # signoff's item status
-
-
-class SummaryError(Exception):
-    pass
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise SummaryError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise SummaryError(f"{where}: {text} is not finite")
-    return value
 
 
 def spread(values, worst):
     """(mean, sigma, worst) of at least two numbers; sigma is the sample standard deviation."""
     if len(values) < 2:
-        raise SummaryError(f"{len(values)} value(s): a sigma needs two")
+        raise RecordError(f"{len(values)} value(s): a sigma needs two")
     return statistics.fmean(values), statistics.stdev(values), worst(values)
 
 
@@ -47,37 +33,6 @@ def latest(values):
 
 def largest_magnitude(values):
     return max(values, key=abs)
-
-
-def read_report(path):
-    """{corner: (verdict, worst figure or None)} and signoff's verdict. A row with a failed run (a
-    sample whose post prints no figure) has status error."""
-    path = Path(path)
-    if not path.is_file():
-        raise SummaryError(f"{path}: no such file")
-    try:
-        report = json.loads(path.read_text())
-        items = report["checks"]["spec"]["items"]
-        figures = report["checks"]["spec"].get("figures", {})
-        verdict = report["verdict"]
-    except (ValueError, KeyError, TypeError) as error:
-        raise SummaryError(f"{path}: not a report with a spec section ({error})") from None
-    rows = {}
-    for item in items:
-        match = ROW.fullmatch(str(item.get("name")))
-        if not match:
-            continue
-        name = item["name"]
-        if item.get("status") not in VERDICTS:
-            raise SummaryError(f"{path}: row {name} has status {item.get('status')!r}: {item.get('text')}")
-        figure = figures.get(f"spec.{name}")
-        value = None if figure is None else number(figure.get("value"), f"{path}: row {name}")
-        if item["status"] == "pass" and value is None:
-            raise SummaryError(f"{path}: row {name} passed with no figure")
-        rows[match["corner"]] = (VERDICTS[item["status"]], value)
-    if not rows:
-        raise SummaryError(f"{path}: no rows wakeup_mismatch_CORNER")
-    return rows, verdict
 
 
 def read_sample(folder):
@@ -90,12 +45,12 @@ def read_sample(folder):
     if not found:
         return None
     if len(found) > 1:
-        raise SummaryError(f"{log}: wakeup_ns printed {len(found)} times")
+        raise RecordError(f"{log}: wakeup_ns printed {len(found)} times")
     figures = {"wakeup_ns": number(found[0], f"{log}: wakeup_ns")}
     records = dict(RECORD.findall(text))
     for name in RECORDS:
         if name not in records:
-            raise SummaryError(f"{log}: no record {name}")
+            raise RecordError(f"{log}: no record {name}")
         figures[name] = number(records[name], f"{log}: {name}")
     return figures
 
@@ -103,31 +58,20 @@ def read_sample(folder):
 def samples_of(runs, corner):
     """{seed: figures or None} of one corner's samples."""
     if not runs.is_dir():
-        raise SummaryError(f"no wake runs (expected {runs})")
+        raise RecordError(f"no wake runs (expected {runs})")
     found = {}
     for folder in sorted(runs.iterdir()):
         match = SAMPLE.fullmatch(folder.name)
         if match and folder.is_dir() and match["corner"] == corner:
             found[int(match["seed"])] = read_sample(folder)
     if not found:
-        raise SummaryError(f"no mismatch samples of {corner} under {runs}")
+        raise RecordError(f"no mismatch samples of {corner} under {runs}")
     return found
 
 
-def command_and_exit(log):
-    log = Path(log)
-    if not log.is_file():
-        raise SummaryError(f"{log}: no such file (it holds the command of the run)")
-    lines = log.read_text().strip().splitlines()
-    if not lines or not lines[0].startswith("command: ") or not lines[-1].startswith("exit: "):
-        raise SummaryError(f"{log}: the first line is not the command or the last not its exit")
-    return lines[0][len("command: "):], lines[-1][len("exit: "):]
-
-
 def report(out, report_path, log):
-    rows, verdict = read_report(report_path)
-    command, status = command_and_exit(log)
-    runs = Path(report_path).parent / "spec" / "wake"
+    found, verdict, run, runs = read_run(report_path, log, ROW, "wakeup_mismatch_CORNER", "wake")
+    rows = {match["corner"]: (verdict_row, worst) for match, verdict_row, worst, _ in found}
     lines = ["# Wake-up under mismatch", "",
              "The receiver is woken from power-down with a dark input, as in the wake bench, once for each"
              " mismatch sample. Every sample draws the kit's mismatch models with a fixed seed (its sample"
@@ -160,25 +104,9 @@ def report(out, report_path, log):
     if failures:
         lines += ["These samples printed no wake-up time. Their runs failed, and each counts against the row:", ""]
         lines += [f"- {name}" for name in failures] + [""]
-    lines += ["## Commands", "",
-              f"This file is generated by tools/mismatch_summary.py (`make mismatch`) from the run's report.json,"
-              f" so it is not edited by hand. signoff's verdict was {verdict} (exit {status}).", "",
-              f"    {command}",
-              f"    python3 tools/mismatch_summary.py {out} {report_path} {log}", ""]
+    lines += commands("mismatch_summary.py", "mismatch", verdict, run, (out, report_path, log))
     return "\n".join(lines)
 
 
-def main(argv):
-    if len(argv) != 4:
-        sys.exit(__doc__)
-    try:
-        text = report(argv[1], argv[2], argv[3])
-    except SummaryError as error:
-        sys.stderr.write(f"mismatch_summary.py: {error}\n")
-        return 1
-    Path(argv[1]).write_text(text)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(sys.argv, __doc__, report))
