@@ -29,3 +29,12 @@ def edit_report(case, change):
     change(report)
     path.write_text(json.dumps(report))
 
+
+def table_rows(text, header):
+    """{first cell: cells} of the table lines in TEXT, less the header line whose first cell is HEADER."""
+    rows = {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if line.startswith("| ") and cells[0] != header:
+            rows[cells[0]] = cells
+    return rows

@@ -4,15 +4,13 @@ the ac runs' post.log.
 tests/cases/margins holds the report.json and spec/values.csv of a whole run of
 signoff/akela_rx_margin.toml, and the two record lines that the table reads from each corner's post.log:
 bw_high missed at ss_cold_lg_m10 (1.314 GHz), every other row met."""
-import json
-import os
-import shutil
 import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASE = os.path.join(ROOT, "tests", "cases", "margins")
-SCRIPT = os.path.join(ROOT, "tools", "margin_table.py")
+from case_helpers import ROOT, TOOLS, copy_case, edit_report, table_rows
+
+CASE = ROOT / "tests" / "cases" / "margins"
+SCRIPT = str(TOOLS / "margin_table.py")
 
 
 def run(folder, tmp_path):
@@ -22,25 +20,10 @@ def run(folder, tmp_path):
     return done, (out.read_text() if out.exists() else "")
 
 
-def table_rows(text):
-    out = {}
-    for line in text.splitlines():
-        if line.startswith("| ") and not line.startswith("| corner"):
-            cells = [c.strip() for c in line.strip("|").split("|")]
-            out[cells[0]] = cells
-    return out
-
-
-def copy_case(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
-    return folder
-
-
 def test_known_run(tmp_path):
     done, text = run(CASE, tmp_path)
     assert done.returncode == 0, done.stderr
-    rows = table_rows(text)
+    rows = table_rows(text, "corner")
     assert rows["ss_cold_lg_m10"][4] == "1.314 x"
     assert rows["ss_cold_lg_p10"][4] == "1.804"
     assert rows["ss_cold_bcs"][2] == "67.2"
@@ -51,38 +34,38 @@ def test_known_run(tmp_path):
 
 
 def test_pending_row_reads_open(tmp_path):
-    folder = copy_case(tmp_path)
-    path = folder / "report.json"
-    report = json.loads(path.read_text())
-    for item in report["checks"]["spec"]["items"]:
-        if item["name"] == "bw_high":
-            item["pending"] = "a reason"
-    path.write_text(json.dumps(report))
+    folder = copy_case("margins", tmp_path)
+
+    def change(report):
+        for item in report["checks"]["spec"]["items"]:
+            if item["name"] == "bw_high":
+                item["pending"] = "a reason"
+    edit_report(folder, change)
     done, text = run(folder, tmp_path)
     assert done.returncode == 0, done.stderr
-    assert table_rows(text)["status"][4] == "open"
+    assert table_rows(text, "corner")["status"][4] == "open"
     assert "(pending: a reason)" in text
 
 
 def test_missing_report_fails(tmp_path):
-    folder = copy_case(tmp_path)
+    folder = copy_case("margins", tmp_path)
     (folder / "report.json").unlink()
     done, text = run(folder, tmp_path)
     assert done.returncode != 0 and "report.json" in done.stderr and text == ""
 
 
 def test_row_missing_from_report_fails(tmp_path):
-    folder = copy_case(tmp_path)
-    path = folder / "report.json"
-    report = json.loads(path.read_text())
-    report["checks"]["spec"]["items"] = [i for i in report["checks"]["spec"]["items"] if i["name"] != "peak_low"]
-    path.write_text(json.dumps(report))
+    folder = copy_case("margins", tmp_path)
+
+    def change(report):
+        report["checks"]["spec"]["items"] = [i for i in report["checks"]["spec"]["items"] if i["name"] != "peak_low"]
+    edit_report(folder, change)
     done, _ = run(folder, tmp_path)
     assert done.returncode != 0 and "peak_low" in done.stderr
 
 
 def test_garbled_record_fails(tmp_path):
-    folder = copy_case(tmp_path)
+    folder = copy_case("margins", tmp_path)
     log = folder / "spec" / "ac" / "ff_hot_1v08" / "post.log"
     log.write_text(log.read_text().replace("record: postamp_high_db 10.81", "record: postamp_high_db ten"))
     done, _ = run(folder, tmp_path)
@@ -90,7 +73,7 @@ def test_garbled_record_fails(tmp_path):
 
 
 def test_missing_record_fails(tmp_path):
-    folder = copy_case(tmp_path)
+    folder = copy_case("margins", tmp_path)
     log = folder / "spec" / "ac" / "sf_cold_1v08" / "post.log"
     log.write_text("\n".join(l for l in log.read_text().splitlines() if "tail2_high_ma" not in l) + "\n")
     done, _ = run(folder, tmp_path)

@@ -5,19 +5,17 @@ core's core_ac bench with seven rows, renamed after rows of the specification (t
 the report's words are that run's): gain_high missed at three corners (worst ss_cold), bw_low missed at tt
 and pending, noise_high met, power_high at tt only and missed, wakeup_mismatch with three samples,
 bw_high_stretch a missed stretch row and eye_stretch a met one."""
-import json
-import os
-import shutil
 import subprocess
 import sys
 import tomllib
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASE = os.path.join(ROOT, "tests", "cases", "results")
-RESULTS = os.path.join(ROOT, "tools", "results_table.py")
-DATASHEET = os.path.join(ROOT, "tools", "datasheet_tables.py")
+from case_helpers import ROOT, TOOLS, copy_case, edit_report, table_rows
+
+CASE = ROOT / "tests" / "cases" / "results"
+RESULTS = str(TOOLS / "results_table.py")
+DATASHEET = str(TOOLS / "datasheet_tables.py")
 
 
 def run(script, folder, *more):
@@ -25,25 +23,7 @@ def run(script, folder, *more):
 
 
 def rows(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        cells = [c.strip() for c in line.strip("|").split("|")]
-        if line.startswith("| ") and cells[0] not in ("row",):
-            out[cells[0]] = cells
-    return out
-
-
-def copy_case(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
-    return folder
-
-
-def edit_report(folder, change):
-    path = folder / "report.json"
-    report = json.loads(path.read_text())
-    change(report)
-    path.write_text(json.dumps(report))
+    return table_rows(stdout, "row")
 
 
 def item(report, name):
@@ -68,7 +48,7 @@ def test_statuses_and_marks():
 
 def test_report_decides_not_the_limit(tmp_path):
     """gain_high's figures lie far below its limit of 66 dBOhm: the report's word stands."""
-    folder = copy_case(tmp_path)
+    folder = copy_case("results", tmp_path)
 
     def change(report):
         item(report, "gain_high")["status"] = "pass"
@@ -84,7 +64,7 @@ def test_report_decides_not_the_limit(tmp_path):
 
 
 def test_not_measured_row_has_no_corner(tmp_path):
-    folder = copy_case(tmp_path)
+    folder = copy_case("results", tmp_path)
 
     def change(report):
         item(report, "noise_high").update(status="fail", text="not measured: 1 of 4 runs gave no value: at tt")
@@ -126,7 +106,7 @@ def no_values(folder):
 @pytest.mark.parametrize("spoil", [no_report, garble_text, drop_spec, spec_not_run, odd_status, lose_row, no_values])
 @pytest.mark.parametrize("script", [RESULTS, DATASHEET])
 def test_bad_report_fails(tmp_path, spoil, script):
-    folder = copy_case(tmp_path)
+    folder = copy_case("results", tmp_path)
     spoil(folder)
     done = run(script, folder)
     assert done.returncode != 0
@@ -145,7 +125,7 @@ def test_readme_block(tmp_path):
 
 def every_row(folder):
     """The case with a met item for each locked row that it lacks."""
-    with open(os.path.join(ROOT, "signoff", "akela_rx.limits.toml"), "rb") as fh:
+    with open(ROOT / "signoff" / "akela_rx.limits.toml", "rb") as fh:
         names = [r["name"] for r in tomllib.load(fh)["spec"]]
 
     def change(report):
@@ -163,7 +143,7 @@ def test_datasheet_needs_every_row():
 
 
 def test_datasheet_marks(tmp_path):
-    folder = copy_case(tmp_path)
+    folder = copy_case("results", tmp_path)
     every_row(folder)
     done = run(DATASHEET, folder)
     assert done.returncode == 0, done.stderr

@@ -4,14 +4,12 @@ and each row's status from its report.json.
 Usage: python3 tools/margin_table.py RUN_DIR "RUN" OUT.md
 RUN_DIR is the run's folder (build/signoff/akela_rx_margin); RUN names the run. The status and the corner
 marked x are the report's; this script compares no figure with a limit."""
-import io
 import os
 import sys
 import tomllib
-from contextlib import redirect_stdout
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from results_table import ReportError, named_corner, statuses, status_word, values  # noqa: E402
+from results_table import ReportError, named_corner, printed, statuses, status_word, values  # noqa: E402
 
 CONFIG = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "signoff", "akela_rx_margin.toml")
 
@@ -98,14 +96,9 @@ def table(run_dir, run):
 def main(argv):
     if len(argv) != 4:
         sys.exit(__doc__)
-    buf = io.StringIO()
-    try:
-        with redirect_stdout(buf):
-            table(argv[1], argv[2])
-    except ReportError as err:
-        sys.exit(f"margin_table: {err}")
+    made = printed("margin_table", table, argv[1], argv[2])
     with open(argv[3], "w") as fh:
-        fh.write(buf.getvalue())
+        fh.write(made)
 
 
 if __name__ == "__main__":

@@ -187,17 +187,23 @@ def table(run_dir, run):
         print("\n".join(unmet))
 
 
-def main(argv):
-    if len(argv) not in (3, 4):
-        sys.exit(__doc__)
+def printed(script, printer, run_dir, run):
+    """What printer(RUN_DIR, RUN) prints. A ReportError ends SCRIPT with its message and nothing printed."""
     buf = io.StringIO()
     try:
         with redirect_stdout(buf):
-            table(argv[1], argv[2])
+            printer(run_dir, run)
     except ReportError as err:
-        sys.exit(f"results_table: {err}")
+        sys.exit(f"{script}: {err}")
+    return buf.getvalue()
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        sys.exit(__doc__)
+    made = printed("results_table", table, argv[1], argv[2])
     if len(argv) == 3:
-        print(buf.getvalue(), end="")
+        print(made, end="")
         return
     text = open(argv[3]).read()
     a, b = "<!-- results -->", "<!-- /results -->"
@@ -206,7 +212,7 @@ def main(argv):
     head, rest = text.split(a, 1)
     tail = rest.split(b, 1)[1]
     with open(argv[3], "w") as fh:
-        fh.write(head + a + "\n" + buf.getvalue() + b + tail)
+        fh.write(head + a + "\n" + made + b + tail)
 
 
 if __name__ == "__main__":
