@@ -21,14 +21,14 @@ margins:
 mismatch: netlist seq layout
 	@mkdir -p build
 	command="signoff run $(MISMATCH_CONFIG) --only spec -j $(MISMATCH_JOBS) --out build/mismatch"; \
-	echo "command: $$command" > build/mismatch.log; \
+	echo "command: $$command    # on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells netlist benches || echo ' with uncommitted changes')" > build/mismatch.log; \
 	$$command >> build/mismatch.log 2>&1; echo "exit: $$?" >> build/mismatch.log
 	$(PYTHON) tools/mismatch_summary.py $(MISMATCH_DOC) build/mismatch/report.json build/mismatch.log
 
 wake-window: netlist seq layout
 	@mkdir -p build
 	command="signoff run $(WAKE_WINDOW_CONFIG) --only spec -j $(WAKE_WINDOW_JOBS) --out build/wake_window"; \
-	echo "command: $$command" > build/wake_window.log; \
+	echo "command: $$command    # on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells netlist benches || echo ' with uncommitted changes')" > build/wake_window.log; \
 	$$command >> build/wake_window.log 2>&1; echo "exit: $$?" >> build/wake_window.log
 	$(PYTHON) tools/wake_window.py doc/wake_window.md build/wake_window/report.json build/wake_window.log
 
