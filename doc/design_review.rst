@@ -220,12 +220,14 @@ the plan; *minor* costs neither.
        row measured fast_cycles.
      - margin
      - The bypass and the offset loop's fast switches are driven from two local phases that cross
-       within 5 ps, and a dummy on inn takes back the bypass PMOS's charge. Wake-up is set by settling:
-       73 ns at tt and 83 ns at ss_cold on nominal devices, with 4.4 mV or less after the change
-       (doc/failures.md 59). The wake bench takes 20 ps steps for 3 ns after the change and fails a run
-       that does not; 20 ps steps throughout moved the figure by 0.002 ns at tt. fast_cycles stays 10:
-       6 and 8 also meet the row on nominal devices, but at 6 the change lands at ss_cold while the output
-       is still settling (-9.6 mV after the change), and the 100-sample record was not run at 8.
+       within 5 ps, and a dummy on inn takes back the bypass PMOS's charge (doc/failures.md 59). Wake-up
+       is set by settling, before the fast window ends: 79.7, 91.5, 111.5 and 64.4 ns at tt, ss_cold,
+       ss_hot and ff_cold on nominal devices, with 5 mV or less after the change. ss_hot misses the aim of
+       100 ns, because the gain servo's start-up moves vref through the integrator's CIP; three tries
+       did not mend it (doc/failures.md 66). The wake bench takes 20 ps steps for 3 ns after the change
+       and fails a run that does not; 20 ps steps throughout moved the figure by 0.002 ns at tt.
+       fast_cycles stays 10: on nominal devices 6 leaves -9.6 mV after the change at ss_cold, and the
+       mismatch record was run at 10 only.
      - wake and wakeup_mismatch at every corner (whole run); make wake-window (doc/wake_window.md).
    * - R21
      - The range pin is a signal input (1.9 V/V from ``hi`` to the output at 1 GHz, high range).
@@ -297,7 +299,9 @@ the plan; *minor* costs neither.
    * - G3
      - Wake-up becomes a chain of slews and settling.
      - margin
-     - The diode keeps a 20 uA floor and the servo only trims it, so the tails start from the diode.
+     - Partly met. The diode keeps a 20 uA floor and the servo only trims it, so the tails start from
+       the diode, but at ss_hot the trim takes about 50 ns to reach its level, and wake-up there reads
+       111.5 ns against 51.9 before the servo (doc/failures.md 66).
      - wake and wakeup_mismatch at every corner.
    * - G4
      - The loop can run away once the replica pair leaves saturation.

@@ -402,3 +402,16 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     gates hang from vload, which opens asleep, with a clamp to vss. pdown at ff_cold, 100 C reads
     6.0 uA. The integrator's tail (MTO) was re-centred to 8.11 um, because the lower output common mode
     moved its drain.
+66. **The gain servo's start-up stretched wake-up at ss_hot to 111.5 ns** (wake bench, nominal devices;
+    79.7, 91.5 and 64.4 ns at tt, ss_cold and ff_cold; 51.9 ns at ss_hot before the servo). On waking,
+    srv_o falls from vdd to its working level (0.44 V at ss_hot, where the trim is nearly full) in about
+    50 ns, so the tails' current and the output common mode keep moving until then. The common mode
+    reaches vp through the integrator's fast-mode resistor, and CIP couples vp into vref, which dipped
+    from 0.83 to 0.72 V at 40 ns and came back over the next 80 ns. vref is the correction pair's
+    reference gate, so outp - outn went to -60 mV at 60 ns and settled with it. Tried, each a wake run
+    at ss_hot and tt: the OTA's second-stage sink at 3 times the current, so that srv_o settles sooner
+    (129.1 and 85.3 ns: worse); a 3.8 pF cmim from vref to vss (113.2 and 126.1 ns, the latter set by the
+    kick at the end of the fast window again); CIP returned to vss instead of vref (102.8 and 126.1 ns).
+    None was kept. The row (at most 200 ns) holds with margin; the aim of 100 ns at every corner is not
+    met at ss_hot. A start value for srv_o near its working level, kept across sleep, is the next thing
+    to try.
