@@ -204,7 +204,7 @@ the plan; *minor* costs neither.
        resistors and of iref's mirrors. The replica's tail sits at the same gate line, so the diode's
        Vds no longer sets the tails. The correction tail is sized for its own drain voltage (doc/failures.md
        65). The post-amplifier
-       now reads 9.7 to 10.8 dB over the thirteen corners, and gain_high is 67.2 dBohm or more at every
+       now reads 9.8 to 10.9 dB over the thirteen corners, and gain_high is 67.1 dBohm or more at every
        one (doc/failures.md 60, 61).
      - ac at the four locked corners (whole run) and at the five crossed ones (signoff/akela_rx_margin.toml,
        doc/margins.md); ac records every tail's current and the post-amplifier's gain; stab row
@@ -219,12 +219,14 @@ the plan; *minor* costs neither.
      - Wake-up read the kick of the fast-to-normal change (about -14 mV for under 1 ns at 126 ns), so the
        row measured fast_cycles.
      - margin
-     - The bypass and the offset loop's fast switches are driven from two local phases that cross
+     - Partly met. The bypass and the offset loop's fast switches are driven from two local phases that cross
        within 5 ps, and a dummy on inn takes back the bypass PMOS's charge (doc/failures.md 59). Wake-up
        is set by settling, before the fast window ends: 79.7, 91.5, 111.5 and 64.4 ns at tt, ss_cold,
-       ss_hot and ff_cold on nominal devices, with 5 mV or less after the change. ss_hot misses the aim of
-       100 ns, because the gain servo's start-up moves vref through the integrator's CIP; three tries
-       did not mend it (doc/failures.md 66). The wake bench takes 20 ps steps for 3 ns after the change
+       ss_hot and ff_cold on nominal devices, with 4.7 to 8.0 mV after the change. ss_hot misses the aim
+       of 100 ns, because the gain servo's start-up moves vref through the integrator's CIP; three tries
+       did not mend it (doc/failures.md 66). Over mismatch the worst of 10 samples reads 85.9, 97.2,
+       114.8 and 125.9 ns: at ff_cold one sample is still decided by the change, whose kick now adds to
+       a residual offset of about 2 mV (doc/failures.md 67). The wake bench takes 20 ps steps for 3 ns after the change
        and fails a run that does not; 20 ps steps throughout moved the figure by 0.002 ns at tt.
        fast_cycles stays 10: on nominal devices 6 leaves -9.6 mV after the change at ss_cold, and the
        mismatch record was run at 10 only.
@@ -255,7 +257,7 @@ the plan; *minor* costs neither.
      - margin
      - A transmission gate between the iref pin and the reference diode opens while pwr_on is low, and the
        diode's line is clamped to vss. The benches' reference source is a PMOS mirror on its own supply,
-       so the pin rises and its current stops: 0.0011 uA at ss_hot, 100 C.
+       so the pin rises and its current stops: 0.005 uA at ss, 0.044 uA at tt and 0.25 uA at ff, all at 100 C.
      - pdown at every corner records the pin's current (iref_pin_ua).
    * - R25
      - Records that no longer held: the L_G sweep did not reproduce, an extracted run was called
@@ -287,7 +289,8 @@ the plan; *minor* costs neither.
      - margin
      - Not met as hoped. With a 75 mV step the gain spread was 1.8 dB sigma at tt over 12 samples (0.22 dB
        without a servo). A longer replica lost the tracking over corners. The step is now about 150 mV,
-       at about 7 % compression, and the spread is about 0.6 dB sigma (doc/failures.md 62). Chopping the
+       at about 7 % compression, and the spread is about 0.6 dB sigma at tt (8 samples, doc/failures.md
+       62). Chopping the
        replica would remove it but needs a clock in the analog path; not done.
      - ac with fixed-seed samples at tt, run through a scratch configuration with a sampled gain row
        (doc/failures.md 62). No row of the specification samples the gain.
@@ -312,7 +315,7 @@ the plan; *minor* costs neither.
    * - G5
      - Headroom of the tails at ss, 1.08 V, 0 C, bcs.
      - margin
-     - The main second tail keeps 112 mV or more at every corner; gain_high is 67.2 dBohm there.
+     - The main second tail keeps 108 mV or more at every corner; gain_high is 67.1 dBohm at ss, 1.08 V, 0 C, bcs.
      - ac records at the margin corners (doc/margins.md).
    * - G6
      - The correction tail's diode sets its Vdsat, whatever its width; cor cannot swing far above vref.

@@ -47,6 +47,21 @@ def test_pending_row_reads_open(tmp_path):
     assert "(pending: a reason)" in text
 
 
+def test_open_spec_check_reads(tmp_path):
+    """A run whose only miss is pending ends its spec check 'open'; the table still reads it."""
+    folder = copy_case("margins", tmp_path)
+
+    def change(report):
+        report["checks"]["spec"]["status"] = "open"
+        for item in report["checks"]["spec"]["items"]:
+            if item["name"] == "bw_high":
+                item["pending"] = "a reason"
+    edit_report(folder, change)
+    done, text = run(folder, tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert table_rows(text, "corner")["status"][4] == "open"
+
+
 def test_missing_report_fails(tmp_path):
     folder = copy_case("margins", tmp_path)
     (folder / "report.json").unlink()

@@ -63,6 +63,23 @@ def test_report_decides_not_the_limit(tmp_path):
     assert got["noise_high"][4:9] == ["0.55848", "-0.2772", "0.28974", "0.02637 x", "missed"]
 
 
+def test_stretch_note_with_netlist_words(tmp_path):
+    """A whole run writes 'stretch row NAME, missed on the schematic: ...'; the netlist's words are not
+    part of the status."""
+    folder = copy_case("results", tmp_path)
+
+    def change(report):
+        notes = report["checks"]["spec"]["notes"]
+        report["checks"]["spec"]["notes"] = [n.replace(", missed:", ", missed on the schematic:")
+                                             .replace(", met:", ", met on the schematic:") for n in notes]
+    edit_report(folder, change)
+    done = run(RESULTS, folder)
+    assert done.returncode == 0, done.stderr
+    got = rows(done.stdout)
+    assert got["bw_high_stretch"][5] == "-0.2772 x" and got["bw_high_stretch"][8] == "stretch, missed"
+    assert got["eye_stretch"][8] == "stretch, met"
+
+
 def test_not_measured_row_has_no_corner(tmp_path):
     folder = copy_case("results", tmp_path)
 

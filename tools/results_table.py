@@ -48,7 +48,7 @@ def statuses(run_dir):
         items, notes = spec["items"], spec["notes"]
     except (KeyError, TypeError):
         raise ReportError(f"{path}: no spec check with items and notes") from None
-    if spec.get("status") not in ("pass", "fail") or "spec" in report.get("not_run", []):
+    if spec.get("status") not in ("pass", "fail", "open") or "spec" in report.get("not_run", []):
         raise ReportError(f"{path}: the spec check did not run (status {spec.get('status')})")
     out = {}
     for item in items:
@@ -61,7 +61,7 @@ def statuses(run_dir):
         word = "open" if status == "fail" and item.get("pending") else WORDS[status]
         out[name] = {"status": word, "stretch": False, "text": text, "pending": item.get("pending", "")}
     for note in notes:
-        found = re.match(r"stretch row (\S+), (met|missed): (.*)$", note)
+        found = re.match(r"stretch row (\S+), (met|missed)(?: on [^:]*)?: (.*)$", note)
         if found:
             out[found[1]] = {"status": found[2], "stretch": True, "text": found[3], "pending": ""}
     return out

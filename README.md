@@ -42,50 +42,54 @@ layout/tia_core.py on the kit's PCells, and every row of the receiver runs on it
 ## Results
 
 <!-- results -->
-Figures of `signoff run signoff/akela_rx.toml` in `.ci/run` on a clean clone of commit 0573a13 with an empty HOME, 2026-12-20 (SIGNOFF PASS, 34 of 34 spec items and 3 of 3 faults; the whole .ci/run took 1805 s on 8 cores). The column 'from' is signoff's word for what each row simulated ('configured': a command bench of the project's that simulates no receiver netlist, here the sequencer's Icarus benches and its stock flow; 'schematic': netlists, with the blocks that have no layout from their schematics). The column 'TIA core' says how the drawn core entered that row's runs, read from each run's netlist: 'extracted' is its layout's extraction. 'model' marks the rows of the Python model (bench model, model_bw and eye_stretch), whose parameters its block decks measure at the same corner on the same netlists. Where a row has mismatch samples, the cell shows the worst and the count; x marks a figure that misses its limit.
+Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12-20 (signoff/akela_rx.toml: SIGNOFF PASS, 36 of 36 spec items and 3 of 3 faults). The column 'from' is signoff's word for what each row simulated ('configured': a command bench of the project's that simulates no receiver netlist, here the sequencer's Icarus benches and its stock flow; 'schematic': netlists, with the blocks that have no layout from their schematics). The column 'TIA core' says how the drawn core entered that row's runs, read from each run's netlist: 'extracted' is its layout's extraction. 'model' marks the rows of the Python model (bench model, model_bw and eye_stretch), whose parameters its block decks measure at the same corner on the same netlists. Where a row has mismatch samples, the cell shows the worst and the count. The status is signoff's, from the run's report.json ('open': missed and on the pending list). For a row not met, x marks the corner that the report names as its worst; the report does not name the other corners outside, and the list under the table gives its words.
 
-| row | unit | from | TIA core | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|---|
-| gain_high | dBohm | schematic | extracted | 67.59 | 68.11 | 66.77 | 67.23 |
-| gain_step | dB | schematic | extracted | 10.81 | 8.88 | 10.31 | 11.02 |
-| bw_high | GHz | schematic | extracted | 2.006 | 1.661 | 1.904 | 1.948 |
-| bw_low | GHz | schematic | extracted | 1.919 | 1.877 | 1.888 | 2.036 |
-| peak_high | dB | schematic | extracted | 4.455e-06 | 0.01278 | 0.003948 | 0.0 |
-| peak_low | dB | schematic | extracted | 3.248e-06 | 0.01449 | 0.009049 | 0.0 |
-| noise_high | nA | schematic | extracted | 332.5 | 350.6 | 378.2 | 326.8 |
-| wakeup | ns | schematic | extracted | 126.165 | 126.535 | 51.988 | 125.984 |
-| wakeup_mismatch | ns | schematic | extracted | 126.2 (worst of 10) | 126.6 (worst of 10) | 126.4 (worst of 10) | 126 (worst of 10) |
-| power_high | mW | schematic | extracted | 7.804 |  |  |  |
-| power_low | mW | schematic | extracted | 7.798 |  |  |  |
-| pdown | uA | schematic | extracted | 2.336 | 1.37 | 1.37 | 5.663 |
-| func_tt_high | bits | schematic | extracted | 0.0 |  |  |  |
-| func_tt_low | bits | schematic | extracted | 0.0 |  |  |  |
-| func_high | bits | schematic | extracted | 0.0 | 0.0 | 0.0 | 0.0 |
-| func_low | bits | schematic | extracted | 0.0 | 0.0 | 0.0 | 0.0 |
-| stab_tia_pm_high | deg | schematic | extracted | 74.4 | 74.57 | 77.01 | 75.31 |
-| stab_tia_gm_high | dB | schematic | extracted | 52.08 | 11.27 | 53.85 | 51.59 |
-| stab_tia_pm_low | deg | schematic | extracted | 83.41 | 71.2 | 74.81 | 92.3 |
-| stab_tia_gm_low | dB | schematic | extracted | 49.45 | 54.06 | 52.01 | 47.95 |
-| stab_replica_pm | deg | schematic | extracted | 78.57 | 86.92 | 81.93 | 79.47 |
-| stab_ocl_pm_fast | deg | schematic | extracted | 78.84 | 80.57 | 78.73 | 77.98 |
-| stab_ocl_pm_slow | deg | schematic | extracted | 89.81 | 89.84 | 90.36 | 89.8 |
-| stab_int_pm | deg | schematic | extracted | 78.62 | 83.77 | 79.75 | 74.86 |
-| startup | ns | schematic | extracted | 223.3 | 223.7 | 153.7 | 223.2 |
-| model_bw | % | model | extracted | 0.445 | 4.308 | 0.06117 | 0.1551 |
-| seq_bench | checks | configured |  | 0.0 |  |  |  |
-| seq_reset | outputs | configured |  | 0.0 |  |  |  |
-| seq_routed | violations | configured |  | 0.0 |  |  |  |
-| seq_setup_slow | ns | configured |  | 4.2871 |  |  |  |
-| seq_hold_slow | ns | configured |  | 0.2785 |  |  |  |
-| seq_setup_fast | ns | configured |  | 4.7012 |  |  |  |
-| seq_hold_fast | ns | configured |  | 0.1174 |  |  |  |
-| seq_derate | % | configured |  | 5.0 |  |  |  |
-| bw_high_stretch | GHz | schematic | extracted | 2.006 | 1.661 x | 1.904 x | 1.948 x |
-| eye_stretch | % | model | extracted | 90.56 | 91.6 | 91.42 | 91.85 |
+| row | unit | from | TIA core | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|---|---|
+| gain_high | dBohm | schematic | extracted | 68.39 | 69.37 | 69.53 | 67.42 | met |
+| gain_step | dB | schematic | extracted | 10.82 | 8.898 | 10.36 | 11.01 | met |
+| bw_high | GHz | schematic | extracted | 1.983 | 1.562 | 1.863 | 1.924 | met |
+| bw_low | GHz | schematic | extracted | 1.88 | 1.847 | 1.853 | 1.993 | met |
+| peak_high | dB | schematic | extracted | 0.0 | 0.001359 | 2.455e-05 | 0.0 | met |
+| peak_low | dB | schematic | extracted | 0.0 | 0.002631 | 3.318e-05 | 0.0 | met |
+| noise_high | nA | schematic | extracted | 341.2 | 354.4 | 363.1 | 342.9 | met |
+| wakeup | ns | schematic | extracted | 79.712 | 91.489 | 111.506 | 64.433 | met |
+| wakeup_mismatch | ns | schematic | extracted | 85.91 (worst of 10) | 97.19 (worst of 10) | 114.8 (worst of 10) | 125.9 (worst of 10) | met |
+| power_high | mW | schematic | extracted | 10.04 |  |  |  | met |
+| power_low | mW | schematic | extracted | 10.05 |  |  |  | met |
+| pdown | uA | schematic | extracted | 2.421 | 1.383 | 1.383 | 5.999 | met |
+| func_tt_high | bits | schematic | extracted | 0.0 |  |  |  | met |
+| func_tt_low | bits | schematic | extracted | 0.0 |  |  |  | met |
+| func_high | bits | schematic | extracted | 0.0 | 0.0 | 0.0 | 0.0 | met |
+| func_low | bits | schematic | extracted | 0.0 | 0.0 | 0.0 | 0.0 | met |
+| stab_tia_pm_high | deg | schematic | extracted | 74.35 | 74.42 | 76.8 | 75.28 | met |
+| stab_tia_gm_high | dB | schematic | extracted | 52.09 | 11.3 | 53.93 | 51.59 | met |
+| stab_tia_pm_low | deg | schematic | extracted | 83.39 | 71.12 | 74.69 | 92.3 | met |
+| stab_tia_gm_low | dB | schematic | extracted | 49.47 | 54.08 | 52.09 | 47.95 | met |
+| stab_replica_pm | deg | schematic | extracted | 78.04 | 84.02 | 80.45 | 79.5 | met |
+| stab_ocl_pm_fast | deg | schematic | extracted | 78.91 | 81.07 | 78.87 | 77.43 | met |
+| stab_ocl_pm_slow | deg | schematic | extracted | 89.76 | 89.75 | 89.67 | 89.75 | met |
+| stab_int_pm | deg | schematic | extracted | 78.01 | 83.48 | 79.75 | 74.39 | met |
+| startup | ns | schematic | extracted | 205.6 | 199.9 | 226.9 | 238.6 | met |
+| model_bw | % | model | extracted | 0.8475 | 5.425 | 0.5729 | 0.1491 | met |
+| seq_bench | checks | configured |  | 0.0 |  |  |  | met |
+| seq_reset | outputs | configured |  | 0.0 |  |  |  | met |
+| seq_routed | violations | configured |  | 0.0 |  |  |  | met |
+| seq_setup_slow | ns | configured |  | 4.2871 |  |  |  | met |
+| seq_hold_slow | ns | configured |  | 0.2785 |  |  |  | met |
+| seq_setup_fast | ns | configured |  | 4.7012 |  |  |  | met |
+| seq_hold_fast | ns | configured |  | 0.1174 |  |  |  | met |
+| seq_derate | % | configured |  | 5.0 |  |  |  | met |
+| bw_high_stretch | GHz | schematic | extracted | 1.983 | 1.562 x | 1.863 | 1.924 | stretch, missed |
+| eye_stretch | % | model | extracted | 90.95 | 91.62 | 91.69 | 91.58 | stretch, met |
+| stab_servo_pm | deg | schematic |  | 62.23 | 62.74 | 79.81 | 57.94 | met |
+| seq_bench_gl | checks | configured |  | 0.0 |  |  |  | met |
+
+- bw_high_stretch, stretch, missed: 1.562 GHz (at least 2) at ss_cold; 4 values from 1.562 to 1.983, 4 outside
 <!-- /results -->
 
-The drawn core alone, `signoff run signoff/tia_core.toml` in the same `.ci/run`: SIGNOFF PASS (DRC, LVS,
-extraction, the row and the layout fault), area 2942.6 um2. Its row, the TIA alone with L_G and the
+In the same `.ci/run`, `signoff run signoff/tia_core.toml` gave SIGNOFF PASS on the drawn core alone (DRC,
+LVS, extraction, its row and the layout fault; area 2942.6 um2). Its row, the TIA alone with L_G and the
 photodiode model, high range, response at 1.5 GHz against 50 MHz (at least -1.5 dB, the plan's share of the
 chain's bandwidth), on the extracted core:
 
@@ -93,16 +97,28 @@ chain's bandwidth), on the extracted core:
 |---|---|---|---|---|---|
 | tia_share_1g5 | dB | 0.558 | -0.277 | 0.290 | 0.026 |
 
-All four planted faults were caught in that run. In signoff/akela_rx.toml, range_switch_polarity
-(gain_step 0.29 to 4.6 dB) and finger_width (gain_step 6.0 to 21.9 dB) were caught by gain_step, and
-seq_count by seq_bench (48 failed checks). In signoff/tia_core.toml, layout_tg_control was caught by
-LVS.
+`signoff run signoff/akela_rx_margin.toml` holds the ac rows at the five crossed corners and at ss_cold
+and ss_hot with L_G at -10 % and +10 %, on the extracted core. It ended SIGNOFF OPEN: every row passed
+except bw_high with L_G at -10 % at ss_cold (1.325 GHz), which stands in signoff/pending. gain_high reads
+67.1 to 69.6 dBOhm there and the post-amplifier 10.2 to 10.9 dB (doc/margins.md). Over the thirteen
+corners the post-amplifier's gain stays within 9.8 to 10.9 dB, where it moved from 6.9 to 12.0 dB before
+its gain servo.
 
-The model (doc/model.md) agrees with the transistors on high-range bandwidth within 4.3 % at every
-corner and gives a vertical eye opening of 90.6 to 91.9 % at 2.5 Gb/s, against the stretch row's 60 %.
+All three planted faults of signoff/akela_rx.toml were caught in that run: range_switch_polarity
+(gain_step 0.30 to 4.6 dB) and finger_width (gain_step 5.9 to 21.8 dB) by gain_step, and seq_count by
+seq_bench (48 failed checks). In signoff/tia_core.toml, layout_tg_control was caught by LVS.
+
+The model (doc/model.md) agrees with the transistors on high-range bandwidth within 5.5 % at every
+corner and gives a vertical eye opening of 91.0 to 91.7 % at 2.5 Gb/s, against the stretch row's 60 %.
 The sequencer routes with no violation through the stock flow, with at least 0.12 ns of hold slack and
-4.29 ns of setup slack at the slow and fast corners under a 5 % derate (doc/seq_flow.md). The datasheet
-(doc/datasheet.md) gives these rows per range, with each range's input range.
+4.29 ns of setup slack at the slow and fast corners under a 5 % derate (doc/seq_flow.md), and its
+self-checking bench passes on the RTL and on the synthesised gates. The datasheet (doc/datasheet.md)
+gives these rows per range.
+
+Wake-up is set by the offset loop's settling, before the fast window ends, at every corner on nominal
+devices (64 to 112 ns). Over mismatch, one of the ten samples at ff_cold is still decided by the kick at
+the end of the window (125.9 ns), and ss_hot reads up to 114.8 ns (doc/failures.md 66, 67). Both are
+inside the row's 200 ns and outside the 100 ns we aimed at.
 
 ![transimpedance](doc/img/ac_response.png)
 
@@ -117,23 +133,16 @@ Records made outside CI, by make targets (each document names its run):
 |---|---|---|
 | L_G sweep, TIA alone, four corners, both ranges | make lg-sweep | doc/design-equations.md |
 | the ac rows at the five crossed corners and with L_G at -10 % and +10 % (run in CI) | make margins | doc/margins.md |
-| wake-up and residual offset over 100 fixed-seed mismatch samples, tt and ss_cold | make mismatch | doc/mismatch.md |
+| wake-up and residual offset over 40 fixed-seed mismatch samples, tt and ss_cold | make mismatch | doc/mismatch.md |
 | wake-up and the kick of the fast-to-normal change against fast_cycles, tt and ss_cold | make wake-window | doc/wake_window.md |
 | the light each range receives with no error (OMA, and steady light at the nominal OMA), tt and ss_cold | make input-range, make light-range | doc/input_range.md |
 
-The mismatch record has 100 fixed-seed samples at tt and at ss_cold, whose 10 samples in CI are the
-slowest to wake. The worst wake-up is 127.3 ns and the worst residual offset -4.4 mV, both at ss_cold.
-The input range was swept on the extracted core. Its first six runs (20 to 80 uA) used the link deck's
-earlier settings, reltol 1e-4 and 10 ps steps, and the record lists each run's settings. The crossed
-corners ran on the schematic core (their configuration lists no layout). One of them misses gain_high
-and stands in signoff/pending, which is the only entry there.
+@@RECORDS@@
 
-A second `.ci/run` on a clean clone of 4fb5d56, after the documents above were written, gave the
-same figures to the last digit and SIGNOFF PASS on both configurations in 1980 s. In the run of
-0573a13 CI took 1805 s on 8 cores. Of that, the receiver's spec check took 1643 s and its faults 76 s. The
-wake, link and start-up benches run at reltol 1e-3 (doc/design_review.rst, R11). In that run a wake
-run took about 140 s, a link run 530 to 580 s, and the stab bench 455 s at tt and 892 s at ss_cold,
-the longest run (its log shows that an operating point there needed source stepping).
+The whole `.ci/run` of de121bf took 2315 s on 8 cores, of which the receiver's spec check took 2026 s
+and its faults 108 s; 240 core-minutes in all. Two record runs (the steady-light sweep and the mismatch
+record) ran beside it at the lowest priority and took about an hour of core time, so the figure is not a
+clean timing.
 
 ## Use
 

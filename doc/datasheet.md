@@ -54,24 +54,24 @@ moves it by less than 5 mV.
 ## High range (hi = 1)
 
 <!-- table high -->
-Figures of the clean-clone CI run of commit 0573a13 (`signoff run signoff/akela_rx.toml`, SIGNOFF PASS).
+Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12-20 (signoff/akela_rx.toml: SIGNOFF PASS, 36 of 36 spec items and 3 of 3 faults); x marks the corner that signoff's report names for a row not met.
 
-| row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|---|
-| gain_high | >= 66 | dBohm | TIA core extracted | 67.59 | 68.11 | 66.77 | 67.23 |
-| bw_high | >= 1.5 | GHz | TIA core extracted | 2.006 | 1.661 | 1.904 | 1.948 |
-| peak_high | <= 1.5 | dB | TIA core extracted | 4.455e-06 | 0.01278 | 0.003948 | 0.0 |
-| noise_high | <= 450 | nA | TIA core extracted | 332.5 | 350.6 | 378.2 | 326.8 |
-| func_tt_high | <= 0 | bits | TIA core extracted | 0.0 |  |  |  |
-| func_high | <= 0 | bits | TIA core extracted | 0.0 | 0.0 | 0.0 | 0.0 |
-| power_high | <= 14 | mW | TIA core extracted | 7.804 |  |  |  |
-| stab_tia_pm_high | >= 45 | deg | TIA core extracted | 74.4 | 74.57 | 77.01 | 75.31 |
-| stab_tia_gm_high | >= 6 | dB | TIA core extracted | 52.08 | 11.27 | 53.85 | 51.59 |
-| wakeup | <= 200 | ns | TIA core extracted | 126.165 | 126.535 | 51.988 | 125.984 |
-| wakeup_mismatch | <= 200 | ns | TIA core extracted | 126.2 (worst of 10) | 126.6 (worst of 10) | 126.4 (worst of 10) | 126 (worst of 10) |
-| model_bw | <= 10 | % | model | 0.445 | 4.308 | 0.06117 | 0.1551 |
-| bw_high_stretch | >= 2 (stretch) | GHz | TIA core extracted | 2.006 | 1.661 x | 1.904 x | 1.948 x |
-| eye_stretch | >= 60 (stretch) | % | model | 90.56 | 91.6 | 91.42 | 91.85 |
+| row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|---|---|
+| gain_high | >= 66 | dBohm | TIA core extracted | 68.39 | 69.37 | 69.53 | 67.42 | met |
+| bw_high | >= 1.5 | GHz | TIA core extracted | 1.983 | 1.562 | 1.863 | 1.924 | met |
+| peak_high | <= 1.5 | dB | TIA core extracted | 0.0 | 0.001359 | 2.455e-05 | 0.0 | met |
+| noise_high | <= 450 | nA | TIA core extracted | 341.2 | 354.4 | 363.1 | 342.9 | met |
+| func_tt_high | <= 0 | bits | TIA core extracted | 0.0 |  |  |  | met |
+| func_high | <= 0 | bits | TIA core extracted | 0.0 | 0.0 | 0.0 | 0.0 | met |
+| power_high | <= 14 | mW | TIA core extracted | 10.04 |  |  |  | met |
+| stab_tia_pm_high | >= 45 | deg | TIA core extracted | 74.35 | 74.42 | 76.8 | 75.28 | met |
+| stab_tia_gm_high | >= 6 | dB | TIA core extracted | 52.09 | 11.3 | 53.93 | 51.59 | met |
+| wakeup | <= 200 | ns | TIA core extracted | 79.712 | 91.489 | 111.506 | 64.433 | met |
+| wakeup_mismatch | <= 200 | ns | TIA core extracted | 85.91 (worst of 10) | 97.19 (worst of 10) | 114.8 (worst of 10) | 125.9 (worst of 10) | met |
+| model_bw | <= 10 | % | model | 0.8475 | 5.425 | 0.5729 | 0.1491 | met |
+| bw_high_stretch | >= 2 (stretch) | GHz | TIA core extracted | 1.983 | 1.562 x | 1.863 | 1.924 | stretch, missed |
+| eye_stretch | >= 60 (stretch) | % | model | 90.95 | 91.62 | 91.69 | 91.58 | stretch, met |
 <!-- /table high -->
 
 **Input range.** With light between 0 and the OMA (average OMA/2), the high range receives 2.5 to
@@ -86,18 +86,18 @@ or the offset loop runs out of range there was not probed.
 ## Low range (hi = 0)
 
 <!-- table low -->
-Figures of the clean-clone CI run of commit 0573a13 (`signoff run signoff/akela_rx.toml`, SIGNOFF PASS).
+Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12-20 (signoff/akela_rx.toml: SIGNOFF PASS, 36 of 36 spec items and 3 of 3 faults); x marks the corner that signoff's report names for a row not met.
 
-| row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|---|
-| gain_step | 8 to 12 | dB | TIA core extracted | 10.81 | 8.88 | 10.31 | 11.02 |
-| bw_low | >= 1.5 | GHz | TIA core extracted | 1.919 | 1.877 | 1.888 | 2.036 |
-| peak_low | <= 1.5 | dB | TIA core extracted | 3.248e-06 | 0.01449 | 0.009049 | 0.0 |
-| func_tt_low | <= 0 | bits | TIA core extracted | 0.0 |  |  |  |
-| func_low | <= 0 | bits | TIA core extracted | 0.0 | 0.0 | 0.0 | 0.0 |
-| power_low | <= 14 | mW | TIA core extracted | 7.798 |  |  |  |
-| stab_tia_pm_low | >= 45 | deg | TIA core extracted | 83.41 | 71.2 | 74.81 | 92.3 |
-| stab_tia_gm_low | >= 6 | dB | TIA core extracted | 49.45 | 54.06 | 52.01 | 47.95 |
+| row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|---|---|
+| gain_step | 8 to 12 | dB | TIA core extracted | 10.82 | 8.898 | 10.36 | 11.01 | met |
+| bw_low | >= 1.5 | GHz | TIA core extracted | 1.88 | 1.847 | 1.853 | 1.993 | met |
+| peak_low | <= 1.5 | dB | TIA core extracted | 0.0 | 0.002631 | 3.318e-05 | 0.0 | met |
+| func_tt_low | <= 0 | bits | TIA core extracted | 0.0 |  |  |  | met |
+| func_low | <= 0 | bits | TIA core extracted | 0.0 | 0.0 | 0.0 | 0.0 | met |
+| power_low | <= 14 | mW | TIA core extracted | 10.05 |  |  |  | met |
+| stab_tia_pm_low | >= 45 | deg | TIA core extracted | 83.39 | 71.12 | 74.69 | 92.3 | met |
+| stab_tia_gm_low | >= 6 | dB | TIA core extracted | 49.47 | 54.08 | 52.09 | 47.95 | met |
 <!-- /table low -->
 
 **Input range.** The low range receives 10 to 1280 uA at both tt and ss_cold (doc/input_range.md). At
@@ -110,29 +110,29 @@ noise was not simulated, so its noise-limited low end is not given. Between them
 ## Both ranges
 
 <!-- table shared -->
-Figures of the clean-clone CI run of commit 0573a13 (`signoff run signoff/akela_rx.toml`, SIGNOFF PASS).
+Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12-20 (signoff/akela_rx.toml: SIGNOFF PASS, 36 of 36 spec items and 3 of 3 faults); x marks the corner that signoff's report names for a row not met.
 
-| row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|---|
-| pdown | <= 10 | uA | TIA core extracted | 2.336 | 1.37 | 1.37 | 5.663 |
-| startup | <= 300 | ns | TIA core extracted | 223.3 | 223.7 | 153.7 | 223.2 |
-| stab_replica_pm | >= 45 | deg | TIA core extracted | 78.57 | 86.92 | 81.93 | 79.47 |
-| stab_ocl_pm_fast | >= 45 | deg | TIA core extracted | 78.84 | 80.57 | 78.73 | 77.98 |
-| stab_ocl_pm_slow | >= 45 | deg | TIA core extracted | 89.81 | 89.84 | 90.36 | 89.8 |
-| stab_int_pm | >= 45 | deg | TIA core extracted | 78.62 | 83.77 | 79.75 | 74.86 |
-| seq_bench | <= 0 | checks | RTL, Icarus | 0.0 |  |  |  |
-| seq_reset | <= 0 | outputs | RTL and gates, Icarus | 0.0 |  |  |  |
-| seq_routed | <= 0 | violations | stock flow, OpenSTA | 0.0 |  |  |  |
-| seq_setup_slow | >= 0 | ns | stock flow, OpenSTA | 4.2871 |  |  |  |
-| seq_hold_slow | >= 0 | ns | stock flow, OpenSTA | 0.2785 |  |  |  |
-| seq_setup_fast | >= 0 | ns | stock flow, OpenSTA | 4.7012 |  |  |  |
-| seq_hold_fast | >= 0 | ns | stock flow, OpenSTA | 0.1174 |  |  |  |
-| seq_derate | >= 5 | % | stock flow, OpenSTA | 5.0 |  |  |  |
+| row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|---|---|
+| pdown | <= 10 | uA | TIA core extracted | 2.421 | 1.383 | 1.383 | 5.999 | met |
+| startup | <= 300 | ns | TIA core extracted | 205.6 | 199.9 | 226.9 | 238.6 | met |
+| stab_replica_pm | >= 45 | deg | TIA core extracted | 78.04 | 84.02 | 80.45 | 79.5 | met |
+| stab_ocl_pm_fast | >= 45 | deg | TIA core extracted | 78.91 | 81.07 | 78.87 | 77.43 | met |
+| stab_ocl_pm_slow | >= 45 | deg | TIA core extracted | 89.76 | 89.75 | 89.67 | 89.75 | met |
+| stab_int_pm | >= 45 | deg | TIA core extracted | 78.01 | 83.48 | 79.75 | 74.39 | met |
+| seq_bench | <= 0 | checks | RTL, Icarus | 0.0 |  |  |  | met |
+| seq_reset | <= 0 | outputs | RTL and gates, Icarus | 0.0 |  |  |  | met |
+| seq_routed | <= 0 | violations | stock flow, OpenSTA | 0.0 |  |  |  | met |
+| seq_setup_slow | >= 0 | ns | stock flow, OpenSTA | 4.2871 |  |  |  | met |
+| seq_hold_slow | >= 0 | ns | stock flow, OpenSTA | 0.2785 |  |  |  | met |
+| seq_setup_fast | >= 0 | ns | stock flow, OpenSTA | 4.7012 |  |  |  | met |
+| seq_hold_fast | >= 0 | ns | stock flow, OpenSTA | 0.1174 |  |  |  | met |
+| seq_derate | >= 5 | % | stock flow, OpenSTA | 5.0 |  |  |  | met |
 <!-- /table shared -->
 
 Power-down is taken with en low and the clock running, at 100 C. Asleep, the reference pin's path is
-open: the pdown bench records about 1 nA into the pin at 100 C (iref_pin_ua), so a hundred sleeping lanes
-draw no reference current. The sequencer's rows are those of its
+open: the pdown bench records 0.005 to 0.25 uA into the pin at 100 C (iref_pin_ua, the most at ff), where
+the bias took the whole 50 uA before. The sequencer's rows are those of its
 RTL and gate netlist in Icarus and of the stock OpenROAD flow on the kit's cells (doc/seq_flow.md). They
 stand in the tt column because no analog corner bears on them; the flow times the kit's slow and fast
 corners itself.

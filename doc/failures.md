@@ -368,7 +368,7 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     0.2 V, so it carried more current than 1/26; its drop lowered the replica's gates as the servo raised
     the current, the replica's tail lost headroom and its gm fell, and the servo raised the current
     again. Fix: the gates hang one load resistor below vdd on I_x alone (RC), so the replica's tail keeps
-    more Vds than the main tails; the main second tail keeps 112 mV or more at every corner.
+    more Vds than the main tails; the main second tail keeps 108 mV or more at every corner.
 62. **The servo turned the replica pair's offset into a gain spread of 1.8 dB sigma** (ac at tt, 12
     fixed-seed samples: 66.65 to 72.53 dBOhm; the same bench on the post-amplifier without a servo, at
     commit 1c629be, gave 67.14 to 67.83 dBOhm, 0.22 dB sigma over 8 samples). Cause: the servo sets
@@ -377,8 +377,9 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     pair at L = 0.52 um (8 times the area) halved the spread but lost the tracking over corners (65.5
     to 71.3 dBOhm), because its gm no longer follows a 0.13 um pair's; a pair at 16/0.26 um either ran
     the trim to its end or gave 1.1 dB sigma at ss_hot. Fix: dV doubled to about 150 mV (six load
-    resistors for R_x), at about 7 % compression of the pair, with I_y raised to keep the gain. The
-    spread is still about three times the old one; the figures are in doc/design_review.rst (G1).
+    resistors for R_x), at about 7 % compression of the pair, with I_y raised to keep the gain: 66.83 to
+    68.86 dBOhm at tt, 0.63 dB sigma over 8 samples (I_y 420 uA; the final 440 uA was not sampled). The
+    spread is still about three times the old one.
 63. **A larger correction tail cost bandwidth at ss_cold** (bw_high 1.59 GHz with the old 475 uA
     tail, 1.49 GHz with 1 mA, 1.52 GHz with 0.75 mA once its bias was accurate). Cause: each output load
     carries half the correction current, so the output common mode fell 40 mV at 1 mA, and the
@@ -415,3 +416,13 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     None was kept. The row (at most 200 ns) holds with margin; the aim of 100 ns at every corner is not
     met at ss_hot. A start value for srv_o near its working level, kept across sleep, is the next thing
     to try.
+67. **Under mismatch, the end of the fast window still decides one sample's wake-up at ff_cold**
+    (wakeup_mismatch in the clean-clone run of de121bf: ff_cold sample 8 reads 125.9 ns; its output
+    was 3.0 mV off when ready rose and 10.4 mV off just after the change). The nominal runs read 4.7 to
+    8.0 mV after the change, against 3.0 to 4.1 mV before the gain servo. Cause: the loop's residual
+    offset in the dark rose to +1.2 to +3.3 mV (2.3 mV at tt), and since the integrator now works on
+    outn - outp the change's kick of about +4.5 mV adds to it instead of cancelling it. The OTA's
+    second-stage sink (MS8 of the integrator, M8) moves the residual by only 0.5 mV for +-0.4 um, so
+    it is not the OTA's current balance. Fix: none in this step. The row holds (at most 200 ns); the
+    aim of wake-up set by settling holds on nominal devices at every corner and in 39 of the 40
+    samples.

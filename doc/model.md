@@ -117,36 +117,36 @@ hence the separate bias deck.
 
 ## Results
 
-Runs: `signoff sim signoff/akela_rx.toml model --corner CORNER -j 1 --samples 0 --out
-build/q/model_CORNER` on commit cc17d6a. The transistors' bandwidth is the chain deck's in the same run;
-their other figures are those of the whole run of 8ffe2ad in README.md (ac, noise and the wake bench's
-mismatch samples, doc/mismatch.md). Every figure is on the extracted core.
+Runs: the model bench in the clean-clone `.ci/run` of commit de121bf (`signoff run
+signoff/akela_rx.toml`, SIGNOFF PASS). The transistors' bandwidth is the chain deck's in the same run, and
+their other figures are that run's ac, noise and wake rows (the offset's sigma from the wake bench's 10
+mismatch samples a corner). Every figure is on the extracted core.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| bw_high, model | GHz | 2.015 | 1.732 | 1.902 | 1.951 |
-| bw_high, transistors (chain deck) | GHz | 2.006 | 1.661 | 1.904 | 1.948 |
-| bw_err_pct (row model_bw, at most 10) | % | 0.445 | 4.308 | 0.061 | 0.155 |
-| zt_high, model / transistors | dBOhm | 67.56 / 67.59 | 68.06 / 68.11 | 66.73 / 66.77 | 67.21 / 67.23 |
-| step, model / transistors | dB | 10.82 / 10.81 | 8.88 / 8.88 | 10.31 / 10.31 | 11.02 / 11.02 |
-| bw_low, model / transistors | GHz | 1.936 / 1.919 | 1.878 / 1.877 | 1.905 / 1.888 | 2.050 / 2.036 |
+| bw_high, model | GHz | 2.000 | 1.647 | 1.874 | 1.927 |
+| bw_high, transistors (chain deck) | GHz | 1.983 | 1.562 | 1.863 | 1.924 |
+| bw_err_pct (row model_bw, at most 10) | % | 0.848 | 5.425 | 0.573 | 0.149 |
+| zt_high, model / transistors | dBOhm | 68.36 / 68.39 | 69.33 / 69.37 | 69.49 / 69.53 | 67.40 / 67.42 |
+| step, model / transistors | dB | 10.82 / 10.82 | 8.90 / 8.90 | 10.37 / 10.36 | 11.02 / 11.01 |
+| bw_low, model / transistors | GHz | 1.899 / 1.880 | 1.851 / 1.847 | 1.879 / 1.853 | 2.006 / 1.993 |
 | peak_high and peak_low, model | dB | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| irn_high, model / transistors | nA | 319.0 / 332.5 | 335.2 / 350.6 | 364.3 / 378.2 | 311.4 / 326.8 |
-| irn_low, model | nA | 902 | 747 | 952 | 912 |
-| eye_pct, high range (stretch row, at least 60) | % | 90.56 | 91.60 | 91.42 | 91.85 |
-| eye, low range, model | % | 79.0 | 78.5 | 77.1 | 77.6 |
-| offset sigma, model / mismatch samples | mV | 1.02 / 1.11 | 1.02 / 1.30 | 1.05 / 1.41 | 1.01 / 1.05 |
+| irn_high, model / transistors | nA | 325.6 / 341.2 | 334.1 / 354.4 | 346.2 / 363.1 | 325.9 / 342.9 |
+| irn_low, model | nA | 938 | 750 | 890 | 981 |
+| eye_pct, high range (stretch row, at least 60) | % | 90.95 | 91.62 | 91.69 | 91.58 |
+| eye, low range, model | % | 78.7 | 79.4 | 79.9 | 76.7 |
+| offset sigma, model / mismatch samples | mV | 1.02 / 0.92 | 1.02 / 0.75 | 1.05 / 0.79 | 1.01 / 0.86 |
+
+The model takes the post-amplifier as measured at the operating point that its gain servo sets, so the
+servo itself is not a term of the model; its loop is a row of the stability bench (stab_servo_pm).
 
 The offset's sigma from 10 samples is itself uncertain by about a quarter, and it also holds the charge
 that the fast-to-normal switch injects, which the model leaves out.
 
-At tt the model's input noise splits as follows (nA, each alone): post-amplifier 217, R_F network 174,
-inverter 101, shifters 77, damping 66, L_G's loss 58, photodiode resistor 19. The model reads 4 to 5 %
-below the noise bench at every corner.
+The model reads 4.6 to 5.7 % below the noise bench at every corner.
 
-ss_cold is the hardest corner for the comparison: from 1 to 2 GHz the response lies on a shelf near -2 dB,
-so 0.1 dB of error there moves the -3 dB point by about 4 %. There the model is 0.05 dB low at midband and
-0.05 dB high at 1.6 GHz.
+ss_cold is the hardest corner for the comparison: from 1 to 2 GHz the response lies on a shelf near -2 to
+-3 dB, so 0.1 dB of error there moves the -3 dB point by about 4 %.
 
 ![model and transistors, high range](img/model_ac.png)
 
