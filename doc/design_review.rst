@@ -228,8 +228,11 @@ the plan; *minor* costs neither.
        114.8 and 125.9 ns: at ff_cold one sample is still decided by the change, whose kick now adds to
        a residual offset of about 2 mV (doc/failures.md 67). The wake bench takes 20 ps steps for 3 ns after the change
        and fails a run that does not; 20 ps steps throughout moved the figure by 0.002 ns at tt.
-       fast_cycles stays 10: on nominal devices 6 leaves -9.6 mV after the change at ss_cold, and the
-       mismatch record was run at 10 only.
+       fast_cycles stays 10, the shortest window with margin: at 8 the change comes 106 ns after en,
+       before ss_hot has settled in every sample (up to 114.8 ns in CI's 10), and at 6 ready rises with
+       the output 16.5 mV off at ss_cold (doc/wake_window.md). The mismatch record, 40 samples at tt and
+       ss_cold with fast_cycles = 10, reads at worst 88.6 and 101.1 ns, 10.0 and 8.8 mV after the change,
+       and a residual offset of 4.5 and 5.5 mV (doc/mismatch.md).
      - wake and wakeup_mismatch at every corner (whole run); make wake-window (doc/wake_window.md).
    * - R21
      - The range pin is a signal input (1.9 V/V from ``hi`` to the output at 1 GHz, high range).
@@ -246,12 +249,15 @@ the plan; *minor* costs neither.
      - The offset loop's correction range is about +/-85 to 100 mV, and the nominal light uses 28 to 46 %
        of it.
      - margin
-     - The correction tail is 0.6 mA (about 125 mV when steered whole; 1 mA cost 0.1 GHz of bw_high at
+     - Partly met. The correction tail is 0.6 mA (about 125 mV when steered whole; 1 mA cost 0.1 GHz of bw_high at
        ss_cold, doc/failures.md 63, 65), and the loop answers the light by lowering cor, where
        the integrator has 0.5 V of room, not by raising it, where it had 70 mV at ss_hot (doc/failures.md
        64). The link measurement now keeps its phase off centre (R27), so the steady-light record ends
-       where bits are lost.
-     - make light-range and make input-range (doc/input_range.md), tt and ss_cold.
+       where bits are lost. Not met as hoped: at the nominal OMA the high range still receives 40 uA of
+       steady light and errs at 80 uA (eye centre +97 mV), as before, because 80 uA needs about 210 mV of
+       correction at the output. A wider range needs the light's average removed ahead of the
+       post-amplifier, which this step did not build.
+     - make light-range (doc/input_range.md, which names its run), tt and ss_cold.
    * - R24
      - Asleep, the bias still sinks the 50 uA reference current.
      - margin

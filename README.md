@@ -135,9 +135,15 @@ Records made outside CI, by make targets (each document names its run):
 | the ac rows at the five crossed corners and with L_G at -10 % and +10 % (run in CI) | make margins | doc/margins.md |
 | wake-up and residual offset over 40 fixed-seed mismatch samples, tt and ss_cold | make mismatch | doc/mismatch.md |
 | wake-up and the kick of the fast-to-normal change against fast_cycles, tt and ss_cold | make wake-window | doc/wake_window.md |
-| the light each range receives with no error (OMA, and steady light at the nominal OMA), tt and ss_cold | make input-range, make light-range | doc/input_range.md |
+| the light each range receives with no error, tt and ss_cold: by OMA, and steady light at the nominal OMA | make input-range, make light-range | doc/input_range.md, doc/light_range.md |
 
-@@RECORDS@@
+The mismatch record now has 40 fixed-seed samples at tt and at ss_cold (100 before the gain servo); the
+worst wake-up is 88.6 and 101.1 ns and the worst residual offset 5.5 mV, at ss_cold. The wake-window
+record shows that fast_cycles = 8 and 6 also meet the row on nominal devices, but at 6 ready rises with
+the output 16.5 mV off at ss_cold, and at 8 the window would end before ss_hot has settled in every
+sample, so the default stays 10. At the nominal OMA the high range receives 40 uA of steady light and
+errs at 80 uA, as before the larger correction tail (doc/light_range.md). The OMA sweep of
+doc/input_range.md is that of commit 0573a13 and was not re-made on this circuit.
 
 The whole `.ci/run` of de121bf took 2315 s on 8 cores, of which the receiver's spec check took 2026 s
 and its faults 108 s; 240 core-minutes in all. Two record runs (the steady-light sweep and the mismatch

@@ -74,12 +74,13 @@ Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12
 | eye_stretch | >= 60 (stretch) | % | model | 90.95 | 91.62 | 91.69 | 91.58 | stretch, met |
 <!-- /table high -->
 
-**Input range.** With light between 0 and the OMA (average OMA/2), the high range receives 2.5 to
-320 uA at tt and 5 to 320 uA at ss_cold with no bit error in the link bench (doc/input_range.md, by
-factors of two). Those transients carry no device noise. The input-referred noise of 333 nA at tt and
-351 nA at ss_cold needs about 4.7 and 4.9 uA for Q = 7, which is the binding low end. At 640 uA every
-error is a zero read as a one, with the output's average 110 to 150 mV positive. Whether the TIA clips
-or the offset loop runs out of range there was not probed.
+**Input range.** At the nominal OMA of 40 uA, the high range receives a steady (average) light of 20 and
+40 uA with no bit error at tt and ss_cold, and errs at 80 uA, where the offset loop has run out of range
+and the eye sits about 97 mV above the slicer's threshold (make light-range, doc/input_range.md, by
+factors of two). The OMA sweep in the same document (2.5 to 320 uA at tt, 5 to 320 uA at ss_cold, no
+bit error) was run on the circuit before the gain servo, at commit 0573a13, and was not re-made. Those
+transients carry no device noise: the input-referred noise of 341 nA at tt and 354 nA at ss_cold needs
+about 4.8 and 5.0 uA of OMA for Q = 7, which is the binding low end.
 
 ![eye, high range, model](img/model_eye_high.png)
 
@@ -100,10 +101,10 @@ Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12
 | stab_tia_gm_low | >= 6 | dB | TIA core extracted | 49.47 | 54.08 | 52.09 | 47.95 | met |
 <!-- /table low -->
 
-**Input range.** The low range receives 10 to 1280 uA at both tt and ss_cold (doc/input_range.md). At
-5 uA the residual offset at the slicer, about 2 mV, is comparable to the 4 mV swing. The low range's
-noise was not simulated, so its noise-limited low end is not given. Between them the two ranges cover
-2.5 (noise: about 5) to 1280 uA, and they overlap from 10 to 320 uA.
+**Input range.** At the nominal OMA the low range receives a steady light of @@LOWLIGHT@@ with no bit
+error at tt and ss_cold (make light-range). Its OMA sweep, 10 to 1280 uA at both corners, is the record of
+commit 0573a13, not re-made. Its input-referred noise, a record of the noise bench, is 961, 795, 925 and
+998 nA at tt, ss_cold, ss_hot and ff_cold, so Q = 7 needs about 13.5 uA of OMA at tt.
 
 ![eye, low range, model](img/model_eye_low.png)
 
