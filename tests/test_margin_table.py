@@ -7,6 +7,8 @@ bw_high missed at ss_cold_lg_m10 (1.314 GHz), every other row met."""
 import subprocess
 import sys
 
+import pytest
+
 from case_helpers import ROOT, TOOLS, copy_case, edit_report, table_rows
 
 CASE = ROOT / "tests" / "cases" / "margins"
@@ -33,10 +35,14 @@ def test_known_run(tmp_path):
     assert "- bw_high, missed: 1.314 GHz" in text
 
 
-def test_pending_row_reads_open(tmp_path):
+@pytest.mark.parametrize("check_status", ["fail", "open"])
+def test_pending_row_reads_open(tmp_path, check_status):
+    """A pending miss reads 'open', whether signoff ended the spec check 'fail' or, with only pending
+    misses, 'open'."""
     folder = copy_case("margins", tmp_path)
 
     def change(report):
+        report["checks"]["spec"]["status"] = check_status
         for item in report["checks"]["spec"]["items"]:
             if item["name"] == "bw_high":
                 item["pending"] = "a reason"
@@ -45,21 +51,6 @@ def test_pending_row_reads_open(tmp_path):
     assert done.returncode == 0, done.stderr
     assert table_rows(text, "corner")["status"][4] == "open"
     assert "(pending: a reason)" in text
-
-
-def test_open_spec_check_reads(tmp_path):
-    """A run whose only miss is pending ends its spec check 'open'; the table still reads it."""
-    folder = copy_case("margins", tmp_path)
-
-    def change(report):
-        report["checks"]["spec"]["status"] = "open"
-        for item in report["checks"]["spec"]["items"]:
-            if item["name"] == "bw_high":
-                item["pending"] = "a reason"
-    edit_report(folder, change)
-    done, text = run(folder, tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert table_rows(text, "corner")["status"][4] == "open"
 
 
 def test_missing_report_fails(tmp_path):
