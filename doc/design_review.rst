@@ -54,7 +54,7 @@ the plan; *minor* costs neither.
      - row
      - L_G swept 6 to 20 nH over four corners and both ranges; 20 nH chosen; always-on damping
        strong where Gm is high.
-     - make lg-sweep (doc/design-equations.md); make lg-tol (doc/lg_tolerance.md); peak_* at every
+     - make lg-sweep (doc/design-equations.md); signoff/akela_rx_margin.toml (doc/margins.md); peak_* at every
        corner.
    * - R6
      - The sequencer's clock breaks the power-down limit.
@@ -136,7 +136,7 @@ the plan; *minor* costs neither.
        TG's far side cannot shrink without losing the step. The bandwidth it served is recovered by
        L_G = 20 nH and R_FH = 910 ohm.
      - ac at ss_cold; tia_core.toml row tia_share_1g5 (the TIA's share of the chain's bandwidth on
-       the extracted core); make lg-tol, where L_G at -10 % gives 1.36 GHz at ss_cold, short of the
+       the extracted core); signoff/akela_rx_margin.toml, where L_G at -10 % gives 1.325 GHz at ss_cold, short of the
        plan's 1.5 GHz (doc/failures.md 34).
    * - R17
      - Two stages with poles at 4 GHz miss the post-amplifier's -1.0 dB at 1.5 GHz.

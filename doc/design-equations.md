@@ -113,9 +113,9 @@ high range, at ss_cold:
 
 The TIA's share is taken with a 60 fF stand-in at tia_o, where the post-amplifier presents about 98 fF,
 so the two shares do not add exactly to the chain's. With L_G at -10 % the TIA alone reads -1.34 dB at
-1.5 GHz on the schematic, so the chain keeps less margin there. `make lg-tol` runs the whole chain at
-ss_cold and ss_hot with L_G at 18 and 22 nH (doc/lg_tolerance.md): at 18 nH the high range reads 1.36 GHz
-at ss_cold, short of 1.5 GHz, so the plan's tolerance of -10 % on L_G is not met there.
+1.5 GHz on the schematic, so the chain keeps less margin there. signoff/akela_rx_margin.toml runs the whole
+chain in CI at ss_cold and ss_hot with L_G at 18 and 22 nH (doc/margins.md): at 18 nH the high range reads
+1.325 GHz at ss_cold, short of 1.5 GHz, so the plan's tolerance of -10 % on L_G is not met there.
 
 ## L_G from the equations and the sweep
 
@@ -171,7 +171,7 @@ ss_cold the bandwidth is 2.2 GHz from 16 nH up, while the response at 1.5 GHz im
 16 nH to -0.28 dB at 20 nH, and that is the margin the chain needs once the post-amplifier's poles are added.
 The cost is peaking on the TIA alone, 1.49 dB in the high range at tt and 1.39 dB in the low range at ss_cold;
 on the whole chain the post-amplifier's poles take it down (the ac bench's peak_high and peak_low). With
-L_G at -10 % and +10 % the whole chain is run by `make lg-tol` (doc/lg_tolerance.md).
+L_G at -10 % and +10 % the whole chain is run by signoff/akela_rx_margin.toml in CI (doc/margins.md).
 
 ## Sizes and why (the same reasons stand as text in cells/tia_core.sch)
 

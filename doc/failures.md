@@ -145,7 +145,7 @@ were closed in three recorded attempts:
     bandwidth that the budget served was recovered instead by L_G at 20 nH and R_FH at 910 ohm: the TIA
     alone reads -0.63 dB at 1.5 GHz at ss_cold on the schematic (the plan's share: -1.5 dB).
 34. **With L_G at -10 % (18 nH) the high range at ss_cold misses 1.5 GHz.** On the first post-amplifier it
-    read 1.29 GHz. On this design (make lg-tol, extracted core, doc/lg_tolerance.md) it reads 1.36 GHz at
+    read 1.29 GHz. On this design (then make lg-tol, extracted core; now signoff/akela_rx_margin.toml, doc/margins.md) it reads 1.36 GHz at
     ss_cold and 1.83 GHz at ss_hot; at +10 % (22 nH) 1.84 and 1.90 GHz. Cause: at ss_cold the TIA alone
     droops onto a shelf near -1.3 dB at 18 nH, and the post-amplifier's -1 dB at 1.5 GHz takes the chain
     under. Open: the plan's tolerance budget is not met; the rows hold at the nominal L_G. More margin
@@ -220,7 +220,7 @@ were closed in three recorded attempts:
     off devices and resistors, with no path to a rail. Fix: ngspice's rshunt option, 1 TOhm from every
     node to ground (about 2 nA in all at 1 V), in the configurations' [spice] options.
 48. **At the crossed corner ss, 1.08 V, 0 C with bcs passives the high-range gain is 63.54 dBOhm** (row
-    66; make crossed, schematic core, doc/crossed_corners.md). Cause: R_FH and every post-amplifier load
+    66; then make crossed, schematic core; now signoff/akela_rx_margin.toml, doc/margins.md). Cause: R_FH and every post-amplifier load
     are rppd and fall 10 % together while the devices are slow, and the first stage's tail is at 152 mV,
     so the post-amplifier gives 6.9 dB there against 9.6 dB at ss_cold. Not mended in this step; it stands
     in signoff/pending as crossed_gain_ss_bcs. Two other crossings sit at their limits: gain_high 66.0
