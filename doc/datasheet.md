@@ -76,7 +76,7 @@ Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12
 
 **Input range.** At the nominal OMA of 40 uA, the high range receives a steady (average) light of 20 and
 40 uA with no bit error at tt and ss_cold, and errs at 80 uA, where the offset loop has run out of range
-and the eye sits about 97 mV above the slicer's threshold (make light-range, doc/input_range.md, by
+and the eye sits about 97 mV above the slicer's threshold (make light-range, doc/light_range.md, by
 factors of two). The OMA sweep in the same document (2.5 to 320 uA at tt, 5 to 320 uA at ss_cold, no
 bit error) was run on the circuit before the gain servo, at commit 0573a13, and was not re-made. Those
 transients carry no device noise: the input-referred noise of 341 nA at tt and 354 nA at ss_cold needs
@@ -101,8 +101,8 @@ Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12
 | stab_tia_gm_low | >= 6 | dB | TIA core extracted | 49.47 | 54.08 | 52.09 | 47.95 | met |
 <!-- /table low -->
 
-**Input range.** At the nominal OMA the low range receives a steady light of @@LOWLIGHT@@ with no bit
-error at tt and ss_cold (make light-range). Its OMA sweep, 10 to 1280 uA at both corners, is the record of
+**Input range.** At the nominal OMA the low range receives a steady light of 80 uA at ss_cold and 160 uA
+at tt, where the sweep ended, with no bit error (make light-range, doc/light_range.md). Its OMA sweep, 10 to 1280 uA at both corners, is the record of
 commit 0573a13, not re-made. Its input-referred noise, a record of the noise bench, is 961, 795, 925 and
 998 nA at tt, ss_cold, ss_hot and ff_cold, so Q = 7 needs about 13.5 uA of OMA at tt.
 
