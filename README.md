@@ -148,7 +148,10 @@ doc/input_range.md is that of commit 0573a13 and was not re-made on this circuit
 The whole `.ci/run` of de121bf took 2315 s on 8 cores, of which the receiver's spec check took 2026 s
 and its faults 108 s; 240 core-minutes in all. Two record runs (the steady-light sweep and the mismatch
 record) ran beside it at the lowest priority and took about an hour of core time, so the figure is not a
-clean timing.
+clean timing. A second `.ci/run`, on a clean clone of 4f41ede after the table scripts' fixes, gave the
+same figures to the last digit and the same verdicts in 2328 s, with one record run of the link bench
+(two cores for 13 minutes) beside it. CI's aim of 30 minutes is missed: the wake bench's 44 runs, with 20 ps
+steps after the mode change, and the stability bench's 14 sweeps take most of the time.
 
 ## Use
 
