@@ -119,7 +119,7 @@ C {lab_pin.sym} 120 420 0 0 {name=l37 sig_type=std_logic lab=an}
 C {lab_pin.sym} 80 450 0 0 {name=l38 sig_type=std_logic lab=sig_shift}
 C {lab_pin.sym} 120 480 0 0 {name=l39 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 120 450 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {M1: first pair, 48u: its tail keeps 150 mV or more at ss_cold} 40 500 0 0 0.12 0.12 {}
+T {M1: first pair, 48u: its tail keeps 129 mV or more at every corner (169 mV at ss_cold)} 40 500 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 450 0 0 {name=M2 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 420 0 0 {name=l41 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 500 450 0 0 {name=l42 sig_type=std_logic lab=inn}
@@ -321,7 +321,7 @@ C {lab_pin.sym} 2540 4800 0 1 {name=l1068 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 2940 4800 0 0 {name=RSZ w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 4770 0 1 {name=l1069 sig_type=std_logic lab=srv_o}
 C {lab_pin.sym} 2940 4830 0 1 {name=l1070 sig_type=std_logic lab=scz}
-T {RSZ, CSM: Miller compensation, about 2.4 pF: the servo loop's unity gain near 10 MHz, 60 deg or more} 2880 4850 0 0 0.12 0.12 {}
+T {RSZ, CSM: Miller compensation, about 2.4 pF: the servo loop's unity gain near 10 MHz; 58 deg or more (ff_cold is the least)} 2880 4850 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 3360 4800 0 0 {name=CSM model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 3360 4770 0 1 {name=l1071 sig_type=std_logic lab=so1}
 C {lab_pin.sym} 3360 4830 0 1 {name=l1072 sig_type=std_logic lab=scz}
