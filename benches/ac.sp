@@ -42,8 +42,8 @@ let fast_l = v(xl.xrx.xcore.fast)
 let pwr_l = v(xl.xrx.xcore.pwr_on)
 let cm_h = (v(outp_h) + v(outn_h)) / 2
 let cm_l = (v(outp_l) + v(outn_l)) / 2
-let tia_h = v(xh.xrx.tia_o)
-let tia_l = v(xl.xrx.tia_o)
+let tia_h = v(xh.xrx.xcore.tia_o)
+let tia_l = v(xl.xrx.xcore.tia_o)
 let vtia_h = v(xh.xrx.xcore.vtia)
 let tail_h = v(xh.xrx.xcore.xpa.ts)
 let tail_l = v(xl.xrx.xcore.xpa.ts)
@@ -51,7 +51,7 @@ let tail2_h = v(xh.xrx.xcore.xpa.t2)
 let tail2_l = v(xl.xrx.xcore.xpa.t2)
 let gate_sig_h = v(xh.xrx.xcore.xpa.sig_shift)
 let gate_ref_h = v(xh.xrx.xcore.xpa.inn)
-let shift_h = v(xh.xrx.xcore.xpa.sig_shift) - v(xh.xrx.tia_o)
+let shift_h = v(xh.xrx.xcore.xpa.sig_shift) - v(xh.xrx.xcore.tia_o)
 let source_vds_h = v(vdd) - v(xh.xrx.xcore.xpa.sig_shift)
 let source_ref_vds_h = v(vdd) - v(xh.xrx.xcore.xpa.rep_shift)
 * every tail's current, high range: both stages, the correction pair and the gain servo's replica
@@ -64,8 +64,8 @@ ac dec 40 1e5 3e10
 let zh = db(v(outp_h) - v(outn_h))
 let zl = db(v(outp_l) - v(outn_l))
 * post-amplifier alone: from tia_o (inn carries no signal) through the shifter and both stages
-let pa_h = db((v(outp_h) - v(outn_h)) / v(xh.xrx.tia_o))
-let shifter_h = db(v(xh.xrx.xcore.xpa.sig_shift) / v(xh.xrx.tia_o))
+let pa_h = db((v(outp_h) - v(outn_h)) / v(xh.xrx.xcore.tia_o))
+let shifter_h = db(v(xh.xrx.xcore.xpa.sig_shift) / v(xh.xrx.xcore.tia_o))
 let stage1_h = db((v(xh.xrx.xcore.xpa.an) - v(xh.xrx.xcore.xpa.ap)) / (v(xh.xrx.xcore.xpa.sig_shift) - v(xh.xrx.xcore.xpa.inn)))
 let stage2_h = db((v(outn_h) - v(outp_h)) / (v(xh.xrx.xcore.xpa.an) - v(xh.xrx.xcore.xpa.ap)))
 wrdata ac_zt.txt zh zl pa_h shifter_h stage1_h stage2_h

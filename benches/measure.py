@@ -182,6 +182,16 @@ def margins(freq, t):
     return pm, gm
 
 
+def gain_margin_or_end(freq, t):
+    """Gain margin (dB) and where it was read: ("crossing", -|T| at the worst -180 deg crossing), or
+    ("sweep end", -|T| at the last frequency) where the phase never reaches -180 deg inside the sweep.
+    The sweep must end where the models still hold; the end figure is a bound, not a crossing."""
+    _, gm = margins(freq, t)
+    if gm is not None:
+        return gm, "crossing"
+    return -20 * math.log10(abs(np.asarray(t, dtype=complex)[-1])), "sweep end"
+
+
 def integrated_rms(freq, density, f_lo, f_hi):
     """sqrt of the integral of density^2 from f_lo to f_hi (trapezoids in linear frequency);
     density in units/sqrt(Hz), the sweep must span f_lo to f_hi."""

@@ -3,8 +3,10 @@
 Reads op_stab.txt and stab_<loop>_v.txt, stab_<loop>_i.txt from $SIGNOFF_DIR. The operating point
 must have pwr_on high in all three receivers, fast low in a and b (normal mode) and fast high in c (fast-settle mode), each
 within 5 % of its rail, or the run fails with no figure. A gain margin is printed only where the
-loop's phase reaches -180 deg inside the sweep. A loop that cannot be measured prints no figure (its
-row then fails as not measured, with the reason in post.log) and leaves the other loops' figures."""
+loop's phase reaches -180 deg inside the sweep, and otherwise as -|T| at the sweep's end (30 GHz, as far as
+the device models and the lumped L_G hold), with a line that says so. A loop that cannot be measured prints
+no figure (its row then fails as not measured, with the reason in post.log) and leaves the other loops'
+figures."""
 import os
 import sys
 
@@ -30,7 +32,9 @@ def loop_figures(run, loop):
     if v["frequency"].shape != i["frequency"].shape or not (v["frequency"] == i["frequency"]).all():
         raise m.MeasureError(f"{loop}: the two injections were swept at different frequencies")
     t = m.loop_gain(v["tv_re"] + 1j * v["tv_im"], i["ti_re"] + 1j * i["ti_im"])
-    return m.margins(v["frequency"], t)
+    pm, _ = m.margins(v["frequency"], t)
+    gm, where = m.gain_margin_or_end(v["frequency"], t)
+    return pm, gm, where, v["frequency"][-1]
 
 
 def main():
@@ -45,16 +49,16 @@ def main():
         m.fail(str(err))
     for loop, (pm_name, gm_name) in LOOPS.items():
         try:
-            pm, gm = loop_figures(run, loop)
+            pm, gm, where, f_end = loop_figures(run, loop)
         except m.MeasureError as err:
             failed.append(f"{loop}: {err}")
             continue
         print(f"{pm_name} = {pm:.4g}")
         if gm_name:
-            if gm is None:
-                failed.append(f"{loop}: the phase never reaches -180 deg in the sweep; no gain margin")
-            else:
-                print(f"{gm_name} = {gm:.4g}")
+            print(f"{gm_name} = {gm:.4g}")
+            if where == "sweep end":
+                print(f"note: {gm_name} is -|T| at the sweep's end, {f_end / 1e9:.3g} GHz: "
+                      "the phase never reaches -180 deg inside the sweep", file=sys.stderr)
     for reason in failed:
         # the figure is not printed, so its row fails as not measured; the other loops still count
         print(f"measure: {reason}", file=sys.stderr)

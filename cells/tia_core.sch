@@ -7,15 +7,15 @@ E {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=g}
 C {opin.sym} -400 -520 0 0 {name=p3 lab=tia_o}
-C {iopin.sym} -400 -480 0 0 {name=p4 lab=fb}
 C {opin.sym} -400 -440 0 0 {name=p5 lab=rep_o}
 C {iopin.sym} -400 -400 0 0 {name=p6 lab=rep_fb}
+C {iopin.sym} -400 -480 0 0 {name=p4 lab=rep_g}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=vtia}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vss}
 C {ipin.sym} -400 -240 0 0 {name=p10 lab=hi}
 T {tia_core: inverter shunt-feedback TIA core of Akela-RX, with its replica, range switch and damping across L_G} -400 -720 0 0 0.3 0.3 {}
-T {Ports in order: in g tia_o fb rep_o rep_fb vtia vdd vss hi. hi = 1: high range (RF_H alone); hi = 0: low range (RF_H || RF_L + R_TG), low-range damping on.} -400 -680 0 0 0.2 0.2 {}
+T {Ports in order: in g tia_o rep_o rep_fb rep_g vtia vdd vss hi. R_F closes on tia_o inside the cell; the replica's loop is opened at its gates (rep_fb to rep_g, joined at the top level) for the stability bench. hi = 1: high range (RF_H alone); hi = 0: low range (RF_H || RF_L + R_TG), low-range damping on.} -400 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.13u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l11 sig_type=std_logic lab=tia_o}
 C {lab_pin.sym} -20 -300 0 0 {name=l12 sig_type=std_logic lab=g}
@@ -90,20 +90,20 @@ C {lab_pin.sym} 1580 -70 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -100 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {Main inverter: 7 units, each Wn 10u (ng=4) / Wp 20u (ng=8), L 0.13u, gates at g, drains at tia_o, PMOS on vtia. One instance per unit, no m=, so each unit draws its own mismatch.} 0 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=RFH w=2u l=6.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 120 0 1 {name=l67 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 0 120 0 1 {name=l67 sig_type=std_logic lab=tia_o}
 C {lab_pin.sym} 0 180 0 1 {name=l68 sig_type=std_logic lab=in}
 T {RF_H 6.8u x 2u (~910 Ohm): high-range feedback, about 58.5 dBOhm at tt. Lower than the gain alone would ask, because R_F C_I and the ss_cold droop set the bandwidth; the post-amplifier makes up the gain.} 60 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MTGN l=0.13u w=45u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 120 0 1 {name=l69 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 320 120 0 1 {name=l69 sig_type=std_logic lab=tia_o}
 C {lab_pin.sym} 280 150 0 0 {name=l70 sig_type=std_logic lab=hib}
 C {lab_pin.sym} 320 180 0 1 {name=l71 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 320 150 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 350 0 0 {name=MTGP l=0.13u w=80u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 380 0 1 {name=l73 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 280 350 0 0 {name=l74 sig_type=std_logic lab=hi}
+C {lab_pin.sym} 320 380 0 1 {name=l73 sig_type=std_logic lab=tia_o}
+C {lab_pin.sym} 280 350 0 0 {name=l74 sig_type=std_logic lab=hil}
 C {lab_pin.sym} 320 320 0 1 {name=l75 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 320 350 0 1 {name=l76 sig_type=std_logic lab=nl}
-T {Range TG 45u/80u (2.5u fingers) at the fb end, on when hi = 0. At ss_cold both ends sit near the trip point and the PMOS carries most of the current, so it is the wider half. Its far side (nl) loads in through RF_L, so it is no wider than the step at ss_cold needs.} 420 90 0 0 0.15 0.15 {}
+T {Range TG 45u/80u (2.5u fingers) at the tia_o end, on when hi = 0. At ss_cold both ends sit near the trip point and the PMOS carries most of the current, so it is the wider half. Its far side (nl) loads in through RF_L, so it is no wider than the step at ss_cold needs.} 420 90 0 0 0.15 0.15 {}
 T {MTGP bulk tied to its own source node nl (own n-well): removes about 0.5 V of reverse body bias, so R_TG at ss_cold is about half that of a PMOS with its bulk at vdd.} 420 110 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=RFL w=2u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 520 0 1 {name=l79 sig_type=std_logic lab=nl}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 0 580 0 1 {name=l80 sig_type=std_logic lab=in}
 T {RF_L 2.4u x 2u (~340 Ohm): with R_TG sets the step, 8.7 dB at ss_cold and 11.0 dB at ff_cold on the TIA alone} 60 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=MDP l=0.13u w=140u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1080 0 1 {name=l85 sig_type=std_logic lab=in}
-C {lab_pin.sym} -20 1050 0 0 {name=l86 sig_type=std_logic lab=hi}
+C {lab_pin.sym} -20 1050 0 0 {name=l86 sig_type=std_logic lab=hil}
 C {lab_pin.sym} 20 1020 0 1 {name=l87 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 20 1050 0 1 {name=l88 sig_type=std_logic lab=nd}
 T {Low-range damping 140u PMOS across L_G, on when hi = 0, bulk on nd (own n-well) so that it still conducts at ss_cold. PMOS alone: an NMOS here put its drain junction on in, to substrate, while the PMOS junction at in faces its own well, that is g through RDL.} 120 790 0 0 0.15 0.15 {}
@@ -145,23 +145,33 @@ C {lab_pin.sym} 20 2020 0 1 {name=l107 sig_type=std_logic lab=hib}
 C {lab_pin.sym} -20 2050 0 0 {name=l108 sig_type=std_logic lab=hi}
 C {lab_pin.sym} 20 2080 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2050 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {hi_b inverter 2u/4u from vdd/vss: the TG gates swing rail to rail; static, so small} 120 1810 0 0 0.15 0.15 {}
+T {Local range drivers on the receiver's own supply: hib (2u/4u) drives MTGN, hil (4u/8u) drives MTGP and MDP. The pin then sees only these gates, and its driver's noise no longer reaches in and g through the switches' overlap capacitance.} 120 1810 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 150 0 0 {name=MRP l=0.13u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 180 0 1 {name=l111 sig_type=std_logic lab=rep_o}
-C {lab_pin.sym} 1980 150 0 0 {name=l112 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 1980 150 0 0 {name=l112 sig_type=std_logic lab=rep_g}
 C {lab_pin.sym} 2020 120 0 1 {name=l113 sig_type=std_logic lab=vtia}
 C {lab_pin.sym} 2020 150 0 1 {name=l114 sig_type=std_logic lab=vtia}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 350 0 0 {name=MRN l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 320 0 1 {name=l115 sig_type=std_logic lab=rep_o}
-C {lab_pin.sym} 1980 350 0 0 {name=l116 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 1980 350 0 0 {name=l116 sig_type=std_logic lab=rep_g}
 C {lab_pin.sym} 2020 380 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 350 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 2300 250 0 0 {name=RR w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2300 220 0 1 {name=l119 sig_type=std_logic lab=rep_fb}
-C {lab_pin.sym} 2300 280 0 1 {name=l120 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 2300 220 0 1 {name=l119 sig_type=std_logic lab=rep_o}
+C {lab_pin.sym} 2300 280 0 1 {name=l120 sig_type=std_logic lab=rep_fb}
 T {RR 7u x 1u (~1.88 kOhm): replica feedback; sets only DC and stability (its output is RC-filtered)} 2360 240 0 0 0.15 0.15 {}
 T {Replica: ONE unit (same Wn 10u / Wp 20u, on vtia), self-biased through RR: rep_o sits at the trip point of the main inverter and tracks it.} 2000 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 550 0 0 {name=CFL model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 520 0 0 {name=l200 sig_type=std_logic lab=in}
 C {lab_pin.sym} 600 580 0 0 {name=l201 sig_type=std_logic lab=nl}
 T {CFL 10u x 10u (~150 fF) across RF_L: a feedback zero in the low range that cuts its peaking at tt and ff_cold from 5 to 9 dB to under 1 dB. In the high range nl already loads in through RF_L, so it costs the high range little.} 660 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1850 0 0 {name=MILP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1880 0 1 {name=l121 sig_type=std_logic lab=hil}
+C {lab_pin.sym} 280 1850 0 0 {name=l122 sig_type=std_logic lab=hib}
+C {lab_pin.sym} 320 1820 0 1 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1850 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2050 0 0 {name=MILN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2020 0 1 {name=l125 sig_type=std_logic lab=hil}
+C {lab_pin.sym} 280 2050 0 0 {name=l126 sig_type=std_logic lab=hib}
+C {lab_pin.sym} 320 2080 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 2050 0 1 {name=l128 sig_type=std_logic lab=vss}

@@ -187,6 +187,39 @@ def test_worst_of_several_crossings(order):
     assert pm < max(crossings) - 20
 
 
+def test_gain_margin_at_sweep_end_when_phase_never_reaches_180():
+    """Two poles never reach -180 deg: the margin is -|T| at the sweep's end. T = 100/(1 + s/p)^2 with
+    p = 1 MHz gives |T| = 100/(1 + (f/p)^2) at the end."""
+    p = 2 * np.pi * 1e6
+    t = 100 / (1 + S / p) ** 2
+    gm, where = m.gain_margin_or_end(F, t)
+    assert where == "sweep end"
+    f_end = F[-1]
+    assert gm == pytest.approx(-20 * math.log10(100 / (1 + (f_end / 1e6) ** 2)), abs=0.01)
+    assert gm > 60
+
+
+def test_gain_margin_from_crossing_before_sweep_end():
+    """Three poles cross -180 inside the sweep: the crossing's 6.02 dB, not the end's figure."""
+    p = 2 * np.pi * 3e8
+    t = 4 / (1 + S / p) ** 3
+    gm, where = m.gain_margin_or_end(F, t)
+    assert where == "crossing"
+    assert gm == pytest.approx(6.02, abs=0.05)
+
+
+def test_gain_margin_at_end_reads_sign_of_gain():
+    """A loop still above unity at the sweep's end reads a negative margin, not its magnitude."""
+    t = 0.5 * np.ones_like(S)
+    t[0:5] = 3.0
+    gm, where = m.gain_margin_or_end(F, t)
+    assert where == "sweep end"
+    assert gm == pytest.approx(6.02, abs=0.05)
+    t[-1] = 2.0
+    gm, _ = m.gain_margin_or_end(F, t)
+    assert gm == pytest.approx(-6.02, abs=0.05)
+
+
 def test_no_unity_crossing_fails():
     with pytest.raises(m.MeasureError):
         m.margins(F, 0.5 / (1 + S / 1e9))

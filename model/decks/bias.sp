@@ -11,7 +11,7 @@
 Vdd vdd 0 {vdd}
 Vhs hs 0 {hi * vdd}
 xs vdd 0 iref d_hi hs rx_supplies
-xr vdd 0 iref outp outn c_in c_g c_o c_o rep c_vtia c_hi b_vtia c_o rep cor cor rx_blocks
+xr vdd 0 iref outp outn c_in c_g c_o rep c_vtia c_hi b_vtia c_o rep cor cor rx_blocks
 * the photodiode's average current, 20 uA
 Iph 0 c_in dc 20u
 

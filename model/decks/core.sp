@@ -1,5 +1,5 @@
 * model core: admittances of the TIA core at its operating point, high range and then, after alterparam, low
-* One receiver split into blocks (model/decks/blocks.spice); fb is joined to tia_o as in the top level.
+* One receiver split into blocks (model/decks/blocks.spice); R_F closes on tia_o inside the core.
 * Inductors of 1 kH join the two sides of each split net: they carry the DC and are open at the measuring
 * frequency. The core's nets are S-parameter ports through 1 F (model/spice.py turns S into Y), in this
 * order: in, g, tia_o, nl (the range TG's far side), vtia, hi, nd and nd2 (between the damping TGs and
@@ -14,7 +14,7 @@
 Vdd vdd 0 {vdd}
 Vhs hs 0 {hi * vdd}
 xs vdd 0 iref d_hi hs rx_supplies
-xr vdd 0 iref outp outn c_in c_g c_o c_o c_rep c_vtia c_hi b_vtia p_in p_rep cor cor rx_blocks
+xr vdd 0 iref outp outn c_in c_g c_o c_rep c_vtia c_hi b_vtia p_in p_rep cor cor rx_blocks
 * the photodiode's average current, 20 uA
 Iph 0 c_in dc 20u
 

@@ -1,6 +1,6 @@
 * model noise: noise densities of the TIA core and of the post-amplifier at the operating point
 * One receiver split into blocks (model/decks/blocks.spice), high range and then, after alterparam, low.
-* The core's in, g and fb sit at AC ground through 1 F and its tia_o through 1 F and Vso, so Hso turns
+* The core's in and g sit at AC ground through 1 F and its tia_o through 1 F and Vso, so Hso turns
 * the inverter's short-circuit noise current into a voltage (1 V per A, noiseless). The post-amplifier's
 * input sits at AC ground through 1 F and Vpi; its reference input stays on the replica, and the offset
 * loop is closed, as in the receiver. Inductors of 1 kH carry the DC across the split nets.
@@ -13,16 +13,14 @@
 Vdd vdd 0 {vdd}
 Vhs hs 0 {hi * vdd}
 xs vdd 0 iref hi hs rx_supplies
-xr vdd 0 iref outp outn c_in c_g c_o c_fb rep vtia hi vtia p_in rep cor cor rx_blocks
+xr vdd 0 iref outp outn c_in c_g c_o rep vtia hi vtia p_in rep cor cor rx_blocks
 * the photodiode's average current, 20 uA
 Iph 0 c_in dc 20u
 
 Lig c_in c_g 1k
-Lfb c_fb c_o 1k
 Lpa c_o p_in 1k
 Cin c_in 0 1
 Cg  c_g 0 1
-Cfb c_fb 0 1
 Co  c_o so 1
 Vso so 0 dc 0 ac 1
 Hso nso 0 Vso 1

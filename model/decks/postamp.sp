@@ -13,12 +13,11 @@
 Vdd vdd 0 {vdd}
 Vhs hs 0 {hi * vdd}
 xs vdd 0 iref hi hs rx_supplies
-xr vdd 0 iref outp outn c_in c_g c_o c_fb c_rep vtia hi vtia p_in p_rep cor cor rx_blocks
+xr vdd 0 iref outp outn c_in c_g c_o c_rep vtia hi vtia p_in p_rep cor cor rx_blocks
 * the photodiode's average current, 20 uA
 Iph 0 c_in dc 20u
 
 Lig c_in c_g 1k
-Lfb c_fb c_o 1k
 Lpa c_o p_in 1k
 Lrp c_rep p_rep 1k
 Crp p_rep 0 1
