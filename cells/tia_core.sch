@@ -89,10 +89,10 @@ C {lab_pin.sym} 1540 -100 0 0 {name=l64 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1580 -70 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -100 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {Main inverter: 7 units, each Wn 10u (ng=4) / Wp 20u (ng=8), L 0.13u, gates at g, drains at tia_o, PMOS on vtia. One instance per unit, no m=, so each unit draws its own mismatch.} 0 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=RFH w=2u l=6.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=RFH w=2u l=6.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 120 0 1 {name=l67 sig_type=std_logic lab=tia_o}
 C {lab_pin.sym} 0 180 0 1 {name=l68 sig_type=std_logic lab=in}
-T {RF_H 6.8u x 2u (~910 Ohm): high-range feedback, about 58.5 dBOhm at tt. Lower than the gain alone would ask, because R_F C_I and the ss_cold droop set the bandwidth; the post-amplifier makes up the gain.} 60 140 0 0 0.15 0.15 {}
+T {RF_H 6.0u x 2u (~800 Ohm): high-range feedback, about 57.3 dBOhm at tt. Lower than the gain alone would ask: at ss_cold the loop gain near 1.5 GHz is small, and a larger R_F leaves the response on a flat shelf near -3 dB that L_G's tolerance moves by hundreds of MHz. The post-amplifier's loads make up the gain.} 60 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MTGN l=0.13u w=45u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 120 0 1 {name=l69 sig_type=std_logic lab=tia_o}
 C {lab_pin.sym} 280 150 0 0 {name=l70 sig_type=std_logic lab=hib}
@@ -105,10 +105,10 @@ C {lab_pin.sym} 320 320 0 1 {name=l75 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 320 350 0 1 {name=l76 sig_type=std_logic lab=nl}
 T {Range TG 45u/80u (2.5u fingers) at the tia_o end, on when hi = 0. At ss_cold both ends sit near the trip point and the PMOS carries most of the current, so it is the wider half. Its far side (nl) loads in through RF_L, so it is no wider than the step at ss_cold needs.} 420 90 0 0 0.15 0.15 {}
 T {MTGP bulk tied to its own source node nl (own n-well): removes about 0.5 V of reverse body bias, so R_TG at ss_cold is about half that of a PMOS with its bulk at vdd.} 420 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=RFL w=2u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=RFL w=2u l=2.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 520 0 1 {name=l79 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 0 580 0 1 {name=l80 sig_type=std_logic lab=in}
-T {RF_L 2.4u x 2u (~340 Ohm): with R_TG sets the step, 8.7 dB at ss_cold and 11.0 dB at ff_cold on the TIA alone} 60 540 0 0 0.15 0.15 {}
+T {RF_L 2.1u x 2u (~300 Ohm): with R_TG sets the step, 8.8 dB at ss_cold and 11.0 dB at ff_cold through the whole receiver} 60 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=MDP l=0.13u w=140u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1080 0 1 {name=l85 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 1050 0 0 {name=l86 sig_type=std_logic lab=hil}
@@ -120,17 +120,17 @@ C {sg13g2_pr/rppd.sym} 300 850 0 0 {name=RDL w=4u l=0.5u model=rppd body=vss spi
 C {lab_pin.sym} 300 820 0 1 {name=l91 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 300 880 0 1 {name=l92 sig_type=std_logic lab=g}
 T {RDL 0.5u x 4u (~50 Ohm): fixed part of the low-range damping, a floor when the TG is strong (ff_cold)} 360 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MDHN l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MDHN l=0.13u w=14u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1320 0 1 {name=l93 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 1350 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1380 0 1 {name=l95 sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 20 1350 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1550 0 0 {name=MDHP l=0.13u w=14u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1550 0 0 {name=MDHP l=0.13u w=9.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1580 0 1 {name=l97 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 1550 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1520 0 1 {name=l99 sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 20 1550 0 1 {name=l100 sig_type=std_logic lab=nd2}
-T {Always-on damping TG 20u/14u, NMOS gate at vdd, PMOS gate at vss with its bulk on nd2 (own n-well). With RDH it damps L_G in both ranges, strongly at tt and ff_cold where Gm and ringing are high, weakly at ss_cold where the high range needs the L_G pair.} 120 1290 0 0 0.15 0.15 {}
+T {Always-on damping TG 14u/9.8u, NMOS gate at vdd, PMOS gate at vss with its bulk on nd2 (own n-well). With RDH it damps L_G in both ranges, strongly at tt and ff_cold where Gm and ringing are high, weakly at ss_cold where the high range needs the L_G pair. Sized for the least damping that keeps the tt peaking near 1 dB: at 20u/14u ss_cold sat on its shelf, at 10u/7u tt peaked 1.3 dB.} 120 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 1350 0 0 {name=RDH w=1u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1320 0 1 {name=l101 sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 300 1380 0 1 {name=l102 sig_type=std_logic lab=g}
