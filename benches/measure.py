@@ -208,6 +208,32 @@ def integrated_rms(freq, density, f_lo, f_hi):
     return float(np.sqrt(np.sum(0.5 * (s2[1:] + s2[:-1]) * np.diff(f))))
 
 
+def largest_transfer(freq, out, source, f_lo, f_hi):
+    """Largest |out / source| in dB between f_lo and f_hi, and the sweep frequency where it sits.
+    out and source are complex responses to one AC source; the sweep must span f_lo to f_hi, and
+    the source must be non-zero at every point inside the band."""
+    freq = np.asarray(freq, dtype=float)
+    out = np.asarray(out, dtype=complex)
+    source = np.asarray(source, dtype=complex)
+    if freq.size < 3 or freq.shape != out.shape or freq.shape != source.shape or np.any(np.diff(freq) <= 0):
+        raise MeasureError("bad transfer sweep")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(out)) and np.all(np.isfinite(source))):
+        raise MeasureError("a value is not finite")
+    if freq[0] > f_lo * (1 + 1e-6) or freq[-1] < f_hi * (1 - 1e-6):
+        raise MeasureError(f"the sweep {freq[0]:g} to {freq[-1]:g} Hz does not span {f_lo:g} to {f_hi:g} Hz")
+    keep = (freq >= f_lo * (1 - 1e-6)) & (freq <= f_hi * (1 + 1e-6))
+    f, out, source = freq[keep], out[keep], source[keep]
+    zero = np.nonzero(source == 0)[0]
+    if zero.size:
+        raise MeasureError(f"the source is zero at {f[zero[0]]:g} Hz")
+    with np.errstate(divide="ignore"):
+        mag = 20 * np.log10(np.abs(out / source))
+    if not np.all(np.isfinite(mag)):
+        raise MeasureError("the transfer is zero or not finite inside the band")
+    i = int(np.argmax(mag))
+    return float(mag[i]), float(f[i])
+
+
 def read_raw_point(path):
     """Every vector of a one-point ngspice ascii raw file (`set filetype=ascii`, `write`), such as the
     integrated-noise plot, as a dict from the vector's name (with its i() or v()) to its value. Fails on a

@@ -418,3 +418,77 @@ def test_raw_point_garbled_fails(tmp_path):
     short.write_text(text.replace("No. Variables: 3", "No. Variables: 4"))
     with pytest.raises(m.MeasureError):
         m.read_raw_point(str(short))
+
+
+# ---- largest transfer in a band ----------------------------------------------------------------
+
+BAND_F = np.unique(np.concatenate([np.logspace(np.log10(5e5), np.log10(5e9), 401), [50e6, 2e9]]))
+
+
+def band_pass(f0, q=2.0):
+    """Second-order band-pass: exactly 1 at f0, and less everywhere else."""
+    s = 2j * np.pi * BAND_F
+    w0 = 2 * np.pi * f0
+    return (s * w0 / q) / (s ** 2 + s * w0 / q + w0 ** 2)
+
+
+def test_largest_transfer_known_peak():
+    """-46 dB at 2 GHz from a source of 0.5 V with a delay: 0.5 V or 10 log would read elsewhere."""
+    source = 0.5 * np.exp(-2j * np.pi * BAND_F * 100e-12)
+    out = source * 10 ** (-46 / 20) * band_pass(2e9)
+    db, hz = m.largest_transfer(BAND_F, out, source, 1e6, 3e9)
+    assert db == pytest.approx(-46.0, abs=1e-9)
+    assert hz == pytest.approx(2e9)
+
+
+@pytest.mark.parametrize("low,high", [(-50.0, -44.0), (-44.0, -50.0)])
+def test_largest_transfer_takes_the_higher_peak(low, high):
+    gain = np.maximum(10 ** (low / 20) * np.abs(band_pass(50e6)), 10 ** (high / 20) * np.abs(band_pass(2e9)))
+    db, hz = m.largest_transfer(BAND_F, gain * 0.3j, np.full(BAND_F.shape, 0.3j), 1e6, 3e9)
+    assert db == pytest.approx(max(low, high), abs=1e-9)
+    assert hz == pytest.approx(50e6 if low > high else 2e9)
+
+
+def test_largest_transfer_ignores_peaks_outside_the_band():
+    gain = np.maximum(1e-2 * np.abs(band_pass(4e9, q=20)), 10 ** (-60 / 20) * np.abs(band_pass(50e6)))
+    db, hz = m.largest_transfer(BAND_F, gain, np.ones(BAND_F.shape), 1e6, 3e9)
+    assert db == pytest.approx(-60.0, abs=1e-9)
+    assert hz == pytest.approx(50e6)
+
+
+def test_largest_transfer_divides_output_by_source():
+    source = np.full(BAND_F.shape, 0.5 + 0j)
+    out = source * 10 ** (-46 / 20) * band_pass(2e9)
+    right, _ = m.largest_transfer(BAND_F, out, source, 1e6, 3e9)
+    swapped, _ = m.largest_transfer(BAND_F, source, out, 1e6, 3e9)
+    assert right == pytest.approx(-46.0, abs=1e-9)
+    assert swapped > 46.0
+
+
+@pytest.mark.parametrize("f_lo,f_hi", [(1e5, 3e9), (1e6, 1e10)])
+def test_largest_transfer_needs_the_whole_band(f_lo, f_hi):
+    with pytest.raises(m.MeasureError):
+        m.largest_transfer(BAND_F, np.ones(BAND_F.shape), np.ones(BAND_F.shape), f_lo, f_hi)
+
+
+def test_largest_transfer_zero_source_or_output_fails():
+    ones = np.ones(BAND_F.shape, dtype=complex)
+    gap = ones.copy()
+    gap[np.searchsorted(BAND_F, 50e6)] = 0
+    with pytest.raises(m.MeasureError):
+        m.largest_transfer(BAND_F, ones, gap, 1e6, 3e9)
+    with pytest.raises(m.MeasureError):
+        m.largest_transfer(BAND_F, gap, ones, 1e6, 3e9)
+    outside = ones.copy()
+    outside[0] = 0
+    assert m.largest_transfer(BAND_F, ones, outside, 1e6, 3e9)[0] == pytest.approx(0.0)
+
+
+def test_largest_transfer_not_finite_fails():
+    ones = np.ones(BAND_F.shape, dtype=complex)
+    bad = ones.copy()
+    bad[10] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.largest_transfer(BAND_F, bad, ones, 1e6, 3e9)
+    with pytest.raises(m.MeasureError):
+        m.largest_transfer(BAND_F[:-1], ones, ones, 1e6, 3e9)
