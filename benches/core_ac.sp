@@ -19,7 +19,7 @@ XCB b vss cparasitic C=22f
 .ends
 xlg in g 0 lg_model
 
-xc in g tia_o rep_o rg rg vtia vdd 0 hi tia_core
+xc in g g tia_o rep_o rg rg vtia vdd 0 hi tia_core
 
 * post-amplifier input and the reference filter
 Cpa  tia_o 0 60f

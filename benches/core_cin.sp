@@ -7,7 +7,7 @@ Rv  vdd vtia 20
 Cv  vtia 0 1n
 Vhi hi 0 {vdd}
 
-xc in g tia_o rep_o rg rg vtia vdd 0 hi tia_core
+xc in g g tia_o rep_o rg rg vtia vdd 0 hi tia_core
 
 Vin in a dc 0 ac 1
 Ca  a 0 1u

@@ -22,9 +22,9 @@ Rpdl pd_l in_l 50
 Cpal in_l 0 50f
 
 xlgh in_h g_h 0 lg
-xch in_h g_h tia_o_h rep_o_h rg_h rg_h vtia_h vdd 0 hi1 tia_core
+xch in_h g_h g_h tia_o_h rep_o_h rg_h rg_h vtia_h vdd 0 hi1 tia_core
 xlgl in_l g_l 0 lg
-xcl in_l g_l tia_o_l rep_o_l rg_l rg_l vtia_l vdd 0 hi0 tia_core
+xcl in_l g_l g_l tia_o_l rep_o_l rg_l rg_l vtia_l vdd 0 hi0 tia_core
 
 * the run's lg_scale as a voltage, to show which L_G the lg cells received
 Vlgs lgs 0 {lg_scale}

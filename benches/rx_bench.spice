@@ -44,11 +44,11 @@ xrx vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready akela_rx
 .ends rxb
 
 .subckt rxb_open vdd vbb vss light outp outn en_s clk_s rst_s hi_s fc3_s fc2_s fc1_s fc0_s ready
-+ lg_o g rep_fb rep_g cor_ocl cor_fb cor_pa srv_o srv
++ g gi rep_fb rep_g cor_ocl cor_fb cor_pa srv_o srv
 xenv vdd vbb vbb vss light in outp outn iref en_s en clk_s clk rst_s rst_n hi_s hi
 + fc3_s fc2_s fc1_s fc0_s fc3 fc2 fc1 fc0 rxenv
 xrx vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready
-+ lg_o g rep_fb rep_g cor_ocl cor_fb cor_pa srv_o srv akela_rx_open
++ g gi rep_fb rep_g cor_ocl cor_fb cor_pa srv_o srv akela_rx_open
 .ends rxb_open
 
 .subckt rxb_hi_supply vdd vbb vbb_hi vss light outp outn en_s clk_s rst_s hi_s fc3_s fc2_s fc1_s fc0_s ready

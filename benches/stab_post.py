@@ -1,6 +1,7 @@
 """Figures of benches/stab.sp: phase and gain margins of every feedback loop of the receiver.
 
-Reads op_stab.txt and stab_<loop>_v.txt, stab_<loop>_i.txt from $SIGNOFF_DIR. The operating point
+Reads op_stab.txt and stab_<loop>_v.txt, stab_<loop>_i.txt from $SIGNOFF_DIR, for the loops named on the
+command line (every loop when none is named). The operating point
 must have pwr_on high in all three receivers, fast low in a and b (normal mode) and fast high in c (fast-settle mode), each
 within 5 % of its rail, or the run fails with no figure. A gain margin is printed only where the
 loop's phase reaches -180 deg inside the sweep, and otherwise as -|T| at the sweep's end (30 GHz, as far as
@@ -47,7 +48,12 @@ def main():
         m.check_state(op, ["c"], "high")
     except m.MeasureError as err:
         m.fail(str(err))
-    for loop, (pm_name, gm_name) in LOOPS.items():
+    chosen = sys.argv[1:] or list(LOOPS)
+    unknown = [loop for loop in chosen if loop not in LOOPS]
+    if unknown:
+        m.fail(f"unknown loops {unknown}; known: {list(LOOPS)}")
+    for loop in chosen:
+        pm_name, gm_name = LOOPS[loop]
         try:
             pm, gm, where, f_end = loop_figures(run, loop)
         except m.MeasureError as err:

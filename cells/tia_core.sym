@@ -8,38 +8,41 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 60 -10 60 170 {}
-L 4 60 170 -60 170 {}
-L 4 -60 170 -60 -10 {}
-T {@symname} -50 175 0 0 0.25 0.25 {}
+L 4 60 -10 60 190 {}
+L 4 60 190 -60 190 {}
+L 4 -60 190 -60 -10 {}
+T {@symname} -50 195 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.2 0.2 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=in dir=inout}
 B 5 -82.5 27.5 -77.5 32.5 {name=g dir=inout}
+B 5 -82.5 47.5 -77.5 52.5 {name=gi dir=inout}
 B 5 77.5 7.5 82.5 12.5 {name=tia_o dir=out}
 B 5 77.5 27.5 82.5 32.5 {name=rep_o dir=out}
-B 5 -82.5 47.5 -77.5 52.5 {name=rep_fb dir=inout}
-B 5 -82.5 67.5 -77.5 72.5 {name=rep_g dir=inout}
-B 5 -82.5 87.5 -77.5 92.5 {name=vtia dir=inout}
-B 5 -82.5 107.5 -77.5 112.5 {name=vdd dir=inout}
-B 5 -82.5 127.5 -77.5 132.5 {name=vss dir=inout}
-B 5 -82.5 147.5 -77.5 152.5 {name=hi dir=in}
+B 5 -82.5 67.5 -77.5 72.5 {name=rep_fb dir=inout}
+B 5 -82.5 87.5 -77.5 92.5 {name=rep_g dir=inout}
+B 5 -82.5 107.5 -77.5 112.5 {name=vtia dir=inout}
+B 5 -82.5 127.5 -77.5 132.5 {name=vdd dir=inout}
+B 5 -82.5 147.5 -77.5 152.5 {name=vss dir=inout}
+B 5 -82.5 167.5 -77.5 172.5 {name=hi dir=in}
 L 4 -80 10 -60 10 {}
 T {in} -55 4 0 0 0.2 0.2 {}
 L 4 -80 30 -60 30 {}
 T {g} -55 24 0 0 0.2 0.2 {}
+L 4 -80 50 -60 50 {}
+T {gi} -55 44 0 0 0.2 0.2 {}
 L 4 60 10 80 10 {}
 T {tia_o} 55 4 0 1 0.2 0.2 {}
-L 4 -80 50 -60 50 {}
-T {rep_fb} -55 44 0 0 0.2 0.2 {}
+L 4 -80 70 -60 70 {}
+T {rep_fb} -55 64 0 0 0.2 0.2 {}
 L 4 60 30 80 30 {}
 T {rep_o} 55 24 0 1 0.2 0.2 {}
-L 4 -80 70 -60 70 {}
-T {rep_g} -55 64 0 0 0.2 0.2 {}
 L 4 -80 90 -60 90 {}
-T {vtia} -55 84 0 0 0.2 0.2 {}
+T {rep_g} -55 84 0 0 0.2 0.2 {}
 L 4 -80 110 -60 110 {}
-T {vdd} -55 104 0 0 0.2 0.2 {}
+T {vtia} -55 104 0 0 0.2 0.2 {}
 L 4 -80 130 -60 130 {}
-T {vss} -55 124 0 0 0.2 0.2 {}
+T {vdd} -55 124 0 0 0.2 0.2 {}
 L 4 -80 150 -60 150 {}
-T {hi} -55 144 0 0 0.2 0.2 {}
+T {vss} -55 144 0 0 0.2 0.2 {}
+L 4 -80 170 -60 170 {}
+T {hi} -55 164 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ MISMATCH_JOBS   ?= 2
 WAKE_WINDOW_CONFIG ?= signoff/wake_window/akela_rx_wake_window.toml
 WAKE_WINDOW_JOBS   ?= 2
 
-.PHONY: margins mismatch wake-window
+.PHONY: margins mismatch wake-window wells
 
 # MARGINS
 # The margin configuration runs in CI; this writes its document from the last such run (RUN names it).
@@ -121,3 +121,16 @@ build/inrange/noise/%.log: benches/noise.sp benches/noise_post.py $(INRANGE_BUIL
 	$$command >> $@.part 2>&1; status=$$?; \
 	echo "seconds: $$(( $$(date +%s) - start ))" >> $@.part; echo "exit: $$status" >> $@.part; \
 	mv $@.part $@; echo "input-range: noise $* $$(tail -n 1 $@)"
+
+# N-WELL JUNCTIONS
+# The layout script's well lines become junctions on the extracted core's nodes, and the ac rows run at
+# ss_cold with them (signoff/wells). A missed row still writes the document, from report.json.
+wells: netlist seq
+	@mkdir -p build/wells
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia_core.py > build/wells/layout.log
+	$(PYTHON) tools/well_junctions.py build/wells/layout.log build/wells/junctions.spice
+	command="signoff run signoff/wells/akela_rx_wells.toml --only spec --out build/wells/run"; \
+	{ echo "command: $$command    # on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells netlist benches layout || echo ' with uncommitted changes')"; \
+	  grep '^well ' build/wells/layout.log; } > build/wells.log; \
+	$$command >> build/wells.log 2>&1; echo "exit: $$?" >> build/wells.log
+	$(PYTHON) tools/wells_record.py doc/wells.md build/wells/run/report.json build/wells.log

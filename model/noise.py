@@ -39,6 +39,27 @@ class Densities:
         return table["frequency"], {n: table[n] for n in names}
 
 
+def feedback_short_conductance(parts):
+    """Conductance that R_F, and in the low range R_FL in series with the range TG, put between in and
+    tia_o at low frequency. R_F closes on tia_o inside the core, so in the noise deck, with both nets at
+    AC ground, their thermal current flows into the inverter's short too."""
+    g_f = max(parts.branch(tia.FEEDBACK)[0], 0.0)
+    g_fl = max(parts.branch(tia.FEEDBACK_LOW)[0], 0.0)
+    g_tg = max(parts.branch(tia.RANGE_TG)[0], 0.0)
+    series = g_fl * g_tg / (g_fl + g_tg) if g_fl + g_tg > 0 else 0.0
+    return g_f + series
+
+
+def inverter_channel(parts, densities, temp_c, freq):
+    """The inverter's own short-circuit noise current (A/rtHz): the measured short less the feedback's
+    thermal current."""
+    measured2 = log_interp(freq, densities.channel_freq, densities.channel) ** 2
+    feedback2 = 4 * BOLTZMANN * (temp_c + 273.15) * feedback_short_conductance(parts)
+    if np.any(measured2 < feedback2 * (1 - 1e-6)):
+        raise spice.SpiceError("the inverter's short-circuit noise reads below the feedback's own thermal noise")
+    return np.sqrt(np.maximum(measured2 - feedback2, 0.0))
+
+
 def output_densities(parts, postamp, densities, temp_c, freq):
     """Each source's noise at the receiver's output, V^2/Hz, over freq: the loop's sources through the
     nodal model and the post-amplifier's gain, the post-amplifier's own as measured."""
@@ -61,7 +82,7 @@ def output_densities(parts, postamp, densities, temp_c, freq):
         "l_g": four_kt * parts.r_q / np.abs(parts.r_q + s * parts.l_g) ** 2 * across(tia.IN, tia.G),
         "feedback": thermal(tia.RESISTIVE["feedback"]),
         "damping": thermal(tia.RESISTIVE["damping"]),
-        "inverter": log_interp(freq, densities.channel_freq, densities.channel) ** 2 * np.abs(x[:, tia.TIA_O]) ** 2,
+        "inverter": inverter_channel(parts, densities, temp_c, freq) ** 2 * np.abs(x[:, tia.TIA_O]) ** 2,
     }
     for key in out:
         out[key] = out[key] * gain2

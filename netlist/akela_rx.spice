@@ -7,8 +7,8 @@
 *   ready    the offset loop has left fast mode; data may start
 *
 * akela_rx is akela_rx_open with its four loop-break points joined by a wire. The break points are
-* the TIA's gates (g) apart from L_G's far end (lg_o), the replica's gates (rep_g) apart from its
-* feedback resistor (rep_fb), the integrator's feedback end (cor_fb), the integrator's output
+* the TIA's gates (gi) apart from L_G's far end (g), where the damping branches also end, the
+* replica's gates (rep_g) apart from its feedback resistor (rep_fb), the integrator's feedback end (cor_fb), the integrator's output
 * (cor_ocl) apart from the correction pair's gate (cor_pa), and the post-amplifier's gain servo
 * output (srv_o) apart from its trim gate (srv). Both TIA loops close on their outputs inside the
 * drawn core, so the break sits at the gates. Only benches/stab.sp opens them, to measure
@@ -20,11 +20,11 @@ xcore vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready
 .ends akela_rx
 
 .subckt akela_rx_open vdd vss iref in outp outn en clk rst_n hi fc3 fc2 fc1 fc0 ready
-+ lg_o g rep_fb rep_g cor_ocl cor_fb cor_pa srv_o srv
++ g gi rep_fb rep_g cor_ocl cor_fb cor_pa srv_o srv
 * L_G between the input node and the inverter gates (lumped; off the drawn core)
-xlg in lg_o vss lg
+xlg in g vss lg
 * TIA core: main inverter, replica, range and damping switches
-xtia in g tia_o rep_o rep_fb rep_g vtia vdd vss hi tia_core
+xtia in g gi tia_o rep_o rep_fb rep_g vtia vdd vss hi tia_core
 * bias: iref mirror, vtia header and decap, power-down clamps
 xbias vdd vss iref pwr_on vtia nb_pa nb_cor nb_ota vref pb_shift bias
 * post-amplifier into the slicer load (the load itself belongs to the bench)

@@ -281,6 +281,44 @@ def test_transfers_agree_with_the_solve():
     assert np.allclose(x[:, tia.LIGHT], tia.transimpedance(parts, [1e6, 1e9]))
 
 
+def noise_parts(r_f, r_fl, r_tg):
+    g = np.zeros((9, 9))
+    for (a, b), r in (((0, 2), r_f), ((0, 3), r_fl), ((3, 2), r_tg)):
+        g[a, a] += 1 / r
+        g[b, b] += 1 / r
+        g[a, b] -= 1 / r
+        g[b, a] -= 1 / r
+    core = types.SimpleNamespace(g=g, c=np.zeros_like(g))
+    parts = types.SimpleNamespace(core=core)
+    parts.branch = lambda pair: tia.LoopParts.branch(parts, pair)
+    return parts
+
+
+def test_feedback_noise_leaves_the_inverter_channel():
+    """A short that reads 20 pA/rtHz over R_F = 800 Ohm at 27 C keeps sqrt(20p^2 - 4kT/800) of its own;
+    the low range takes R_FL and the TG in series as well."""
+    from model import noise
+    freq = np.array([1e6, 1e9])
+    four_kt = 4 * noise.BOLTZMANN * 300.15
+    densities = types.SimpleNamespace(channel_freq=freq, channel=np.full(2, 20e-12))
+    high = noise_parts(800.0, 300.0, 1e12)
+    got = noise.inverter_channel(high, densities, 27.0, freq)
+    assert got == pytest.approx(np.sqrt(400e-24 - four_kt / 800.0), rel=1e-6)
+    low = noise_parts(800.0, 300.0, 100.0)
+    got_low = noise.inverter_channel(low, densities, 27.0, freq)
+    assert got_low == pytest.approx(np.sqrt(400e-24 - four_kt * (1 / 800.0 + 1 / 400.0)), rel=1e-6)
+    assert np.all(got_low < got)
+
+
+def test_feedback_noise_above_the_short_fails():
+    """A short quieter than R_F alone means the deck or the matrix is wrong."""
+    from model import noise
+    freq = np.array([1e6, 1e9])
+    densities = types.SimpleNamespace(channel_freq=freq, channel=np.full(2, 1e-12))
+    with pytest.raises(spice.SpiceError):
+        noise.inverter_channel(noise_parts(800.0, 300.0, 1e12), densities, 27.0, freq)
+
+
 # ---- the bench ---------------------------------------------------------------------------------
 
 def test_bench_fails_without_its_run_folder(monkeypatch, capsys):

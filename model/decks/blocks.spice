@@ -5,7 +5,7 @@
 
 .subckt rx_blocks vdd vss iref outp outn
 + c_in c_g c_o c_rep c_vtia c_hi b_vtia p_in p_rep p_cor o_cor
-xtia c_in c_g c_o c_rep c_rg c_rg c_vtia vdd vss c_hi tia_core
+xtia c_in c_g c_g c_o c_rep c_rg c_rg c_vtia vdd vss c_hi tia_core
 xbias vdd vss iref vdd b_vtia nb_pa nb_cor nb_ota vref pb_shift bias
 xpa vdd vss p_in p_rep outp outn p_cor vref vss nb_pa nb_cor pb_shift vdd p_srv p_srv postamp
 xocl vdd vss outp outn vss vdd nb_ota vref o_cor o_cor ocl

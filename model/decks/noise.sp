@@ -1,7 +1,8 @@
 * model noise: noise densities of the TIA core and of the post-amplifier at the operating point
 * One receiver split into blocks (model/decks/blocks.spice), high range and then, after alterparam, low.
 * The core's in and g sit at AC ground through 1 F and its tia_o through 1 F and Vso, so Hso turns
-* the inverter's short-circuit noise current into a voltage (1 V per A, noiseless). The post-amplifier's
+* the inverter's short-circuit noise current into a voltage (1 V per A, noiseless). R_F closes on tia_o
+* inside the core, so its thermal current reaches the short too; model/noise.py takes it back out. The post-amplifier's
 * input sits at AC ground through 1 F and Vpi; its reference input stays on the replica, and the offset
 * loop is closed, as in the receiver. Inductors of 1 kH carry the DC across the split nets.
 .include $SIGNOFF_HEADER

@@ -427,3 +427,37 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     it is not the OTA's current balance. Fix: none in this step. The row holds (at most 200 ns); the
     aim of wake-up set by settling holds on nominal devices at every corner and in 39 of the 40
     samples.
+68. **bw_high at ss_cold sat on a flat shelf near -3 dB** (schematic, ac at ss_cold: -2.99 dB at 1.5 GHz
+    and 1.505 GHz; 1.341 GHz with L_G at 18 nH). Cause: at ss_cold the TIA's loop gain near 1.5 GHz is
+    small, so its response falls like one pole from 0.5 GHz (-0.9 dB at 1 GHz, -1.9 dB at 1.5 GHz for
+    the TIA part) and only L_G's boost near its resonance with the gates holds it up. A smaller L_G moves
+    that boost up and the shelf falls below -3 dB. The post-amplifier adds -1.0 dB at 1.5 GHz, 0.4 dB
+    of it a step in stage 2 between 100 and 500 MHz (partly the offset loop, through the correction
+    pair). Tried, each ac at ss_cold with L_G at 20 and 18 nH: the always-on damping removed (2.27 and
+    1.44 GHz, and 19 dB of peaking at ff_cold); an eighth inverter unit (1.51 and 1.32 GHz); 20 fF from
+    `in` to `g` (1.60 and 1.38 GHz); R_FH 6.0u (1.97 and 1.74 GHz, 1.2 dB less gain); R_FH 6.0u with
+    the damping TG at half width (2.08 GHz at 18 nH, but 1.27 dB of peaking at tt). Fix: R_FH 6.0u
+    (~800 Ohm), R_FL 2.1u to keep the step, the post-amplifier's output loads 15 % longer (1.67u) for
+    the gain, and the range drivers' outputs held at AC ground (entry 71). A lighter damping TG
+    (0.7 of its width) was used until entry 71 was found and then restored. Schematic: -1.34 dB at
+    1.5 GHz and 2.10 GHz at ss_cold, 2.05 GHz with L_G at 18 nH, 0.94 dB of peaking at tt.
+69. **The TIA's loop, opened between L_G and the gates, stayed closed through the damping**. Once R_F
+    closed on tia_o inside the drawn core, the stability bench opened the loop between L_G's far end and
+    `g`. The damping branches also run from `in` to `g` inside the core, so the break left them closing the
+    loop: the bench read (R_DH + R_TG) over L_G's loss at low frequency and about 1/(w^2 L_G C) above, and
+    gave 7.2 to 8.0 dB of "gain margin" that belonged to L_G's path (found by reading the changed plan).
+    Fix: the inverters' gates are a net of their own (gi), joined to `g` at the top level, and the bench
+    opens the loop there, where every path passes. The true margins read 8.5 to 13.6 dB.
+70. **Two local inverters alone left the range pin at -40.6 dB** from the pin to outp - outn (ss_hot, high
+    range, near 2 GHz; -41.1 dB at ss_cold in the low range), against +11.8 dB with the switches' gates
+    on the pin. Cause: each inverter's gate-drain capacitance still couples the pin's ripple onward, about
+    -30 dB a stage near 2 to 3 GHz. Fix: RHI (rppd 0.5u x 19.5u, about 10 kOhm) and CHI (cmim 8u x 8u,
+    about 100 fF) low-pass the static pin near 150 MHz ahead of the first inverter: -65 to -73 dB.
+71. **The local range drivers bridged R_F** (schematic, ac at ss_cold: -1.89 dB at 1.5 GHz against
+    -1.01 dB with hil and hib held by 10 pF). With the switches' gates on local inverters, the off range
+    TG and damping PMOS put their overlap capacitance from tia_o, `in` and nd onto hil, which only the
+    second inverter's on-resistance held. That is a capacitive path from tia_o to `in` across R_F. The
+    drawn core showed it first, as tia_share_1g5 falling from -0.22 to -1.07 dB at ss_cold on the new
+    schematic. Fix: MOS capacitors of 10u x 5u on hil and on hib, one NMOS to vss and one PMOS to vdd
+    on each, so that one of them is inverted in either range (-1.34 dB at 1.5 GHz). With them the
+    always-on damping went back to 20u/14u, because the lighter one peaked 1.66 dB at tt.
