@@ -54,7 +54,7 @@ signoff: netlist seq layout
 	signoff run signoff/akela_rx.toml
 
 # the PNG is written after the GDS, from it
-layout:
+layout: build/netlist/tia_core.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia_core.py
 
 lg-sweep: netlist layout

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pya
@@ -10,32 +11,122 @@ SWITCHES = {
     "MDP": ("pmos", 140, 0.13, 56),
     "MDHN": ("nmos", 20, 0.13, 8),
     "MDHP": ("pmos", 14, 0.13, 6),
-    "MIP": ("pmos", 4, 0.13, 2),
-    "MIN": ("nmos", 2, 0.13, 1),
     "MTGN": ("nmos", 45, 0.13, 18),
     "MTGP": ("pmos", 80, 0.13, 32),
+    "MIP": ("pmos", 4, 0.13, 2),
+    "MIN": ("nmos", 2, 0.13, 1),
+    "MILP": ("pmos", 8, 0.13, 4),
+    "MILN": ("nmos", 4, 0.13, 2),
 }
 RESISTORS = {"RDL": (4, 0.5), "RDH": (1, 0.5), "RFL": (2, 2.4), "RFH": (2, 6.8), "RR": (1, 7)}  # rppd w, l
-
-# CONNECTIONS
-# switches: even diffusion columns, odd columns, gate
-SWITCH_NETS = {
-    "MDP": ("nd", "in", "hi"),
-    "MDHN": ("nd2", "in", "vdd"),
-    "MDHP": ("nd2", "in", "vss"),
-    "MIP": ("vdd", "hib", "hi"),
-    "MIN": ("vss", "hib", "hi"),
-    "MTGN": ("nl", "fb", "hib"),
-    "MTGP": ("nl", "fb", "hi"),
-}
-RESISTOR_NETS = {"RDL": ("nd", "g"), "RDH": ("nd2", "g"), "RFL": ("nl", "in"), "RFH": ("fb", "in")}
-WELL_TIES = {"MDP": "nd", "MDHP": "nd2", "MIP": "vdd", "MTGP": "nl"}  # an ntap under each, fed by its even columns
-SHARED_WELL = {}
 CAPACITORS = {"CFL": (10, 10, "in", "nl")}  # cmim w, l, top plate, bottom plate
 
+# CONNECTIONS
+INVERTERS = {"main": ("tia_o", "g"), "replica": ("rep_o", "rep_g")}  # drains, gates
+SOURCES = {"nmos": "vss", "pmos": "vtia"}
+# switches: even diffusion columns, odd columns, gate
+SWITCH_NETS = {
+    "MDP": ("nd", "in", "hil"),
+    "MDHN": ("nd2", "in", "vdd"),
+    "MDHP": ("nd2", "in", "vss"),
+    "MTGN": ("nl", "tia_o", "hib"),
+    "MTGP": ("nl", "tia_o", "hil"),
+    "MIP": ("vdd", "hib", "hi"),
+    "MIN": ("vss", "hib", "hi"),
+    "MILP": ("vdd", "hil", "hib"),
+    "MILN": ("vss", "hil", "hib"),
+}
+RESISTOR_NETS = {"RDL": ("nd", "g"), "RDH": ("nd2", "g"), "RFL": ("in", "nl"), "RFH": ("in", "tia_o"),
+                 "RR": ("rep_o", "rep_fb")}
+WELL_TIES = {"MDP": "nd", "MDHP": "nd2", "MTGP": "nl", "MIP": "vdd", "MILP": "vdd"}  # bulk of each PMOS switch
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLIST = os.path.join(ROOT, "build/netlist/tia_core.spice")
 GDS = os.path.join(ROOT, "build/layout/tia_core.gds")
 PNG = os.path.join(ROOT, "doc/img/tia_core_layout.png")
+
+
+# NETLIST CHECK
+# The dicts above are drawn as they stand, so a size or a net changed in the schematic alone would
+# only show later as an LVS mismatch. Compare them with xschem's netlist before drawing.
+def microns(value):
+    match = re.fullmatch(r"([0-9.eE+-]+)([unm]?)", value)
+    return float(match.group(1)) * {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3}[match.group(2)]
+
+
+def read_netlist(path):
+    lines, devices = [], {}
+    for raw in open(path):
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        devices[words[0][1:]] = (nodes[-1], nodes[:-1], params)
+    return devices
+
+
+def check_netlist(path):
+    if not os.path.exists(path):
+        return [f"{path} is missing: run make netlist first"]
+    problems = []
+
+    def sizes(name, params, wanted, keys):
+        found = [microns(params.get(key, "0")) if key in ("w", "l") else float(params.get(key, "1"))
+                 for key in keys]
+        if any(abs(a - b) > 1e-6 for a, b in zip(found, wanted)):
+            problems.append(f"{name}: {keys} = {found} in the netlist, {list(wanted)} in the script")
+
+    units = {(kind, role): 0 for kind in UNIT for role in INVERTERS}
+    drawn = set(SWITCHES) | set(RESISTORS) | set(CAPACITORS)
+    for name, (model, nodes, params) in read_netlist(path).items():
+        drawn.discard(name)
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            kind = model[-4:]
+            drain, gate, source, bulk = nodes
+            if name in SWITCHES:
+                even, odd, control = SWITCH_NETS[name]
+                body = WELL_TIES.get(name, "vss") if kind == "pmos" else "vss"
+                if SWITCHES[name][0] != kind or {drain, source} != {even, odd} or (gate, bulk) != (control, body):
+                    problems.append(f"{name}: {model} {nodes} in the netlist, {SWITCHES[name][0]} "
+                                    f"{even}/{odd} gate {control} bulk {body} in the script")
+                sizes(name, params, SWITCHES[name][1:] + (1,), ("w", "l", "ng", "m"))
+                continue
+            role = next((r for r, nets in INVERTERS.items() if nets == (drain, gate)), None)
+            if role is None or source != SOURCES[kind] or bulk != SOURCES[kind]:
+                problems.append(f"{name}: {model} {nodes} is neither a switch nor an inverter unit of the script")
+                continue
+            units[(kind, role)] += 1
+            sizes(name, params, UNIT[kind] + (1,), ("w", "l", "ng", "m"))
+        elif model == "rppd" and name in RESISTORS:
+            if set(nodes[:2]) != set(RESISTOR_NETS[name]) or nodes[2] != "vss":
+                problems.append(f"{name}: {nodes} in the netlist, {RESISTOR_NETS[name]} in the script")
+            sizes(name, params, RESISTORS[name] + (0, 1), ("w", "l", "b", "m"))
+        elif model == "cap_cmim" and name in CAPACITORS:
+            if tuple(nodes) != CAPACITORS[name][2:]:
+                problems.append(f"{name}: plates {nodes} in the netlist, {CAPACITORS[name][2:]} in the script")
+            sizes(name, params, CAPACITORS[name][:2] + (1,), ("w", "l", "m"))
+        else:
+            problems.append(f"{name}: {model} {nodes} is not drawn by the script")
+    problems += [f"{name}: drawn by the script, not in the netlist" for name in sorted(drawn)]
+    for (kind, role), count in units.items():
+        wanted = MAIN_UNITS if role == "main" else 1
+        if count != wanted:
+            problems.append(f"{count} {role} {kind} units in the netlist, {wanted} in the script")
+    return problems
+
+
+problems = check_netlist(NETLIST)
+if problems:
+    for problem in problems:
+        print(f"tia_core.py: {problem}", file=sys.stderr)
+    print("tia_core.py: the device dicts do not match the schematic", file=sys.stderr)
+    sys.exit(1)
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -46,8 +137,8 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), 
           "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0),
           "V4": (66, 0), "M5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-METALS = ["M1", "M2", "M3", "M4"]
-VIAS = ["V1", "V2", "V3"]
+METALS = ["M1", "M2", "M3", "M4", "M5"]
+VIAS = ["V1", "V2", "V3", "V4"]
 
 
 # DRAWING HELPERS
@@ -60,11 +151,18 @@ def wire(name, x1, y1, x2, y2, width=0.4):
     rect(top, name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def stack(cell, x, y, low, high):
-    # vias from metal `low` up to metal `high` (1..4), with a 0.39 um pad on each metal above `low`
+def stack(cell, x, y, low, high, cuts=1, across=False, base=True):
+    """Vias from metal `low` up to metal `high` (1..5), `cuts` of them a level, in a column (or a row
+    with across set), with a pad on every metal of the stack (on `low` too unless base is cleared)."""
+    offsets = [(k - (cuts - 1) / 2) * 0.41 for k in range(cuts)]
+    along = max(offsets) + 0.15 if cuts > 1 else 0.195
+    half_x, half_y = (along, 0.195) if across else (0.195, along)
+    for level in range(low if base else low + 1, high + 1):
+        rect(cell, METALS[level - 1], x - half_x, y - half_y, x + half_x, y + half_y)
     for level in range(low, high):
-        rect(cell, VIAS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        rect(cell, METALS[level], x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+        for offset in offsets:
+            cx, cy = (x + offset, y) if across else (x, y + offset)
+            rect(cell, VIAS[level - 1], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
 
 
 def label(name, metal, x, y):
@@ -105,6 +203,20 @@ def pcell_device(name, kind, w, l, ng):
     assert len(columns) == ng + 1 and len(gates) == ng, name
     cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(0, 0)))
     return cell, active, wf, columns, gates
+
+
+def resistor(name, turn, left, centre_y):
+    """The rppd of `name` with its box's left edge at `left` and its body centred on `centre_y`,
+    turned by `turn` (R0 or R90); returns its two Metal1 heads, ordered left to right or bottom to top."""
+    w, l = RESISTORS[name]
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"})
+    rotation = pya.DTrans(turn, pya.DVector(0, 0))
+    box = cell.dbbox().transformed(rotation)
+    body = pya.DBox(0, 0, w, l).transformed(rotation)
+    trans = pya.DTrans(turn, pya.DVector(left - box.left, centre_y - body.center().y))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    heads = [pya.DBox(*end).transformed(trans) for end in shapes_of(cell, "M1")]
+    return sorted(heads, key=lambda b: (b.left, b.bottom)), box.moved(trans.disp)
 
 
 # MOS CELL
@@ -161,19 +273,21 @@ def mos_cell(name, kind, w, l, ng, dummy=False, half=False):
 
 
 # SPLIT SWITCH CELL
-# The range TG sits across RF_H: with the TG off, every femtofarad from fb to nl is feedback
-# capacitance. Full-height Metal1 columns of alternate nets couple about 0.1 fF per um of width, so
-# the PCell's contacts are cut back: even columns (nl) keep one contact at the bottom and leave on a
-# Metal1 strap below the active, odd columns (fb) keep one at the top and leave on a Metal1 strap
-# above it. The gates run down past the nl strap to a poly bar, so that fb crosses no gate.
-def split_cell(name, kind, w, l, ng):
+# A switch across R_F or across L_G: every femtofarad between its two sides bypasses the element it
+# switches. Full-height Metal1 columns of alternate nets couple about 0.1 fF per um of width, so the
+# PCell's contacts are cut back: even columns keep theirs at the bottom and leave on a Metal1 strap
+# below the active, odd columns keep theirs at the top and leave on a Metal1 strap above it. The
+# gates run down past the even strap to a poly bar, so that the odd side crosses no gate.
+def split_cell(name, kind, w, l, ng, cuts=1):
     cell, active, wf, columns, gates = pcell_device(name, kind, w, l, ng)
     cell.flatten(True)
 
     # contacts and straps
     bands = {"even": (-0.55, -0.25), "odd": (wf + 0.45, wf + 0.75), "gate": (-1.15, -0.85)}
-    bottom = ((0.15,), bands["even"][0], 0.30)
-    upper = ((wf - 0.15,), wf - 0.30, bands["odd"][1])
+    low_cuts = [0.15 + 0.37 * k for k in range(cuts)]
+    high_cuts = [wf - 0.15 - 0.37 * k for k in range(cuts)]
+    bottom = (low_cuts, bands["even"][0], low_cuts[-1] + 0.15)
+    upper = (high_cuts, high_cuts[-1] - 0.15, bands["odd"][1])
     cut_contacts(cell, columns, [bottom if index % 2 == 0 else upper for index in range(len(columns))])
     for low, high in (bands["even"], bands["odd"]):
         rect(cell, "M1", active[0], low, active[2], high)
@@ -184,7 +298,7 @@ def split_cell(name, kind, w, l, ng):
         rect(cell, "GatPoly", x - l / 2, bands["gate"][0], x + l / 2, 0)
     low, high = bands["gate"]
     # The gate is static, so the poly bar alone carries it and one contact at its left end meets the
-    # Metal2 jog. A Metal2 strap along the bar put about 1.5 fF more on nl.
+    # Metal2 jog. A Metal2 strap along the bar put about 1.5 fF more on the range TG's far side.
     rect(cell, "GatPoly", centres[0] - 0.15, low, centres[-1] + 0.15, high)
     rect(cell, "M2", active[0], low, centres[0] + 0.2, high)
     for x in centres[:1]:
@@ -207,6 +321,7 @@ class Placed:
         self.trans = trans
         active = device["active"]
         self.left, self.right = x + active[0], x + active[2]
+        self.top = y + wf
         self.centre = ((self.left + self.right) / 2, y + wf / 2)
 
     def band(self, which):
@@ -218,6 +333,14 @@ class Placed:
 
     def column_x(self, index):
         return self.x + self.device["columns"][index]
+
+
+wells = {}  # drawn n-wells by net
+
+
+def well(net, x1, y1, x2, y2):
+    rect(top, "NWell", x1, y1, x2, y2)
+    wells.setdefault(net, []).append(pya.DBox(x1, y1, x2, y2))
 
 
 # INVERTER ROWS
@@ -266,15 +389,9 @@ for kind, placed_row in rows.items():
             for x in placed.device["columns"]:
                 rect(top, "M1", placed.x + x - 0.08, edge, placed.x + x + 0.08, tap_near + outward * 0.15)
 rect(top, "pSD", row_left - 0.18, PMOS_Y - 0.3, row_right + 0.18, PMOS_Y + WF + 0.3)
-rect(top, "NWell", row_left - 0.31, PMOS_Y - 0.31, row_right + 0.31, PMOS_Y + WF + 0.6 + 1.0 + 0.24)
+well("vtia", row_left - 0.31, PMOS_Y - 0.31, row_right + 0.31, PMOS_Y + WF + 0.6 + 1.0 + 0.24)
 NTAP_TOP = PMOS_Y + WF + 1.6
 PTAP_MID = NMOS_Y - 0.6 - 0.35
-
-
-def span(row, roles, which):
-    chosen = [placed for role, placed in rows[row] if role in roles]
-    low, high = chosen[0].band(which)
-    return min(p.left for p in chosen) - 0.1, low, max(p.right for p in chosen) + 0.1, high
 
 
 def segments(kind, role="main"):
@@ -322,11 +439,10 @@ g_left = -1.5
 wire("M3", g_left, RG_Y, joiner_x, RG_Y, 0.3)
 label("g", "M2", n_main[1].centre[0], g_lines["nmos"])
 
-# rg: the replica's gate straps, one Metal2 rung between the rows, a Metal3 track out to RR
+# rep_g: the replica's gate straps, one Metal2 rung between the rows, a Metal3 track out to the right
 for run in (replica_n, replica_p):
     join(run, "gate")
 rect(top, "M2", centroid_x - 0.2, g_lines["nmos"], centroid_x + 0.2, g_lines["pmos"])
-rr_x = row_right + 2.5
 stack(top, centroid_x, RG_Y, 2, 3)
 
 # tia_o: the drain straps joined on Metal2 along each row, the four runs tied by two Metal4 rungs
@@ -348,42 +464,56 @@ for x in rungs:
 wire("M5", rungs[0], p_drain, rungs[1], p_drain)
 label("tia_o", "M4", rungs[0], (n_drain + p_drain) / 2)
 
-# rep_o: the replica's drains joined on Metal4 at the centroid
+# rep_o: the replica's drains joined on Metal4 beside the centroid, which stays free for the supplies
+rep_x = centroid_x + 1.0
 for run, y in ((replica_n, n_drain), (replica_p, p_drain)):
     join(run, "odd")
-    stack(top, centroid_x, y, 2, 4)
-wire("M4", centroid_x, n_drain, centroid_x, p_drain)
-label("rep_o", "M4", centroid_x, (n_drain + p_drain) / 2)
+    stack(top, rep_x, y, 2, 4)
+wire("M4", rep_x, n_drain, rep_x, p_drain)
+label("rep_o", "M4", rep_x, (n_drain + p_drain) / 2)
 
-label("vss", "M2", 10.0, sum(rows["nmos"][0][1].band("even")) / 2)
-label("vtia", "M2", 10.0, sum(rows["pmos"][0][1].band("even")) / 2)
-
-# replica feedback resistor, beside the rows
-rr_w, rr_l = RESISTORS["RR"]
-rr = layout.create_cell("rppd", "SG13_dev", {"w": f"{rr_w:g}u", "l": f"{rr_l:g}u", "b": "0"})
-rr_y = RG_Y + 0.28
-top.insert(pya.DCellInstArray(rr.cell_index(), pya.DTrans(rr_x, rr_y)))
-wire("M3", centroid_x, RG_Y, rr_x + rr_w / 2, RG_Y, 0.3)
-for x in (rr_x + rr_w / 2,):
-    stack(top, x, RG_Y, 1, 3)
-    stack(top, x, rr_y + rr_l + 0.28, 1, 2)
-rect(top, "M2", rr_x, rr_y + rr_l + 0.08, rr_x + rr_w, rr_y + rr_l + 0.48)
-label("rep_fb", "M2", rr_x + rr_w / 2, rr_y + rr_l + 0.28)
+# supplies: each source strap fed at the centroid, so that the main halves on either side of the
+# replica see the same drop. A Metal3 strap over the source straps put about 2 fF more on g.
+for kind, net in SOURCES.items():
+    y = sum(rows[kind][0][1].band("even")) / 2
+    stack(top, centroid_x, y, 2, 3, cuts=2, across=True)
+    label(net, "M3", centroid_x, y)
 
 
-# SWITCH ROW
-# Below the inverters, gates up. Metal3 tracks above it carry the gate nets, Metal3 tracks below it the
-# diffusion and resistor nets; Metal2 jogs and Metal4 drops reach them.
-SWITCH_Y = -7.0
-SWITCH_TOP = SWITCH_Y + 2.5
-GATE_TRACKS = {"vss": PTAP_MID, "vdd": -1.8, "hi": -2.6, "hib": -3.4}
-LOW_TRACKS = {"in": -12.5, "nl": -13.3, "nd": -14.1, "nd2": -14.9, "g": -15.7}
-RESISTOR_TOP = -16.7
-ORDER = ["MDP", "MDHN", "MDHP", "MIP", "MIN", "MTGN", "MTGP"]
-SPLIT = ("MTGN", "MTGP")  # the range TG, drawn with fb and nl on opposite sides
+# REPLICA FEEDBACK
+# RR stands right of the rows, its rep_o end level with the replica's gate track. rep_o reaches it
+# on Metal5 over the rows. Its far end is the pin rep_fb, and rep_g leaves beside it: the two pins
+# are joined outside.
+rr_left = row_right + 2.0
+rr_heads, rr_box = resistor("RR", pya.DTrans.R0, rr_left, RG_Y + 0.28 + RESISTORS["RR"][1] / 2)
+rr_x = rr_heads[0].center().x
+rep_fb_y = rr_heads[1].center().y
+stack(top, rep_x, RG_Y, 4, 5)
+wire("M5", rep_x, RG_Y, rr_x, RG_Y)
+stack(top, rr_x, rr_heads[0].center().y, 1, 5, cuts=2, across=True)
+wire("M5", rr_x, RG_Y, rr_x, rr_heads[0].center().y)
+stack(top, rr_x, rep_fb_y, 1, 3, cuts=2, across=True)
+label("rep_fb", "M3", rr_x, rep_fb_y)
+rep_g_x = rr_box.left - 1.0
+wire("M3", centroid_x, RG_Y, rep_g_x, RG_Y, 0.3)
+wire("M3", rep_g_x, RG_Y, rep_g_x, rep_fb_y, 0.3)
+label("rep_g", "M3", rep_g_x, rep_fb_y)
 
-drops = []  # Metal4 drops: (x, net)
+
+# SWITCH LINE
+# Below the inverters one middle strap carries in from the damping switches to R_F and tia_o from
+# R_F on through the range TG. Each switch is a split cell with its odd columns (in, tia_o) on the
+# middle strap and its even columns on an outer strap; the large ones are two mirrored halves about
+# the strap. R_FH lies along the strap between the two nets, so the in pin sits on its end and tia_o
+# comes down onto its other end. Metal3 tracks above the line carry the gate nets.
+GATE_TRACKS = {"vss": PTAP_MID, "vdd": -1.8, "hi": -2.6, "hib": -3.4, "hil": -4.2}
+LINE = ["MDP", "MDHN", "MDHP", "RFH", "MTGP", "MTGN"]
+PAIRS = ("MDP", "MTGP", "MTGN")  # two mirrored halves; the others are single, below the strap
+GAPS = {"RFH": 2.0}  # before and after R_FH, 1.8 um elsewhere
+MID_Y = GATE_TRACKS["hil"] - 1.0 - 0.6 - max(SWITCHES[name][1] / SWITCHES[name][3] for name in PAIRS) - 1.15
+
 track_points = []  # where each track is met: (x, net)
+drops = []  # Metal4 drops: (x, net)
 
 
 def free_x(low, high):
@@ -404,194 +534,245 @@ def drop(net, x, y_from, metal_from, y_to, metal_to):
     track_points.append((x, net))
 
 
-switches = {}
-x = 0.0
-for index, name in enumerate(ORDER):
+def line_width(name):
+    if name in RESISTORS:
+        return RESISTORS[name][1] + 1.22
     kind, w, l, ng = SWITCHES[name]
-    if name in SPLIT:
-        # Two halves, the upper one mirrored, so that both share one fb strap between them.
-        device = split_cell(name.lower(), kind, w / 2, l, ng // 2)
-        upper_y = SWITCH_TOP - device["wf"]
-        lower_y = upper_y - 1.2 - device["wf"]
-        switches[name + "_upper"] = Placed(device, x - device["active"][0], upper_y, flip=True)
-        placed = Placed(device, x - device["active"][0], lower_y)
-    else:
-        device = mos_cell(name.lower(), kind, w, l, ng)
-        placed = Placed(device, x - device["active"][0], SWITCH_Y)
-    switches[name] = placed
-    if index + 1 < len(ORDER):
-        after = SWITCHES[ORDER[index + 1]][0]
-        together = SHARED_WELL.get(name) == ORDER[index + 1] or (kind == after == "nmos")
-        apart = kind == after == "pmos"  # two n-wells on different nets
-        x = placed.right + (1.0 if together else 4.0 if apart else 1.5)
+    count = ng // 2 if name in PAIRS else ng
+    return pcell_device(f"probe_{name.lower()}", kind, w * count / ng, l, count)[1][2]
 
-# straps shared between neighbours
-for first, second in zip(ORDER, ORDER[1:]):
-    a, b = switches[first], switches[second]
-    if first in SPLIT or second in SPLIT:
+
+def gap_after(index):
+    if LINE[index] == "RFH":
+        return GAPS["RFH"]
+    return GAPS.get(LINE[index + 1], 1.8) if index + 1 < len(LINE) else 1.8
+
+
+# The line is placed so that R_FH's tia_o end lies under the second output rung.
+widths = {name: line_width(name) for name in LINE}
+for cell in list(layout.each_cell()):
+    if cell.name.startswith("probe_"):
+        layout.delete_cell(cell.cell_index())
+rfh_index = LINE.index("RFH")
+offset = sum(widths[name] + gap_after(index) for index, name in enumerate(LINE[:rfh_index])) + widths["RFH"]
+line_left = rungs[1] + 0.33 - offset
+devices = {}  # name: (lower half or single, upper half or None)
+x = line_left
+for index, name in enumerate(LINE):
+    if name == "RFH":
+        rfh_heads, rfh_box = resistor("RFH", pya.DTrans.R90, x, MID_Y)
+        x = rfh_box.right + gap_after(index)
         continue
-    for which, position in (("even", 0), ("odd", 1), ("gate", 2)):
-        if SWITCH_NETS[first][position] == SWITCH_NETS[second][position]:
-            low = min(a.band(which)[0], b.band(which)[0])
-            high = max(a.band(which)[1], b.band(which)[1])
-            rect(top, "M2", a.right - 0.2, low, b.left + 0.2, high)
-
-# wells and their taps
-# A tap spans its whole well: a shorter one leaves a sliver where its buried layer meets the one
-# that the deck generates under a wide well (NBL.a).
-for name, net in WELL_TIES.items():
-    placed = switches[name]
-    tap_y, margin = SWITCH_Y - 1.6, 0.1
-    if name in SPLIT:
-        # The tap sits below the poly bar and meets the nl strap at both ends of the device.
-        tap_y, margin = placed.y - 2.6, 0.5
-        low, high = placed.band("even")
-        for x in (placed.left - 0.35, placed.right + 0.35):
-            rect(top, "M1", x - 0.15, tap_y + 0.5, x + 0.15, high)
-        rect(top, "M1", placed.left - 0.5, low, placed.right + 0.5, high)
+    kind, w, l, ng = SWITCHES[name]
+    cuts = 1 if name.startswith("MTG") else 2
+    if name in PAIRS:
+        assert ng % 2 == 0, f"{name} splits into two halves of equal fingers"
+        device = split_cell(name.lower(), kind, w / 2, l, ng // 2, cuts)
     else:
-        for index in range(0, len(placed.device["columns"]), 2):
-            column = placed.column_x(index)
-            rect(top, "M1", column - 0.08, SWITCH_Y, column + 0.08, SWITCH_Y - 0.75)
-    sharing = [switches[k] for k, v in SHARED_WELL.items() if v == name]
-    first = sharing[0] if sharing else placed
-    tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{placed.right - first.left + 2 * margin:.2f}u", "l": "1u"})
-    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(first.left - margin, tap_y)))
-    edge = max(0.31, margin + 0.24)
-    well_top = switches.get(name + "_upper", placed).y + placed.device["wf"] + 0.31
-    rect(top, "NWell", first.left - edge, tap_y - 0.24, placed.right + edge, well_top)
-tap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "0.7u"})
-min_placed = switches["MIN"]
-top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(min_placed.left - 0.1, SWITCH_Y - 1.3)))
-rect(top, "M1", min_placed.column_x(0) - 0.08, SWITCH_Y, min_placed.column_x(0) + 0.08, SWITCH_Y - 0.75)
+        device = split_cell(name.lower(), kind, w, l, ng, cuts)
+    wf = device["wf"]
+    lower = Placed(device, x - device["active"][0], MID_Y - 0.6 - wf)
+    upper = Placed(device, x - device["active"][0], MID_Y + 0.6, flip=True) if name in PAIRS else None
+    devices[name] = (lower, upper)
+    x = lower.right + gap_after(index)
+line_right = x
+x_in = rfh_heads[0].center().x
+x_out = rfh_heads[1].center().x
 
-# gate nets: Metal2 jogs up to their tracks
-for name in ORDER:
-    placed = switches[name]
+# middle strap: in from the damping switches to R_FH, tia_o from R_FH through the range TG
+for first, second in zip(LINE, LINE[1:]):
+    left = rfh_heads[1].right if first == "RFH" else devices[first][0].right - 0.2
+    right = rfh_heads[0].left if second == "RFH" else devices[second][0].left + 0.2
+    rect(top, "M1", left, MID_Y - 0.15, right, MID_Y + 0.15)
+
+# jogs: each switch's poly bars joined beside it and taken up to its gate track
+for name, (lower, upper) in devices.items():
     net = SWITCH_NETS[name][2]
-    if name == "MIN":
-        continue  # shares the strap of MIP
-    low, high = placed.band("gate")
-    jog = placed.left - 0.5 if name in SPLIT else placed.left + 0.6  # beside the range TG, clear of fb
-    if name in SPLIT:
-        for half in (placed, switches[name + "_upper"]):
-            rect(top, "M2", jog - 0.2, half.band("gate")[0], half.left + 0.2, half.band("gate")[1])
-    rect(top, "M2", jog - 0.2, low, jog + 0.2, GATE_TRACKS[net] + 0.2)
+    jog = lower.left - 0.6
+    bars = [half.band("gate") for half in (lower, upper) if half]
+    for low, high in bars:
+        rect(top, "M2", jog - 0.2, low, lower.left + 0.2, high)
+    rect(top, "M2", jog - 0.2, min(low for low, _ in bars), jog + 0.2, GATE_TRACKS[net] + 0.2)
     stack(top, jog, GATE_TRACKS[net], 2, 3)
     track_points.append((jog, net))
-for x in [row_left + PITCH * k for k in range(1, 17, 3)]:
-    stack(top, x, PTAP_MID, 1, 3)
-    track_points.append((x, "vss"))
 
-# diffusion nets that meet the gate tracks
-for name, position, net in (("MIP", 0, "vdd"), ("MIN", 0, "vss"), ("MIP", 1, "hib")):
-    placed = switches[name]
-    low, high = placed.band("even" if position == 0 else "odd")
-    x = free_x(placed.left + 0.3, placed.right - 0.2)
-    drop(net, x, (low + high) / 2, 2, GATE_TRACKS[net], 3)
+# outer straps: neighbours on one net joined, both sides of a pair joined at its far end
+for first, second in zip(LINE, LINE[1:]):
+    if "RFH" in (first, second) or SWITCH_NETS[first][0] != SWITCH_NETS[second][0]:
+        continue
+    for a, b in zip(devices[first], devices[second]):
+        if a and b:
+            bands = (a.band("even"), b.band("even"))
+            rect(top, "M1", a.right - 0.2, min(low for low, _ in bands), b.left, max(high for _, high in bands))
+for name, side in (("MDP", "left"), ("MTGN", "right")):
+    lower, upper = devices[name]
+    x = lower.left - 0.35 if side == "left" else lower.right + 0.35
+    for half in (lower, upper):
+        low, high = half.band("even")
+        rect(top, "M1", min(x - 0.15, half.left), low, max(x + 0.15, half.right), high)
+    rect(top, "M1", x - 0.15, lower.band("even")[0], x + 0.15, upper.band("even")[1])
 
-# g from the sheet down to its low track
-drop("g", g_left, RG_Y, 3, LOW_TRACKS["g"], 3)
+# wells: each self-bulk PMOS with its tap below the lower poly bar, tied up through its even columns
+# between the gates, so that the tap and the well need no margin beyond the device
+for name, (lower, upper) in devices.items():
+    if name not in WELL_TIES:
+        continue
+    net = WELL_TIES[name]
+    tap_y = lower.y - 2.4
+    tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{lower.right - lower.left:.2f}u", "l": "1u"})
+    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(lower.left, tap_y)))
+    for index in range(2, len(lower.device["columns"]), 2):
+        column = lower.column_x(index)
+        rect(top, "M1", column - 0.08, tap_y + 0.5, column + 0.08, lower.band("even")[1])
+    well(net, lower.left - 0.31, tap_y - 0.24, lower.right + 0.31, (upper or lower).top + 0.31)
 
-# resistors in a row below the low tracks, turned so that both ends face up
-x = 0.0
-resistor_pins = []
-for name, (nets) in RESISTOR_NETS.items():
+# in: the pin on R_FH's end, doubled cuts from there down to R_FH and up to CFL's top plate; a
+# Metal3 strap over the middle strap to the damping switches
+stack(top, x_in, MID_Y, 1, 5, cuts=2)
+label("in", "M3", x_in, MID_Y)
+jogs = [x for x, _ in track_points]
+in_left = devices["MDP"][0].column_x(1)
+x = x_in - 0.8
+while x > in_left:
+    if all(abs(x - jog) > 0.9 for jog in jogs):
+        stack(top, x, MID_Y, 1, 3, cuts=2, across=True, base=False)
+    x -= 1.6
+rect(top, "M3", in_left - 0.2, MID_Y - 0.2, x_in, MID_Y + 0.2)
+
+# tia_o: the second rung carried straight down onto R_FH's other end, doubled cuts
+stack(top, x_out, MID_Y, 1, 4, cuts=2)
+wire("M4", rungs[1], n_drain, x_out, MID_Y, 0.3)
+if abs(rungs[1] - x_out) > 1e-6:
+    wire("M4", rungs[1], MID_Y, x_out, MID_Y, 0.3)
+
+# R_FL below R_FH, its in end on R_FH's in end, its nl end on the range TG's lower nl strap
+tg_lower = devices["MTGP"][0]
+nl_low, nl_high = tg_lower.band("even")
+rfl_heads, rfl_box = resistor("RFL", pya.DTrans.R90, rfh_box.left, MID_Y - 1.2 - 0.6 - 1.2)
+rect(top, "M1", x_in - 0.15, rfl_heads[0].top - 0.1, x_in + 0.15, rfh_heads[0].bottom + 0.1)
+rect(top, "M1", rfl_heads[1].left, nl_low, tg_lower.left + 0.2, nl_high)
+x_nl = rfl_heads[1].center().x
+
+# R_DL and R_DH below the damping switches, their g ends on one Metal3 track to the g drop
+line_bottom = min(lower.y - 2.64 for lower, _ in devices.values())
+resistor_top = line_bottom - 0.6
+g_heads = []
+mdp = devices["MDP"][0]
+mdhn = devices["MDHN"][0]
+for name, tie_x in (("RDL", mdp.left - 0.35), ("RDH", mdhn.left - 0.35)):
     w, l = RESISTORS[name]
-    if name == "RFH":
-        continue  # stands beside the range TG
-    if name == "RFL":
-        x = max(x, switches["MTGN"].left)  # the feedback branch under the range TG, so fb stays short
-    cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"})
-    rotated = pya.DTrans(pya.DTrans.R90, pya.DVector(0, 0))
-    box = cell.dbbox().transformed(rotated)
-    shift = pya.DVector(x - box.left, RESISTOR_TOP - box.top)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R90, shift)))
-    ends = sorted(shapes_of(cell, "M1"), key=lambda b: b[1])
-    for net, end in zip(nets, ends):
-        pad = pya.DBox(*end).transformed(pya.DTrans(pya.DTrans.R90, shift))
-        resistor_pins.append((net, pad.center().x, pad.center().y))
-    x = box.width() + x + 2.0
-for net, px, py in resistor_pins:
-    drop(net, px, py, 1, LOW_TRACKS[net], 3)
+    heads, box = resistor(name, pya.DTrans.R0, tie_x - 0.5, resistor_top - 0.61 - l / 2)
+    owner = mdp if name == "RDL" else mdhn
+    low, high = owner.band("even")
+    rect(top, "M1", tie_x - 0.15, heads[1].bottom, tie_x + 0.15, high)
+    rect(top, "M1", tie_x - 0.15, low, owner.left + 0.2, high)
+    g_heads.append(heads[0])
+g_y = min(head.center().y for head in g_heads)
+for head in g_heads:
+    stack(top, head.center().x, head.center().y, 1, 3, cuts=2, across=True)
+    wire("M3", head.center().x, head.center().y, head.center().x, g_y, 0.3)
+wire("M3", g_left, g_y, max(head.center().x for head in g_heads), g_y, 0.3)
+stack(top, g_left, RG_Y, 3, 4, cuts=2)
+stack(top, g_left, g_y, 3, 4, cuts=2)
+wire("M4", g_left, RG_Y, g_left, g_y)
 
-# feedback capacitor beside the resistors. Its bottom plate (Metal5) reaches Metal4 through its
-# margin, its top plate through a TopMetal1 tab onto a Metal5 island beside it.
+# CFL below R_FH. Its top plate (in) reaches the island over R_FH's in end through a TopMetal1 tab
+# with two TopVia1 cuts; its bottom plate (Metal5) reaches R_FL's nl end through its margin.
 for name, (w, l, top_net, bottom_net) in CAPACITORS.items():
     cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
     plate = cell.dbbox()
-    origin = pya.DVector(x + 0.5 - plate.left, RESISTOR_TOP - plate.top)
+    origin = pya.DVector(x_in - 1.5 - plate.left, min(line_bottom, rfl_box.bottom) - 0.8 - plate.top)
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(origin)))
     plate = plate.moved(origin)
-    bottom_x, bottom_y = plate.left + 1.0, plate.top - 0.3
-    rect(top, "V4", bottom_x - 0.095, bottom_y - 0.095, bottom_x + 0.095, bottom_y + 0.095)
-    rect(top, "M4", bottom_x - 0.2, bottom_y - 0.2, bottom_x + 0.2, bottom_y + 0.2)
-    drop(bottom_net, bottom_x, bottom_y, 4, LOW_TRACKS[bottom_net], 3)
-    island_x, island_y = plate.right + 0.7, plate.top - 1.6
-    rect(top, "M5", island_x - 0.4, island_y - 0.4, island_x + 0.4, island_y + 0.4)
-    rect(top, "TopVia1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
-    rect(top, "TopMetal1", plate.right - 2.0, island_y - 0.82, island_x + 0.82, island_y + 0.82)
-    rect(top, "V4", island_x - 0.095, island_y - 0.095, island_x + 0.095, island_y + 0.095)
-    rect(top, "M4", island_x - 0.2, island_y - 0.2, island_x + 0.2, island_y + 0.2)
-    drop(top_net, island_x, island_y, 4, LOW_TRACKS[top_net], 3)
-    x = plate.right + 3.0
+    for offset in (-0.42, 0.42):
+        rect(top, "TopVia1", x_in - 0.21, MID_Y + offset - 0.21, x_in + 0.21, MID_Y + offset + 0.21)
+    rect(top, "M5", x_in - 0.4, MID_Y - 0.83, x_in + 0.4, MID_Y + 0.83)
+    rect(top, "TopMetal1", x_in - 0.82, plate.top - 1.0, x_in + 0.82, MID_Y + 1.05)
+    margin_y = plate.top - 0.3
+    stack(top, x_nl, rfl_heads[1].center().y, 1, 4, cuts=2)
+    stack(top, x_nl, margin_y, 4, 5, cuts=2, across=True)
+    wire("M4", x_nl, rfl_heads[1].center().y, x_nl, margin_y)
 
-# diffusion nets down to the low tracks
-for name, position in (("MDP", 0), ("MDP", 1), ("MDHN", 0)):
-    placed = switches[name]
-    net = SWITCH_NETS[name][position]
-    low, high = placed.band("even" if position == 0 else "odd")
-    x = free_x(placed.left + 0.5, placed.right - 0.5)
-    drop(net, x, (low + high) / 2, 2, LOW_TRACKS[net], 3)
 
-# RANGE TG
-# fb runs on one Metal1 strap between the two rows of halves and straight on to RF_H, which lies
-# beside the TG at the same height with its in end dropped to the in track. The nl straps lie at the
-# outer edges of the rows and meet on one Metal4 drop to RF_L and CFL.
-tg_n, tg_p = switches["MTGN"], switches["MTGP"]
-fb_low, fb_high = tg_n.band("odd")
-fb_mid = (fb_low + fb_high) / 2
-rect(top, "M1", tg_n.right - 0.2, fb_low, tg_p.left + 0.2, fb_high)
-nl_x = tg_p.right + 1.0
-nl_ys = []
-for lower in (tg_n, switches["MTGN_upper"]):
-    upper_p = tg_p if lower is tg_n else switches["MTGP_upper"]
-    low, high = lower.band("even")
-    rect(top, "M1", lower.right - 0.2, low, nl_x + 0.2, high)
-    nl_ys.append((low + high) / 2)
-for y in nl_ys:
-    stack(top, nl_x, y, 1, 4)
-wire("M4", nl_x, max(nl_ys), nl_x, LOW_TRACKS["nl"])
-stack(top, nl_x, LOW_TRACKS["nl"], 3, 4)
-drops.append((nl_x, "nl"))
-track_points.append((nl_x, "nl"))
+# RANGE DRIVERS
+# hi -> hib (MIP, MIN) -> hil (MILP, MILN), right of the range TG. Neighbours share their gate and
+# output straps; MIP and MILP share one well on vdd.
+DRIVERS = ["MIN", "MIP", "MILP", "MILN"]
+drivers = {}
+x = line_right + 0.7
+for index, name in enumerate(DRIVERS):
+    kind, w, l, ng = SWITCHES[name]
+    device = mos_cell(name.lower(), kind, w, l, ng)
+    placed = Placed(device, x - device["active"][0], MID_Y + 0.6)
+    drivers[name] = placed
+    if index + 1 < len(DRIVERS):
+        after = SWITCHES[DRIVERS[index + 1]][0]
+        x = placed.right + (1.0 if kind == after == "pmos" else 1.5)
+for first, second in zip(DRIVERS, DRIVERS[1:]):
+    a, b = drivers[first], drivers[second]
+    for which, position in (("even", 0), ("odd", 1), ("gate", 2)):
+        if SWITCH_NETS[first][position] == SWITCH_NETS[second][position]:
+            low, high = a.band(which)
+            rect(top, "M2", a.right - 0.2, low, b.left + 0.2, high)
 
-rfh_w, rfh_l = RESISTORS["RFH"]
-rfh = layout.create_cell("rppd", "SG13_dev", {"w": f"{rfh_w:g}u", "l": f"{rfh_l:g}u", "b": "0"})
-turn = pya.DTrans(pya.DTrans.R90, pya.DVector(0, 0))
-box = rfh.dbbox().transformed(turn)
-shift = pya.DVector(tg_p.right + 2.0 - box.left, fb_mid - box.center().y)
-top.insert(pya.DCellInstArray(rfh.cell_index(), pya.DTrans(pya.DTrans.R90, shift)))
-heads = sorted((pya.DBox(*end).transformed(pya.DTrans(pya.DTrans.R90, shift)) for end in shapes_of(rfh, "M1")),
-               key=lambda b: b.left)
-rect(top, "M1", tg_p.right - 0.2, fb_low, heads[0].right, fb_high)
-in_x = heads[1].center().x
-stack(top, in_x, fb_mid, 1, 3)
-wire("M3", in_x, fb_mid, in_x, LOW_TRACKS["in"])
-track_points.append((in_x, "in"))
-label("fb", "M1", tg_p.centre[0], fb_mid)
+# one drop or jog for each run of neighbours that share a strap, from its widest device
+runs = []
+for which, position in (("odd", 1), ("even", 0), ("gate", 2)):
+    for name in DRIVERS:
+        net = SWITCH_NETS[name][position]
+        if runs and runs[-1][:2] == (which, net) and DRIVERS.index(runs[-1][2][-1]) == DRIVERS.index(name) - 1:
+            runs[-1][2].append(name)
+        else:
+            runs.append((which, net, [name]))
+for which, net, names in runs:
+    placed = max((drivers[name] for name in names), key=lambda p: p.right - p.left)
+    low, high = placed.band(which)
+    if which == "gate":
+        jog = placed.left + 0.6
+        rect(top, "M2", jog - 0.2, low, jog + 0.2, GATE_TRACKS[net] + 0.2)
+        stack(top, jog, GATE_TRACKS[net], 2, 3)
+        track_points.append((jog, net))
+    else:
+        drop(net, free_x(placed.left + 0.3, placed.right - 0.2), (low + high) / 2, 2, GATE_TRACKS[net], 3)
+pmos_drivers = [drivers[name] for name in DRIVERS if name in WELL_TIES]
+tap_y = MID_Y + 0.6 - 1.6
+tap_left, tap_right = pmos_drivers[0].left - 0.1, pmos_drivers[-1].right + 0.1
+tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{tap_right - tap_left:.2f}u", "l": "1u"})
+top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(tap_left, tap_y)))
+for placed in pmos_drivers:
+    for index in range(0, len(placed.device["columns"]), 2):
+        column = placed.column_x(index)
+        rect(top, "M1", column - 0.08, placed.y, column + 0.08, placed.y - 0.75)
+well("vdd", tap_left - 0.24, tap_y - 0.24, tap_right + 0.24, pmos_drivers[0].top + 0.31)
 
-# tracks from their first drop to their last
-for tracks in (GATE_TRACKS, LOW_TRACKS):
-    for net, y in tracks.items():
-        xs = [x for x, n in track_points if n == net]
-        if net == "vss":
-            xs += [row_left, row_right]
-        rect(top, "M3", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+# gate tracks, from their first point to their last; the vss track runs over the rows' tap
+for x in [row_left + PITCH * k for k in range(1, 17, 3)]:
+    stack(top, x, PTAP_MID, 1, 3)
+    track_points.append((x, "vss"))
+track_points.append((centroid_x, "vdd"))
+for net, y in GATE_TRACKS.items():
+    xs = [x for x, n in track_points if n == net]
+    if net == "vss":
+        xs += [row_left, row_right]
+    rect(top, "M3", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+label("vdd", "M3", centroid_x, GATE_TRACKS["vdd"])
+label("hi", "M3", max(x for x, n in track_points if n == "hi"), GATE_TRACKS["hi"])
 
-label("in", "M3", min(x for x, n in track_points if n == "in") + 0.5, LOW_TRACKS["in"])
-label("hi", "M3", min(x for x, n in track_points if n == "hi") + 0.5, GATE_TRACKS["hi"])
-label("vdd", "M3", min(x for x, n in track_points if n == "vdd") + 0.5, GATE_TRACKS["vdd"])
+
+# SUBSTRATE RING
+# A ptap ring around the core, on vss through the rows' tap.
+core = top.dbbox()
+ring = core.enlarged(1.0, 1.0)
+ring_width = 0.7
+strips = [(ring.left, ring.bottom - ring_width, ring.width(), ring_width),
+          (ring.left, ring.top, ring.width(), ring_width),
+          (ring.left - ring_width, ring.bottom - ring_width, ring_width, ring.height() + 2 * ring_width),
+          (ring.right, ring.bottom - ring_width, ring_width, ring.height() + 2 * ring_width)]
+for x, y, w, h in strips:
+    strip = layout.create_cell("ptap1", "SG13_dev", {"w": f"{w:.2f}u", "l": f"{h:.2f}u"})
+    top.insert(pya.DCellInstArray(strip.cell_index(), pya.DTrans(x, y)))
+rect(top, "M1", ring.left - 0.35, PTAP_MID - 0.25, row_left, PTAP_MID + 0.25)
+rect(top, "M1", row_right, PTAP_MID - 0.25, ring.right + 0.35, PTAP_MID + 0.25)
 
 
 # CENTROIDS
@@ -606,6 +787,17 @@ for kind, placed_row in rows.items():
     if any(abs(a - b) > 0.0005 for a, b in zip(found["main"], found["replica"])):
         print(f"centroid {kind}: main and replica differ")
         failed = True
+
+# WELLS ON SIGNAL NODES
+# Magic leaves the n-well junction out of the extraction: these give its estimate.
+for net, boxes in sorted(wells.items()):
+    if net in ("vdd", "vtia"):
+        continue
+    region = pya.Region([box.to_itype(layout.dbu) for box in boxes])
+    region.merge()
+    print(f"well {net}: area = {region.area() * layout.dbu ** 2:.1f} um2, "
+          f"perimeter = {region.perimeter() * layout.dbu:.1f} um")
+
 box = top.dbbox()
 print(f"tia_core: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 if failed:
@@ -622,5 +814,5 @@ view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech/sg13g2.lyp"
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 1000, 360)
+view.save_image(PNG, 900, round(900 * box.height() / box.width()))
 print(f"wrote {PNG}")
