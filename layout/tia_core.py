@@ -278,12 +278,16 @@ def mos_cell(name, kind, w, l, ng, dummy=False, half=False):
 # PCell's contacts are cut back: even columns keep theirs at the bottom and leave on a Metal1 strap
 # below the active, odd columns keep theirs at the top and leave on a Metal1 strap above it. The
 # gates run down past the even strap to a poly bar, so that the odd side crosses no gate.
+MIDDLE_GAP = 0.8  # between the halves of a pair, which share the odd strap in it
+
+
 def split_cell(name, kind, w, l, ng, cuts=1):
     cell, active, wf, columns, gates = pcell_device(name, kind, w, l, ng)
     cell.flatten(True)
 
     # contacts and straps
-    bands = {"even": (-0.55, -0.25), "odd": (wf + 0.45, wf + 0.75), "gate": (-1.15, -0.85)}
+    middle = wf + MIDDLE_GAP / 2
+    bands = {"even": (-0.55, -0.25), "odd": (middle - 0.15, middle + 0.15), "gate": (-1.15, -0.85)}
     low_cuts = [0.15 + 0.37 * k for k in range(cuts)]
     high_cuts = [wf - 0.15 - 0.37 * k for k in range(cuts)]
     bottom = (low_cuts, bands["even"][0], low_cuts[-1] + 0.15)
@@ -508,9 +512,17 @@ label("rep_g", "M3", rep_g_x, rep_fb_y)
 # comes down onto its other end. Metal3 tracks above the line carry the gate nets.
 GATE_TRACKS = {"vss": PTAP_MID, "vdd": -1.8, "hi": -2.6, "hib": -3.4, "hil": -4.2}
 LINE = ["MDP", "MDHN", "MDHP", "RFH", "MTGP", "MTGN"]
+DRIVERS = ["MIN", "MIP", "MILP", "MILN"]
+ELSEWHERE = ["RR", "RFL", "RDL", "RDH", "CFL"]
+unplaced = sorted((set(SWITCHES) | set(RESISTORS) | set(CAPACITORS)) - set(LINE + DRIVERS + ELSEWHERE))
+if unplaced:
+    print(f"tia_core.py: no place in the drawing for {', '.join(unplaced)}", file=sys.stderr)
+    sys.exit(1)
 PAIRS = ("MDP", "MTGP", "MTGN")  # two mirrored halves; the others are single, below the strap
 GAPS = {"RFH": 2.0}  # before and after R_FH, 1.8 um elsewhere
-MID_Y = GATE_TRACKS["hil"] - 1.0 - 0.6 - max(SWITCHES[name][1] / SWITCHES[name][3] for name in PAIRS) - 1.15
+TAP_SIDE = {"MDP": "left", "MDHP": "left", "MTGP": "right"}  # the well tap of each self-bulk switch
+TAP_REACH = 1.3  # a tap and its gap to the active
+MID_Y = GATE_TRACKS["hil"] - 1.0 - MIDDLE_GAP / 2 - max(SWITCHES[name][1] / SWITCHES[name][3] for name in PAIRS) - 1.15
 
 track_points = []  # where each track is met: (x, net)
 drops = []  # Metal4 drops: (x, net)
@@ -542,10 +554,15 @@ def line_width(name):
     return pcell_device(f"probe_{name.lower()}", kind, w * count / ng, l, count)[1][2]
 
 
+def reach(name, side):
+    return TAP_REACH if TAP_SIDE.get(name) == side else 0.0
+
+
 def gap_after(index):
-    if LINE[index] == "RFH":
-        return GAPS["RFH"]
-    return GAPS.get(LINE[index + 1], 1.8) if index + 1 < len(LINE) else 1.8
+    name = LINE[index]
+    following = LINE[index + 1] if index + 1 < len(LINE) else None
+    base = GAPS.get(name, GAPS.get(following, 1.8))
+    return base + reach(name, "right") + reach(following, "left")
 
 
 # The line is placed so that R_FH's tia_o end lies under the second output rung.
@@ -571,24 +588,33 @@ for index, name in enumerate(LINE):
     else:
         device = split_cell(name.lower(), kind, w, l, ng, cuts)
     wf = device["wf"]
-    lower = Placed(device, x - device["active"][0], MID_Y - 0.6 - wf)
-    upper = Placed(device, x - device["active"][0], MID_Y + 0.6, flip=True) if name in PAIRS else None
+    lower = Placed(device, x - device["active"][0], MID_Y - MIDDLE_GAP / 2 - wf)
+    upper = Placed(device, x - device["active"][0], MID_Y + MIDDLE_GAP / 2, flip=True) if name in PAIRS else None
     devices[name] = (lower, upper)
+    if upper and kind == "pmos":
+        rect(top, "pSD", lower.left - 0.18, lower.top, lower.right + 0.18, upper.y)  # one implant over the pair
     x = lower.right + gap_after(index)
 line_right = x
 x_in = rfh_heads[0].center().x
 x_out = rfh_heads[1].center().x
 
-# middle strap: in from the damping switches to R_FH, tia_o from R_FH through the range TG
+# middle strap: in from the damping switches to R_FH, tia_o from R_FH through the range TG. Where
+# it passes the well tap of a pair, it crosses on Metal3.
 for first, second in zip(LINE, LINE[1:]):
     left = rfh_heads[1].right if first == "RFH" else devices[first][0].right - 0.2
     right = rfh_heads[0].left if second == "RFH" else devices[second][0].left + 0.2
-    rect(top, "M1", left, MID_Y - 0.15, right, MID_Y + 0.15)
+    tapped = [name for name, side in ((first, "right"), (second, "left")) if reach(name, side) and name in PAIRS]
+    if tapped:
+        for x in (left - 0.25, right + 0.25):
+            stack(top, x, MID_Y, 1, 3, cuts=2, across=True, base=False)
+        rect(top, "M3", left - 0.25, MID_Y - 0.2, right + 0.25, MID_Y + 0.2)
+    else:
+        rect(top, "M1", left, MID_Y - 0.15, right, MID_Y + 0.15)
 
 # jogs: each switch's poly bars joined beside it and taken up to its gate track
 for name, (lower, upper) in devices.items():
     net = SWITCH_NETS[name][2]
-    jog = lower.left - 0.6
+    jog = lower.left - 0.6 - reach(name, "left")
     bars = [half.band("gate") for half in (lower, upper) if half]
     for low, high in bars:
         rect(top, "M2", jog - 0.2, low, lower.left + 0.2, high)
@@ -596,7 +622,7 @@ for name, (lower, upper) in devices.items():
     stack(top, jog, GATE_TRACKS[net], 2, 3)
     track_points.append((jog, net))
 
-# outer straps: neighbours on one net joined, both sides of a pair joined at its far end
+# outer straps: neighbours on one net joined
 for first, second in zip(LINE, LINE[1:]):
     if "RFH" in (first, second) or SWITCH_NETS[first][0] != SWITCH_NETS[second][0]:
         continue
@@ -604,31 +630,28 @@ for first, second in zip(LINE, LINE[1:]):
         if a and b:
             bands = (a.band("even"), b.band("even"))
             rect(top, "M1", a.right - 0.2, min(low for low, _ in bands), b.left, max(high for _, high in bands))
-for name, side in (("MDP", "left"), ("MTGN", "right")):
-    lower, upper = devices[name]
-    x = lower.left - 0.35 if side == "left" else lower.right + 0.35
-    for half in (lower, upper):
-        low, high = half.band("even")
-        rect(top, "M1", min(x - 0.15, half.left), low, max(x + 0.15, half.right), high)
-    rect(top, "M1", x - 0.15, lower.band("even")[0], x + 0.15, upper.band("even")[1])
-
-# wells: each self-bulk PMOS with its tap below the lower poly bar, tied up through its even columns
-# between the gates, so that the tap and the well need no margin beyond the device
+# wells: each self-bulk PMOS with a tap at one end, as high as its well, which joins the even
+# straps of both halves. The well then ends 0.31 um beyond the actives on the other three sides.
+taps = {}
 for name, (lower, upper) in devices.items():
     if name not in WELL_TIES:
         continue
-    net = WELL_TIES[name]
-    tap_y = lower.y - 2.4
-    tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{lower.right - lower.left:.2f}u", "l": "1u"})
-    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(lower.left, tap_y)))
-    for index in range(2, len(lower.device["columns"]), 2):
-        column = lower.column_x(index)
-        rect(top, "M1", column - 0.08, tap_y + 0.5, column + 0.08, lower.band("even")[1])
-    well(net, lower.left - 0.31, tap_y - 0.24, lower.right + 0.31, (upper or lower).top + 0.31)
+    bottom, ceiling = lower.y - 0.31, (upper or lower).top + 0.31
+    tap_left = lower.left - TAP_REACH if TAP_SIDE[name] == "left" else lower.right + TAP_REACH - 1.0
+    tap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": f"{ceiling - bottom - 0.48:.2f}u"})
+    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(tap_left, bottom + 0.24)))
+    taps[name] = tap_left + 0.5
+    for half in (lower, upper):
+        if half:
+            low, high = half.band("even")
+            rect(top, "M1", min(tap_left + 0.5, half.left), low, max(tap_left + 0.5, half.right), high)
+            rect(top, "M1", tap_left + 0.35, min(low, bottom + 0.5), tap_left + 0.65, max(high, ceiling - 0.5))
+    well(WELL_TIES[name], min(tap_left - 0.24, lower.left - 0.31), bottom,
+         max(tap_left + 1.24, lower.right + 0.31), ceiling)
 
-# in: the pin on R_FH's end, doubled cuts from there down to R_FH and up to CFL's top plate; a
-# Metal3 strap over the middle strap to the damping switches
-stack(top, x_in, MID_Y, 1, 5, cuts=2)
+# in: the pin on R_FH's end, four cuts a level from there down to R_FH and up to the island under
+# CFL's tab; a Metal3 strap over the middle strap to the damping switches
+stack(top, x_in, MID_Y, 1, 5, cuts=4)
 label("in", "M3", x_in, MID_Y)
 jogs = [x for x, _ in track_points]
 in_left = devices["MDP"][0].column_x(1)
@@ -654,12 +677,12 @@ rect(top, "M1", rfl_heads[1].left, nl_low, tg_lower.left + 0.2, nl_high)
 x_nl = rfl_heads[1].center().x
 
 # R_DL and R_DH below the damping switches, their g ends on one Metal3 track to the g drop
-line_bottom = min(lower.y - 2.64 for lower, _ in devices.values())
+line_bottom = min(lower.band("gate")[0] for lower, _ in devices.values())
 resistor_top = line_bottom - 0.6
 g_heads = []
 mdp = devices["MDP"][0]
 mdhn = devices["MDHN"][0]
-for name, tie_x in (("RDL", mdp.left - 0.35), ("RDH", mdhn.left - 0.35)):
+for name, tie_x in (("RDL", taps["MDP"]), ("RDH", mdhn.left - 0.35)):
     w, l = RESISTORS[name]
     heads, box = resistor(name, pya.DTrans.R0, tie_x - 0.5, resistor_top - 0.61 - l / 2)
     owner = mdp if name == "RDL" else mdhn
@@ -678,26 +701,25 @@ wire("M4", g_left, RG_Y, g_left, g_y)
 
 # CFL below R_FH. Its top plate (in) reaches the island over R_FH's in end through a TopMetal1 tab
 # with two TopVia1 cuts; its bottom plate (Metal5) reaches R_FL's nl end through its margin.
-for name, (w, l, top_net, bottom_net) in CAPACITORS.items():
-    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
-    plate = cell.dbbox()
-    origin = pya.DVector(x_in - 1.5 - plate.left, min(line_bottom, rfl_box.bottom) - 0.8 - plate.top)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(origin)))
-    plate = plate.moved(origin)
-    for offset in (-0.42, 0.42):
-        rect(top, "TopVia1", x_in - 0.21, MID_Y + offset - 0.21, x_in + 0.21, MID_Y + offset + 0.21)
-    rect(top, "M5", x_in - 0.4, MID_Y - 0.83, x_in + 0.4, MID_Y + 0.83)
-    rect(top, "TopMetal1", x_in - 0.82, plate.top - 1.0, x_in + 0.82, MID_Y + 1.05)
-    margin_y = plate.top - 0.3
-    stack(top, x_nl, rfl_heads[1].center().y, 1, 4, cuts=2)
-    stack(top, x_nl, margin_y, 4, 5, cuts=2, across=True)
-    wire("M4", x_nl, rfl_heads[1].center().y, x_nl, margin_y)
+w, l = CAPACITORS["CFL"][:2]
+cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
+plate = cell.dbbox()
+origin = pya.DVector(x_in - 1.5 - plate.left, min(line_bottom, rfl_box.bottom) - 0.8 - plate.top)
+top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(origin)))
+plate = plate.moved(origin)
+for offset in (-0.42, 0.42):
+    rect(top, "TopVia1", x_in - 0.21, MID_Y + offset - 0.21, x_in + 0.21, MID_Y + offset + 0.21)
+rect(top, "M5", x_in - 0.4, MID_Y - 0.83, x_in + 0.4, MID_Y + 0.83)
+rect(top, "TopMetal1", x_in - 0.82, plate.top - 1.0, x_in + 0.82, MID_Y + 1.05)
+margin_y = plate.top - 0.3
+stack(top, x_nl, rfl_heads[1].center().y, 1, 4, cuts=2)
+stack(top, x_nl, margin_y, 4, 5, cuts=2, across=True)
+wire("M4", x_nl, rfl_heads[1].center().y, x_nl, margin_y)
 
 
 # RANGE DRIVERS
 # hi -> hib (MIP, MIN) -> hil (MILP, MILN), right of the range TG. Neighbours share their gate and
 # output straps; MIP and MILP share one well on vdd.
-DRIVERS = ["MIN", "MIP", "MILP", "MILN"]
 drivers = {}
 x = line_right + 0.7
 for index, name in enumerate(DRIVERS):
@@ -814,5 +836,5 @@ view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech/sg13g2.lyp"
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 900, round(900 * box.height() / box.width()))
+view.save_image(PNG, 800, round(800 * box.height() / box.width()))
 print(f"wrote {PNG}")
