@@ -439,8 +439,6 @@ for kind in ("nmos", "pmos"):
     stack(top, joiner_x, g_lines[kind], 2, 3)
 wire("M3", joiner_x, g_lines["nmos"], joiner_x, g_lines["pmos"], 0.3)
 RG_Y = (g_lines["nmos"] + g_lines["pmos"]) / 2
-g_left = -1.5
-wire("M3", g_left, RG_Y, joiner_x, RG_Y, 0.3)
 label("g", "M2", n_main[1].centre[0], g_lines["nmos"])
 
 # rep_g: the replica's gate straps, one Metal2 rung between the rows, a Metal3 track out to the right
@@ -522,7 +520,8 @@ PAIRS = ("MDP", "MTGP", "MTGN")  # two mirrored halves; the others are single, b
 GAPS = {"RFH": 2.0}  # before and after R_FH, 1.8 um elsewhere
 TAP_SIDE = {"MDP": "left", "MDHP": "left", "MTGP": "right"}  # the well tap of each self-bulk switch
 TAP_REACH = 1.3  # a tap and its gap to the active
-MID_Y = GATE_TRACKS["hil"] - 1.0 - MIDDLE_GAP / 2 - max(SWITCHES[name][1] / SWITCHES[name][3] for name in PAIRS) - 1.15
+PAIR_FINGER = max(SWITCHES[name][1] / SWITCHES[name][3] for name in PAIRS)
+MID_Y = GATE_TRACKS["hil"] - 1.0 - MIDDLE_GAP / 2 - PAIR_FINGER - 1.15
 
 track_points = []  # where each track is met: (x, net)
 drops = []  # Metal4 drops: (x, net)
@@ -691,6 +690,8 @@ for name, tie_x in (("RDL", taps["MDP"]), ("RDH", mdhn.left - 0.35)):
     rect(top, "M1", tie_x - 0.15, low, owner.left + 0.2, high)
     g_heads.append(heads[0])
 g_y = min(head.center().y for head in g_heads)
+g_left = min(row_left - 2.2, line_left - TAP_REACH - 1.0)  # clear of the rows and of the line
+wire("M3", g_left, RG_Y, joiner_x, RG_Y, 0.3)
 for head in g_heads:
     stack(top, head.center().x, head.center().y, 1, 3, cuts=2, across=True)
     wire("M3", head.center().x, head.center().y, head.center().x, g_y, 0.3)
@@ -811,7 +812,7 @@ for kind, placed_row in rows.items():
         failed = True
 
 # WELLS ON SIGNAL NODES
-# Magic leaves the n-well junction out of the extraction: these give its estimate.
+# Magic leaves the n-well junction out of the extraction, so its estimate starts from these.
 for net, boxes in sorted(wells.items()):
     if net in ("vdd", "vtia"):
         continue
