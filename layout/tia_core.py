@@ -705,13 +705,14 @@ wire("M4", g_left, RG_Y, g_left, g_y)
 w, l = CAPACITORS["CFL"][:2]
 cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
 plate = cell.dbbox()
-origin = pya.DVector(x_in - 1.5 - plate.left, min(line_bottom, rfl_box.bottom) - 0.8 - plate.top)
+plate_top = pya.DBox(*shapes_of(cell, "TopMetal1")[0])  # the top plate, inset from the MIM on some sizes
+origin = pya.DVector(x_in - 1.02 - plate_top.left, min(line_bottom, rfl_box.bottom) - 0.8 - plate.top)
 top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(origin)))
 plate = plate.moved(origin)
 for offset in (-0.42, 0.42):
     rect(top, "TopVia1", x_in - 0.21, MID_Y + offset - 0.21, x_in + 0.21, MID_Y + offset + 0.21)
 rect(top, "M5", x_in - 0.4, MID_Y - 0.83, x_in + 0.4, MID_Y + 0.83)
-rect(top, "TopMetal1", x_in - 0.82, plate.top - 1.0, x_in + 0.82, MID_Y + 1.05)
+rect(top, "TopMetal1", x_in - 0.82, plate_top.moved(origin).top - 1.0, x_in + 0.82, MID_Y + 1.05)
 margin_y = plate.top - 0.3
 stack(top, x_nl, rfl_heads[1].center().y, 1, 4, cuts=2)
 stack(top, x_nl, margin_y, 4, 5, cuts=2, across=True)
