@@ -18,12 +18,20 @@ SWITCHES = {
     "MILP": ("pmos", 8, 0.13, 4),
     "MILN": ("nmos", 4, 0.13, 2),
 }
-RESISTORS = {"RDL": (4, 0.5), "RDH": (1, 0.5), "RFL": (2, 2.4), "RFH": (2, 6.8), "RR": (1, 7)}  # rppd w, l
-CAPACITORS = {"CFL": (10, 10, "in", "nl")}  # cmim w, l, top plate, bottom plate
+RESISTORS = {"RDL": (4, 0.5), "RDH": (1, 0.5), "RFL": (2, 2.1), "RFH": (2, 6.0), "RR": (1, 7),
+             "RHI": (0.5, 19.5)}  # rppd w, l
+CAPACITORS = {"CFL": (10, 10, "in", "nl"), "CHI": (8, 8, "hif", "vss")}  # cmim w, l, top plate, bottom plate
+MOS_CAPACITORS = {  # kind, W, L, ng, gate; drain, source and bulk on the supply of their kind
+    "MCLN": ("nmos", 10, 5, 2, "hil"),
+    "MCLP": ("pmos", 10, 5, 2, "hil"),
+    "MCBN": ("nmos", 10, 5, 2, "hib"),
+    "MCBP": ("pmos", 10, 5, 2, "hib"),
+}
 
 # CONNECTIONS
-INVERTERS = {"main": ("tia_o", "g"), "replica": ("rep_o", "rep_g")}  # drains, gates
+INVERTERS = {"main": ("tia_o", "gi"), "replica": ("rep_o", "rep_g")}  # drains, gates
 SOURCES = {"nmos": "vss", "pmos": "vtia"}
+CAP_SUPPLIES = {"nmos": "vss", "pmos": "vdd"}
 # switches: even diffusion columns, odd columns, gate
 SWITCH_NETS = {
     "MDP": ("nd", "in", "hil"),
@@ -31,13 +39,13 @@ SWITCH_NETS = {
     "MDHP": ("nd2", "in", "vss"),
     "MTGN": ("nl", "tia_o", "hib"),
     "MTGP": ("nl", "tia_o", "hil"),
-    "MIP": ("vdd", "hib", "hi"),
-    "MIN": ("vss", "hib", "hi"),
+    "MIP": ("vdd", "hib", "hif"),
+    "MIN": ("vss", "hib", "hif"),
     "MILP": ("vdd", "hil", "hib"),
     "MILN": ("vss", "hil", "hib"),
 }
 RESISTOR_NETS = {"RDL": ("nd", "g"), "RDH": ("nd2", "g"), "RFL": ("in", "nl"), "RFH": ("in", "tia_o"),
-                 "RR": ("rep_o", "rep_fb")}
+                 "RR": ("rep_o", "rep_fb"), "RHI": ("hi", "hif")}
 WELL_TIES = {"MDP": "nd", "MDHP": "nd2", "MTGP": "nl", "MIP": "vdd", "MILP": "vdd"}  # bulk of each PMOS switch
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -83,7 +91,7 @@ def check_netlist(path):
             problems.append(f"{name}: {keys} = {found} in the netlist, {list(wanted)} in the script")
 
     units = {(kind, role): 0 for kind in UNIT for role in INVERTERS}
-    drawn = set(SWITCHES) | set(RESISTORS) | set(CAPACITORS)
+    drawn = set(SWITCHES) | set(RESISTORS) | set(CAPACITORS) | set(MOS_CAPACITORS)
     for name, (model, nodes, params) in read_netlist(path).items():
         drawn.discard(name)
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
@@ -96,6 +104,14 @@ def check_netlist(path):
                     problems.append(f"{name}: {model} {nodes} in the netlist, {SWITCHES[name][0]} "
                                     f"{even}/{odd} gate {control} bulk {body} in the script")
                 sizes(name, params, SWITCHES[name][1:] + (1,), ("w", "l", "ng", "m"))
+                continue
+            if name in MOS_CAPACITORS:
+                wanted, w, l, ng, control = MOS_CAPACITORS[name]
+                supply = CAP_SUPPLIES[wanted]
+                if wanted != kind or (drain, gate, source, bulk) != (supply, control, supply, supply):
+                    problems.append(f"{name}: {model} {nodes} in the netlist, {wanted} gate {control} "
+                                    f"on {supply} in the script")
+                sizes(name, params, (w, l, ng, 1), ("w", "l", "ng", "m"))
                 continue
             role = next((r for r, nets in INVERTERS.items() if nets == (drain, gate)), None)
             if role is None or source != SOURCES[kind] or bulk != SOURCES[kind]:
@@ -314,6 +330,41 @@ def split_cell(name, kind, w, l, ng, cuts=1):
             "width": active[2] - active[0], "bands": bands}
 
 
+# MOS CAPACITOR CELL
+# The PCell keeps its full-height diffusion columns, since every one of them is on the supply. They
+# run down to a Metal1 strap below the active; the gates are joined by a poly bar above it, contacted
+# along its whole length, with a Metal2 strap over it.
+def mos_capacitor(name):
+    kind, w, l, ng, _ = MOS_CAPACITORS[name]
+    cell, active, wf, columns, gates = pcell_device(name.lower(), kind, w, l, ng)
+    bands = {"gate": (wf + 0.18, wf + 0.52), "supply": (-0.85, -0.45), "active": (active[1], active[3])}
+    low, high = bands["gate"]
+    left, right = gates[0][0], gates[-1][2]
+    rect(cell, "GatPoly", left, low, right, high)
+    rect(cell, "M1", left, low + 0.04, right, high - 0.04)
+    rect(cell, "M2", active[0], low, active[2], high)
+    count = int((right - left - 0.3) // 0.5) + 1
+    for k in range(count):
+        x = left + 0.15 + 0.08 + k * 0.5
+        rect(cell, "Cont", x - 0.08, low + 0.09, x + 0.08, high - 0.09)
+        if k % 2 == 0:
+            rect(cell, "V1", x - 0.095, low + 0.075, x + 0.095, high - 0.075)
+    low, high = bands["supply"]
+    for x in columns:
+        rect(cell, "M1", x - 0.08, low, x + 0.08, active[1] + 0.1)
+    rect(cell, "M1", active[0], low, active[2], high)
+    return {"cell": cell, "wf": wf, "active": active, "bands": bands}
+
+
+def place_turned(device, rotation, local, target):
+    """Insert the device cell turned by `rotation`, its local point `local` at `target`; returns the
+    transformation."""
+    turned = pya.DTrans(rotation, pya.DVector(0, 0)) * pya.DPoint(*local)
+    trans = pya.DTrans(rotation, pya.DVector(target[0] - turned.x, target[1] - turned.y))
+    top.insert(pya.DCellInstArray(device["cell"].cell_index(), trans))
+    return trans
+
+
 class Placed:
     """A device cell placed at (x, y), mirrored about its active's mid-line when flip is set."""
 
@@ -422,8 +473,8 @@ replica_n = [p for role, p in rows["nmos"] if role == "replica"]
 replica_p = [p for role, p in rows["pmos"] if role == "replica"]
 centroid_x = (replica_n[0].centre[0] + replica_n[1].centre[0]) / 2
 
-# g: the gate straps joined on Metal2 along each row, Metal3 only where it must cross the replica and
-# join the rows. A Metal3 sheet over both rows put about 35 fF on g, the L_G tank node.
+# gi: the gate straps joined on Metal2 along each row, Metal3 only where it must cross the replica and
+# join the rows. A Metal3 sheet over both rows put about 35 fF on the gates, the L_G tank node.
 g_lines = {}
 for kind in ("nmos", "pmos"):
     runs = segments(kind)
@@ -439,7 +490,7 @@ for kind in ("nmos", "pmos"):
     stack(top, joiner_x, g_lines[kind], 2, 3)
 wire("M3", joiner_x, g_lines["nmos"], joiner_x, g_lines["pmos"], 0.3)
 RG_Y = (g_lines["nmos"] + g_lines["pmos"]) / 2
-label("g", "M2", n_main[1].centre[0], g_lines["nmos"])
+label("gi", "M3", joiner_x, RG_Y)
 
 # rep_g: the replica's gate straps, one Metal2 rung between the rows, a Metal3 track out to the right
 for run in (replica_n, replica_p):
@@ -508,11 +559,12 @@ label("rep_g", "M3", rep_g_x, rep_fb_y)
 # middle strap and its even columns on an outer strap; the large ones are two mirrored halves about
 # the strap. R_FH lies along the strap between the two nets, so the in pin sits on its end and tia_o
 # comes down onto its other end. Metal3 tracks above the line carry the gate nets.
-GATE_TRACKS = {"vss": PTAP_MID, "vdd": -1.8, "hi": -2.6, "hib": -3.4, "hil": -4.2}
+GATE_TRACKS = {"vss": PTAP_MID, "vdd": -1.8, "hif": -2.6, "hib": -3.4, "hil": -4.2}
 LINE = ["MDP", "MDHN", "MDHP", "RFH", "MTGP", "MTGN"]
 DRIVERS = ["MIN", "MIP", "MILP", "MILN"]
-ELSEWHERE = ["RR", "RFL", "RDL", "RDH", "CFL"]
-unplaced = sorted((set(SWITCHES) | set(RESISTORS) | set(CAPACITORS)) - set(LINE + DRIVERS + ELSEWHERE))
+ELSEWHERE = ["RR", "RFL", "RDL", "RDH", "CFL", "RHI", "CHI"] + list(MOS_CAPACITORS)
+drawn = set(SWITCHES) | set(RESISTORS) | set(CAPACITORS) | set(MOS_CAPACITORS)
+unplaced = sorted(drawn - set(LINE + DRIVERS + ELSEWHERE))
 if unplaced:
     print(f"tia_core.py: no place in the drawing for {', '.join(unplaced)}", file=sys.stderr)
     sys.exit(1)
@@ -611,9 +663,10 @@ for first, second in zip(LINE, LINE[1:]):
         rect(top, "M1", left, MID_Y - 0.15, right, MID_Y + 0.15)
 
 # jogs: each switch's poly bars joined beside it and taken up to its gate track
+jogs = {}
 for name, (lower, upper) in devices.items():
     net = SWITCH_NETS[name][2]
-    jog = lower.left - 0.6 - reach(name, "left")
+    jog = jogs[name] = lower.left - 0.6 - reach(name, "left")
     bars = [half.band("gate") for half in (lower, upper) if half]
     for low, high in bars:
         rect(top, "M2", jog - 0.2, low, lower.left + 0.2, high)
@@ -652,11 +705,10 @@ for name, (lower, upper) in devices.items():
 # CFL's tab; a Metal3 strap over the middle strap to the damping switches
 stack(top, x_in, MID_Y, 1, 5, cuts=4)
 label("in", "M3", x_in, MID_Y)
-jogs = [x for x, _ in track_points]
 in_left = devices["MDP"][0].column_x(1)
 x = x_in - 0.8
 while x > in_left:
-    if all(abs(x - jog) > 0.9 for jog in jogs):
+    if all(abs(x - point) > 0.9 for point, _ in track_points):
         stack(top, x, MID_Y, 1, 3, cuts=2, across=True, base=False)
     x -= 1.6
 rect(top, "M3", in_left - 0.2, MID_Y - 0.2, x_in, MID_Y + 0.2)
@@ -675,7 +727,9 @@ rect(top, "M1", x_in - 0.15, rfl_heads[0].top - 0.1, x_in + 0.15, rfh_heads[0].b
 rect(top, "M1", rfl_heads[1].left, nl_low, tg_lower.left + 0.2, nl_high)
 x_nl = rfl_heads[1].center().x
 
-# R_DL and R_DH below the damping switches, their g ends on one Metal3 track to the g drop
+# R_DL and R_DH below the damping switches, their g ends on one Metal3 track up to the rows. It ends
+# 0.3 um short of the gates' joiner, so that the g and gi pins sit side by side where the level above
+# joins them (and the stability bench opens the loop).
 line_bottom = min(lower.band("gate")[0] for lower, _ in devices.values())
 resistor_top = line_bottom - 0.6
 g_heads = []
@@ -691,7 +745,9 @@ for name, tie_x in (("RDL", taps["MDP"]), ("RDH", mdhn.left - 0.35)):
     g_heads.append(heads[0])
 g_y = min(head.center().y for head in g_heads)
 g_left = min(row_left - 2.2, line_left - TAP_REACH - 1.0)  # clear of the rows and of the line
-wire("M3", g_left, RG_Y, joiner_x, RG_Y, 0.3)
+g_end = joiner_x - 0.6
+wire("M3", g_left, RG_Y, g_end, RG_Y, 0.3)
+label("g", "M3", g_end, RG_Y)
 for head in g_heads:
     stack(top, head.center().x, head.center().y, 1, 3, cuts=2, across=True)
     wire("M3", head.center().x, head.center().y, head.center().x, g_y, 0.3)
@@ -708,7 +764,7 @@ plate = cell.dbbox()
 plate_top = pya.DBox(*shapes_of(cell, "TopMetal1")[0])  # the top plate, inset from the MIM on some sizes
 origin = pya.DVector(x_in - 1.02 - plate_top.left, min(line_bottom, rfl_box.bottom) - 0.8 - plate.top)
 top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(origin)))
-plate = plate.moved(origin)
+cfl_plate = plate = plate.moved(origin)
 for offset in (-0.42, 0.42):
     rect(top, "TopVia1", x_in - 0.21, MID_Y + offset - 0.21, x_in + 0.21, MID_Y + offset + 0.21)
 rect(top, "M5", x_in - 0.4, MID_Y - 0.83, x_in + 0.4, MID_Y + 0.83)
@@ -769,6 +825,109 @@ for placed in pmos_drivers:
         rect(top, "M1", column - 0.08, placed.y, column + 0.08, placed.y - 0.75)
 well("vdd", tap_left - 0.24, tap_y - 0.24, tap_right + 0.24, pmos_drivers[0].top + 0.31)
 
+
+# MOS CAPACITORS
+# MCLN and MCBN stand below the range TG, turned so that they share one vss strap between them and
+# each has its gate strap on the outside, under its own switch's jog. MCLP and MCBP stand below the
+# drivers, mirrored so that their supply straps face up, in a vdd well of their own with its own tap,
+# which a Metal1 bridge joins to the drivers' tap. The deck derives nBuLay from the wells and keeps two
+# of one net 1.5 um apart (NBL.b); joined to the drivers' well, this one left a notch there.
+caps = {name: mos_capacitor(name) for name in MOS_CAPACITORS}
+CAP_ACTIVE = caps["MCLN"]["active"]
+CAP_BANDS = caps["MCLN"]["bands"]
+
+
+def cap_band(trans, which):
+    low, high = CAP_BANDS[which]
+    return pya.DBox(CAP_ACTIVE[0], low, CAP_ACTIVE[2], high).transformed(trans)
+
+
+cap_top = line_bottom - 0.9
+gate_straps = {}
+left, right = CAP_ACTIVE[0], CAP_ACTIVE[2]
+trans = place_turned(caps["MCLN"], pya.DTrans.R90, (right, CAP_BANDS["gate"][1]), (cfl_plate.right + 0.6, cap_top))
+gate_straps["MCLN"] = cap_band(trans, "gate")
+vss_strap = cap_band(trans, "supply")
+trans = place_turned(caps["MCBN"], pya.DTrans.R270, (left, CAP_BANDS["supply"][0]), (vss_strap.left, cap_top))
+gate_straps["MCBN"] = cap_band(trans, "gate")
+
+# each gate strap up to its switch's jog, clear of CFL
+for name, switch in (("MCLN", "MTGP"), ("MCBN", "MTGN")):
+    strap = gate_straps[name]
+    rect(top, "M2", min(jogs[switch] - 0.2, strap.left), line_bottom - 0.5, max(jogs[switch] + 0.2, strap.right),
+         line_bottom)
+    rect(top, "M2", strap.left, cap_top - 0.2, strap.right, line_bottom)
+
+# MCLP right below its well's tap, its supply strap on the tap; MCBP below it, fed by a spine
+pmos_left = devices[LINE[-1]][0].right + 0.7
+pmos_right = pmos_left + CAP_ACTIVE[2] - CAP_ACTIVE[0]
+cap_tap_y = tap_y - 0.24 - 1.5 - 0.24 - 1.0
+cell = layout.create_cell("ntap1", "SG13_dev", {"w": f"{pmos_right - pmos_left:.2f}u", "l": "1u"})
+top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pmos_left, cap_tap_y)))
+trans = place_turned(caps["MCLP"], pya.DTrans.M0, (left, CAP_ACTIVE[1]), (pmos_left, cap_tap_y - 0.6))
+gate_straps["MCLP"] = cap_band(trans, "gate")
+supply_top = cap_band(trans, "supply")
+trans = place_turned(caps["MCBP"], pya.DTrans.M0, (left, CAP_BANDS["supply"][0]),
+                     (pmos_left, gate_straps["MCLP"].bottom - 0.4))
+gate_straps["MCBP"] = cap_band(trans, "gate")
+supply_bottom = cap_band(trans, "supply")
+rect(top, "M1", supply_top.left, supply_top.bottom, supply_top.right, tap_y + 0.5)
+spine = supply_top.right + 0.25
+for strap in (supply_top, supply_bottom):
+    rect(top, "M1", strap.right - 0.2, strap.bottom, spine + 0.4, strap.top)
+rect(top, "M1", spine, supply_bottom.bottom, spine + 0.4, supply_top.top)
+well("vdd", pmos_left - 0.31, cap_band(trans, "active").bottom - 0.31, pmos_right + 0.31, cap_tap_y + 1.24)
+
+# each PMOS gate strap up to its own track on a Metal4 drop with doubled cuts; hib also across to
+# MCBN's gate strap, so that the two hib capacitors are joined below the line as well
+for name in ("MCLP", "MCBP"):
+    strap, net = gate_straps[name], MOS_CAPACITORS[name][4]
+    x = free_x(pmos_left + 0.3, pmos_left + 3.0)
+    stack(top, x, strap.center().y, 2, 4, cuts=2)
+    stack(top, x, GATE_TRACKS[net], 3, 4, cuts=2)
+    wire("M4", x, strap.center().y, x, GATE_TRACKS[net], 0.5)
+    drops.append((x, net))
+    track_points.append((x, net))
+strap, across = gate_straps["MCBP"], gate_straps["MCBN"]
+rect(top, "M2", across.left, strap.bottom, strap.left + 0.2, strap.top)
+rect(top, "M2", across.left, min(strap.bottom, across.bottom), across.right, max(strap.top, across.bottom))
+
+
+# RANGE PIN FILTER
+# RHI lies above the rows' tap, the hi pin on its left end. hif leaves its right end on Metal4 over
+# RR, takes in CHI's top plate through a TopMetal1 tab and drops right of RR to the drivers' gates.
+# CHI stands above the gate tracks, its bottom plate on the vss track.
+hif_x = rr_box.right + 1.2
+rhi_heads, _ = resistor("RHI", pya.DTrans.R90, rr_box.left - 3.0 - (RESISTORS["RHI"][1] + 1.22), NTAP_TOP + 1.7)
+hi_pin, hif_end = (head.center() for head in rhi_heads)
+stack(top, hi_pin.x, hi_pin.y, 1, 3)
+label("hi", "M3", hi_pin.x, hi_pin.y)
+
+w, l = CAPACITORS["CHI"][:2]
+cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
+plate = cell.dbbox()
+plate_top = pya.DBox(*shapes_of(cell, "TopMetal1")[0])
+origin = pya.DVector(hif_x + 1.0 - plate.left, GATE_TRACKS["vss"] - 0.3 - plate.bottom)
+top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(origin)))
+plate, plate_top = plate.moved(origin), plate_top.moved(origin)
+x = free_x(plate.left + 0.6, plate.right - 0.6)
+stack(top, x, GATE_TRACKS["vss"], 3, 5, cuts=2, across=True)
+track_points.append((x, "vss"))
+
+tab_x = plate_top.center().x
+stack(top, hif_end.x, hif_end.y, 1, 4)
+wire("M4", hif_end.x, hif_end.y, tab_x, hif_end.y)
+stack(top, tab_x, hif_end.y, 4, 5, cuts=2)
+for offset in (-0.42, 0.42):
+    rect(top, "TopVia1", tab_x - 0.21, hif_end.y + offset - 0.21, tab_x + 0.21, hif_end.y + offset + 0.21)
+rect(top, "M5", tab_x - 0.4, hif_end.y - 0.83, tab_x + 0.4, hif_end.y + 0.83)
+rect(top, "TopMetal1", tab_x - 0.82, plate_top.top - 1.0, tab_x + 0.82, hif_end.y + 1.05)
+wire("M4", hif_x, hif_end.y, hif_x, GATE_TRACKS["hif"])
+stack(top, hif_x, GATE_TRACKS["hif"], 3, 4)
+drops.append((hif_x, "hif"))
+track_points.append((hif_x, "hif"))
+
+
 # gate tracks, from their first point to their last; the vss track runs over the rows' tap
 for x in [row_left + PITCH * k for k in range(1, 17, 3)]:
     stack(top, x, PTAP_MID, 1, 3)
@@ -780,7 +939,6 @@ for net, y in GATE_TRACKS.items():
         xs += [row_left, row_right]
     rect(top, "M3", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
 label("vdd", "M3", centroid_x, GATE_TRACKS["vdd"])
-label("hi", "M3", max(x for x, n in track_points if n == "hi"), GATE_TRACKS["hi"])
 
 
 # SUBSTRATE RING
@@ -797,6 +955,7 @@ for x, y, w, h in strips:
     top.insert(pya.DCellInstArray(strip.cell_index(), pya.DTrans(x, y)))
 rect(top, "M1", ring.left - 0.35, PTAP_MID - 0.25, row_left, PTAP_MID + 0.25)
 rect(top, "M1", row_right, PTAP_MID - 0.25, ring.right + 0.35, PTAP_MID + 0.25)
+rect(top, "M1", vss_strap.left, ring.bottom - 0.35, vss_strap.right, vss_strap.bottom)
 
 
 # CENTROIDS
