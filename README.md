@@ -34,8 +34,9 @@ gain: a replica of its second stage at one third gets a fixed gate step, and an 
 until the replica's transconductance times the step equals a current from the reference. The second
 stage's gain is then a ratio of like resistors and mirrored currents, and the first stage's tail rides on
 the same line. The TIA core (both inverters
-common-centroid, the feedback resistors, the range and damping switches, CFL) is drawn by
-layout/tia_core.py on the kit's PCells, and every row of the receiver runs on its extraction.
+common-centroid, the feedback resistors, the range and damping switches, CFL, the range drivers with
+the range pin's RC filter and the MOS capacitors on hil and hib) is drawn by layout/tia_core.py on the
+kit's PCells, and every row of the receiver runs on its extraction.
 
 ![TIA core layout](doc/img/tia_core_layout.png)
 

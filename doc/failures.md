@@ -461,3 +461,15 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     schematic. Fix: MOS capacitors of 10u x 5u on hil and on hib, one NMOS to vss and one PMOS to vdd
     on each, so that one of them is inverted in either range (-1.34 dB at 1.5 GHz). With them the
     always-on damping went back to 20u/14u, because the lighter one peaked 1.66 dB at tt.
+
+## The TIA core redrawn for gi, the range pin filter and the MOS capacitors
+
+72. **NBL.b at the MOS capacitors' well** (first drawing, MCLP and MCBP in one vdd well with MIP and
+    MILP). The deck derives nBuLay from the wells, and the T-shaped well left a notch under 1.5 um. With
+    the two wells 0.72 um apart it still failed, because the deck measures the same-net space on the
+    wells themselves. Fix: the capacitors' well stands 1.5 um below the drivers' well, with its own tap
+    and a Metal1 bridge to the drivers' tap.
+73. **MCBN reached hib only through MTGN's jog** (found when the range_switch_polarity patch moved that
+    jog to hi: LVS split hib in two). Moving the capacitors' well down had put MCBP's gate strap below
+    the end of MCBN's, so the Metal2 link between them ended in the open, and the clean layout matched
+    only through the jog. Fix: MCBN's strap is carried down to the link.
