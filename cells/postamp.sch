@@ -154,10 +154,10 @@ C {lab_pin.sym} 500 750 0 0 {name=l62 sig_type=std_logic lab=nb_pa}
 C {lab_pin.sym} 540 780 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 750 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {MT2: second tail, 3x the servo's replica tail MTR} 460 800 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 940 750 0 0 {name=RLP w=2u l=1.67u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 940 750 0 0 {name=RLP w=2u l=1.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 720 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 780 0 0 {name=l66 sig_type=std_logic lab=outp}
-C {sg13g2_pr/rppd.sym} 1360 750 0 0 {name=RLN w=2u l=1.67u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 750 0 0 {name=RLN w=2u l=1.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 720 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1360 780 0 0 {name=l68 sig_type=std_logic lab=outn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 750 0 0 {name=M3 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -215,9 +215,9 @@ C {lab_pin.sym} 3020 3130 0 1 {name=l352 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 3100 0 1 {name=l353 sig_type=std_logic lab=vss}
 T {MCLP, MCLN: clamps, asleep only} 3100 3080 0 0 0.12 0.12 {}
 T {R1P, R1N: first-stage loads, 3.05u x 2u: 4.4 to 5.6 dB with the servoed tail, and the second pair's tail keeps 125 mV or more} 1000 420 0 0 0.12 0.12 {}
-T {RLP, RLN: output loads, 1.67u x 2u, 15 % above the servo's unit: they make up the gain that the lower R_F gives away, and the output pole with 50 fF of slicer stays near 3.8 GHz at ss_cold} 1000 720 0 0 0.12 0.12 {}
+T {RLP, RLN: output loads, 1.56u x 2u, 7.6 % above the servo's unit: they make up the gain that the lower R_F gives away. Longer loads lower the output common mode, which the integrator's tail needs for its headroom.} 1000 720 0 0 0.12 0.12 {}
 T {gain servo} 0 3400 0 0 0.3 0.3 {}
-T {Stage 2's gain is gm2 RL. A replica of stage 2 at 1/3 gets a gate step dV = I_x R_x and sinks I_y from its second drain; the OTA trims the nb_pa diode's current until gm_r dV = I_y, so gm2 RL = 3 I_y RL / (I_x R_x) = 2.5, a ratio of rppd resistors of one width and of iref's mirrors. Stage 1's tail rides on the same line.} 0 3450 0 0 0.15 0.15 {}
+T {Stage 2's gain is gm2 RL. A replica of stage 2 at 1/3 gets a gate step dV = I_x R_x and sinks I_y from its second drain; the OTA trims the nb_pa diode's current until gm_r dV = I_y, so gm2 RL = 3 I_y RL / (I_x R_x) = 2.4, a ratio of rppd resistors of one width and of iref's mirrors. Stage 1's tail rides on the same line.} 0 3450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MRA l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=l1001 sig_type=std_logic lab=dra}
 C {lab_pin.sym} 20 3630 0 1 {name=l1002 sig_type=std_logic lab=trr}

@@ -90,10 +90,10 @@ C {lab_pin.sym} 1540 -100 0 0 {name=l64 sig_type=std_logic lab=gi}
 C {lab_pin.sym} 1580 -70 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -100 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {Main inverter: 7 units, each Wn 10u (ng=4) / Wp 20u (ng=8), L 0.13u, gates at g, drains at tia_o, PMOS on vtia. One instance per unit, no m=, so each unit draws its own mismatch.} 0 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=RFH w=2u l=6.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=RFH w=2u l=6.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 120 0 1 {name=l67 sig_type=std_logic lab=tia_o}
 C {lab_pin.sym} 0 180 0 1 {name=l68 sig_type=std_logic lab=in}
-T {RF_H 6.0u x 2u (~800 Ohm): high-range feedback, about 57.3 dBOhm at tt. Lower than the gain alone would ask: at ss_cold the loop gain near 1.5 GHz is small, and a larger R_F leaves the response on a flat shelf near -3 dB that L_G's tolerance moves by hundreds of MHz. The post-amplifier's loads make up the gain.} 60 140 0 0 0.15 0.15 {}
+T {RF_H 6.4u x 2u (~860 Ohm): high-range feedback, about 57.9 dBOhm at tt. Lower than the gain alone would ask: at ss_cold the loop gain near 1.5 GHz is small, and a larger R_F leaves the response on a flat shelf near -3 dB that L_G's tolerance moves by hundreds of MHz. The post-amplifier's loads make up the gain.} 60 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MTGN l=0.13u w=45u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 120 0 1 {name=l69 sig_type=std_logic lab=tia_o}
 C {lab_pin.sym} 280 150 0 0 {name=l70 sig_type=std_logic lab=hib}
@@ -106,10 +106,10 @@ C {lab_pin.sym} 320 320 0 1 {name=l75 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 320 350 0 1 {name=l76 sig_type=std_logic lab=nl}
 T {Range TG 45u/80u (2.5u fingers) at the tia_o end, on when hi = 0. At ss_cold both ends sit near the trip point and the PMOS carries most of the current, so it is the wider half. Its far side (nl) loads in through RF_L, so it is no wider than the step at ss_cold needs.} 420 90 0 0 0.15 0.15 {}
 T {MTGP bulk tied to its own source node nl (own n-well): removes about 0.5 V of reverse body bias, so R_TG at ss_cold is about half that of a PMOS with its bulk at vdd.} 420 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=RFL w=2u l=2.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=RFL w=2u l=2.25u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 520 0 1 {name=l79 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 0 580 0 1 {name=l80 sig_type=std_logic lab=in}
-T {RF_L 2.1u x 2u (~300 Ohm): with R_TG sets the step, 8.8 dB at ss_cold and 11.0 dB at ff_cold through the whole receiver} 60 540 0 0 0.15 0.15 {}
+T {RF_L 2.25u x 2u (~320 Ohm): with R_TG sets the step, 8.8 dB at ss_cold and 11.0 dB at ff_cold through the whole receiver} 60 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=MDP l=0.13u w=140u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1080 0 1 {name=l85 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 1050 0 0 {name=l86 sig_type=std_logic lab=hil}

@@ -18,7 +18,7 @@ SWITCHES = {
     "MILP": ("pmos", 8, 0.13, 4),
     "MILN": ("nmos", 4, 0.13, 2),
 }
-RESISTORS = {"RDL": (4, 0.5), "RDH": (1, 0.5), "RFL": (2, 2.1), "RFH": (2, 6.0), "RR": (1, 7),
+RESISTORS = {"RDL": (4, 0.5), "RDH": (1, 0.5), "RFL": (2, 2.25), "RFH": (2, 6.4), "RR": (1, 7),
              "RHI": (0.5, 19.5)}  # rppd w, l
 CAPACITORS = {"CFL": (10, 10, "in", "nl"), "CHI": (8, 8, "hif", "vss")}  # cmim w, l, top plate, bottom plate
 MOS_CAPACITORS = {  # kind, W, L, ng, gate; drain, source and bulk on the supply of their kind

@@ -2,7 +2,7 @@
 the ac runs' post.log.
 
 tests/cases/margins holds the report.json and spec/values.csv of a whole run of
-signoff/akela_rx_margin.toml, and the two record lines that the table reads from each corner's post.log:
+signoff/akela_rx_margin.toml with that run's configuration, and the two record lines that the table reads from each corner's post.log:
 bw_high missed at ss_cold_lg_m10 (1.314 GHz), every other row met."""
 import subprocess
 import sys
@@ -12,12 +12,13 @@ import pytest
 from case_helpers import ROOT, TOOLS, copy_case, edit_report, table_rows
 
 CASE = ROOT / "tests" / "cases" / "margins"
+CONFIG = CASE / "akela_rx_margin.toml"  # the configuration of that run
 SCRIPT = str(TOOLS / "margin_table.py")
 
 
 def run(folder, tmp_path):
     out = tmp_path / "margins.md"
-    done = subprocess.run([sys.executable, SCRIPT, str(folder), "a test run", str(out)],
+    done = subprocess.run([sys.executable, SCRIPT, str(folder), "a test run", str(out), str(CONFIG)],
                           capture_output=True, text=True)
     return done, (out.read_text() if out.exists() else "")
 

@@ -1,8 +1,9 @@
 """Write doc/margins.md from one run of signoff/akela_rx_margin.toml: the figures from its spec/values.csv
 and each row's status from its report.json.
 
-Usage: python3 tools/margin_table.py RUN_DIR "RUN" OUT.md
-RUN_DIR is the run's folder (build/signoff/akela_rx_margin); RUN names the run. The status and the corner
+Usage: python3 tools/margin_table.py RUN_DIR "RUN" OUT.md [CONFIG]
+RUN_DIR is the run's folder (build/signoff/akela_rx_margin); RUN names the run; CONFIG is the configuration
+that made the run (signoff/akela_rx_margin.toml unless given). The status and the corner
 marked x are the report's; this script compares no figure with a limit."""
 import os
 import sys
@@ -14,9 +15,9 @@ from results_table import ReportError, named_corner, printed, statuses, status_w
 CONFIG = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "signoff", "akela_rx_margin.toml")
 
 
-def config():
+def config(path=CONFIG):
     """(corners as [(name, words)], rows as [(name, unit, limit words)]) of the margin configuration."""
-    with open(CONFIG, "rb") as fh:
+    with open(path, "rb") as fh:
         cfg = tomllib.load(fh)
     corners = []
     for c in cfg["corner"]:
@@ -50,8 +51,8 @@ def record(run_dir, corner, name):
     raise ReportError(f"{path}: no record {name}")
 
 
-def table(run_dir, run):
-    corners, rows = config()
+def table(run_dir, run, config_path=CONFIG):
+    corners, rows = config(config_path)
     state = statuses(run_dir)
     got = values(run_dir)
     missing = [name for name, _, _ in rows if name not in state]
@@ -95,9 +96,9 @@ def table(run_dir, run):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         sys.exit(__doc__)
-    made = printed("margin_table", table, argv[1], argv[2])
+    made = printed("margin_table", table, argv[1], argv[2], *argv[4:])
     with open(argv[3], "w") as fh:
         fh.write(made)
 

@@ -187,12 +187,13 @@ def table(run_dir, run):
         print("\n".join(unmet))
 
 
-def printed(script, printer, run_dir, run):
-    """What printer(RUN_DIR, RUN) prints. A ReportError ends SCRIPT with its message and nothing printed."""
+def printed(script, printer, run_dir, run, *more):
+    """What printer(RUN_DIR, RUN, *MORE) prints. A ReportError ends SCRIPT with its message and nothing
+    printed."""
     buf = io.StringIO()
     try:
         with redirect_stdout(buf):
-            printer(run_dir, run)
+            printer(run_dir, run, *more)
     except ReportError as err:
         sys.exit(f"{script}: {err}")
     return buf.getvalue()
