@@ -238,7 +238,7 @@ def read_raw_point(path):
     """Every vector of a one-point ngspice ascii raw file (`set filetype=ascii`, `write`), such as the
     integrated-noise plot, as a dict from the vector's name (with its i() or v()) to its value. Fails on a
     missing file, a header that is not ngspice's, a count that does not match, or a value that does not
-    parse or is not finite."""
+    parse. A nan or inf that ngspice wrote is kept as such: rss_of fails on one that it is asked for."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as fh:
@@ -267,16 +267,19 @@ def read_raw_point(path):
             values.append(float(parts[-1].rstrip(",")))
         except ValueError:
             raise MeasureError(f"{path}: unparsed value: {ln.strip()}") from None
-    if len(values) != nvar or not all(math.isfinite(v) for v in values):
-        raise MeasureError(f"{path}: {len(values)} finite values for {nvar} variables")
+    if len(values) != nvar:
+        raise MeasureError(f"{path}: {len(values)} values for {nvar} variables")
     return dict(zip(names, values))
 
 
 def rss_of(values, names):
-    """Root sum of squares of the named entries; fails if one is missing."""
+    """Root sum of squares of the named entries; fails if one is missing or not finite."""
     missing = [n for n in names if n not in values]
     if missing:
         raise MeasureError(f"no entry {', '.join(missing)}")
+    bad = [n for n in names if not math.isfinite(values[n])]
+    if bad:
+        raise MeasureError(f"entry {', '.join(bad)} is not finite")
     return math.sqrt(sum(values[n] ** 2 for n in names))
 
 

@@ -64,5 +64,15 @@ setplot noise4
 let irn = inoise_total
 let irn2 = inoise_total
 wrdata noise_total_low.txt irn irn2
+
+* HIGH RANGE AGAIN, ON A LOG GRID
+* ngspice's own integral only, for the post's check where the linear grid's comes out nan: its
+* power-law integration gave one device (the gain servo's I_x source) a nan on that grid at tt, while
+* every density it wrote was finite. The log grid stops one step short of 1.5 GHz.
+noise v(outp_h, outn_h) Ilh dec 100 1e6 1.5e9
+setplot noise6
+let irn = inoise_total
+let irn2 = inoise_total
+wrdata noise_total_dec.txt irn irn2
 .endc
 .end

@@ -420,6 +420,18 @@ def test_raw_point_garbled_fails(tmp_path):
         m.read_raw_point(str(short))
 
 
+def test_raw_point_keeps_nan_and_rss_refuses_it(tmp_path):
+    """ngspice writes -nan for a device whose integral it could not take: the reader keeps it, the other
+    entries stay usable, and a sum that asks for it fails."""
+    nan_raw = tmp_path / "nan.raw"
+    nan_raw.write_text(RAW_TEXT.replace("3.000000000000000e-08", "-nan"))
+    v = m.read_raw_point(str(nan_raw))
+    assert math.isnan(v["i(inoise_total_n.xa.nr1)"])
+    assert m.rss_of(v, ["i(inoise_total_n.xb.nsg13_lv_pmos)"]) == pytest.approx(40e-9)
+    with pytest.raises(m.MeasureError):
+        m.rss_of(v, ["i(inoise_total_n.xa.nr1)", "i(inoise_total_n.xb.nsg13_lv_pmos)"])
+
+
 # ---- largest transfer in a band ----------------------------------------------------------------
 
 BAND_F = np.unique(np.concatenate([np.logspace(np.log10(5e5), np.log10(5e9), 401), [50e6, 2e9]]))

@@ -33,7 +33,7 @@ def contributions(path, value):
     path.write_text("\n".join(lines) + "\n")
 
 
-def make_run(folder, high=10e-12, low=20e-12, high_total=None, low_total=None, fast_l=0.0):
+def make_run(folder, high=10e-12, low=20e-12, high_total=None, low_total=None, fast_l=0.0, dec_total=None):
     """Flat densities: 10 pA/rtHz gives 387.2 nA over 1 MHz to 1.5 GHz, 20 pA/rtHz 774.4 nA."""
     band = math.sqrt(1.5e9 - 1e6)
     (folder / "op_noise.txt").write_text(f" supply fast_h pwr_h fast_l pwr_l\n 1.2 0.0 1.2 {fast_l} 1.2\n")
@@ -41,6 +41,7 @@ def make_run(folder, high=10e-12, low=20e-12, high_total=None, low_total=None, f
     density(folder / "noise_density_low.txt", low)
     total(folder / "noise_total.txt", high * band if high_total is None else high_total)
     total(folder / "noise_total_low.txt", low * band if low_total is None else low_total)
+    total(folder / "noise_total_dec.txt", high * band if dec_total is None else dec_total)
     contributions(folder / "noise_contrib.raw", 1e-8)
     return folder
 
@@ -87,7 +88,8 @@ def test_low_total_nan_is_said(tmp_path):
 @pytest.mark.parametrize("change", [
     {"high_total": 2 * 387.2e-9},
     {"low_total": 0.5 * 774.4e-9},
-    {"high_total": "nan"},
+    {"high_total": "nan", "dec_total": "nan"},
+    {"high_total": "nan", "dec_total": 2 * 387.2e-9},
     {"fast_l": 1.2},
 ])
 def test_bad_run_fails(tmp_path, change):
@@ -100,6 +102,22 @@ def test_bad_run_fails(tmp_path, change):
 def test_missing_file_fails(tmp_path, name):
     make_run(tmp_path)
     (tmp_path / name).unlink()
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_high_total_nan_checked_on_the_log_grid(tmp_path):
+    """ngspice's linear-grid integral is nan: the log grid's takes its place in the check, said in the log."""
+    done = run(make_run(tmp_path, high_total="-nan", dec_total=386.9e-9))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["irn_high_na"] == pytest.approx(387.2, rel=1e-3)
+    assert "log grid" in done.stderr
+
+
+def test_high_total_nan_without_log_grid_fails(tmp_path):
+    make_run(tmp_path, high_total="-nan")
+    (tmp_path / "noise_total_dec.txt").unlink()
     done = run(tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""

@@ -23,7 +23,7 @@ inside the feedback loop (doc/design-equations.md).
             ▲ pwr_on                 (stage 2's replica at 1/3, its OTA trims the tails' diode)│         │
                                                                      ocl: Miller integrator ◄┘ (senses outn−outp)
   en, clk, rst_n, fast_cycles ──► seq ── pwr_on, fast ──────────────────────► ocl, reference RC bypass
-  hi ──► tia_core range switches                                  seq ── ready
+  hi ──► RC ─► local drivers (vdd) ─► tia_core range switches     seq ── ready
 ```
 
 Leaf cells, one a file: cells/tia_core.sch, cells/lg.sch, cells/bias.sch, cells/postamp.sch,

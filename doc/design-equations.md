@@ -178,17 +178,20 @@ L_G at -10 % and +10 % the whole chain is run by signoff/akela_rx_margin.toml in
 | device | size | why |
 |---|---|---|
 | MN1..MN7, MP1..MP7 | Wn 10u ng=4, Wp 20u ng=8, L 0.13u, one instance a unit | N = 7 gives G = 9.45 mS at ss_cold (>= 7 mS). N = 8 added C_G and C_L and lost 0.2 dB at 1.5 GHz at ss_cold. Wp = 2 Wn puts the trip point near mid-rail. Each unit has its own instance so that it draws its own mismatch. |
-| RFH | rppd 2u x 6.8u, about 910 ohm | high-range feedback, about 58.4 dBOhm at tt on the TIA alone |
-| MTGN, MTGP | 45u / 80u, ng=18/32 (2.5u fingers), at the fb end | range TG; the PMOS carries most of the current at ss_cold, so it is the wider half. Its bulk is on its own source node nl, in its own n-well, which halves its resistance at ss_cold. |
+| RFH | rppd 2u x 6.4u, about 860 ohm | high-range feedback, about 57.9 dBOhm at tt; lower than the first core's 910 ohm so that ss_cold leaves its shelf (below) |
+| MTGN, MTGP | 45u / 80u, ng=18/32 (2.5u fingers), at the tia_o end | range TG; the PMOS carries most of the current at ss_cold, so it is the wider half. Its bulk is on its own source node nl, in its own n-well, which halves its resistance at ss_cold. |
 | CNWTG | cparasitic 24f | estimated n-well capacitance of MTGP, 0.3 fF per um |
-| RFL | rppd 2u x 2.4u, about 345 ohm | with R_TG sets the step: 10.9, 8.8, 10.4 and 11.1 dB on the TIA alone |
+| RFL | rppd 2u x 2.25u, about 320 ohm | with R_TG sets the step, 8.8 to 11.0 dB through the whole receiver |
 | CFL | cmim 10u x 10u, about 150 fF | feedback zero across R_FL, low range only |
 | MDP | 140u, ng=56, bulk on nd | low-range damping across L_G, on when hi = 0 |
 | CNWD | cparasitic 42f | estimated n-well capacitance of MDP |
 | RDL | rppd 4u x 0.5u, about 50 ohm | fixed part of the low-range damping |
 | MDHN, MDHP | 20u / 14u, gates at vdd / vss, MDHP's bulk on nd2 | always-on damping; strong at tt and ff_cold, weak at ss_cold where the high range needs the L_G pair |
 | RDH | rppd 1u x 0.5u, about 200 ohm | floor of the always-on damping |
-| MIP, MIN | 4u / 2u | hi_b inverter from vdd/vss; static, so small |
+| RHI, CHI | rppd 0.5u x 19.5u (about 10 kohm), cmim 8u x 8u (about 100 fF) | low-pass of the static range pin near 150 MHz |
+| MIP, MIN | 4u / 2u, gates on hif | first range driver (hib) from vdd/vss; drives the range TG's NMOS |
+| MILP, MILN | 8u / 4u | second range driver (hil); drives the range TG's PMOS and the low-range damping PMOS |
+| MCLN, MCLP, MCBN, MCBP | 10u x 5u each, NMOS to vss and PMOS to vdd on hil and on hib | hold the drivers' outputs at AC ground in either range, so the off switches' overlap capacitance does not bridge R_F |
 | MRN, MRP | one unit: 10u / 20u on vtia | replica at the main inverter's trip point |
 | RR | rppd 1u x 7u, about 1.9 kohm | replica feedback; sets only DC and stability |
 | CW0..CW4 | cparasitic 6, 6, 4, 2, 2 fF | estimated wire loads of g, tia_o, in, rg and rep_o (schematic only) |

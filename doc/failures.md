@@ -436,11 +436,13 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     pair). Tried, each ac at ss_cold with L_G at 20 and 18 nH: the always-on damping removed (2.27 and
     1.44 GHz, and 19 dB of peaking at ff_cold); an eighth inverter unit (1.51 and 1.32 GHz); 20 fF from
     `in` to `g` (1.60 and 1.38 GHz); R_FH 6.0u (1.97 and 1.74 GHz, 1.2 dB less gain); R_FH 6.0u with
-    the damping TG at half width (2.08 GHz at 18 nH, but 1.27 dB of peaking at tt). Fix: R_FH 6.0u
-    (~800 Ohm), R_FL 2.1u to keep the step, the post-amplifier's output loads 15 % longer (1.67u) for
-    the gain, and the range drivers' outputs held at AC ground (entry 71). A lighter damping TG
-    (0.7 of its width) was used until entry 71 was found and then restored. Schematic: -1.34 dB at
-    1.5 GHz and 2.10 GHz at ss_cold, 2.05 GHz with L_G at 18 nH, 0.94 dB of peaking at tt.
+    the damping TG at half width (2.08 GHz at 18 nH, but 1.27 dB of peaking at tt). Fix: the range
+    drivers' outputs held at AC ground (entry 71), R_FH 6.4u (~860 Ohm), R_FL 2.25u to keep the step,
+    and the post-amplifier's output loads 7.6 % longer (1.56u) for the gain. A lighter damping TG
+    (0.7 of its width) was used until entry 71 was found and then restored. R_FH 6.8u with the drivers
+    held read -2.28 dB at 1.5 GHz and 1.55 GHz at 18 nH, still on the shelf; R_FH 6.0u with 1.67u loads
+    read -1.34 dB but took the integrator's tail out of its window (entry 74). Schematic, at ss_cold:
+    -1.74 dB at 1.5 GHz and 2.02 GHz, 1.85 GHz at 18 nH; 0.67 dB of peaking at tt.
 69. **The TIA's loop, opened between L_G and the gates, stayed closed through the damping**. Once R_F
     closed on tia_o inside the drawn core, the stability bench opened the loop between L_G's far end and
     `g`. The damping branches also run from `in` to `g` inside the core, so the break left them closing the
@@ -473,3 +475,14 @@ benches/ac.sp runs it, on the extracted core); row model_bw allows 10 %.
     jog to hi: LVS split hib in two). Moving the capacitors' well down had put MCBP's gate strap below
     the end of MCBN's, so the Metal2 link between them ended in the open, and the clean layout matched
     only through the jog. Fix: MCBN's strap is carried down to the link.
+
+## The post-amplifier's gain after the lower R_F
+
+74. **The longer output loads took the integrator's tail out of its window** (startup at ss_cold and
+    ss_hot, schematic: i_ota 46.9 and 46.3 uA against 50 uA +-5 %, with 1.67u loads). Each load's drop
+    grew, the output common mode fell to about 0.66 V at ss_cold, and with it the integrator's input
+    pair and the drain of its tail (MTO, 0.25 V there). Fix: loads of 1.56u, with R_FH at 6.4u instead of
+    6.0u, and the integrator's input pair at 40u (from 20u), whose lower Vgs gives the tail back some
+    headroom: 47.8 and 48.1 uA at ss_cold and ss_hot, 52.3 uA at ff_cold. Both ends sit within 5 %,
+    by less than 1 %. The tail's headroom follows the output common mode, which every change of the
+    post-amplifier's loads or currents moves.
