@@ -54,6 +54,8 @@ def main():
             "stage2_high_db": m.value_at(f, ac["stage2_h"], m.MIDBAND_HZ),
             "postamp_high_db": pa_mid,
             "postamp_1g5_rel_db": m.value_at(f, ac["pa_h"], 1.5e9) - pa_mid,
+            "resp_1g5_high_db": m.value_at(f, ac["zh"], 1.5e9) - figs["zt_high_dbohm"],
+            "resp_1g5_low_db": m.value_at(f, ac["zl"], 1.5e9) - figs["zt_low_dbohm"],
             "offset_before_loop_mv": 1e3 * input_offset * 10 ** (pa_mid / 20),
         }
     except m.MeasureError as err:

@@ -4,7 +4,7 @@
 # either is written.
 set -euo pipefail
 cd "$(dirname "$0")/.."
-scales=${LG_SCALES:-0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0}
+scales=${LG_SCALES:-0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1}
 out=build/lg_sweep
 command="signoff sim signoff/lg_sweep/lg_sweep.toml lg_sweep --at lg_scale=$scales -j ${LG_JOBS:-2} --out $out"
 mkdir -p build
