@@ -10,6 +10,7 @@
 #   make lg-sweep  the L_G sweep over the four corners and both ranges (recorded in doc/)
 #   make layout    the TIA core's GDS (build/layout/) and its picture, doc/img/tia_core_layout.png,
 #                  which is generated from that GDS and committed
+#   make wells     the ac rows at ss_cold with the drawn n-wells' junctions added (doc/wells.md)
 #   make margins   doc/margins.md from the last run of signoff/akela_rx_margin.toml (crossed corners,
 #                  L_G at -10 % and +10 %; RUN names that run)
 #   make mismatch  wake-up with 100 fixed-seed samples at tt and ss_cold (doc/mismatch.md)

@@ -6,7 +6,9 @@ integration (S1 to S3), and revised after the first integration (R13 to R17). Th
 post-amplifier's reference shifter made while closing the corners was reviewed once more, by
 reading (F1 to F3). The model, the sequencer's flow, the last faults and the input-range record brought M1 to M4. A review of
 the finished specification brought R18 to R27. Its answer to R18 changed the post-amplifier's plan (a gain
-servo), and that change was read once more, by hand calculation, before any circuit (G1 to G8). Each
+servo), and that change was read once more, by hand calculation, before any circuit (G1 to G8). The TIA
+core's rework (its bandwidth off the shelf, the quiet range pin, the redrawn core) was read by a reviewer
+from the specification and the changed plan alone, by hand calculation, while it was built (T1 to T4). Each
 finding is listed with its failing case, its severity, the fix or the reason for none, and the test or
 run that covers it.
 
@@ -212,9 +214,18 @@ the plan; *minor* costs neither.
    * - R19
      - bw_high at ss_cold lands on a flat -3 dB shelf; L_G at -10 % gives 1.36 GHz.
      - margin
-     - Open: the TIA core is reworked in the next step. The shelf is still there (1.55 GHz at ss_cold
-       with the servo's higher gain) and L_G at -10 % reads 1.31 GHz, pending in signoff/pending.
-     - signoff/akela_rx_margin.toml, rows bw_high at ss_cold and ss_hot with L_G at -10 % and +10 %.
+     - Met. The shelf came from a small loop gain near 1.5 GHz at ss_cold and, once the range
+       switches had local drivers, from the off switches' overlap capacitance bridging R_F through the
+       drivers' outputs (doc/failures.md 68, 71). MOS capacitors hold hil and hib at AC ground, R_FH is
+       6.4u (about 860 ohm), and the post-amplifier's loads are 7.6 % longer for the gain. On the
+       redrawn core `in` is pinned at R_FH with four cuts a level, and `in` to nd falls from 19.2 to
+       2.9 fF. The high range reads 1.94, 2.11, 2.29 and 2.32 GHz at ss_cold, ss_hot, tt and ff_cold,
+       and 1.69 and 1.98 GHz at ss_cold with L_G at -10 % and +10 % (2.14 and 2.06 GHz at ss_hot). The
+       response at 1.5 GHz is the ac bench's record resp_1g5_high_db. Peaking stays at or under 0.70 dB
+       on the locked corners. The TIA loop's gain margin reads 8.6 dB or more, 8.2 dB or more at the L_G
+       corners.
+     - ac at every corner (whole run); signoff/akela_rx_margin.toml, rows bw_high at ss_cold and ss_hot
+       with L_G at -10 % and +10 % and stab_tia at those corners (doc/margins.md).
    * - R20
      - Wake-up read the kick of the fast-to-normal change (about -14 mV for under 1 ns at 126 ns), so the
        row measured fast_cycles.
@@ -237,14 +248,20 @@ the plan; *minor* costs neither.
    * - R21
      - The range pin is a signal input (1.9 V/V from ``hi`` to the output at 1 GHz, high range).
      - margin
-     - Open: local inverters for the switches' gates belong to the TIA core's rework in the next step.
-     - none yet.
+     - Met. The switches' gates sit on two local inverters on the receiver's own supply (hib, hil), the
+       static pin is low-passed by RHI and CHI near 150 MHz, and MOS capacitors hold hib and hil. Without
+       the drivers the pin reached the output at +11.8 dB (tt, high range); with the drivers alone
+       -40.6 dB at ss_hot (doc/failures.md 70); now below -70 dB in both ranges at every corner.
+     - Rows hi_ripple_high and hi_ripple_low (at most -40 dB, 1 MHz to 3 GHz, every corner): benches/hi_ripple.sp
+       puts 1 V of AC on the supply of the pin's kit buffer alone and reads the transfer from the pin to
+       outp - outn (whole run).
    * - R22
      - The TIA loop's gain margin is read at 174 GHz, where no model holds.
      - margin
-     - Open: the sweep's end and its report belong to the next step. The servo's loop was added to the
-       same bench.
-     - stab at every corner.
+     - Met. The stability bench sweeps to 30 GHz. Where the phase never reaches -180 deg inside the
+       sweep, the gain margin is -|T| at 30 GHz and the post says so in its log. With the loop now opened
+       at the inverters' gates, the high range's phase crosses -180 deg inside the sweep at every corner.
+     - stab at every corner (whole run); stab_tia at the L_G corners (signoff/akela_rx_margin.toml).
    * - R23
      - The offset loop's correction range is about +/-85 to 100 mV, and the nominal light uses 28 to 46 %
        of it.
@@ -341,3 +358,34 @@ the plan; *minor* costs neither.
      - minor
      - None: the main tail's Vds is recorded at every corner, and the servo's figures hold.
      - ac records.
+   * - T1
+     - After R_F closed on tia_o inside the core, the stability bench opened the TIA loop between L_G's far
+       end and the gates. The damping branches run from `in` to `g` inside the core and kept the loop
+       closed, so the bench read L_G's path, not the amplifier (7.2 to 8.0 dB that meant nothing).
+     - row
+     - The inverters' gates are a net and a port of their own (gi), joined to `g` at the top level, and
+       the bench opens the loop there, where every path passes (doc/failures.md 69).
+     - stab at every corner (whole run); stab_tia at the L_G corners.
+   * - T2
+     - R_FL fell by 6 % with CFL unchanged, so the low range's feedback zero moves up, and the lighter
+       damping first planned took phase from the low range.
+     - margin
+     - None needed. The damping went back to its first size, and the low range reads at most 0.40 dB of
+       peaking at the locked corners and 1.04 dB at ss, 1.08 V, 0 C with bcs passives, with a phase
+       margin of 62 deg or more.
+     - ac and stab at every corner (whole run); ac at the crossed corners (doc/margins.md).
+   * - T3
+     - R_FH and R_FL were scaled while the range TG was not, so the range step shrinks (about 8.5 dB
+       estimated at ss_cold).
+     - margin
+     - None needed. R_FL is 2.25u, and the step reads 8.84 dB at ss_cold and 8.56 dB at ss, 1.08 V, 0 C
+       with bcs passives, against 8.90 and 8.50 dB before.
+     - ac at every corner (whole run); doc/margins.md.
+   * - T4
+     - Stage 2's loads (1.56u) are no longer the servo's 1.45u unit, so its gain is not a pure ratio
+       of like resistors: the rppd's end resistance and its spread enter.
+     - minor
+     - None. gain_high reads 66.94 dBohm or more at every margin corner and 67.26 dBohm at ff_cold.
+       A ratio of whole units (such as 13 loads for 12) would restore the tracking and is left for the
+       post-amplifier's own rework.
+     - ac at the locked and crossed corners.

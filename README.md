@@ -43,36 +43,36 @@ kit's PCells, and every row of the receiver runs on its extraction.
 ## Results
 
 <!-- results -->
-Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12-20 (signoff/akela_rx.toml: SIGNOFF PASS, 36 of 36 spec items and 3 of 3 faults). The column 'from' is signoff's word for what each row simulated ('configured': a command bench of the project's that simulates no receiver netlist, here the sequencer's Icarus benches and its stock flow; 'schematic': netlists, with the blocks that have no layout from their schematics). The column 'TIA core' says how the drawn core entered that row's runs, read from each run's netlist: 'extracted' is its layout's extraction. 'model' marks the rows of the Python model (bench model, model_bw and eye_stretch), whose parameters its block decks measure at the same corner on the same netlists. Where a row has mismatch samples, the cell shows the worst and the count. The status is signoff's, from the run's report.json ('open': missed and on the pending list). For a row not met, x marks the corner that the report names as its worst; the report does not name the other corners outside, and the list under the table gives its words.
+Figures of the clean-clone .ci/run of commit 748f0a8 with an empty HOME, 2026-12-21 (signoff/akela_rx.toml: SIGNOFF PASS, 38 of 38 spec items and 3 of 3 faults). The column 'from' is signoff's word for what each row simulated ('configured': a command bench of the project's that simulates no receiver netlist, here the sequencer's Icarus benches and its stock flow; 'schematic': netlists, with the blocks that have no layout from their schematics). The column 'TIA core' says how the drawn core entered that row's runs, read from each run's netlist: 'extracted' is its layout's extraction. 'model' marks the rows of the Python model (bench model, model_bw and eye_stretch), whose parameters its block decks measure at the same corner on the same netlists. Where a row has mismatch samples, the cell shows the worst and the count. The status is signoff's, from the run's report.json ('open': missed and on the pending list). For a row not met, x marks the corner that the report names as its worst; the report does not name the other corners outside, and the list under the table gives its words.
 
 | row | unit | from | TIA core | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| gain_high | dBohm | schematic | extracted | 68.39 | 69.37 | 69.53 | 67.42 | met |
-| gain_step | dB | schematic | extracted | 10.82 | 8.898 | 10.36 | 11.01 | met |
-| bw_high | GHz | schematic | extracted | 1.983 | 1.562 | 1.863 | 1.924 | met |
-| bw_low | GHz | schematic | extracted | 1.88 | 1.847 | 1.853 | 1.993 | met |
-| peak_high | dB | schematic | extracted | 0.0 | 0.001359 | 2.455e-05 | 0.0 | met |
-| peak_low | dB | schematic | extracted | 0.0 | 0.002631 | 3.318e-05 | 0.0 | met |
-| noise_high | nA | schematic | extracted | 341.2 | 354.4 | 363.1 | 342.9 | met |
-| wakeup | ns | schematic | extracted | 79.712 | 91.489 | 111.506 | 64.433 | met |
-| wakeup_mismatch | ns | schematic | extracted | 85.91 (worst of 10) | 97.19 (worst of 10) | 114.8 (worst of 10) | 125.9 (worst of 10) | met |
+| gain_high | dBohm | schematic | extracted | 68.24 | 69.23 | 69.34 | 67.26 | met |
+| gain_step | dB | schematic | extracted | 10.8 | 8.836 | 10.33 | 11.0 | met |
+| bw_high | GHz | schematic | extracted | 2.287 | 1.939 | 2.106 | 2.324 | met |
+| bw_low | GHz | schematic | extracted | 2.281 | 1.977 | 2.127 | 2.378 | met |
+| peak_high | dB | schematic | extracted | 0.6999 | 1.232e-05 | 0.1037 | 0.1025 | met |
+| peak_low | dB | schematic | extracted | 0.0 | 0.4024 | 0.04391 | 0.0 | met |
+| noise_high | nA | schematic | extracted | 342.0 | 361.3 | 368.5 | 342.7 | met |
+| wakeup | ns | schematic | extracted | 77.718 | 90.439 | 106.867 | 65.153 | met |
+| wakeup_mismatch | ns | schematic | extracted | 87.49 (worst of 10) | 98.13 (worst of 10) | 111.2 (worst of 10) | 95.14 (worst of 10) | met |
 | power_high | mW | schematic | extracted | 10.04 |  |  |  | met |
 | power_low | mW | schematic | extracted | 10.05 |  |  |  | met |
-| pdown | uA | schematic | extracted | 2.421 | 1.383 | 1.383 | 5.999 | met |
+| pdown | uA | schematic | extracted | 2.464 | 1.389 | 1.389 | 6.256 | met |
 | func_tt_high | bits | schematic | extracted | 0.0 |  |  |  | met |
 | func_tt_low | bits | schematic | extracted | 0.0 |  |  |  | met |
 | func_high | bits | schematic | extracted | 0.0 | 0.0 | 0.0 | 0.0 | met |
 | func_low | bits | schematic | extracted | 0.0 | 0.0 | 0.0 | 0.0 | met |
-| stab_tia_pm_high | deg | schematic | extracted | 74.35 | 74.42 | 76.8 | 75.28 | met |
-| stab_tia_gm_high | dB | schematic | extracted | 52.09 | 11.3 | 53.93 | 51.59 | met |
-| stab_tia_pm_low | deg | schematic | extracted | 83.39 | 71.12 | 74.69 | 92.3 | met |
-| stab_tia_gm_low | dB | schematic | extracted | 49.47 | 54.08 | 52.09 | 47.95 | met |
-| stab_replica_pm | deg | schematic | extracted | 78.04 | 84.02 | 80.45 | 79.5 | met |
-| stab_ocl_pm_fast | deg | schematic | extracted | 78.91 | 81.07 | 78.87 | 77.43 | met |
-| stab_ocl_pm_slow | deg | schematic | extracted | 89.76 | 89.75 | 89.67 | 89.75 | met |
-| stab_int_pm | deg | schematic | extracted | 78.01 | 83.48 | 79.75 | 74.39 | met |
-| startup | ns | schematic | extracted | 205.6 | 199.9 | 226.9 | 238.6 | met |
-| model_bw | % | model | extracted | 0.8475 | 5.425 | 0.5729 | 0.1491 | met |
+| stab_tia_pm_high | deg | schematic | extracted | 61.87 | 66.73 | 67.72 | 62.28 | met |
+| stab_tia_gm_high | dB | schematic | extracted | 16.36 | 8.602 | 9.265 | 40.86 | met |
+| stab_tia_pm_low | deg | schematic | extracted | 69.28 | 62.45 | 63.91 | 76.61 | met |
+| stab_tia_gm_low | dB | schematic | extracted | 33.59 | 22.2 | 48.32 | 27.47 | met |
+| stab_replica_pm | deg | schematic | extracted | 77.7 | 83.77 | 80.16 | 79.16 | met |
+| stab_ocl_pm_fast | deg | schematic | extracted | 79.3 | 82.57 | 79.7 | 77.36 | met |
+| stab_ocl_pm_slow | deg | schematic | extracted | 89.84 | 89.84 | 89.77 | 89.83 | met |
+| stab_int_pm | deg | schematic | extracted | 71.82 | 78.45 | 74.48 | 67.22 | met |
+| startup | ns | schematic | extracted | 205.6 | 198.0 | 219.1 | 250.9 | met |
+| model_bw | % | model | extracted | 0.306 | 1.975 | 0.2307 | 1.361 | met |
 | seq_bench | checks | configured |  | 0.0 |  |  |  | met |
 | seq_reset | outputs | configured |  | 0.0 |  |  |  | met |
 | seq_routed | violations | configured |  | 0.0 |  |  |  | met |
@@ -81,45 +81,58 @@ Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12
 | seq_setup_fast | ns | configured |  | 4.7012 |  |  |  | met |
 | seq_hold_fast | ns | configured |  | 0.1174 |  |  |  | met |
 | seq_derate | % | configured |  | 5.0 |  |  |  | met |
-| bw_high_stretch | GHz | schematic | extracted | 1.983 | 1.562 x | 1.863 | 1.924 | stretch, missed |
-| eye_stretch | % | model | extracted | 90.95 | 91.62 | 91.69 | 91.58 | stretch, met |
-| stab_servo_pm | deg | schematic |  | 62.23 | 62.74 | 79.81 | 57.94 | met |
+| bw_high_stretch | GHz | schematic | extracted | 2.287 | 1.939 x | 2.106 | 2.324 | stretch, missed |
+| eye_stretch | % | model | extracted | 86.86 | 89.38 | 85.74 | 89.29 | stretch, met |
+| stab_servo_pm | deg | schematic |  | 62.23 | 62.73 | 79.81 | 57.94 | met |
 | seq_bench_gl | checks | configured |  | 0.0 |  |  |  | met |
+| hi_ripple_high | dB | schematic |  | -72.83 | -72.77 | -73.06 | -72.39 | met |
+| hi_ripple_low | dB | schematic |  | -89.29 | -81.77 | -87.64 | -88.15 | met |
 
-- bw_high_stretch, stretch, missed: 1.562 GHz (at least 2) at ss_cold; 4 values from 1.562 to 1.983, 4 outside
+- bw_high_stretch, stretch, missed: 1.939 GHz (at least 2) at ss_cold; 4 values from 1.939 to 2.324, 1 outside
 <!-- /results -->
 
 In the same `.ci/run`, `signoff run signoff/tia_core.toml` gave SIGNOFF PASS on the drawn core alone (DRC,
-LVS, extraction, its row and the layout fault; area 2942.6 um2). Its row, the TIA alone with L_G and the
+LVS, extraction, its row and the layout fault; area 3036.3 um2). Its row, the TIA alone with L_G and the
 photodiode model, high range, response at 1.5 GHz against 50 MHz (at least -1.5 dB, the plan's share of the
 chain's bandwidth), on the extracted core:
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| tia_share_1g5 | dB | 0.558 | -0.277 | 0.290 | 0.026 |
+| tia_share_1g5 | dB | 0.491 | -0.060 | 0.349 | 0.036 |
+
+The whole chain's high range reads -0.33, -1.95, -0.86 and -0.72 dB at 1.5 GHz at tt, ss_cold, ss_hot
+and ff_cold (the ac bench's record resp_1g5_high_db, taken by its post at commit b0e8521 from the same
+run's ac data). ss_cold is 0.05 dB inside the -2.0 dB we aimed at. Of that, -1.0 dB is the post-amplifier's
+own (postamp_1g5_rel_db), so the TIA's share is no longer a shelf (doc/design-equations.md).
 
 `signoff run signoff/akela_rx_margin.toml` holds the ac rows at the five crossed corners and at ss_cold
-and ss_hot with L_G at -10 % and +10 %, on the extracted core. It ended SIGNOFF OPEN: every row passed
-except bw_high with L_G at -10 % at ss_cold (1.325 GHz), which stands in signoff/pending. gain_high reads
-67.1 to 69.6 dBOhm there and the post-amplifier 10.2 to 10.9 dB (doc/margins.md). Over the thirteen
-corners the post-amplifier's gain stays within 9.8 to 10.9 dB, where it moved from 6.9 to 12.0 dB before
-its gain servo.
+and ss_hot with L_G at -10 % and +10 %, and the TIA's loop margins at those four L_G corners, on the
+extracted core. It ended SIGNOFF PASS. With L_G at -10 % and +10 % the high range reads 1.694 and
+1.981 GHz at ss_cold and 2.135 and 2.061 GHz at ss_hot (1.325 GHz at ss_cold with -10 % before this
+core), and the TIA loop keeps 8.2 dB or more of gain margin and 65.8 deg or more of phase margin.
+gain_high reads 66.94 to 69.48 dBOhm at the margin corners, 0.94 dB above its limit at ss, 1.08 V, 0 C
+with bcs passives (doc/margins.md).
+
+The range pin is quiet: with 1 V of AC on its driver's supply, the pin reaches outp - outn at -72.4 dB or
+less in the high range and -81.8 dB or less in the low range, from 1 MHz to 3 GHz at every corner (rows
+hi_ripple_high and hi_ripple_low; +11.8 dB at tt with the switches' gates on the pin).
 
 All three planted faults of signoff/akela_rx.toml were caught in that run: range_switch_polarity
-(gain_step 0.30 to 4.6 dB) and finger_width (gain_step 5.9 to 21.8 dB) by gain_step, and seq_count by
+(gain_step 0.32 to 4.7 dB) and finger_width (gain_step 4.1 to 18.7 dB) by gain_step, and seq_count by
 seq_bench (48 failed checks). In signoff/tia_core.toml, layout_tg_control was caught by LVS.
 
-The model (doc/model.md) agrees with the transistors on high-range bandwidth within 5.5 % at every
-corner and gives a vertical eye opening of 91.0 to 91.7 % at 2.5 Gb/s, against the stretch row's 60 %.
+The model (doc/model.md) agrees with the transistors on high-range bandwidth within 2.0 % at every
+corner and gives a vertical eye opening of 85.7 to 89.4 % at 2.5 Gb/s, against the stretch row's 60 %.
 The sequencer routes with no violation through the stock flow, with at least 0.12 ns of hold slack and
 4.29 ns of setup slack at the slow and fast corners under a 5 % derate (doc/seq_flow.md), and its
 self-checking bench passes on the RTL and on the synthesised gates. The datasheet (doc/datasheet.md)
 gives these rows per range.
 
 Wake-up is set by the offset loop's settling, before the fast window ends, at every corner on nominal
-devices (64 to 112 ns). Over mismatch, one of the ten samples at ff_cold is still decided by the kick at
-the end of the window (125.9 ns), and ss_hot reads up to 114.8 ns (doc/failures.md 66, 67). Both are
-inside the row's 200 ns and outside the 100 ns we aimed at.
+devices (65 to 107 ns). Over ten mismatch samples a corner the worst reads 87.5, 98.1, 111.2 and
+95.1 ns at tt, ss_cold, ss_hot and ff_cold: inside the row's 200 ns, and inside the 100 ns we aimed at
+except at ss_hot (doc/failures.md 66). The sample at ff_cold that the end of the window used to decide
+(125.9 ns) now settles before it, with the integrator's wider input pair.
 
 ![transimpedance](doc/img/ac_response.png)
 
@@ -134,6 +147,7 @@ Records made outside CI, by make targets (each document names its run):
 |---|---|---|
 | L_G sweep, TIA alone, four corners, both ranges | make lg-sweep | doc/design-equations.md |
 | the ac rows at the five crossed corners and with L_G at -10 % and +10 % (run in CI) | make margins | doc/margins.md |
+| the ac rows at ss_cold with the drawn n-wells' junctions on the core's signal nodes, which the extraction leaves out | make wells | doc/wells.md |
 | wake-up and residual offset over 40 fixed-seed mismatch samples, tt and ss_cold | make mismatch | doc/mismatch.md |
 | wake-up and the kick of the fast-to-normal change against fast_cycles, tt and ss_cold | make wake-window | doc/wake_window.md |
 | the light each range receives with no error, tt and ss_cold: by OMA, and steady light at the nominal OMA | make input-range, make light-range | doc/input_range.md, doc/light_range.md |
@@ -146,13 +160,14 @@ sample, so the default stays 10. At the nominal OMA the high range receives 40 u
 errs at 80 uA, as before the larger correction tail (doc/light_range.md). The OMA sweep of
 doc/input_range.md is that of commit 0573a13 and was not re-made on this circuit.
 
-The whole `.ci/run` of de121bf took 2315 s on 8 cores, of which the receiver's spec check took 2026 s
-and its faults 108 s; 240 core-minutes in all. Two record runs (the steady-light sweep and the mismatch
-record) ran beside it at the lowest priority and took about an hour of core time, so the figure is not a
-clean timing. A second `.ci/run`, on a clean clone of 4f41ede after the table scripts' fixes, gave the
-same figures to the last digit and the same verdicts in 2328 s, with one record run of the link bench
-(two cores for 13 minutes) beside it. CI's aim of 30 minutes is missed: the wake bench's 44 runs, with 20 ps
-steps after the mode change, and the stability bench's 14 sweeps take most of the time.
+The whole `.ci/run` of 748f0a8 took 2723 s on 8 cores, alone on the machine: the receiver's spec check
+2180 s and its faults 128 s, the margin configuration 303 s and the drawn core's configuration about
+30 s. The receiver's benches took 252 core-minutes: the wake bench 106 (44 runs, with 20 ps steps after
+the mode change), the stability bench 55 (14 sweeps of three receivers to 30 GHz), the link bench 47, and
+everything else 44. CI's aim of 30 minutes is missed by about 15 minutes. An earlier `.ci/run` of 1ac384e,
+on the same circuit, failed at its noise row at tt: ngspice's integral of the high range came out nan
+on the linear grid (one device, the gain servo's I_x source), while every density it wrote was finite.
+The noise post now checks its own integral against ngspice's on a log grid there, and says so in its log.
 
 ## Use
 
@@ -180,7 +195,7 @@ locked corners (tt; ss at 1.08 V, 0 C and 100 C; ff at 1.32 V, 0 C) and a fixed-
 holds each figure to the specification's limits (signoff/akela_rx.limits.toml, an equal copy of the locked
 file). `signoff run signoff/tia_core.toml` checks the drawn core alone: DRC, LVS, its extraction and one
 row, the TIA's share of the chain's bandwidth. `signoff run signoff/akela_rx_margin.toml` holds the ac
-rows at the crossed corners and with L_G at -10 % and +10 %. The last line of each is the verdict: only
+rows at the crossed corners and with L_G at -10 % and +10 %, and the TIA's loop margins at the L_G corners. The last line of each is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending;
 it is not a sign-off.
 
@@ -196,7 +211,7 @@ it is not a sign-off.
 | model/ | the Python model of the receiver and its command bench, with its block decks in model/decks/ |
 | benches/ | plain ngspice decks, one a locked bench, and the measurement code they call (`post`) |
 | tests/ | tests of the measurement code (known answers, both orders, bad input); tests/faults/ holds the planted faults |
-| tools/ | generators, record scripts and report readers: seq2spice.py, seq_flow_report.py, lg_sweep.sh, lg_sweep_table.py, results_table.py, datasheet_tables.py, margin_table.py, plot_ac.py, plot_wake.py, plot_lg_sweep.py, model_plots.py, mismatch_summary.py, wake_window.py, input_range.py, inrange_deck.py |
+| tools/ | generators, record scripts and report readers: seq2spice.py, seq_flow_report.py, lg_sweep.sh, lg_sweep_table.py, results_table.py, datasheet_tables.py, margin_table.py, plot_ac.py, plot_wake.py, plot_lg_sweep.py, model_plots.py, mismatch_summary.py, wake_window.py, input_range.py, inrange_deck.py, well_junctions.py, wells_record.py |
 | mk/ | make rules of the sequencer and of the records |
-| signoff/ | the sign-off configurations (the receiver, its margins, the drawn core), the locked limits' copy, the pending list; the folders below it hold the records' configurations (L_G sweep, input range, mismatch, wake window), which CI does not run |
+| signoff/ | the sign-off configurations (the receiver, its margins, the drawn core), the locked limits' copy, the pending list; the folders below it hold the records' configurations (L_G sweep, input range, mismatch, wake window, the n-wells' junctions), which CI does not run |
 | doc/ | design equations, datasheet, design review, design failures, records, plots |

@@ -28,9 +28,13 @@ run that made it.
 | fast_cycles[3:0] | in | length of the offset loop's fast-settle window; static while awake |
 | ready | out | the fast window is over: data may start |
 
-The range input is part of the high range's frequency response. The off low-range damping PMOS couples
-`hi` to the L_G tank through its gate, so the driver's output impedance enters the loop. Every figure
-below was taken with sg13g2_buf_1 driving `hi`; an ideal source reads about 10 % more bandwidth at tt.
+The range input is static. It drives about 10 kOhm of poly into a 100 fF capacitor and two local
+inverters on the receiver's own supply, which drive the range and damping switches. Its driver's noise
+therefore stays out of the signal path: with 1 V of AC on the supply of the sg13g2_buf_1 that drives `hi`,
+the transfer from the pin to outp - outn stays below -70 dB in both ranges from 1 MHz to 3 GHz at every
+corner (rows hi_ripple_high and hi_ripple_low of the run named below, at most -40 dB). The RC and the drivers'
+capacitors give time constants of a few nanoseconds (from their values; no bench switches the range
+while awake), so the range should be set before en rises.
 
 ## Wake-up and the start of a burst
 
@@ -54,24 +58,24 @@ moves it by less than 5 mV.
 ## High range (hi = 1)
 
 <!-- table high -->
-Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12-20 (signoff/akela_rx.toml: SIGNOFF PASS, 36 of 36 spec items and 3 of 3 faults); x marks the corner that signoff's report names for a row not met.
+Figures of the clean-clone .ci/run of commit 748f0a8; x marks the corner that signoff's report names for a row not met.
 
 | row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| gain_high | >= 66 | dBohm | TIA core extracted | 68.39 | 69.37 | 69.53 | 67.42 | met |
-| bw_high | >= 1.5 | GHz | TIA core extracted | 1.983 | 1.562 | 1.863 | 1.924 | met |
-| peak_high | <= 1.5 | dB | TIA core extracted | 0.0 | 0.001359 | 2.455e-05 | 0.0 | met |
-| noise_high | <= 450 | nA | TIA core extracted | 341.2 | 354.4 | 363.1 | 342.9 | met |
+| gain_high | >= 66 | dBohm | TIA core extracted | 68.24 | 69.23 | 69.34 | 67.26 | met |
+| bw_high | >= 1.5 | GHz | TIA core extracted | 2.287 | 1.939 | 2.106 | 2.324 | met |
+| peak_high | <= 1.5 | dB | TIA core extracted | 0.6999 | 1.232e-05 | 0.1037 | 0.1025 | met |
+| noise_high | <= 450 | nA | TIA core extracted | 342.0 | 361.3 | 368.5 | 342.7 | met |
 | func_tt_high | <= 0 | bits | TIA core extracted | 0.0 |  |  |  | met |
 | func_high | <= 0 | bits | TIA core extracted | 0.0 | 0.0 | 0.0 | 0.0 | met |
 | power_high | <= 14 | mW | TIA core extracted | 10.04 |  |  |  | met |
-| stab_tia_pm_high | >= 45 | deg | TIA core extracted | 74.35 | 74.42 | 76.8 | 75.28 | met |
-| stab_tia_gm_high | >= 6 | dB | TIA core extracted | 52.09 | 11.3 | 53.93 | 51.59 | met |
-| wakeup | <= 200 | ns | TIA core extracted | 79.712 | 91.489 | 111.506 | 64.433 | met |
-| wakeup_mismatch | <= 200 | ns | TIA core extracted | 85.91 (worst of 10) | 97.19 (worst of 10) | 114.8 (worst of 10) | 125.9 (worst of 10) | met |
-| model_bw | <= 10 | % | model | 0.8475 | 5.425 | 0.5729 | 0.1491 | met |
-| bw_high_stretch | >= 2 (stretch) | GHz | TIA core extracted | 1.983 | 1.562 x | 1.863 | 1.924 | stretch, missed |
-| eye_stretch | >= 60 (stretch) | % | model | 90.95 | 91.62 | 91.69 | 91.58 | stretch, met |
+| stab_tia_pm_high | >= 45 | deg | TIA core extracted | 61.87 | 66.73 | 67.72 | 62.28 | met |
+| stab_tia_gm_high | >= 6 | dB | TIA core extracted | 16.36 | 8.602 | 9.265 | 40.86 | met |
+| wakeup | <= 200 | ns | TIA core extracted | 77.718 | 90.439 | 106.867 | 65.153 | met |
+| wakeup_mismatch | <= 200 | ns | TIA core extracted | 87.49 (worst of 10) | 98.13 (worst of 10) | 111.2 (worst of 10) | 95.14 (worst of 10) | met |
+| model_bw | <= 10 | % | model | 0.306 | 1.975 | 0.2307 | 1.361 | met |
+| bw_high_stretch | >= 2 (stretch) | GHz | TIA core extracted | 2.287 | 1.939 x | 2.106 | 2.324 | stretch, missed |
+| eye_stretch | >= 60 (stretch) | % | model | 86.86 | 89.38 | 85.74 | 89.29 | stretch, met |
 <!-- /table high -->
 
 **Input range.** At the nominal OMA of 40 uA, the high range receives a steady (average) light of 20 and
@@ -79,48 +83,48 @@ Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12
 and the eye sits about 97 mV above the slicer's threshold (make light-range, doc/light_range.md, by
 factors of two). The OMA sweep in the same document (2.5 to 320 uA at tt, 5 to 320 uA at ss_cold, no
 bit error) was run on the circuit before the gain servo, at commit 0573a13, and was not re-made. Those
-transients carry no device noise: the input-referred noise of 341 nA at tt and 354 nA at ss_cold needs
-about 4.8 and 5.0 uA of OMA for Q = 7, which is the binding low end.
+transients carry no device noise: the input-referred noise of 342 nA at tt and 361 nA at ss_cold needs
+about 4.8 and 5.1 uA of OMA for Q = 7, which is the binding low end.
 
 ![eye, high range, model](img/model_eye_high.png)
 
 ## Low range (hi = 0)
 
 <!-- table low -->
-Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12-20 (signoff/akela_rx.toml: SIGNOFF PASS, 36 of 36 spec items and 3 of 3 faults); x marks the corner that signoff's report names for a row not met.
+Figures of the clean-clone .ci/run of commit 748f0a8; x marks the corner that signoff's report names for a row not met.
 
 | row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| gain_step | 8 to 12 | dB | TIA core extracted | 10.82 | 8.898 | 10.36 | 11.01 | met |
-| bw_low | >= 1.5 | GHz | TIA core extracted | 1.88 | 1.847 | 1.853 | 1.993 | met |
-| peak_low | <= 1.5 | dB | TIA core extracted | 0.0 | 0.002631 | 3.318e-05 | 0.0 | met |
+| gain_step | 8 to 12 | dB | TIA core extracted | 10.8 | 8.836 | 10.33 | 11.0 | met |
+| bw_low | >= 1.5 | GHz | TIA core extracted | 2.281 | 1.977 | 2.127 | 2.378 | met |
+| peak_low | <= 1.5 | dB | TIA core extracted | 0.0 | 0.4024 | 0.04391 | 0.0 | met |
 | func_tt_low | <= 0 | bits | TIA core extracted | 0.0 |  |  |  | met |
 | func_low | <= 0 | bits | TIA core extracted | 0.0 | 0.0 | 0.0 | 0.0 | met |
 | power_low | <= 14 | mW | TIA core extracted | 10.05 |  |  |  | met |
-| stab_tia_pm_low | >= 45 | deg | TIA core extracted | 83.39 | 71.12 | 74.69 | 92.3 | met |
-| stab_tia_gm_low | >= 6 | dB | TIA core extracted | 49.47 | 54.08 | 52.09 | 47.95 | met |
+| stab_tia_pm_low | >= 45 | deg | TIA core extracted | 69.28 | 62.45 | 63.91 | 76.61 | met |
+| stab_tia_gm_low | >= 6 | dB | TIA core extracted | 33.59 | 22.2 | 48.32 | 27.47 | met |
 <!-- /table low -->
 
 **Input range.** At the nominal OMA the low range receives a steady light of 80 uA at ss_cold and 160 uA
 at tt, where the sweep ended, with no bit error (make light-range, doc/light_range.md). Its OMA sweep, 10 to 1280 uA at both corners, is the record of
-commit 0573a13, not re-made. Its input-referred noise, a record of the noise bench, is 961, 795, 925 and
-998 nA at tt, ss_cold, ss_hot and ff_cold, so Q = 7 needs about 13.5 uA of OMA at tt.
+commit 0573a13, not re-made. Its input-referred noise, a record of the noise bench, is 983, 810, 945 and
+1028 nA at tt, ss_cold, ss_hot and ff_cold, so Q = 7 needs about 13.8 uA of OMA at tt.
 
 ![eye, low range, model](img/model_eye_low.png)
 
 ## Both ranges
 
 <!-- table shared -->
-Figures of the clean-clone .ci/run of commit de121bf with an empty HOME, 2026-12-20 (signoff/akela_rx.toml: SIGNOFF PASS, 36 of 36 spec items and 3 of 3 faults); x marks the corner that signoff's report names for a row not met.
+Figures of the clean-clone .ci/run of commit 748f0a8; x marks the corner that signoff's report names for a row not met.
 
 | row | limit | unit | from | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| pdown | <= 10 | uA | TIA core extracted | 2.421 | 1.383 | 1.383 | 5.999 | met |
-| startup | <= 300 | ns | TIA core extracted | 205.6 | 199.9 | 226.9 | 238.6 | met |
-| stab_replica_pm | >= 45 | deg | TIA core extracted | 78.04 | 84.02 | 80.45 | 79.5 | met |
-| stab_ocl_pm_fast | >= 45 | deg | TIA core extracted | 78.91 | 81.07 | 78.87 | 77.43 | met |
-| stab_ocl_pm_slow | >= 45 | deg | TIA core extracted | 89.76 | 89.75 | 89.67 | 89.75 | met |
-| stab_int_pm | >= 45 | deg | TIA core extracted | 78.01 | 83.48 | 79.75 | 74.39 | met |
+| pdown | <= 10 | uA | TIA core extracted | 2.464 | 1.389 | 1.389 | 6.256 | met |
+| startup | <= 300 | ns | TIA core extracted | 205.6 | 198.0 | 219.1 | 250.9 | met |
+| stab_replica_pm | >= 45 | deg | TIA core extracted | 77.7 | 83.77 | 80.16 | 79.16 | met |
+| stab_ocl_pm_fast | >= 45 | deg | TIA core extracted | 79.3 | 82.57 | 79.7 | 77.36 | met |
+| stab_ocl_pm_slow | >= 45 | deg | TIA core extracted | 89.84 | 89.84 | 89.77 | 89.83 | met |
+| stab_int_pm | >= 45 | deg | TIA core extracted | 71.82 | 78.45 | 74.48 | 67.22 | met |
 | seq_bench | <= 0 | checks | RTL, Icarus | 0.0 |  |  |  | met |
 | seq_reset | <= 0 | outputs | RTL and gates, Icarus | 0.0 |  |  |  | met |
 | seq_routed | <= 0 | violations | stock flow, OpenSTA | 0.0 |  |  |  | met |

@@ -75,7 +75,7 @@ removed the first row falls to 8 fF, so about 165 to 190 fF is switch capacitanc
 range TG's far side (node nl, about 100 fF of junction, overlap and n-well) seen through R_FL. With the
 photodiode and pad (150 fF) and the spiral's pad side (22 fF), C_I is about 350 fF at every corner.
 
-### What sets the bandwidth at ss_cold
+### What set the bandwidth at ss_cold on the first core
 
 At ss_cold the inverters run at 29 uA a unit, r is 1.98 kohm and the output pole r C_L sits near 500 MHz
 open loop. The closed loop then droops from a few hundred megahertz onto a shelf near -2 dB, and only the
@@ -99,23 +99,38 @@ across R_FL (CFL) hold it. CFL is a feedback zero in the low range only: in the 
 nl already loads `in` through R_FL, so CFL adds almost nothing there. On the TIA alone the low range peaks
 1.5 dB at ss_cold and 0.1 dB at tt (7 to 10 dB without the damping and CFL).
 
-## The chain at ss_cold
+## The second core
 
-The post-amplifier adds two poles per side after the TIA, each above 4.3 GHz at ss_cold, and its input
-(pair gate through C_S, about 98 fF) loads tia_o. The split of the response at 1.5 GHz against 50 MHz,
-high range, at ss_cold:
+The first core left the chain at ss_cold on a flat shelf near -3 dB (-2.78 dB at 1.5 GHz), where the
+loss of any element of the input network moved the -3 dB point by hundreds of megahertz: L_G at 18 nH
+gave 1.325 GHz. Three changes take it off the shelf (doc/failures.md 68 to 71):
 
-| part | at 1.5 GHz | budget of the plan | from |
-|---|---|---|---|
-| TIA alone, 60 fF at tia_o | -0.28 dB | -1.5 dB | tia_core.toml row tia_share_1g5, extracted core |
-| post-amplifier, pair gates to outputs | -0.96 dB | -1.0 dB | ac record postamp_1g5_rel_db, whole run |
-| the whole chain | -3 dB at 1.661 GHz | -3 dB at 1.5 GHz | ac bw_high_ghz, whole run, extracted core |
+- The range and damping switches' gates are driven by two local inverters, and MOS capacitors hold the
+  inverters' outputs (hil, hib) at AC ground. Without the capacitors, the off switches' overlap
+  capacitance from tia_o, `in` and nd reached the gates and, through a driver's on-resistance, formed a
+  capacitive path across R_F: 0.9 dB at 1.5 GHz at ss_cold.
+- R_FH is 6.4u (about 860 ohm at tt, 910 before). The loop gain near 1.5 GHz is small at ss_cold, so the
+  closed loop's pole follows R_F C_I there. The 0.55 dB of transimpedance given away comes back from the
+  post-amplifier's output loads, 7.6 % longer than the servo's unit.
+- On the drawn core `in` is pinned at R_FH's end with four cuts a level, the damping devices' contacts
+  are split so that `in` to nd falls from 19.2 to 2.9 fF, and the wells on nd, nd2 and nl are 105.5,
+  15.4 and 66.2 um2 (doc/wells.md adds their junctions).
+
+The split of the response at 1.5 GHz against 50 MHz, high range, at ss_cold, in the clean-clone run of
+748f0a8 (TIA core extracted):
+
+| part | at 1.5 GHz | from |
+|---|---|---|
+| TIA alone, 60 fF at tia_o | -0.06 dB | tia_core.toml row tia_share_1g5 |
+| post-amplifier, pair gates to outputs | -1.04 dB | ac record postamp_1g5_rel_db |
+| the whole chain | -1.95 dB, -3 dB at 1.939 GHz | ac record resp_1g5_high_db and row bw_high |
 
 The TIA's share is taken with a 60 fF stand-in at tia_o, where the post-amplifier presents about 98 fF,
-so the two shares do not add exactly to the chain's. With L_G at -10 % the TIA alone reads -1.34 dB at
-1.5 GHz on the schematic, so the chain keeps less margin there. signoff/akela_rx_margin.toml runs the whole
-chain in CI at ss_cold and ss_hot with L_G at 18 and 22 nH (doc/margins.md): at 18 nH the high range reads
-1.325 GHz at ss_cold, short of 1.5 GHz, so the plan's tolerance of -10 % on L_G is not met there.
+so the shares do not add exactly to the chain's. With L_G at 18 and 22 nH the chain reads -2.55 and
+-1.33 dB at 1.5 GHz and 1.694 and 1.981 GHz (signoff/akela_rx_margin.toml, doc/margins.md). The chain
+still has little to spare at 1.5 GHz at ss_cold (0.05 dB inside the -2.0 dB we aimed at), and about half
+of its loss there is the post-amplifier's: its second stage steps down by about 0.4 dB between 100 and
+500 MHz, partly through the offset loop's correction pair.
 
 ## L_G from the equations and the sweep
 
@@ -126,52 +141,57 @@ benches/lg_sweep.sp, TIA core alone with 60 fF at tia_o, on the drawn core's ext
 so L, R_Q for Q = 8 at 2 GHz and the spiral's 1.1 fF/nH at each end move together. It gives:
 
 <!-- lg_sweep -->
-Made by `make lg-sweep` on commit 415eeae: `signoff sim signoff/lg_sweep/lg_sweep.toml lg_sweep --at lg_scale=0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0 -j 2 --out build/lg_sweep`, 32 runs in 53 s. TIA core: extracted. Midband is 50 MHz; 'at 1.5 GHz' is the response there against midband.
+Made by `make lg-sweep` on commit b0e8521 with uncommitted changes: `signoff sim signoff/lg_sweep/lg_sweep.toml lg_sweep --at lg_scale=0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1 -j 4 --out build/lg_sweep`, 36 runs in 34 s. TIA core: extracted. Midband is 50 MHz; 'at 1.5 GHz' is the response there against midband.
 
 | corner | L_G nH | high dBOhm | high BW GHz | high pk dB | high at 1.5 GHz dB | low dBOhm | low BW GHz | low pk dB | low at 1.5 GHz dB | step dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6.0 | 58.38 | 2.068 | 0.00 | -2.28 | 47.51 | 3.300 | 0.00 | -0.51 | 10.87 |
-| tt | 8.0 | 58.38 | 3.087 | 0.10 | -1.88 | 47.51 | 3.218 | 0.00 | -0.40 | 10.87 |
-| tt | 10.0 | 58.38 | 2.952 | 0.44 | -1.46 | 47.51 | 3.138 | 0.00 | -0.33 | 10.87 |
-| tt | 12.0 | 58.38 | 2.799 | 0.76 | -1.03 | 47.51 | 3.073 | 0.00 | -0.29 | 10.87 |
-| tt | 14.0 | 58.38 | 2.665 | 1.01 | -0.61 | 47.51 | 3.019 | 0.00 | -0.28 | 10.87 |
-| tt | 16.0 | 58.38 | 2.549 | 1.21 | -0.20 | 47.51 | 2.974 | 0.00 | -0.27 | 10.87 |
-| tt | 18.0 | 58.38 | 2.450 | 1.37 | 0.19 | 47.51 | 2.937 | 0.01 | -0.27 | 10.87 |
-| tt | 20.0 | 58.38 | 2.364 | 1.49 | 0.56 | 47.51 | 2.906 | 0.02 | -0.28 | 10.87 |
-| ss_cold | 6.0 | 58.53 | 1.246 | 0.00 | -4.35 | 49.73 | 2.279 | 0.01 | -1.01 | 8.80 |
-| ss_cold | 8.0 | 58.53 | 1.314 | 0.00 | -3.88 | 49.73 | 2.569 | 0.06 | -0.55 | 8.80 |
-| ss_cold | 10.0 | 58.53 | 1.408 | 0.00 | -3.37 | 49.73 | 2.629 | 0.16 | -0.11 | 8.80 |
-| ss_cold | 12.0 | 58.53 | 1.559 | 0.00 | -2.82 | 49.73 | 2.587 | 0.37 | 0.28 | 8.80 |
-| ss_cold | 14.0 | 58.53 | 1.947 | 0.00 | -2.24 | 49.73 | 2.521 | 0.66 | 0.63 | 8.80 |
-| ss_cold | 16.0 | 58.53 | 2.246 | 0.00 | -1.62 | 49.73 | 2.453 | 0.94 | 0.93 | 8.80 |
-| ss_cold | 18.0 | 58.53 | 2.223 | 0.00 | -0.96 | 49.73 | 2.389 | 1.19 | 1.17 | 8.80 |
-| ss_cold | 20.0 | 58.53 | 2.166 | 0.22 | -0.28 | 49.73 | 2.331 | 1.39 | 1.36 | 8.80 |
-| ss_hot | 6.0 | 58.98 | 1.399 | 0.00 | -3.34 | 48.62 | 2.776 | 0.00 | -0.75 | 10.36 |
-| ss_hot | 8.0 | 58.98 | 1.541 | 0.00 | -2.89 | 48.62 | 2.824 | 0.00 | -0.47 | 10.36 |
-| ss_hot | 10.0 | 58.98 | 1.851 | 0.00 | -2.41 | 48.62 | 2.774 | 0.00 | -0.24 | 10.36 |
-| ss_hot | 12.0 | 58.98 | 2.410 | 0.00 | -1.91 | 48.62 | 2.707 | 0.05 | -0.08 | 10.36 |
-| ss_hot | 14.0 | 58.98 | 2.415 | 0.02 | -1.38 | 48.62 | 2.642 | 0.14 | 0.05 | 10.36 |
-| ss_hot | 16.0 | 58.98 | 2.348 | 0.31 | -0.83 | 48.62 | 2.583 | 0.23 | 0.13 | 10.36 |
-| ss_hot | 18.0 | 58.98 | 2.271 | 0.69 | -0.27 | 48.62 | 2.531 | 0.29 | 0.18 | 10.36 |
-| ss_hot | 20.0 | 58.98 | 2.197 | 1.07 | 0.29 | 48.62 | 2.486 | 0.35 | 0.21 | 10.36 |
-| ff_cold | 6.0 | 57.61 | 3.522 | 0.16 | -1.96 | 46.51 | 3.608 | 0.00 | -0.47 | 11.10 |
-| ff_cold | 8.0 | 57.61 | 3.289 | 0.33 | -1.61 | 46.51 | 3.517 | 0.00 | -0.43 | 11.10 |
-| ff_cold | 10.0 | 57.61 | 3.071 | 0.44 | -1.26 | 46.51 | 3.449 | 0.00 | -0.42 | 11.10 |
-| ff_cold | 12.0 | 57.61 | 2.894 | 0.50 | -0.94 | 46.51 | 3.399 | 0.00 | -0.42 | 11.10 |
-| ff_cold | 14.0 | 57.61 | 2.751 | 0.54 | -0.65 | 46.51 | 3.360 | 0.00 | -0.42 | 11.10 |
-| ff_cold | 16.0 | 57.61 | 2.633 | 0.56 | -0.38 | 46.51 | 3.329 | 0.00 | -0.43 | 11.10 |
-| ff_cold | 18.0 | 57.61 | 2.534 | 0.57 | -0.16 | 46.51 | 3.304 | 0.00 | -0.44 | 11.10 |
-| ff_cold | 20.0 | 57.61 | 2.450 | 0.57 | 0.03 | 46.51 | 3.283 | 0.00 | -0.45 | 11.10 |
+| tt | 6.0 | 57.85 | 2.316 | 0.00 | -2.15 | 47.00 | 3.487 | 0.00 | -0.42 | 10.85 |
+| tt | 8.0 | 57.86 | 3.285 | 0.21 | -1.77 | 47.00 | 3.385 | 0.00 | -0.31 | 10.85 |
+| tt | 10.0 | 57.86 | 3.116 | 0.56 | -1.38 | 47.00 | 3.296 | 0.00 | -0.25 | 10.85 |
+| tt | 12.0 | 57.86 | 2.948 | 0.85 | -0.99 | 47.00 | 3.223 | 0.02 | -0.22 | 10.85 |
+| tt | 14.0 | 57.86 | 2.803 | 1.08 | -0.60 | 47.00 | 3.165 | 0.03 | -0.20 | 10.85 |
+| tt | 16.0 | 57.86 | 2.680 | 1.25 | -0.22 | 47.00 | 3.117 | 0.04 | -0.20 | 10.85 |
+| tt | 18.0 | 57.86 | 2.574 | 1.39 | 0.15 | 47.00 | 3.078 | 0.05 | -0.21 | 10.85 |
+| tt | 20.0 | 57.86 | 2.483 | 1.50 | 0.49 | 47.00 | 3.044 | 0.06 | -0.21 | 10.85 |
+| tt | 22.0 | 57.86 | 2.403 | 1.59 | 0.81 | 47.00 | 3.015 | 0.07 | -0.22 | 10.85 |
+| ss_cold | 6.0 | 57.96 | 1.306 | 0.00 | -3.93 | 49.24 | 2.509 | 0.01 | -0.80 | 8.71 |
+| ss_cold | 8.0 | 57.96 | 1.387 | 0.00 | -3.47 | 49.24 | 2.784 | 0.06 | -0.35 | 8.71 |
+| ss_cold | 10.0 | 57.96 | 1.504 | 0.00 | -2.99 | 49.25 | 2.804 | 0.19 | 0.07 | 8.71 |
+| ss_cold | 12.0 | 57.96 | 1.712 | 0.00 | -2.47 | 49.25 | 2.742 | 0.47 | 0.46 | 8.71 |
+| ss_cold | 14.0 | 57.96 | 2.346 | 0.00 | -1.92 | 49.25 | 2.666 | 0.80 | 0.80 | 8.71 |
+| ss_cold | 16.0 | 57.96 | 2.427 | 0.00 | -1.33 | 49.25 | 2.590 | 1.09 | 1.09 | 8.71 |
+| ss_cold | 18.0 | 57.96 | 2.374 | 0.11 | -0.71 | 49.25 | 2.521 | 1.33 | 1.33 | 8.71 |
+| ss_cold | 20.0 | 57.96 | 2.303 | 0.53 | -0.06 | 49.25 | 2.458 | 1.53 | 1.52 | 8.71 |
+| ss_cold | 22.0 | 57.96 | 2.232 | 1.08 | 0.62 | 49.25 | 2.402 | 1.68 | 1.67 | 8.71 |
+| ss_hot | 6.0 | 58.44 | 1.477 | 0.00 | -3.07 | 48.12 | 3.022 | 0.00 | -0.60 | 10.32 |
+| ss_hot | 8.0 | 58.44 | 1.655 | 0.00 | -2.64 | 48.12 | 3.025 | 0.00 | -0.33 | 10.32 |
+| ss_hot | 10.0 | 58.44 | 2.191 | 0.00 | -2.19 | 48.12 | 2.952 | 0.02 | -0.11 | 10.32 |
+| ss_hot | 12.0 | 58.44 | 2.623 | 0.00 | -1.72 | 48.12 | 2.872 | 0.10 | 0.05 | 10.32 |
+| ss_hot | 14.0 | 58.44 | 2.577 | 0.18 | -1.23 | 48.12 | 2.798 | 0.21 | 0.17 | 10.32 |
+| ss_hot | 16.0 | 58.44 | 2.491 | 0.56 | -0.71 | 48.12 | 2.734 | 0.29 | 0.25 | 10.32 |
+| ss_hot | 18.0 | 58.44 | 2.404 | 0.96 | -0.19 | 48.12 | 2.677 | 0.36 | 0.30 | 10.32 |
+| ss_hot | 20.0 | 58.44 | 2.321 | 1.35 | 0.35 | 48.12 | 2.628 | 0.41 | 0.33 | 10.32 |
+| ss_hot | 22.0 | 58.44 | 2.246 | 1.70 | 0.88 | 48.12 | 2.584 | 0.44 | 0.34 | 10.32 |
+| ff_cold | 6.0 | 57.09 | 3.726 | 0.21 | -1.83 | 46.00 | 3.737 | 0.00 | -0.38 | 11.09 |
+| ff_cold | 8.0 | 57.09 | 3.454 | 0.35 | -1.50 | 46.00 | 3.638 | 0.00 | -0.34 | 11.09 |
+| ff_cold | 10.0 | 57.09 | 3.218 | 0.42 | -1.18 | 46.00 | 3.567 | 0.00 | -0.33 | 11.09 |
+| ff_cold | 12.0 | 57.09 | 3.030 | 0.47 | -0.88 | 46.00 | 3.514 | 0.00 | -0.34 | 11.09 |
+| ff_cold | 14.0 | 57.09 | 2.878 | 0.49 | -0.60 | 46.00 | 3.474 | 0.01 | -0.34 | 11.09 |
+| ff_cold | 16.0 | 57.09 | 2.754 | 0.51 | -0.36 | 46.00 | 3.442 | 0.01 | -0.35 | 11.09 |
+| ff_cold | 18.0 | 57.09 | 2.649 | 0.52 | -0.14 | 46.00 | 3.416 | 0.01 | -0.36 | 11.09 |
+| ff_cold | 20.0 | 57.09 | 2.561 | 0.52 | 0.04 | 46.00 | 3.395 | 0.01 | -0.37 | 11.09 |
+| ff_cold | 22.0 | 57.09 | 2.485 | 0.53 | 0.18 | 46.00 | 3.377 | 0.02 | -0.38 | 11.09 |
 <!-- /lg_sweep -->
 
 doc/img/lg_sweep.png plots this table (`tools/plot_lg_sweep.py`).
 
 **Chosen: L_G = 20 nH**, the top of the allowed range. The -3 dB figures of the sweep hide the shelf: at
-ss_cold the bandwidth is 2.2 GHz from 16 nH up, while the response at 1.5 GHz improves from -1.62 dB at
-16 nH to -0.28 dB at 20 nH, and that is the margin the chain needs once the post-amplifier's poles are added.
-The cost is peaking on the TIA alone, 1.49 dB in the high range at tt and 1.39 dB in the low range at ss_cold;
-on the whole chain the post-amplifier's poles take it down (the ac bench's peak_high and peak_low). With
-L_G at -10 % and +10 % the whole chain is run by signoff/akela_rx_margin.toml in CI (doc/margins.md).
+ss_cold the bandwidth is 2.3 GHz or more from 14 nH up, while the response at 1.5 GHz improves from -1.33 dB
+at 16 nH to -0.06 dB at 20 nH, and that is the margin the chain needs once the post-amplifier's poles are
+added. The cost is peaking on the TIA alone, 1.50 dB in the high range at tt and 1.52 dB in the low range at
+ss_cold; on the whole chain the post-amplifier's poles take it down (the ac bench's peak_high and
+peak_low). The sweep runs to 22 nH, the top of L_G's tolerance, where the TIA alone peaks 1.59 dB at tt.
+With L_G at -10 % and +10 % the whole chain is run by signoff/akela_rx_margin.toml in CI (doc/margins.md).
 
 ## Sizes and why (the same reasons stand as text in cells/tia_core.sch)
 
