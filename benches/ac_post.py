@@ -60,10 +60,7 @@ def main():
         }
     except m.MeasureError as err:
         m.fail(str(err))
-    for k, v in figs.items():
-        print(f"{k} = {v:.4g}")
-    for k, v in extra.items():
-        print(f"record: {k} {v:.4g}")
+    m.print_figures(figs, extra)
 
 
 if __name__ == "__main__":

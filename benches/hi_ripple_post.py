@@ -39,10 +39,7 @@ def main():
             extra[f"ripple_supply_{name}_db"], _ = m.largest_transfer(f, out, supply, *BAND_HZ)
     except m.MeasureError as err:
         m.fail(str(err))
-    for k, v in figs.items():
-        print(f"{k} = {v:.4g}")
-    for k, v in extra.items():
-        print(f"record: {k} {v:.4g}")
+    m.print_figures(figs, extra)
 
 
 if __name__ == "__main__":

@@ -321,6 +321,14 @@ def check_state(op, receivers, fast_rail):
             raise MeasureError(f"receiver {rx}: fast = {f:.3f} V at the operating point, not {fast_rail}")
 
 
+def print_figures(figures, records):
+    """A post's figures as `name = value` lines, then its records as `record: name value` lines."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    for name, value in records.items():
+        print(f"record: {name} {value:.4g}")
+
+
 def fail(msg):
     """Report why a figure cannot be printed and stop with a non-zero exit."""
     print(f"measure: {msg}", file=sys.stderr)
