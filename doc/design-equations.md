@@ -141,7 +141,7 @@ benches/lg_sweep.sp, TIA core alone with 60 fF at tia_o, on the drawn core's ext
 so L, R_Q for Q = 8 at 2 GHz and the spiral's 1.1 fF/nH at each end move together. It gives:
 
 <!-- lg_sweep -->
-Made by `make lg-sweep` on commit b0e8521 with uncommitted changes: `signoff sim signoff/lg_sweep/lg_sweep.toml lg_sweep --at lg_scale=0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1 -j 4 --out build/lg_sweep`, 36 runs in 34 s. TIA core: extracted. Midband is 50 MHz; 'at 1.5 GHz' is the response there against midband.
+Made by `make lg-sweep` on commit 1e0a344: `signoff sim signoff/lg_sweep/lg_sweep.toml lg_sweep --at lg_scale=0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1 -j 4 --out build/lg_sweep`, 36 runs in 32 s. TIA core: extracted. Midband is 50 MHz; 'at 1.5 GHz' is the response there against midband.
 
 | corner | L_G nH | high dBOhm | high BW GHz | high pk dB | high at 1.5 GHz dB | low dBOhm | low BW GHz | low pk dB | low at 1.5 GHz dB | step dB |
 |---|---|---|---|---|---|---|---|---|---|---|

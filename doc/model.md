@@ -66,11 +66,14 @@ T_k is the loop's transfer from source k to tia_o, from the transposed nodal mat
 | damping TGs and their rppd | 4kT G of each branch | across the branch |
 | L_G's loss | 4kT R_Q / \|R_Q + sL_G\|^2 | from in to g |
 | the photodiode's 50 ohm | 4kT / 50 ohm | from light to in |
-| the inverter's channel | measured short-circuit current density at tia_o | at tia_o |
+| the inverter's channel | measured short-circuit current density at tia_o, less 4kT G of the feedback between in and tia_o | at tia_o |
 | the post-amplifier, its reference side with the replica, correction pair and integrator | measured at the output | at the output |
 | the level shifters (both PMOS sources and both R_S) | measured at the output, per device | at the output |
 
-An off switch reads a few uS either way, and its branch adds no noise.
+An off switch reads a few uS either way, and its branch adds no noise. R_F and the range TG close on
+tia_o inside the drawn core, so the noise deck's short at tia_o, with `in` at AC ground, also carries
+their thermal current. The model takes 4kT (G_F + G_FL G_TG / (G_FL + G_TG)) back out of the measured
+density before placing the channel, so the feedback is counted once, as its own branches.
 
 ### Offset
 
@@ -109,7 +112,7 @@ operating point (20 uA of average light, normal mode) while each side is driven 
 | bias.sp | S parameters of the bias block's vtia and of the range driver's output at 1 GHz, both ranges | Y_bias, Y_hi |
 | lg.sp | S parameters of the lg cell at 1 GHz | L_G, R_Q, the spiral's capacitances |
 | postamp.sp | the post-amplifier's response from its input (ac, 10 kHz to 20 GHz, offset loop closed), its input admittance, each stage's gain; the integrator's devices at the operating point | N, D, w_hp, Y_PA, the offset's gm, I_D, W, L |
-| noise.sp | .noise: the inverter's short-circuit current at tia_o with in, g and fb at AC ground; the post-amplifier's output with its input at AC ground, per device | S_inverter, S_PA, S_shift |
+| noise.sp | .noise: the inverter's short-circuit current at tia_o with in and g at AC ground; the post-amplifier's output with its input at AC ground, per device | S_inverter, S_PA, S_shift |
 | chain.sp | the whole receiver, high range, as benches/ac.sp | the transistors' bandwidth for bw_err_pct |
 
 model/spice.py turns S into Y. ngspice 45 does not return from an sp analysis with ten ports or more,
