@@ -124,7 +124,7 @@ C {lab_pin.sym} 1800 420 0 0 {name=l53 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1760 450 0 0 {name=l54 sig_type=std_logic lab=vm}
 C {lab_pin.sym} 1800 480 0 0 {name=l55 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1800 450 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {MI1: OTA input, inverting side: W*L 80 um2, sigma(Vos) ~0.65 mV for the pair (Pelgrom); W/L 20 in weak inversion. The width keeps its Vgs low, so that the tail MTO keeps its current within 5 % at ss when the output common mode sits near 0.66 V} 1720 500 0 0 0.12 0.12 {}
+T {MI1: OTA input, inverting side: W*L 80 um2, sigma(Vos) ~0.65 mV for the pair (Pelgrom); W/L 20, near weak inversion. The width keeps its Vgs low, so that the tail MTO keeps its current within 5 % at ss when the output common mode sits near 0.66 V} 1720 500 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 450 0 0 {name=MI2 l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 420 0 0 {name=l57 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 2180 450 0 0 {name=l58 sig_type=std_logic lab=vp}

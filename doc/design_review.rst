@@ -221,11 +221,13 @@ the plan; *minor* costs neither.
        redrawn core `in` is pinned at R_FH with four cuts a level, and `in` to nd falls from 19.2 to
        2.9 fF. The high range reads 1.94, 2.11, 2.29 and 2.32 GHz at ss_cold, ss_hot, tt and ff_cold,
        and 1.69 and 1.98 GHz at ss_cold with L_G at -10 % and +10 % (2.14 and 2.06 GHz at ss_hot). The
-       response at 1.5 GHz is the ac bench's record resp_1g5_high_db. Peaking stays at or under 0.70 dB
-       on the locked corners. The TIA loop's gain margin reads 8.6 dB or more, 8.2 dB or more at the L_G
-       corners.
+       response at 1.5 GHz (the ac bench's record resp_1g5_high_db) reads -1.95 dB at ss_cold, only
+       0.05 dB inside the -2.0 dB aimed at, and -0.86 dB at ss_hot; about -1.0 dB of it is the
+       post-amplifier's own. Peaking stays at or under 0.70 dB on the locked corners. The TIA loop's gain
+       margin reads 8.6 dB or more, 8.2 dB or more at the L_G corners. With the drawn n-wells' junctions
+       added at ss_cold, bw_high reads 1.877 GHz (doc/wells.md).
      - ac at every corner (whole run); signoff/akela_rx_margin.toml, rows bw_high at ss_cold and ss_hot
-       with L_G at -10 % and +10 % and stab_tia at those corners (doc/margins.md).
+       with L_G at -10 % and +10 % and stab_tia at those corners (doc/margins.md); make wells.
    * - R20
      - Wake-up read the kick of the fast-to-normal change (about -14 mV for under 1 ns at 126 ns), so the
        row measured fast_cycles.

@@ -168,6 +168,10 @@ everything else 44. CI's aim of 30 minutes is missed by about 15 minutes. An ear
 on the same circuit, failed at its noise row at tt: ngspice's integral of the high range came out nan
 on the linear grid (one device, the gain servo's I_x source), while every density it wrote was finite.
 The noise post now checks its own integral against ngspice's on a log grid there, and says so in its log.
+A last `.ci/run` on a clean clone of d11df92 (after the ac post's new records, a shared printer in
+benches/measure.py, the wells and L_G sweep records and documents) gave SIGNOFF PASS on all three
+configurations in 2709 s, with every figure of the three configurations equal to the run of 748f0a8.
+Only text notes and documents were committed after it.
 
 ## Use
 
