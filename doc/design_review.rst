@@ -222,7 +222,9 @@ the plan; *minor* costs neither.
        2.9 fF. The high range reads 1.94, 2.11, 2.29 and 2.32 GHz at ss_cold, ss_hot, tt and ff_cold,
        and 1.69 and 1.98 GHz at ss_cold with L_G at -10 % and +10 % (2.14 and 2.06 GHz at ss_hot). The
        response at 1.5 GHz (the ac bench's record resp_1g5_high_db) reads -1.95 dB at ss_cold, only
-       0.05 dB inside the -2.0 dB aimed at, and -0.86 dB at ss_hot; about -1.0 dB of it is the
+       0.05 dB inside the -2.0 dB aimed at, and -0.86 dB at ss_hot; with the drawn n-wells' junctions
+       added (make wells) ss_cold reads -2.10 dB, so that aim is missed by 0.10 dB there, though the curve
+       falls only about 0.18 dB per 100 MHz around 1.5 GHz; about -1.0 dB of it is the
        post-amplifier's own. Peaking stays at or under 0.70 dB on the locked corners. The TIA loop's gain
        margin reads 8.6 dB or more, 8.2 dB or more at the L_G corners. With the drawn n-wells' junctions
        added at ss_cold, bw_high reads 1.877 GHz (doc/wells.md).
@@ -251,9 +253,10 @@ the plan; *minor* costs neither.
      - The range pin is a signal input (1.9 V/V from ``hi`` to the output at 1 GHz, high range).
      - margin
      - Met. The switches' gates sit on two local inverters on the receiver's own supply (hib, hil), the
-       static pin is low-passed by RHI and CHI near 150 MHz, and MOS capacitors hold hib and hil. Without
-       the drivers the pin reached the output at +11.8 dB (tt, high range); with the drivers alone
-       -40.6 dB at ss_hot (doc/failures.md 70); now below -70 dB in both ranges at every corner.
+       static pin is low-passed by RHI and CHI near 150 MHz, and MOS capacitors hold hib and hil. In
+       scratch runs on the schematic, the pin reached the output at +11.8 dB without the drivers (tt, high
+       range) and at -40.6 dB with the drivers alone (ss_hot, doc/failures.md 70); in the whole run it is
+       below -72 dB in both ranges at every corner.
      - Rows hi_ripple_high and hi_ripple_low (at most -40 dB, 1 MHz to 3 GHz, every corner): benches/hi_ripple.sp
        puts 1 V of AC on the supply of the pin's kit buffer alone and reads the transfer from the pin to
        outp - outn (whole run).

@@ -103,7 +103,11 @@ chain's bandwidth), on the extracted core:
 The whole chain's high range reads -0.33, -1.95, -0.86 and -0.72 dB at 1.5 GHz at tt, ss_cold, ss_hot
 and ff_cold (the ac bench's record resp_1g5_high_db, taken by its post at commit b0e8521 from the same
 run's ac data). ss_cold is 0.05 dB inside the -2.0 dB we aimed at. Of that, -1.0 dB is the post-amplifier's
-own (postamp_1g5_rel_db), so the TIA's share is no longer a shelf (doc/design-equations.md).
+own (postamp_1g5_rel_db), so the TIA's share is no longer a shelf (doc/design-equations.md). With the
+drawn n-wells' junctions added, which the extraction leaves out (`make wells`, doc/wells.md), ss_cold
+reads -2.10 dB at 1.5 GHz (read from that run's ac data) and 1.877 GHz: the aim of -2.0 dB is missed there
+by 0.10 dB, while bw_high keeps 0.38 GHz above its row. Around 1.5 GHz the curve falls by about 0.18 dB
+per 100 MHz (-1.75, -2.10 and -2.46 dB at 1.3, 1.5 and 1.7 GHz), so it is a slope, not a shelf.
 
 `signoff run signoff/akela_rx_margin.toml` holds the ac rows at the five crossed corners and at ss_cold
 and ss_hot with L_G at -10 % and +10 %, and the TIA's loop margins at those four L_G corners, on the
@@ -115,7 +119,8 @@ with bcs passives (doc/margins.md).
 
 The range pin is quiet: with 1 V of AC on its driver's supply, the pin reaches outp - outn at -72.4 dB or
 less in the high range and -81.8 dB or less in the low range, from 1 MHz to 3 GHz at every corner (rows
-hi_ripple_high and hi_ripple_low; +11.8 dB at tt with the switches' gates on the pin).
+hi_ripple_high and hi_ripple_low). A scratch run on the schematic with the switches' gates back on the pin
+read +11.8 dB at tt.
 
 All three planted faults of signoff/akela_rx.toml were caught in that run: range_switch_polarity
 (gain_step 0.32 to 4.7 dB) and finger_width (gain_step 4.1 to 18.7 dB) by gain_step, and seq_count by

@@ -108,7 +108,8 @@ gave 1.325 GHz. Three changes take it off the shelf (doc/failures.md 68 to 71):
 - The range and damping switches' gates are driven by two local inverters, and MOS capacitors hold the
   inverters' outputs (hil, hib) at AC ground. Without the capacitors, the off switches' overlap
   capacitance from tia_o, `in` and nd reached the gates and, through a driver's on-resistance, formed a
-  capacitive path across R_F: 0.9 dB at 1.5 GHz at ss_cold.
+  capacitive path across R_F: 0.9 dB at 1.5 GHz at ss_cold against an ideal AC ground, of which the MOS
+  capacitors win back 0.55 dB (schematic scratch runs).
 - R_FH is 6.4u (about 860 ohm at tt, 910 before). The loop gain near 1.5 GHz is small at ss_cold, so the
   closed loop's pole follows R_F C_I there. The 0.55 dB of transimpedance given away comes back from the
   post-amplifier's output loads, 7.6 % longer than the servo's unit.
@@ -125,8 +126,9 @@ The split of the response at 1.5 GHz against 50 MHz, high range, at ss_cold, in 
 | post-amplifier, pair gates to outputs | -1.04 dB | ac record postamp_1g5_rel_db |
 | the whole chain | -1.95 dB, -3 dB at 1.939 GHz | ac record resp_1g5_high_db and row bw_high |
 
-The TIA's share is taken with a 60 fF stand-in at tia_o, where the post-amplifier presents about 98 fF,
-so the shares do not add exactly to the chain's. With L_G at 18 and 22 nH the chain reads -2.55 and
+The TIA's share is taken with a 60 fF stand-in at tia_o, where the post-amplifier presents about 98 fF
+(measured on the first core), so the shares do not add exactly to the chain's. With the drawn n-wells'
+junctions added (doc/wells.md) the chain reads -2.10 dB at 1.5 GHz and 1.877 GHz. With L_G at 18 and 22 nH the chain reads -2.55 and
 -1.33 dB at 1.5 GHz and 1.694 and 1.981 GHz (signoff/akela_rx_margin.toml, doc/margins.md). The chain
 still has little to spare at 1.5 GHz at ss_cold (0.05 dB inside the -2.0 dB we aimed at), and about half
 of its loss there is the post-amplifier's: its second stage steps down by about 0.4 dB between 100 and

@@ -4,7 +4,8 @@ The self-bulk PMOS switches of the TIA core sit in n-wells on signal nodes. The 
 rules leave the junction of such a well to the substrate out, so the receiver's rows run without
 it. This record adds each well as the kit's n-well-to-substrate junction (ddnwpsub, from the
 drawn area and perimeter that layout/tia_core.py prints) to the ac bench at ss_cold, on the
-extracted core, and gives the rows' figures with them.
+extracted core, and gives the rows' figures with them. That model is the outer junction of the
+kit's isolation box, so the figures are an estimate of a plain n-well's junction.
 
 | node | well area (um2) | perimeter (um) |
 |---|---|---|
