@@ -394,3 +394,9 @@ the plan; *minor* costs neither.
        A ratio of whole units (such as 13 loads for 12) would restore the tracking and is left for the
        post-amplifier's own rework.
      - ac at the locked and crossed corners.
+   * - D1
+     - The datasheet named neither wake-up's reference source nor startup's condition; a small mirror or
+       ideal source fails wake-up at ss_hot at the worst en phase.
+     - row
+     - Datasheet: iref, rst_n, startup; no circuit change.
+     - wake and startup, whole run.

@@ -137,7 +137,13 @@ Wake-up is set by the offset loop's settling, before the fast window ends, at ev
 devices (65 to 107 ns). Over ten mismatch samples a corner the worst reads 87.5, 98.1, 111.2 and
 95.1 ns at tt, ss_cold, ss_hot and ff_cold: inside the row's 200 ns, and inside the 100 ns we aimed at
 except at ss_hot (doc/failures.md 66). The sample at ff_cold that the end of the window used to decide
-(125.9 ns) now settles before it, with the integrator's wider input pair.
+(125.9 ns) now settles before it, with the integrator's wider input pair. These figures were taken with the
+benches' reference source; doc/datasheet.md (pin iref) says what a source without its stored charge does.
+
+The startup row is timed from the start of a 100 ns ramp of the receiver's supply with en high, rst_n
+released as the ramp ends and the reference current flowing before the ramp (benches/startup.sp). It is
+claimed for that condition alone; doc/datasheet.md, under the table of both ranges, says what was seen
+outside it.
 
 ![transimpedance](doc/img/ac_response.png)
 

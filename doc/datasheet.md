@@ -19,11 +19,11 @@ run that made it.
 |---|---|---|
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V), 0 to 100 C |
 | in | in | photodiode anode: light current flows into the pin. Budgeted source: 100 fF, 50 ohm, 50 fF of pad |
-| iref | in | 50 uA into the pin from a reference current source (not counted in the supply current); the path opens while asleep, so the source must tolerate an open pin up to its own supply, at most vdd |
+| iref | in | 50 uA into the pin from a reference current source (not counted in the supply current); the path opens while asleep, so the source must tolerate an open pin up to its own supply, at most vdd. The wake-up figures were taken with a PMOS mirror of W/L 80u/8u (eight fingers) on a supply at vdd as the source. Asleep it sits in triode at that supply; the charge it holds flows into the bias when en closes the path and brings the bias up quickly. With a small mirror (8u/1u) or an ideal source, wake-up at ss, 1.08 V, 100 C fails the 200 ns row when en rises just before a clock edge (the shortest fast window) |
 | outp, outn | out | differential output to the slicer, 50 fF per side; light (a 1) gives outp - outn > 0 |
 | en | in | asynchronous enable: the analog blocks power up at once (pwr_on = en and rst_n) |
 | clk | in | bench clock, 100 MHz; it may run while asleep (gated inside) |
-| rst_n | in | asynchronous reset, active low; hold it low while the supply ramps |
+| rst_n | in | asynchronous reset, active low; hold it low while the supply ramps and release it as the ramp ends, with the reference current already flowing (the startup row's condition, under the table of both ranges) |
 | hi | in | 1: high range; 0: low range (8 to 12 dB less transimpedance); characterised driven by sg13g2_buf_1 |
 | fast_cycles[3:0] | in | length of the offset loop's fast-settle window; static while awake |
 | ready | out | the fast window is over: data may start |
@@ -134,6 +134,12 @@ Figures of the clean-clone .ci/run of commit 748f0a8; x marks the corner that si
 | seq_hold_fast | >= 0 | ns | stock flow, OpenSTA | 0.1174 |  |  |  | met |
 | seq_derate | >= 5 | % | stock flow, OpenSTA | 5.0 |  |  |  | met |
 <!-- /table shared -->
+
+startup is timed from the start of a 100 ns ramp of the receiver's supply, with en high, rst_n released as
+the ramp ends and the reference current flowing before the ramp (benches/startup.sp). The row is claimed
+for that condition alone. At ss, 1.08 V, 100 C, with a reference whose current starts with its own supply
+as that supply ramps with vdd, over 100 ns or over 10 ns with rst_n released as the ramp ends, the bias
+came up late and the output offset was still outside 10 mV well after ready.
 
 Power-down is taken with en low and the clock running, at 100 C. Asleep, the reference pin's path is
 open: the pdown bench records 0.005 to 0.25 uA into the pin at 100 C (iref_pin_ua, the most at ff), where
