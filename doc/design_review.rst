@@ -396,7 +396,7 @@ the plan; *minor* costs neither.
      - ac at the locked and crossed corners.
    * - D1
      - The datasheet named neither wake-up's reference source nor startup's condition; a small mirror or
-       ideal source fails wake-up at ss_hot at the worst en phase.
+       ideal source failed wake-up at ss_hot (worst en phase).
      - row
-     - Datasheet: iref, rst_n, startup; no circuit change.
-     - wake and startup, whole run.
+     - Datasheet states both; no circuit change.
+     - wake, startup (bench source only); failing sources: scratch runs.

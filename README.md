@@ -182,10 +182,10 @@ The noise post now checks its own integral against ngspice's on a log grid there
 A last `.ci/run` on a clean clone of d11df92 (after the ac post's new records, a shared printer in
 benches/measure.py, the wells and L_G sweep records and documents) gave SIGNOFF PASS on all three
 configurations in 2709 s, with every figure of the three configurations equal to the run of 748f0a8.
-The last `.ci/run`, on a clean clone of 98cb109 (since d11df92 only documents and text notes, the last
-of them the datasheet's conditions on the reference source, rst_n and startup), gave SIGNOFF PASS on all three configurations in 2374 s,
-with make test at 416 passed and every figure of the table above equal to the run of 748f0a8. This
-paragraph was written after it.
+The last `.ci/run`, on a clean clone of 98cb109 (since d11df92 only documents and text notes, the last of
+them the datasheet's conditions on the reference source, rst_n and startup), gave SIGNOFF PASS on all
+three configurations in 2374 s, with make test at 416 passed and every figure of the table above equal to
+the run of 748f0a8. Only documents were changed after it.
 
 ## Use
 
